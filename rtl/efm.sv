@@ -5,14 +5,15 @@
 //
 // Word split after "Hardware Reduction in Digital Delta-Sigma Modulators via
 // Bus-Splitting and Error Masking, Part II: Non-Constant Input", Section III.
-// The default split 1-1-9 is the least hardware whose first- and second-order
-// errors, taken to output phase, stay below the third-order error (model
-// package arnica, masking).
+// The default split 1-2-8 is the least hardware whose first- and second-order
+// errors, taken to output phase, stay below the third-order error at every
+// fraction of a bit-true sweep (model package arnica, quantization). 1-1-9
+// meets the criterion on the linear shapes but not with a near-constant input.
 
 module efm #(
   parameter int          MSB_BITS  = 1,
-  parameter int          ISB_BITS  = 1,
-  parameter int          LSB_BITS  = 9,
+  parameter int          ISB_BITS  = 2,
+  parameter int          LSB_BITS  = 8,
   parameter logic [22:0] LFSR_SEED = 23'h5A5A5A
 ) (
   input  logic                                    clk,

@@ -5,8 +5,8 @@
 
 module integral_path #(
   parameter int          MSB_BITS   = 1,
-  parameter int          ISB_BITS   = 1,
-  parameter int          LSB_BITS   = 9,
+  parameter int          ISB_BITS   = 2,
+  parameter int          LSB_BITS   = 8,
   parameter int          RESET_WORD = 15 << 11,
   parameter logic [22:0] LFSR_SEED  = 23'h5A5A5A
 ) (

@@ -12,6 +12,10 @@ import math
 from dataclasses import dataclass, fields
 from pathlib import Path
 
+import numpy as np
+
+BANDS = 32
+
 
 class FiguresError(ValueError):
     pass
@@ -39,6 +43,9 @@ class BlockFigures:
     rc_pole_hz: float               # DAC filter pole
     drift_ppm_per_k: float          # at a fixed band and code
 
+    # bias
+    bias_settle_s: float            # filtered ring reference to 0.1% from power-up
+
     # detectors
     pfd_reset_s: float
     bbpd_codes: tuple               # BBPD delay trim codes measured
@@ -64,6 +71,8 @@ def load(path):
         raw = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise FiguresError(f"garbled characterisation {path}: {error}") from error
+    if not isinstance(raw, dict):
+        raise FiguresError(f"garbled characterisation {path}: not a JSON object")
     names = [field.name for field in fields(BlockFigures)]
     missing = [name for name in names if name not in raw]
     if missing:
@@ -71,7 +80,85 @@ def load(path):
     values = {}
     for name in names:
         values[name] = _checked(name, raw[name])
-    return BlockFigures(**values)
+    block = BlockFigures(**values)
+    _check_shapes(block, path)
+    return block
+
+
+def _check_shapes(block, path):
+    def fail(reason):
+        raise FiguresError(f"{path}: {reason}")
+
+    if not isinstance(block.corner, str) or not block.corner:
+        fail("corner must be a name")
+    for field in fields(BlockFigures):
+        value = getattr(block, field.name)
+        if field.type in (float, "float") and not isinstance(value, float):
+            fail(f"{field.name} must be one number")
+        if field.type in (tuple, "tuple") and not isinstance(value, tuple):
+            fail(f"{field.name} must be a list")
+    positive = ("reference_hz", "rp_ohm", "ripple_pole_hz", "kvp_hz_per_v",
+                "cell_step_hz", "rc_pole_hz", "pfd_reset_s", "ring_isf_rms",
+                "ring_qmax_c", "bias_settle_s")
+    for name in positive:
+        if not getattr(block, name) > 0:
+            fail(f"{name} must be positive")
+    if block.ring_isf_dc < 0:
+        fail("ring_isf_dc must not be negative")
+
+    def vector(name):
+        value = getattr(block, name)
+        if not isinstance(value, tuple) or not value or any(
+                not isinstance(item, float) for item in value):
+            fail(f"{name} must be a list of numbers")
+        return value
+
+    codes = vector("icp_codes")
+    if len(vector("icp_a")) != len(codes) or len(codes) < 2:
+        fail("icp_codes and icp_a must pair up, two codes at least")
+    if list(codes) != sorted(set(codes)) or min(block.icp_a) <= 0:
+        fail("icp_codes must rise and every Icp must be positive")
+    tuning = vector("tuning_codes")
+    if list(tuning) != sorted(set(tuning)) or len(tuning) < 2:
+        fail("tuning_codes must rise, two codes at least")
+    bands = block.band_hz
+    if not isinstance(bands, tuple) or len(bands) != BANDS:
+        fail(f"band_hz must hold {BANDS} bands")
+    for row in bands:
+        if (not isinstance(row, tuple) or len(row) != len(tuning)
+                or any(not isinstance(v, float) or v <= 0 for v in row)):
+            fail("every band of band_hz needs one positive frequency per tuning code")
+    bbpd = vector("bbpd_codes")
+    if len(vector("bbpd_offset_s")) != len(bbpd):
+        fail("bbpd_codes and bbpd_offset_s must pair up")
+    grid = vector("noise_hz")
+    if list(grid) != sorted(set(grid)) or grid[0] <= 0 or len(grid) < 2:
+        fail("noise_hz must rise from a positive frequency")
+    for name in ("ring_node_noise_a2_hz", "tail_noise_rel_hz", "cp_noise_a2_hz",
+                 "ref_jitter_s2_hz"):
+        density = vector(name)
+        if len(density) != len(grid) or min(density) <= 0:
+            fail(f"{name} needs one positive density per noise_hz point")
+
+
+# ------------------------------------------------------------------------------
+# Look-ups
+# ------------------------------------------------------------------------------
+def icp_at(block, code):
+    """Icp at a pump code, linear between measured codes."""
+    codes = block.icp_codes
+    if not codes[0] <= code <= codes[-1]:
+        raise FiguresError(f"pump code {code} lies outside the measured "
+                           f"{codes[0]:g} to {codes[-1]:g}")
+    return float(np.interp(code, codes, block.icp_a))
+
+
+def band_frequency(block, band, code):
+    """Ring frequency at a band and tail code, linear between measured codes."""
+    codes = block.tuning_codes
+    if not 0 <= band < BANDS or not codes[0] <= code <= codes[-1]:
+        raise FiguresError(f"band {band}, code {code} lies outside the measured table")
+    return float(np.interp(code, codes, block.band_hz[band]))
 
 
 def _checked(name, value):

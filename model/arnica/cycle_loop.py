@@ -4,13 +4,14 @@
 """One step per reference period.
 
 The timing error e is the divider edge minus the reference edge (s), so a
-fast ring makes e negative and the BBPD reports early.  The proportional
-path moves the ring by Icp Rp Kvp for the pump pulse width |e|, which over
-one period changes e by -(Icp Rp Kvp / f0) e.  The integral path steps the
-accumulator by -+Ki, the EFM3 and the tail DAC turn it into cells, and the
-RC low-pass (one pole) brings the cell current to the ring.  The BBPD
-resolves after the reference edge, so the logic acts on its decision one
-reference period later.
+fast ring makes e negative and the BBPD reports early. The pump is on for
+|e| and leaves a charge on Rp and its ripple capacitor. That charge moves the
+ring by Icp Rp Kvp e in ring cycles, delivered with the ripple pole's time
+constant, so a share exp(-T / tau) of it reaches the next period. The
+integral path steps the accumulator by -+Ki, the EFM3 and the tail DAC turn it
+into cells, and the RC low-pass (one pole) brings the cell current to the
+ring. The BBPD resolves after the reference edge, so the logic acts on its
+decision one reference period later.
 """
 
 from dataclasses import dataclass
@@ -23,6 +24,7 @@ from .efm import Split
 FRACTION_BITS = 11
 CODE_MIN = 3
 CODE_MAX = 27
+PRESET_CODE = 15
 
 
 @dataclass(frozen=True)
@@ -32,8 +34,10 @@ class LoopParameters:
     proportional_hz: float = 2 * np.pi * 3.3e6 * 32
     cell_step_hz: float = 6e6
     rc_pole_hz: float = 1.5e6
-    split: Split = Split(1, 1, 9)
+    split: Split = Split(1, 2, 8)
     dither_mode: int = efm.DITHER_ZEROTH
+    ripple_pole_hz: float = np.inf
+    bbpd_offset_s: float = 0.0
 
     @property
     def carrier_hz(self):
@@ -46,24 +50,34 @@ class LoopRun:
     frequency_error: np.ndarray   # fractional, mean over each period
     word: np.ndarray              # accumulator word
     code: np.ndarray              # DAC code after the EFM3
+    early: np.ndarray = None      # BBPD decision at each reference edge
 
 
 def simulate(parameters, cycles, ki, initial_error_s=0.0,
-             ring_offset_hz=0.0, preset_word=15 << FRACTION_BITS):
-    """Run the loop; ring_offset_hz is the ring's error at the preset code."""
+             ring_offset_hz=0.0, preset_word=PRESET_CODE << FRACTION_BITS,
+             quantised=True):
+    """Run the loop; ring_offset_hz is the ring's error at the preset code.
+
+    ring_offset_hz may be one value or one value a cycle (a drift). Without
+    quantised, the DAC takes the word itself and no EFM3, which leaves the
+    bang-bang limit cycle alone.
+    """
     if cycles < 1 or ki < 0:
         raise ValueError("cycles must be positive and ki non-negative")
     p = parameters
     period = 1 / p.reference_hz
     proportional_gain = p.proportional_hz / p.carrier_hz
     alpha = 1 - np.exp(-2 * np.pi * p.rc_pole_hz * period)
+    ripple_hold = np.exp(-2 * np.pi * p.ripple_pole_hz * period)
     centre_code = preset_word >> FRACTION_BITS
     word_min = CODE_MIN << FRACTION_BITS
     word_max = ((CODE_MAX + 1) << FRACTION_BITS) - 1
+    offsets = np.broadcast_to(np.asarray(ring_offset_hz, dtype=float), (cycles,))
 
     error = initial_error_s
     word = preset_word
     early = False
+    pending = 0.0
     filtered_hz = p.cell_step_hz * (preset_word / 2**FRACTION_BITS - centre_code)
     modulator = _StreamingEfm(p.split, p.dither_mode)
 
@@ -71,20 +85,31 @@ def simulate(parameters, cycles, ki, initial_error_s=0.0,
     frequency = np.empty(cycles)
     words = np.empty(cycles, dtype=np.int64)
     codes = np.empty(cycles, dtype=np.int64)
+    decisions = np.empty(cycles, dtype=bool)
     for n in range(cycles):
         timing[n] = error
         words[n] = word
-        code = (word >> FRACTION_BITS) + modulator.step(word & 0x7FF)
-        codes[n] = code
+        if quantised:
+            code = (word >> FRACTION_BITS) + modulator.step(word & 0x7FF)
+        else:
+            code = word / 2**FRACTION_BITS
+        codes[n] = np.floor(code)
         dac_hz = p.cell_step_hz * (code - centre_code)
         filtered_hz += alpha * (dac_hz - filtered_hz)
-        integral = (filtered_hz + ring_offset_hz) / p.carrier_hz
-        step = -proportional_gain * error - integral * period
+        integral = (filtered_hz + offsets[n]) / p.carrier_hz
+
+        # pump charge of this edge plus what the ripple pole still holds
+        pending += proportional_gain * error
+        delivered = pending * (1 - ripple_hold)
+        pending -= delivered
+
+        step = -delivered - integral * period
         frequency[n] = -step / period
         word = min(max(word - ki if early else word + ki, word_min), word_max)
-        early = error < 0
+        early = error < p.bbpd_offset_s
+        decisions[n] = early
         error += step
-    return LoopRun(timing, frequency, words, codes)
+    return LoopRun(timing, frequency, words, codes, decisions)
 
 
 class _StreamingEfm:
@@ -118,6 +143,9 @@ class _StreamingEfm:
         return carry
 
 
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
 def moving_average(values, length):
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or values.size < length or length < 1:
@@ -134,7 +162,7 @@ def limit_cycle_ppm(run, settle, window=20):
     return 1e6 * np.max(np.abs(averaged))
 
 
-def lock_time(run, period, limit_ppm=50.0, window=20):
+def lock_time(run, period, limit_ppm=50.0, window=10):
     """Time after which the window-averaged error stays within limit_ppm."""
     averaged = 1e6 * np.abs(moving_average(run.frequency_error, window))
     outside = np.flatnonzero(averaged > limit_ppm)
@@ -143,3 +171,18 @@ def lock_time(run, period, limit_ppm=50.0, window=20):
     if outside[-1] == averaged.size - 1:
         return np.inf
     return (outside[-1] + window) * period
+
+
+def phase_lock_time(run, period, limit_s=25e-12, window=20):
+    """End of the first window that holds both BBPD decisions once every
+    later window's mean timing error stays within limit_s."""
+    if run.early is None:
+        raise ValueError("the run holds no BBPD decisions")
+    mean = moving_average(run.timing_error, window)
+    early = moving_average(run.early.astype(float), window)
+    outside = np.flatnonzero(np.abs(mean) > limit_s)
+    start = 0 if outside.size == 0 else outside[-1] + 1
+    both = np.flatnonzero((early[start:] > 0) & (early[start:] < 1))
+    if both.size == 0:
+        return np.inf
+    return (start + both[0] + window) * period

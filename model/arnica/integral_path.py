@@ -35,7 +35,7 @@ def words(early, ki, preset_word=15 << FRACTION_BITS):
     return np.array(sequence, dtype=np.int64)
 
 
-def codes(early, ki, split=Split(1, 1, 9), dither_mode=efm.DITHER_ZEROTH,
+def codes(early, ki, split=Split(1, 2, 8), dither_mode=efm.DITHER_ZEROTH,
           preset_word=15 << FRACTION_BITS):
     """DAC code held after each reference edge 1..K."""
     held = words(early, ki, preset_word)[:-1]

@@ -18,7 +18,7 @@ the closed loop high-passes the phase:
 in rad^2/Hz, integrated over both signs of f from f_low to f_high.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from itertools import product
 
 import numpy as np

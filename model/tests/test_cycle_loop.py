@@ -8,7 +8,7 @@ from arnica import efm
 
 from arnica.cycle_loop import (
     LoopParameters, LoopRun, limit_cycle_ppm, lock_time, moving_average,
-    simulate)
+    phase_lock_time, simulate)
 
 PARAMETERS = LoopParameters()
 PERIOD = 1 / PARAMETERS.reference_hz
@@ -40,7 +40,7 @@ def test_gain_of_16_nears_the_50_ppm_window(runs):
 
 
 def test_tracking_gain_locks_within_5_us(runs):
-    assert lock_time(runs[TRACKING_KI], PERIOD) < 5e-6
+    assert lock_time(runs[TRACKING_KI], PERIOD, window=20) < 5e-6
 
 
 def test_early_steps_the_word_down():
@@ -76,8 +76,10 @@ def synthetic(frequency_error):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_lock_time_of_a_step(sign):
     error = np.where(np.arange(1000) < 500, sign * 100e-6, 0.0)
-    # the 20-cycle mean stays above 50 ppm while 11 of its samples are 100 ppm
-    assert lock_time(synthetic(error), PERIOD) == pytest.approx(509 * PERIOD)
+    # the 10-cycle mean stays above 50 ppm while 6 of its samples are 100 ppm
+    assert lock_time(synthetic(error), PERIOD) == pytest.approx(504 * PERIOD)
+    assert lock_time(synthetic(error), PERIOD, window=20) == pytest.approx(
+        509 * PERIOD)
 
 
 def test_lock_time_never_reached():
@@ -95,3 +97,80 @@ def test_limit_cycle_picks_the_larger_excursion_either_order():
 def test_short_or_garbled_input_fails(bad):
     with pytest.raises(ValueError):
         moving_average(bad, 20)
+
+
+def phase_run(timing, early):
+    timing = np.asarray(timing, dtype=float)
+    empty = np.zeros(timing.size)
+    return LoopRun(timing, empty, empty.astype(int), empty.astype(int),
+                   np.asarray(early, dtype=bool))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_phase_lock_after_the_error_settles(sign):
+    # 110 ps for 300 cycles, then none, with alternating decisions
+    timing = np.where(np.arange(600) < 300, sign * 110e-12, 0.0)
+    early = np.arange(600) % 2 == 0
+    # the 20-cycle mean is within 25 ps once at most 4 samples are 100 ps
+    assert phase_lock_time(phase_run(timing, early), PERIOD) == pytest.approx(
+        (296 + 20) * PERIOD)
+
+
+def test_phase_lock_needs_both_decisions():
+    timing = np.zeros(200)
+    early = np.arange(200) >= 150
+    # only windows reaching past cycle 150 hold an early decision
+    assert phase_lock_time(phase_run(timing, early), PERIOD) == pytest.approx(
+        151 * PERIOD)
+    assert phase_lock_time(phase_run(timing, np.zeros(200)), PERIOD) == np.inf
+
+
+def test_phase_lock_of_a_run_without_decisions_fails():
+    with pytest.raises(ValueError):
+        phase_lock_time(synthetic(np.zeros(40)), PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# Proportional path and ripple pole
+# ------------------------------------------------------------------------------
+def test_proportional_step_is_its_gain_times_the_error():
+    # one period moves the error by Icp Rp Kvp / f0 of itself
+    run = simulate(PARAMETERS, 2, ki=0, initial_error_s=100e-12, quantised=False)
+    gain = PARAMETERS.proportional_hz / PARAMETERS.carrier_hz
+    assert run.timing_error[1] == pytest.approx(100e-12 * (1 - gain), rel=1e-9)
+
+
+def test_ripple_pole_delays_but_keeps_the_charge():
+    slow = LoopParameters(ripple_pole_hz=38.7e6, proportional_hz=1.0)
+    run = simulate(slow, 40, ki=0, initial_error_s=100e-12, quantised=False)
+    share = 1 - np.exp(-2 * np.pi * 38.7e6 / 100e6)
+    moved = run.timing_error[0] - run.timing_error[1]
+    assert moved == pytest.approx(100e-12 / slow.carrier_hz * share, rel=1e-6)
+    # a tiny gain leaves the error almost unchanged, so the whole charge
+    # arrives over the following periods
+    total = run.timing_error[0] - run.timing_error[-1]
+    assert total == pytest.approx(100e-12 / slow.carrier_hz, rel=1e-6)
+
+
+def test_ring_offset_per_cycle_drifts_the_error():
+    offset = np.full(10, 3.2e3)  # 1 ppm fast
+    run = simulate(PARAMETERS, 10, ki=0, ring_offset_hz=offset, quantised=False,
+                   initial_error_s=0.0)
+    assert run.frequency_error[0] == pytest.approx(1e-6, rel=1e-9)
+
+
+def test_bbpd_offset_moves_the_settled_error():
+    shifted = LoopParameters(bbpd_offset_s=10e-12)
+    run = simulate(shifted, 20000, ki=TRACKING_KI, ring_offset_hz=20e6)
+    assert run.timing_error[-2000:].mean() == pytest.approx(10e-12, abs=2e-12)
+
+
+def test_cycle_and_linear_loops_share_the_crossover():
+    # the error decays by (1 - g) a period, with g = wu T of the linear loop
+    from arnica.linear_loop import Loop, unity_gain
+    run = simulate(PARAMETERS, 30, ki=0, initial_error_s=100e-12, quantised=False)
+    decay = np.log(run.timing_error[20] / run.timing_error[0]) / 20
+    linear = Loop(PARAMETERS.reference_hz, PARAMETERS.divide,
+                  PARAMETERS.proportional_hz, sampling=False)
+    wu_period = 2 * np.pi * unity_gain(linear) / PARAMETERS.reference_hz
+    assert 1 - np.exp(decay) == pytest.approx(wu_period, rel=1e-3)

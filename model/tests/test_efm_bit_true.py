@@ -13,7 +13,7 @@ from arnica.efm import Split
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
-CHOSEN = Split(1, 1, 9)
+CHOSEN = Split(1, 2, 8)
 
 
 def read_stimulus(name):
@@ -65,7 +65,8 @@ def test_chosen_split_matches_icarus(tmp_path, case, mode):
     assert y.min() >= -3 and y.max() <= 4
 
 
-@pytest.mark.parametrize("split", [Split(4, 4, 3), Split(3, 3, 5), Split(2, 5, 4)])
+@pytest.mark.parametrize("split", [Split(1, 1, 9), Split(4, 4, 3), Split(3, 3, 5),
+                                   Split(2, 5, 4)])
 def test_other_splits_match_icarus(tmp_path, split):
     words = read_stimulus("logic_efm_walk")
     _, y = record_icarus(tmp_path, split, words, efm.DITHER_ZEROTH)

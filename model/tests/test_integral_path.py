@@ -119,7 +119,7 @@ def test_d_cosim_drives_lines_like_the_model(tmp_path):
     need("iverilog", "ngspice")
     early = read_early("logic_integral_walk")[:60]
     image = tmp_path / "loop_cosim.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), *RTL],
+    subprocess.run(["iverilog", "-g2012", "-s", "loop_cosim", "-o", str(image), *RTL],
                    check=True, capture_output=True, text=True)
 
     # early changes 2 ns after each falling edge, well clear of the rising one

@@ -12,10 +12,12 @@ from arnica.masking import (
     stage_jitter, stage_phase_variance, stage_weights)
 
 PATH = PhasePath()
+# the linear shapes alone; the bit-true sweep in test_quantization.py moves
+# the choice to 1-2-8
 CHOSEN = Split(1, 1, 9)
 
 
-def test_chosen_split_is_the_rtl_default():
+def test_linear_shapes_choose_1_1_9():
     assert choose_split(11, PATH) == CHOSEN
 
 

@@ -81,6 +81,48 @@ def test_first_order_error_stays_under_its_shape(nested_7_7_6):
         assert 0.3 < band_ratio(f, psd, model, low, high) < 1.25
 
 
+def test_first_order_deficit_is_the_model_not_the_convention(nested_7_7_6):
+    """The half of (11) comes from a residue that is uniform but not white.
+
+    A one- or two-sided slip would scale (11), (12) and (13) alike and for
+    every input, while (12) and (13) match here within 25%. The residue of the
+    6-bit stage holds exactly the uniform variance 64^2/12 of (9), yet its
+    density at low frequency is about half of that variance: the constant
+    slice (25 + dither) walks the residue round its range, which moves power
+    from low frequency into tones near 25.5/64 of fs. A white slice input
+    restores (11).
+    """
+    split, _, shaped = nested_7_7_6
+    weight = 2.0 ** -split.width
+    residue = -np.cumsum(shaped[1]) / weight
+    assert np.var(residue) == pytest.approx((64**2 - 1) / 12, rel=0.02)
+    f, psd = periodogram(residue - residue.mean())
+    low = (f >= 2.0**-13) & (f < 2.0**-10)
+    assert 0.35 < np.mean(psd[low]) / np.var(residue) < 0.75
+
+    points = 1 << 18
+    slice_input = np.random.default_rng(8).integers(0, 64, points)
+    words = (104857 & ~63) + slice_input
+    _, white = efm.run(words, split, efm.DITHER_ZEROTH, stage_errors=True)
+    f, psd = periodogram(white[1], points=points)
+    model = shaped_noise(f, 1, dict(stage_weights(split))[1])
+    for low_f, high_f in OCTAVES[4:9]:
+        assert band_ratio(f, psd, model, low_f, high_f) == pytest.approx(1.0, abs=0.2)
+
+
+def test_first_order_deficit_depends_on_the_input():
+    # a convention would be one fixed factor; the idle walk is not
+    points = 1 << 18
+    ratios = []
+    for slice_value in (13, 25):
+        words = np.full(points, (104857 & ~63) + slice_value)
+        _, shaped = efm.run(words, Split(7, 7, 6), efm.DITHER_ZEROTH, stage_errors=True)
+        f, psd = periodogram(shaped[1], points=points)
+        model = shaped_noise(f, 1, dict(stage_weights(Split(7, 7, 6)))[1])
+        ratios.append(band_ratio(f, psd, model, 2.0**-10, 2.0**-9))
+    assert ratios[0] < 0.2 and 0.35 < ratios[1] < 0.75
+
+
 def test_output_floor_is_dither_plus_third_order(nested_7_7_6):
     # A 1-bit dither has variance 1/4 LSB^2, three times the 1/12 of the
     # uniform floor in the paper's (14).

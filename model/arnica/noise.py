@@ -1,0 +1,158 @@
+# ==============================================================================
+# noise.py           phase noise and jitter by source
+# ==============================================================================
+"""Output phase noise of each source through its own transfer.
+
+These are estimates from simulated sensitivities and device noise: the ring's
+impulse sensitivity function and the .noise densities that the block
+characterisation measures at the corner. Every density here is one-sided, and
+every phase is in radians at the carrier f0 = N fref.
+
+Ring devices (Hajimiri and Lee), for each of the eight ring nodes:
+
+    S_phi = Gamma_rms^2 S_white / (q_max^2 w^2)         thermal
+    S_phi = Gamma_dc^2 (S_i - S_white) / (q_max^2 w^2)  flicker, upconverted
+
+with S_white the node density at the top of the noise grid. The tail current
+noise is frequency noise at the full carrier, S_f = f0^2 (i_n / I)^2. The pump
+is on only for the PFD's reset pulse and the BBPD offset, so its density is
+weighted by that share of the period, and it meets Rp with its ripple pole, as
+does the resistor's own 4kT/Rp. Ring, tail and pump noise reach the output
+through 1 / (1 + L), the reference path's edge jitter through L / (1 + L).
+"""
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+from .blocks import BlockFigures
+
+RING_NODES = 8                  # four differential stages
+BOLTZMANN  = 1.380649e-23
+BAND       = (10e3, 50e6)
+
+
+def density(block: BlockFigures, name, f):
+    """Log-log interpolation of a measured density, held flat past its ends."""
+    grid = np.log(np.asarray(block.noise_hz))
+    values = np.log(np.asarray(getattr(block, name)))
+    return np.exp(np.interp(np.log(np.asarray(f, dtype=float)), grid, values))
+
+
+# ------------------------------------------------------------------------------
+# Free-running phase noise of the ring and its inputs, rad^2/Hz
+# ------------------------------------------------------------------------------
+def ring_thermal(block, f):
+    white = block.ring_node_noise_a2_hz[-1]
+    omega = 2 * np.pi * np.asarray(f, dtype=float)
+    return RING_NODES * block.ring_isf_rms**2 * white / (
+        block.ring_qmax_c**2 * omega**2)
+
+
+def ring_flicker(block, f):
+    white = block.ring_node_noise_a2_hz[-1]
+    excess = np.maximum(density(block, "ring_node_noise_a2_hz", f) - white, 0.0)
+    omega = 2 * np.pi * np.asarray(f, dtype=float)
+    return RING_NODES * block.ring_isf_dc**2 * excess / (
+        block.ring_qmax_c**2 * omega**2)
+
+
+def tail(block, f, carrier_hz):
+    f = np.asarray(f, dtype=float)
+    return carrier_hz**2 * density(block, "tail_noise_rel_hz", f) / f**2
+
+
+def _vp_to_phase(block, f):
+    f = np.asarray(f, dtype=float)
+    ripple = 1 / (1 + (f / block.ripple_pole_hz) ** 2)
+    return (block.kvp_hz_per_v * block.rp_ohm) ** 2 * ripple / f**2
+
+
+def pump_on_share(block, bbpd_offset_s):
+    return (block.pfd_reset_s + abs(bbpd_offset_s)) * block.reference_hz
+
+
+def pump(block, f, bbpd_offset_s=0.0):
+    share = pump_on_share(block, bbpd_offset_s)
+    return share * density(block, "cp_noise_a2_hz", f) * _vp_to_phase(block, f)
+
+
+def resistor(block, f):
+    kelvin = block.temperature_c + 273.15
+    return 4 * BOLTZMANN * kelvin / block.rp_ohm * _vp_to_phase(block, f)
+
+
+def reference(block, f, carrier_hz):
+    """Reference path edge jitter as phase at the carrier, before the loop."""
+    return (2 * np.pi * carrier_hz) ** 2 * density(block, "ref_jitter_s2_hz", f)
+
+
+def bbpd_decisions(loop, f):
+    """Phase noise of the BBPD's decision error, before the loop's 1 / (1 + L).
+
+    A sign detector with Gaussian input gives Kbb e plus an uncorrelated
+    white error of variance 1 - 2 / pi a decision. The accumulator integrates
+    it and the DAC and RC pole bring it to the ring.
+    """
+    f = np.asarray(f, dtype=float)
+    white = 2 * (1 - 2 / np.pi) / loop.reference_hz
+    step = loop.ki / 2**11 * loop.cell_step_hz * loop.reference_hz
+    rc = 1 / (1 + (f / loop.rc_pole_hz) ** 2)
+    frequency = step**2 * white * rc / (2 * np.pi * f) ** 2
+    return frequency / f**2
+
+
+# ------------------------------------------------------------------------------
+# Output phase noise and jitter
+# ------------------------------------------------------------------------------
+@dataclass
+class Spectrum:
+    name: str
+    f: np.ndarray
+    output: np.ndarray        # rad^2/Hz at the output, one-sided
+
+    def jitter(self, carrier_hz, band=BAND):
+        return integrated_jitter(self.f, self.output, carrier_hz, band)
+
+
+def integrated_jitter(f, output, carrier_hz, band=BAND):
+    """Rms jitter (s) of a one-sided phase density over the band."""
+    f = np.asarray(f, dtype=float)
+    inside = (f >= band[0]) & (f <= band[1])
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("fewer than two frequencies inside the band")
+    variance = trapezoid(np.asarray(output)[inside], f[inside])
+    return float(np.sqrt(variance) / (2 * np.pi * carrier_hz))
+
+
+def output_spectra(block, loop, f, bbpd_offset_s=0.0):
+    """Output phase density of every analog source, keyed by name."""
+    carrier = loop.carrier_hz
+    error = np.abs(loop.error(f)) ** 2
+    closed = np.abs(loop.closed_loop(f)) ** 2
+    free = {
+        "ring_thermal": ring_thermal(block, f),
+        "ring_flicker": ring_flicker(block, f),
+        "tail": tail(block, f, carrier),
+        "pump": pump(block, f, bbpd_offset_s),
+        "rp": resistor(block, f),
+        "bbpd": bbpd_decisions(loop, f) if loop.bbpd_gain > 0 else 0 * f,
+    }
+    spectra = {name: Spectrum(name, f, value * error) for name, value in free.items()}
+    spectra["reference"] = Spectrum("reference", f, reference(block, f, carrier) * closed)
+    return spectra
+
+
+def detector_sigma(block, loop, f, bbpd_offset_s=0.0):
+    """Rms timing error (s) at the detectors from the analog sources.
+
+    The ring's own noise and the reference both reach the detector through
+    1 / (1 + L), over the whole band up to half the reference rate.
+    """
+    carrier = loop.carrier_hz
+    error = np.abs(loop.error(f)) ** 2
+    total = (ring_thermal(block, f) + ring_flicker(block, f) + tail(block, f, carrier)
+             + pump(block, f, bbpd_offset_s) + resistor(block, f)
+             + reference(block, f, carrier)) * error
+    return integrated_jitter(f, total, carrier, (BAND[0], loop.reference_hz / 2))

@@ -1,0 +1,327 @@
+// ==============================================================================
+// seq.sv             start-up sequencer, closure, lock and failure status
+// ==============================================================================
+`timescale 1ns/1ps
+
+module seq #(
+  // the filtered ring reference needs 157 us to settle to 0.1% at ss
+  parameter int BIAS_WAIT    = 16000,
+  parameter int CLOSE_LIMIT  = 32,
+  parameter int GEAR_CYCLES  = 2048
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  // settings
+  input  logic        restart,
+  input  logic        band_from_preset,
+  input  logic        icp_from_override,
+  input  logic [4:0]  band_preset,
+  input  logic [4:0]  icp_override,
+  input  logic [4:0]  tail_preset,
+  input  logic [7:0]  ki,
+  input  logic [2:0]  gear_shift,
+  input  logic [15:0] word,
+
+  // band search
+  output logic        search_go,
+  input  logic        search_done,
+  input  logic        search_failed,
+  input  logic [4:0]  search_band,
+
+  // trim
+  output logic        trim_go,
+  input  logic        trim_done,
+  input  logic        trim_failed,
+  input  logic        trim_force_up,
+  input  logic        trim_force_dn,
+  input  logic [4:0]  trim_icp_code,
+
+  // BBPD calibration
+  output logic        cal_go,
+  output logic        cal_abort,
+  input  logic        cal_done,
+  input  logic        cal_failed,
+  input  logic        cal_active,
+  input  logic [4:0]  cal_icp_code,
+  input  logic [3:0]  cal_bbpd_code,
+
+  // lock detection and re-centring
+  output logic        lockdet_enable,
+  input  logic        lockdet_locked,
+  input  logic        lockdet_window_done,
+  input  logic        lockdet_loss,
+  input  logic [1:0]  lockdet_cause,
+  input  logic        count_timeout,
+  output logic        recentre_enable,
+  input  logic        recentre_request,
+  input  logic        recentre_up,
+  input  logic        recentre_blocked,
+
+  // integral path
+  output logic        acc_enable,
+  output logic        acc_load,
+  output logic [15:0] acc_load_word,
+  output logic [7:0]  acc_ki,
+
+  // analog controls and flags
+  output logic [4:0]  band_held,
+  output logic [4:0]  icp_held,
+  output logic [4:0]  band,
+  output logic [4:0]  icp_code,
+  output logic [3:0]  bbpd_code,
+  output logic        force_up,
+  output logic        force_dn,
+  output logic        lock,
+  output logic        lol,
+  output logic [3:0]  state,
+  output logic [3:0]  status_code,
+  output logic [1:0]  count_owner
+);
+
+  // ---------------------------------------------------------------------------
+  // States and status codes
+  // ---------------------------------------------------------------------------
+  localparam logic [3:0] BIAS      = 4'd0;
+  localparam logic [3:0] SEARCH    = 4'd1;
+  localparam logic [3:0] TRIM      = 4'd2;
+  localparam logic [3:0] CLOSE     = 4'd3;
+  localparam logic [3:0] CALIBRATE = 4'd4;
+  localparam logic [3:0] LOCKED    = 4'd5;
+  localparam logic [3:0] RECENTRE  = 4'd6;
+  localparam logic [3:0] FAILED    = 4'd7;
+
+  localparam logic [3:0] STATUS_BUSY          = 4'd0;
+  localparam logic [3:0] STATUS_LOCKED        = 4'd1;
+  localparam logic [3:0] STATUS_NO_COUNT      = 4'd2;
+  localparam logic [3:0] STATUS_TRIM          = 4'd3;
+  localparam logic [3:0] STATUS_RANGE         = 4'd4;
+  localparam logic [3:0] STATUS_NO_LOCK       = 4'd5;
+  localparam logic [3:0] STATUS_LOST_LIMIT    = 4'd6;
+  localparam logic [3:0] STATUS_LOST_WINDOW   = 4'd7;
+  localparam logic [3:0] STATUS_LOST_COUNT    = 4'd8;
+  localparam logic [3:0] STATUS_BBPD_RANGE    = 4'd9;
+
+  // count_owner: which block starts the shared counter
+  localparam logic [1:0] OWNER_SEARCH  = 2'd1;
+  localparam logic [1:0] OWNER_TRIM    = 2'd2;
+  localparam logic [1:0] OWNER_LOCKDET = 2'd3;
+
+  logic [13:0] timer;
+  logic [5:0]  windows;
+  logic [15:0] word_mark;
+  logic        settled;
+  logic        calibrated;
+  logic [8:0]  geared;
+
+  // ---------------------------------------------------------------------------
+  // Controls from the state
+  // ---------------------------------------------------------------------------
+  assign lockdet_enable  = (state == CLOSE) || (state == CALIBRATE) || (state == LOCKED);
+  assign recentre_enable = lockdet_enable;
+  assign acc_enable      = lockdet_enable || (state == RECENTRE);
+  assign acc_load_word   = {tail_preset, 11'd0};
+  assign geared          = {1'b0, ki} << gear_shift;
+  assign acc_ki          = (state == RECENTRE) ? ((geared > 9'd255) ? 8'd255 : geared[7:0]) : ki;
+  // The proportional path alone holds the count while the accumulator still
+  // ramps, so closure also waits for a window in which the word moved by
+  // less than half a cell.
+  assign settled = (word > word_mark) ? (word - word_mark < 16'd1024)
+                                      : (word_mark - word < 16'd1024);
+  assign cal_abort       = (state == CALIBRATE) && (lockdet_loss || recentre_request);
+
+  always_comb
+    case (state)
+      SEARCH:                  count_owner = OWNER_SEARCH;
+      TRIM:                    count_owner = OWNER_TRIM;
+      CLOSE, CALIBRATE, LOCKED: count_owner = OWNER_LOCKDET;
+      default:                 count_owner = 2'd0;
+    endcase
+
+  // ---------------------------------------------------------------------------
+  // Analog controls, registered
+  // ---------------------------------------------------------------------------
+  // Both forces high turn both pump outputs off in the PFD (each force
+  // blocks the other side), so vp rests at Vcm while the loop is open.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      band      <= 5'd16;
+      icp_code  <= 5'd15;
+      bbpd_code <= 4'd8;
+      force_up  <= 1'b1;
+      force_dn  <= 1'b1;
+      lock      <= 1'b0;
+    end else begin
+      band      <= (state == SEARCH && !band_from_preset) ? search_band : band_held;
+      icp_code  <= (state == TRIM) ? trim_icp_code
+                 : cal_active      ? cal_icp_code
+                 :                   icp_held;
+      bbpd_code <= cal_bbpd_code;
+      force_up  <= (state == TRIM) ? trim_force_up
+                 : (state == BIAS || state == SEARCH || state == FAILED);
+      force_dn  <= (state == TRIM) ? trim_force_dn
+                 : (state == BIAS || state == SEARCH || state == FAILED);
+      lock      <= (state == LOCKED);
+    end
+
+  // ---------------------------------------------------------------------------
+  // Sequence
+  // ---------------------------------------------------------------------------
+  task automatic fail(input logic [3:0] code);
+    status_code <= code;
+    lol         <= 1'b1;
+    state       <= FAILED;
+  endtask
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state       <= BIAS;
+      status_code <= STATUS_BUSY;
+      lol         <= 1'b0;
+      timer       <= '0;
+      windows     <= '0;
+      word_mark   <= '0;
+      band_held   <= 5'd16;
+      icp_held    <= 5'd15;
+      calibrated  <= 1'b0;
+      search_go   <= 1'b0;
+      trim_go     <= 1'b0;
+      cal_go      <= 1'b0;
+      acc_load    <= 1'b0;
+    end else begin
+      search_go <= 1'b0;
+      trim_go   <= 1'b0;
+      cal_go    <= 1'b0;
+      acc_load  <= 1'b0;
+
+      if (restart && state != BIAS) begin
+        status_code <= STATUS_BUSY;
+        lol         <= 1'b0;
+        calibrated  <= 1'b0;
+        acc_load    <= 1'b1;
+        search_go   <= !band_from_preset;
+        band_held   <= band_from_preset ? band_preset : band_held;
+        state       <= SEARCH;
+      end else
+        case (state)
+          BIAS: begin
+            timer <= timer + 14'd1;
+            if (timer == 14'(BIAS_WAIT - 1)) begin
+              acc_load  <= 1'b1;
+              search_go <= !band_from_preset;
+              band_held <= band_from_preset ? band_preset : band_held;
+              state     <= SEARCH;
+            end
+          end
+
+          // open loop: band, then pump gain
+          SEARCH:
+            if (band_from_preset || search_done) begin
+              if (!band_from_preset && search_failed)
+                fail(STATUS_NO_COUNT);
+              else begin
+                if (!band_from_preset)
+                  band_held <= search_band;
+                trim_go <= !icp_from_override;
+                icp_held <= icp_from_override ? icp_override : icp_held;
+                state    <= TRIM;
+              end
+            end
+          TRIM:
+            if (icp_from_override || trim_done) begin
+              if (!icp_from_override && trim_failed)
+                fail(count_timeout ? STATUS_NO_COUNT : STATUS_TRIM);
+              else begin
+                if (!icp_from_override)
+                  icp_held <= trim_icp_code;
+                windows   <= '0;
+                word_mark <= word;
+                state     <= CLOSE;
+              end
+            end
+
+          // closed loop until the count holds
+          CLOSE:
+            if (recentre_blocked)
+              fail(STATUS_RANGE);
+            else if (recentre_request) begin
+              band_held <= recentre_up ? band_held + 5'd1 : band_held - 5'd1;
+              acc_load  <= 1'b1;
+              timer     <= '0;
+              state     <= RECENTRE;
+            end else if (lockdet_window_done && count_timeout)
+              fail(STATUS_NO_COUNT);
+            else if (lockdet_window_done && lockdet_locked && settled) begin
+              cal_go <= !calibrated;
+              state  <= calibrated ? LOCKED : CALIBRATE;
+              if (calibrated) begin
+                status_code <= STATUS_LOCKED;
+                lol         <= 1'b0;
+              end
+            end else if (lockdet_window_done) begin
+              word_mark <= word;
+              windows   <= windows + 6'd1;
+              if (windows == 6'(CLOSE_LIMIT - 1))
+                fail(STATUS_NO_LOCK);
+            end
+
+          CALIBRATE:
+            if (lockdet_loss)
+              lost(lockdet_cause);
+            else if (recentre_blocked)
+              fail(STATUS_RANGE);
+            else if (recentre_request) begin
+              band_held <= recentre_up ? band_held + 5'd1 : band_held - 5'd1;
+              acc_load  <= 1'b1;
+              timer     <= '0;
+              state     <= RECENTRE;
+            end else if (cal_done && cal_failed)
+              fail(STATUS_BBPD_RANGE);
+            else if (cal_done) begin
+              calibrated  <= 1'b1;
+              status_code <= STATUS_LOCKED;
+              lol         <= 1'b0;
+              state       <= LOCKED;
+            end
+
+          LOCKED:
+            if (lockdet_loss)
+              lost(lockdet_cause);
+            else if (recentre_blocked)
+              fail(STATUS_RANGE);
+            else if (recentre_request) begin
+              band_held <= recentre_up ? band_held + 5'd1 : band_held - 5'd1;
+              acc_load  <= 1'b1;
+              timer     <= '0;
+              state     <= RECENTRE;
+            end
+
+          // larger gear for one step of the band
+          RECENTRE: begin
+            timer <= timer + 14'd1;
+            if (timer == 14'(GEAR_CYCLES - 1)) begin
+              windows   <= '0;
+              word_mark <= word;
+              state     <= CLOSE;
+            end
+          end
+
+          default: ;
+        endcase
+    end
+
+  // Loss of lock re-acquires from the band search and keeps lol until the
+  // next lock.
+  task automatic lost(input logic [1:0] cause);
+    case (cause)
+      2'd1:    status_code <= STATUS_LOST_LIMIT;
+      2'd2:    status_code <= STATUS_LOST_WINDOW;
+      default: status_code <= STATUS_LOST_COUNT;
+    endcase
+    lol       <= 1'b1;
+    acc_load  <= 1'b1;
+    search_go <= !band_from_preset;
+    state     <= SEARCH;
+  endtask
+
+endmodule

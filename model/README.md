@@ -2,50 +2,182 @@
 
 ## 1. Design
 
-The integral path steps a 16-bit accumulator by Ki once a reference cycle,
-down when the BBPD reports early and up otherwise. The whole word saturates so
-that its top five bits stay in 3 to 27. Its low 11 bits drive a nested
-bus-split 1-2-3 EFM3, and the sum of the top bits and the EFM3 output (-3 to
-+4) is decoded to the 31 unary tail lines, registered on the reference. The
-package arnica holds the same arithmetic bit for bit, the published design
-equations, the error-masking choice of the word split and a cycle-based loop.
+The package arnica models the hybrid loop from one block characterisation.
+Every block parameter comes from the characterisation file that the model
+bench writes at its corner (BlockFigures in blocks.py), and none is typed in.
+The package holds the integral path bit for bit (accumulator, nested bus-split
+EFM3, thermometer lines), the published design equations of the EFM3, the
+logic's proportional-gain trim on quantised counts, a linear phase-domain
+loop, a cycle-based loop with the BBPD, accumulator and EFM3 in it, and the
+output phase noise by source. Jitter and phase noise are estimates from
+simulated sensitivities (the ring's ISF) and device noise (.noise at the
+corner), not measurements.
 
-The defaults of the first closed loop are listed below.
+`python3 -m arnica.report characterisation.json` prints every figure as a
+`name = value` line, and `arnica.report.model_figures(block)` returns the same
+list. It takes about 50 CPU seconds. A missing, garbled or incomplete file
+fails with a message and a non-zero exit. Given a second characterisation of
+the same process at the other temperature extreme, it also prints
+crossing_bw_mhz_28 and crossing_bw_mhz_32, the bandwidth with the pump code
+trimmed at one temperature and the figures of the other, in both orders.
+
+The defaults of the integral path are listed below.
 
 | parameter | value | source |
 |---|---|---|
-| word split (MSB-ISB-LSB) | 1-1-9 | least hardware meeting error masking (section 2) |
-| Ki | 2 LSB | largest gain whose limit cycle stays within 50/3 ppm (section 4) |
+| word split (MSB-ISB-LSB) | 1-2-8 | least hardware masked at the worst fraction (section 5) |
+| Ki | 3 LSB | largest gain whose bang-bang limit cycle stays within 50/3 ppm (section 4) |
 | preset word | code 15, fraction 0 | middle of 3 to 27 |
 | dither | zeroth order, 23-bit LFSR x^23 + x^18 + 1 | |
 
-## 2. Word split
+## 2. Figures
 
-Each stage's error is taken through a zero-order hold, 6 MHz per cell, a
-1.5 MHz RC pole, the ring's 2π/s and a type-II closed-loop high-pass with its
--3 dB point at 4 MHz, and integrated over both sides from 10 kHz to 50 MHz at
-3.2 GHz. The results are shown below.
+The figures below come from the model run on the example characterisation
+(tests/cases/model_characterisation_example.json). That file is a test input
+near the first cut (Kvp 0.6 GHz/V, Rp 4.92 kΩ, ripple pole 38.7 MHz,
+Icp = (code+1)·12.5 µA, 10 MHz per cell, RC pole 1.5 MHz), not a
+measurement, so these are figures of the model and not of the chip. The model
+bench prints the same names at each corner from its own characterisation.
 
-| stage | 1-1-9 | 4-4-3 |
+| figure | value | meaning |
 |---|---|---|
-| first order | 0.140 ps | 0.002 ps |
-| second order | 0.165 ps | 0.021 ps |
-| third order | 0.397 ps | 0.397 ps |
-| total with dither | 0.452 ps | 0.398 ps |
+| bw_mhz | 4.04, 3.96 | closed-loop -3 dB frequency at N = 28 and 32, after the trim |
+| pm_deg | 78.3, 78.4 | phase margin at N = 28 and 32, after the trim |
+| trim_code_28, trim_code_32 | 15, 17 | pump code set by the trim (count differences 211 and 185) |
+| ki_lsb | 3 | tracking gain chosen from the measured cell step |
+| lock_us | 399 | time to hold 50 ppm (10-cycle mean) with the EFM3 bit-true, worst of both channels and five phase errors at closure |
+| lock_settle_us | 0.40 | the same with the DAC taking the accumulator word |
+| lock_noise_ppm | 63 | largest 10-cycle mean frequency error after phase lock |
+| lock_phase_us | 8.6 | time to phase lock (20-cycle mean within 25 ps, both BBPD decisions) |
+| jitter_ps | 5.68 | total over 10 kHz to 50 MHz, worse channel (N = 28), estimate |
+| qjitter_ps | 0.90 | EFM3 quantization alone, worst of 176 fractions and both channels |
+| ramp_held | 1 | phase lock kept through 60 K in 1 ms both ways, codes 12 to 17 |
+| cold_start_us | 317 | power-up to phase lock, with the bias wait of bias_settle_s |
 
-The third-order error dominates the integral from 20 to 50 MHz, so every
-nested split of the 11 bits meets the criterion, and the split of least
-hardware by the estimate (68) of "Hardware Reduction in Digital Delta-Sigma
-Modulators via Bus-Splitting and Error Masking, Part II: Non-Constant Input"
-(Section V.E) is 1-1-9. There is therefore no smaller nested split that
-fails. The same paper's rule for zeroth-order dither, (25) to (27) in Section
-IV.C, gives 4-4-3 for 11 bits. Bit-true stage errors at fractions 1, 683 and
-1900 keep 1-1-9 masked.
+Note that lock_us misses the 5 µs of the specification on this input. The
+loop settles into 50 ppm in 0.4 µs, but the EFM3's quantization alone moves
+the 10-cycle mean frequency by up to 63 ppm at 10 MHz per cell behind a
+1.5 MHz pole, so bursts past 50 ppm recur until the end of the 400 µs run.
+The burst height grows with the cell step.
 
-With 12 MHz per cell and a 2 MHz pole, the limits of the ring budget, the
-total is 1.2 ps, inside the 2 ps row.
+## 3. Loop
 
-## 3. Published figures
+The pump delivers Icp·e each reference period into Rp with its ripple pole,
+and the Gm turns vp into frequency with Kvp. The BBPD is linearised by its
+describing function Kbb = √(2/π)/σe for a Gaussian timing error of rms σe.
+The accumulator steps Ki LSB a cycle, 2^11 LSB make one cell, and the DAC acts
+one cycle later behind the RC pole. With e the divider edge minus the
+reference edge, the open-loop gain is
+
+```
+P(s) = Icp·Rp·Kvp·fref / (1 + s/ωr) · exp(-sT/2)
+I(s) = Ki/2^11 · Δf_cell · Kbb · fref / s / (1 + s/ωrc) · exp(-3sT/2)
+L(s) = (P + I) / (f0·s)
+```
+
+The bandwidth is the highest -3 dB crossing of L/(1 + L) and the margin is
+taken at the highest unity crossing of L. σe is the rms timing error at the
+detector from every analog source through 1/(1 + L) up to 50 MHz, added as
+power to the cycle loop's own rms error in tracking. It sets Kbb, which moves
+the loop, so the two are iterated to agreement. On the example σe is 5.5 to 5.9 ps
+and the integral zero sits near 0.5 MHz.
+
+The trim follows the logic. The pump is forced on at code 3 up and then down,
+so vp sits at Vcm ± Icp(3)·Rp, and the counts are floor(f/N·2000/fref). The
+shared integer formula turns their difference into the pump code, and the
+bandwidth is judged at the Icp measured at that code, linear between the
+measured codes. The band search counts divided cycles, so its target count is
+2000 at both channels.
+
+## 4. Cycle loop and its cases
+
+The cycle loop takes one step a reference period. The pump's charge reaches
+the ring through the ripple pole, so a share exp(-T/τr) of it lands in later
+periods. The BBPD decides against its own zero (the calibrated code with the
+smallest offset from the PFD's zero), and the logic acts on the decision one
+period later. The EFM3 runs bit for bit, and the RC pole filters the cell
+current. Its cases are listed below.
+
+| case | start | judged by |
+|---|---|---|
+| lock | band nearest the target at code 15, preset word, five phase errors from -0.45 to 0.45 of a period | 10-cycle mean within 50 ppm to the end of a 400 µs run; phase lock |
+| tracking gain | locked, word settling at fractions 0.37, 0.5 and 3 LSB | peak 20-cycle mean frequency error with the DAC taking the word |
+| temperature ramp | locked at code 15, ring drifting by drift_ppm_per_k over 60 K in 1 ms, both ways | every 20-cycle mean within 25 ps, word never at a limit |
+| trim at one extreme, judged at the other | two characterisations | bandwidth with the code trimmed at one and the figures of the other |
+| cold start | power-up, ring reference settling with one time constant to 0.1% at bias_settle_s | band and pump code equal to the settled ones, time to phase lock |
+
+The tracking gain is judged with the DAC taking the word, because the EFM3's
+quantization alone holds the 20-cycle mean near 22 to 25 ppm at 10 MHz per
+cell whatever Ki is. The bang-bang limit cycle alone grows by about 4.2 ppm a
+LSB at 10 MHz per cell, so Ki = 3 gives 14.2 ppm and Ki = 4 passes 50/3 ppm.
+
+The ramp is far faster than a die heats, so that the integral path's slew is
+tested. The crossing case needs characterisations at both temperature
+extremes of one process corner, so it runs only when the report is given two
+files (cases.trim_crossing), and it keeps the first file's σe. Without the bias
+wait the cold start lands on band 24 instead of 20 at N = 32, so the wait is
+needed.
+
+## 5. Word split and quantization
+
+The quantization jitter is taken from bit-true runs of 2^16 cycles at a held
+accumulator fraction with the LSB dither on. The output's departure from its
+mean passes through the DAC's hold, the cell step, the RC pole, the ring's
+integration and 1/(1 + L) of the trimmed loop, and is integrated from 10 kHz
+to 50 MHz. The sweep holds an even grid of 64 fractions and the fractions up
+to 64 LSB either side of the zero and the half of each stage's slice, 176 in
+all, and the worst is kept.
+
+A first-order stage with a near-constant input makes idle tones that the LSB
+dither cannot whiten ("Hardware Reduction in Digital Delta-Sigma Modulators
+via Bus-Splitting and Error Masking, Part II: Non-Constant Input", Section
+IV.C). With its 9-bit slice 6 or 7 LSB from zero, the stage carries every 70
+or so cycles, a tone near 1.4 MHz where the path to output phase peaks. The
+linear shapes of (11) to (13) keep 1-1-9 masked, but the bit-true sweep does
+not. The split is therefore chosen again by the masking criterion at the worst
+fraction through both trimmed loops of the example, in order of the hardware
+estimate (68). The results are shown below (N = 28, worst fraction of each
+split).
+
+| split | hardware (68) numerator | 1st order | 2nd order | 3rd order | total | worst ratio of a lower stage to the 3rd | masked |
+|---|---|---|---|---|---|---|---|
+| 1-1-9 | 404 | 0.89 ps | 0.34 ps | 0.74 ps | 1.21 ps | 1.23 (fraction 6) | no |
+| 1-2-8 | 422 | 0.45 ps | 0.26 ps | 0.74 ps | 0.90 ps | 0.61 (fraction 1020) | yes |
+| 1-3-7 | 440 | 0.21 ps | 0.34 ps | 0.74 ps | 0.85 ps | 0.53 | yes |
+
+The split is 1-2-8, and the RTL's parameters must follow it
+(MSB_BITS = 1, ISB_BITS = 2, LSB_BITS = 8). The model bench prints
+split_masked and masking_ratio at each corner, because the choice depends on
+the loop's shape. A lock holds the word within a few Ki of one value, and the
+BBPD's steps are left out of the sweep, so the held fraction is the harder
+case.
+
+## 6. Noise by source
+
+Each source is taken to output phase through its own transfer. The one-sided
+densities of the characterisation are interpolated log-log on its grid and
+held flat past its ends. The sources are listed below.
+
+| source | free-running phase density | to the output |
+|---|---|---|
+| ring, thermal | 8·Γrms²·S_white / (qmax²·ω²), S_white the node density at the top of the grid | 1/(1 + L) |
+| ring, flicker | 8·Γdc²·(S_i - S_white) / (qmax²·ω²) | 1/(1 + L) |
+| tail reference, DAC, Gm, mirrors | f0²·(i_n/I)² / f² | 1/(1 + L) |
+| pump | (pfd_reset_s + BBPD offset)·fref·S_cp·(Kvp·Rp)²·\|Hr\|² / f² | 1/(1 + L) |
+| Rp | 4kT/Rp·(Kvp·Rp)²·\|Hr\|² / f² | 1/(1 + L) |
+| reference, refbuf, PFD | (2π·f0)²·S_t | L/(1 + L) |
+| BBPD decisions | white error of 1 - 2/π a decision, through the accumulator, DAC and RC pole | 1/(1 + L), plus the cycle loop's own limit cycle as power |
+| EFM3 quantization | bit-true, section 5 | 1/(1 + L) |
+
+The jitter of each source is √(∫S df)/(2π·f0) over 10 kHz to 50 MHz, and the
+total adds them as powers. On the example the ring's thermal noise gives
+4.55 ps, the tail 2.94 ps, the BBPD 1.26 ps, the EFM3 0.90 ps, the reference
+0.64 ps, Rp 0.24 ps, the ring's flicker 0.21 ps and the pump 0.18 ps, at
+N = 28. The figure doc/figures/phase_noise_by_source.png is drawn from the
+example by `python3 -m arnica.plots FILE.json OUT.png` (model/arnica/plots.py),
+and the same command draws it from a bench characterisation.
+
+## 7. Published figures
 
 The equations of Sections IV and V give 7-7-6 (zeroth-order dither) and 11-9
 (first-order dither) for a 20-bit word, and ENOB losses of 0.39 (10-6) and
@@ -53,26 +185,20 @@ The equations of Sections IV and V give 7-7-6 (zeroth-order dither) and 11-9
 search returns 5-5-6, whose loss of 0.498 also meets (69) and whose estimate
 (68) is 2% below that of the published 5-6-5. With a 2^20-point Hann window
 the second- and third-order errors of a bit-true 7-7-6 modulator follow (12)
-and (13) within 25% in every octave from fs/8192 to fs/4. The first-order
-error reads about half of (11) at low frequency. The output floor is the
-third-order shape plus a dither of 1/4 LSB², the variance of a 1-bit
+and (13) within 25% in every octave from fs/8192 to fs/4. The output floor is
+the third-order shape plus a dither of 1/4 LSB², the variance of a 1-bit
 sequence, rather than the 1/12 LSB² of (14).
 
-## 4. Tracking gain
+The first-order error reads about half of (11) at low frequency, and the model
+is the cause, not a one- or two-sided convention. The same periodogram reads
+(12) and (13) within 25%, and its residue holds exactly the uniform variance
+64²/12 of (9). That residue is not white, because the constant slice (25 plus
+the dither bit) walks it round its range and moves power from low frequency
+into tones near 25.5/64 of fs. Its density at low frequency is about 0.54 of
+its variance. A white slice input restores (11), and other constant slices
+read between 0.07 and 0.6 of it, which no fixed factor would do.
 
-The cycle model holds the proportional path at Icp·Rp·Kvp = 2π·3.3 MHz·N with
-no sampling delay or ripple pole, and acts on the BBPD one period late. From
-100 ps of phase error and a 20 MHz ring offset it gives the figures below.
-
-| Ki (LSB) | limit cycle, 20-cycle mean | lock to 50 ppm |
-|---|---|---|
-| 1 | 15.0 ppm | 0.36 µs |
-| 2 | 14.9 ppm | 0.36 µs |
-| 3 | 17.2 ppm | 0.35 µs |
-| 4 | 21.6 ppm | 0.35 µs |
-| 16 | 56.1 ppm | 200 µs |
-
-## 5. Co-simulation
+## 8. Co-simulation
 
 loop_cosim wraps the integral path for ngspice d_cosim with one input and one
 output vector. The Icarus shim maps the first pin of each bracket to the MSB,
@@ -87,17 +213,26 @@ The image is built with `iverilog -g2012 -o build/logic/loop_cosim.vvp rtl/*.sv`
 and the path is given with its extension. An input that is unknown (an
 adc_bridge between its thresholds) reads as low.
 
-## 6. Tests
+## 9. Tests
 
-`python3 -m pytest model -q` from the repository root runs every test. It
-needs iverilog, vvp and ngspice on the path and fails when one is missing.
-The stimulus under tests/cases is written by model/tests/make_efm_cases.py.
+`python3 -m pytest model -q` from the repository root runs every test in
+about a minute and a half. It needs iverilog, vvp and ngspice on the path and
+fails when one is missing. The stimulus under tests/cases is written by
+model/tests/make_efm_cases.py, and the example characterisation by
+model/tests/make_model_case.py.
 
 | file | checks |
 |---|---|
-| test_efm_bit_true.py | rtl/efm.sv against the model on recorded Icarus sequences, three dither modes, four splits |
+| test_blocks.py | characterisation loading, look-ups, missing, garbled and misshapen files |
+| test_trim.py | shared integer formula, quantised counts, gain target, a doubled Kvp |
+| test_linear_loop.py | bandwidth and margin known answers, sampling delay, ripple pole, integral zero |
+| test_noise.py | each source by hand, loop transfers, integration |
+| test_quantization.py | white-sequence known answer, fraction sweep, worst pick, idle tones of 1-1-9 |
+| test_cases.py | Ki choice, lock, temperature ramp, trim crossing, cold start |
+| test_report.py | figure order, rows on the example, crossing both ways, CPU time, the command's failures |
+| test_efm_bit_true.py | rtl/efm.sv against the model on recorded Icarus sequences, five splits |
 | test_integral_path.py | loop_cosim lines against the model in Icarus and under ngspice d_cosim, saturation |
 | test_design_equations.py | splits 7-7-6 and 11-9, ENOB losses 0.39 and 0.27, hardware estimates |
-| test_spectra.py | periodogram known answers, 2^20-point Hann PSDs against the linear shapes |
-| test_masking.py | split choice, masking of bit-true errors, quantisation jitter |
-| test_cycle_loop.py | tracking gain, lock time, measurement known answers |
+| test_spectra.py | periodogram known answers, PSDs against the linear shapes, the first-order deficit |
+| test_masking.py | linear-shape masking of the word split |
+| test_cycle_loop.py | cycle loop known answers, ripple pole, lock and phase-lock measures |
