@@ -3,8 +3,10 @@ cp charge pump and lvl_up characterisation
 * cp.sp                    charge pump and lvl_up characterisation
 * ==============================================================================
 * Three static copies hold vp at Vcm+vofs in the idle, UP and DN states. A
-* fourth copy runs free on a 30 fF Gm load and is pulsed from the PFD side.
-* ibcp comes from a bench current source until the bias block is in place.
+* fourth copy runs free on a 30 fF Gm load and is pulsed from the PFD side. A
+* fifth copy sits behind refbuf and the PFD, with vp held at Vcm, and is forced
+* up and then down while the PFD keeps running. ibcp comes from a bench
+* current source, so the figures are the pump's own ratios.
 
 .param tpulse = 200p
 
@@ -68,56 +70,137 @@ xcp2 upp2 upn2 dnp2 dnn2 t0 t1 t2 t3 t4 vp2 ib2 vdda2 0 cp
 cgm vp2 0 30f     $ estimated load, ring Gm gate
 iac 0 vp2 dc 0 ac 1
 
+* ------------------------------------------------------------------------------
+* Forced copy: up from 2 ns to 22 ns, down from 22 ns to 42 ns
+* ------------------------------------------------------------------------------
+* div lags ref by 100 ps, so the PFD makes an UP pulse and a reset pulse on DN
+* every cycle, and both must be blocked or merged while a side is forced.
+vdda3 vdda3 0 {vdd}
+vddl3 vddl3 0 {vddl}
+vref3 sr3 0 dc 0 pulse(0 {vddl} 4n 100p 100p 4.9n 10n)
+vdiv3 sv3 0 dc 0 pulse(0 {vddl} 4.1n 100p 100p 4.9n 10n)
+rref3 sr3 ri3 50
+rdiv3 sv3 vi3 50
+xrb3 ri3 ref3 vddl3 0 refbuf
+xdb3 vi3 div3 vddl3 0 refbuf
+vfu3 fu3 0 dc 0 pwl(0 0 2n 0 2.1n {vddl} 22n {vddl} 22.1n 0)
+vfd3 fd3 0 dc 0 pwl(0 0 22n 0 22.1n {vddl} 42n {vddl} 42.1n 0)
+xpfd3 ref3 div3 fu3 fd3 up3 dn3 vddl3 0 pfd
+xlv3 up3 dn3 upp3 upn3 dnp3 dnn3 vddl3 vdda3 0 lvl_up
+ib3 vdda3 ib3 25u
+xcp3 upp3 upn3 dnp3 dnn3 t0 t1 t2 t3 t4 vp3 ib3 vdda3 0 cp
+vmf vmid vp3 0
+
 .control
 set num_threads=1
 
 * ------------------------------------------------------------------------------
-* Icp, mismatch and Rp
+* Icp by code, mismatch, Rp and the forced pump
 * ------------------------------------------------------------------------------
-dc vofs -0.4 0.4 0.4
-let iup = i(vmi) - i(vmu)
-let idn = i(vmd) - i(vmi)
-let mis = 200 * abs(iup - idn) / abs(iup + idn)
-let rp = 0.8 / (i(vmi)[2] - i(vmi)[0]) / 1000
-let icp15 = 1e6 * (iup[1] + idn[1]) / 2
-let vlogic = v(vddl)[0]
-let vanalog = v(vdda)[0]
-set vlset = $&vlogic
-set vaset = $&vanalog
-let misvcm = mis[1]
-let misswing = vecmax(mis)
-if icp15 < 1
-  echo "ERROR: no pump current at code 15"
-  quit 1
+* Values that must outlive an analysis are kept as variables, because every
+* analysis opens its own plot.
+op
+let vlogic = v(vddl)
+let vanalog = v(vdda)
+set vlset = "$&vlogic"
+set vaset = "$&vanalog"
+set rp = -1
+set worst_code = 0
+set worst_force = 0
+set worst_misvcm = 0
+set worst_misswing = 0
+foreach code 15 0 3 31
+  let bit0 = $vlset * ($code - 2 * floor($code / 2))
+  let bit1 = $vlset * (floor($code / 2) - 2 * floor($code / 4))
+  let bit2 = $vlset * (floor($code / 4) - 2 * floor($code / 8))
+  let bit3 = $vlset * (floor($code / 8) - 2 * floor($code / 16))
+  let bit4 = $vlset * floor($code / 16)
+  alter vt0 dc = $&bit0
+  alter vt1 dc = $&bit1
+  alter vt2 dc = $&bit2
+  alter vt3 dc = $&bit3
+  alter vt4 dc = $&bit4
+
+  dc vofs -0.4 0.4 0.4
+  let iup = i(vmi) - i(vmu)
+  let idn = i(vmd) - i(vmi)
+  let mis = 200 * abs(iup - idn) / abs(iup + idn)
+  let icp = 1e6 * (iup[1] + idn[1]) / 2
+  let ideal = 12.5 * ($code + 1)
+  if icp < 0.5 * ideal
+    echo "ERROR: no pump current at code $code"
+    quit 1
+  end
+  let code_error = 100 * (icp / ideal - 1)
+  let misvcm = mis[1]
+  let misswing = vecmax(mis)
+  echo "icp_ua_code$code = $&icp"
+  echo "icp_error_pct_code$code = $&code_error"
+  echo "mismatch_pct_vcm_code$code = $&misvcm"
+  echo "mismatch_pct_swing_code$code = $&misswing"
+  if abs(code_error) > abs($worst_code)
+    set worst_code = "$&code_error"
+  end
+  if misvcm > $worst_misvcm
+    set worst_misvcm = "$&misvcm"
+  end
+  if misswing > $worst_misswing
+    set worst_misswing = "$&misswing"
+  end
+  if $code = 15
+    let rpk = 0.8 / (i(vmi)[2] - i(vmi)[0]) / 1000
+    set rp = "$&rpk"
+  end
+  let iups = iup[1]
+  let idns = idn[1]
+  set iups = "$&iups"
+  set idns = "$&idns"
+
+  * forced pump against the static UP and DN currents at the same code
+  if $code = 3 or $code = 15
+    tran 5p 42n 0 50p
+    let fup = 1
+    let fdn = -1
+    let vup = -1
+    let vdn = -1
+    meas tran fup avg i(vmf) from=10n to=20n
+    meas tran fdn avg i(vmf) from=30n to=40n
+    meas tran vup avg v(xcp3.vdum) from=10n to=20n
+    meas tran vdn avg v(xcp3.vdum) from=30n to=40n
+    if fup = 1 or fdn = -1 or vup = -1 or vdn = -1
+      echo "ERROR: forced current not measured at code $code"
+      quit 1
+    end
+    * The Vcm buffer takes about 40 ns to recover from a forced step, so the
+    * current that Rp carries from vdum meanwhile is taken out.
+    let vcm = v(vmid)[0]
+    let force_up = -1e6 * (fup + (vup - vcm) / ($rp * 1000))
+    let force_dn = 1e6 * (fdn + (vdn - vcm) / ($rp * 1000))
+    let err_up = 100 * (force_up / (1e6 * $iups) - 1)
+    let err_dn = 100 * (force_dn / (1e6 * $idns) - 1)
+    echo "forced_up_ua_code$code = $&force_up"
+    echo "forced_dn_ua_code$code = $&force_dn"
+    echo "forced_up_error_pct_code$code = $&err_up"
+    echo "forced_dn_error_pct_code$code = $&err_dn"
+    if abs(err_up) > abs($worst_force)
+      set worst_force = "$&err_up"
+    end
+    if abs(err_dn) > abs($worst_force)
+      set worst_force = "$&err_dn"
+    end
+  end
 end
-echo "icp_ua_code15 = $&icp15"
-echo "mismatch_pct_vcm = $&misvcm"
-echo "mismatch_pct_swing = $&misswing"
-echo "rp_kohm = $&rp"
+echo "icp_worst_error_pct = $worst_code"
+echo "forced_worst_error_pct = $worst_force"
+echo "mismatch_pct_vcm = $worst_misvcm"
+echo "mismatch_pct_swing = $worst_misswing"
+echo "rp_kohm = $rp"
 
-alter vt0 dc = 0
-alter vt1 dc = 0
-alter vt2 dc = 0
-alter vt3 dc = 0
-dc vofs -0.4 0.4 0.4
-let iup = i(vmi) - i(vmu)
-let idn = i(vmd) - i(vmi)
-let icp0 = 1e6 * (iup[1] + idn[1]) / 2
-echo "icp_ua_code0 = $&icp0"
-
+* back to code 15 for the free copy
 alter vt0 dc = $vlset
 alter vt1 dc = $vlset
 alter vt2 dc = $vlset
 alter vt3 dc = $vlset
-alter vt4 dc = $vlset
-dc vofs -0.4 0.4 0.4
-let iup = i(vmi) - i(vmu)
-let idn = i(vmd) - i(vmi)
-let mis = 200 * abs(iup - idn) / abs(iup + idn)
-let icp31 = 1e6 * (iup[1] + idn[1]) / 2
-let misswing31 = vecmax(mis)
-echo "icp_ua_code31 = $&icp31"
-echo "mismatch_pct_swing_code31 = $&misswing31"
 alter vt4 dc = 0
 
 * ------------------------------------------------------------------------------

@@ -38,7 +38,7 @@ Vd3    d3 0 {vddl*(floor(code/8) - 2*floor(code/16))}
 * div is driven through a second refbuf so that both inputs see the same edge.
 Xrefbuf  refin ref vddl 0 refbuf
 Xdivbuf  divin div vddl 0 refbuf
-Xpfd     ref div up dn vddl 0 pfd
+Xpfd     ref div 0 0 up dn vddl 0 pfd
 Xbbpd    ref div d0 d1 d2 d3 early vddl 0 bbpd
 
 * ------------------------------------------------------------------------------
@@ -82,7 +82,7 @@ alterparam skew  = 0
 alterparam skew1 = 0
 alterparam code  = 8
 reset
-tran 5p 5.5n
+tran 5p 6.5n
 let tr_ref = -1e3
 let tf_ref = -1e3
 let tup_r  = -1e3
@@ -180,7 +180,7 @@ repeat 10
   let mid = 0.5*(lo + hi)
   alterparam skew = $&mid
   reset
-  tran 5p 5.5n
+  tran 5p 6.5n
   let tup_r = -1e3
   let tup_f = -1e3
   let tdn_r = -1e3
@@ -218,7 +218,7 @@ foreach step -5e-12 5e-12
   let skew_now = pfd_zero + $step
   alterparam skew = $&skew_now
   reset
-  tran 5p 5.5n
+  tran 5p 6.5n
   let tup_r = -1e3
   let tup_f = -1e3
   let tdn_r = -1e3
@@ -229,8 +229,8 @@ foreach step -5e-12 5e-12
   meas tran tup_f when v(up)=$half fall=2
   meas tran tdn_r when v(dn)=$half rise=2
   meas tran tdn_f when v(dn)=$half fall=2
-  meas tran pup max v(up) from=4.3n to=5.5n
-  meas tran pdn max v(dn) from=4.3n to=5.5n
+  meas tran pup max v(up) from=4.3n to=6.5n
+  meas tran pdn max v(dn) from=4.3n to=6.5n
   if tup_r lt -999 or tup_f lt -999 or tdn_r lt -999 or tdn_f lt -999 or pup lt -999 or pdn lt -999
     echo "pfdbbpd: no pulse in the dead-zone run"
     quit 1
@@ -259,9 +259,9 @@ if peak_side[0] lt $high or peak_side[1] lt $high or gain lt 0.5
     let skew_now = pfd_zero + mid
     alterparam skew = $&skew_now
     reset
-    tran 5p 5.5n
+    tran 5p 6.5n
     let pup = -1e3
-    meas tran pup max v(up) from=4.3n to=5.5n
+    meas tran pup max v(up) from=4.3n to=6.5n
     if pup lt -999
       echo "pfdbbpd: no pulse in the dead-zone search"
       quit 1

@@ -22,15 +22,21 @@ XCO  von  vss    cap_cmim w=10u l=10u          $ holds the always-on gates
 * ------------------------------------------------------------------------------
 * Bias from ibcp
 * ------------------------------------------------------------------------------
-XMN0 ibcp ibcp vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=1.9e-12 as=3.4e-12 pd=1.076e-05 ps=2.136e-05  $ 25 uA diode, two 12.5 uA units
+* The reference cells sit below copies of a bank's cascode, steering switch and
+* bit switch, so that their drain follows the bank cells' drain. A plain diode
+* at its gate voltage gave 8 to 12% more than the banks.
+XMNRC ibcp vbnc rr1 vss sg13_hv_nmos w=6u l=0.45u ad=2.04e-12 as=2.04e-12 pd=1.268e-05 ps=1.268e-05 $ 1/8 of a bank cascode, its density at code 15
+XMNRS rr2 von rr1 vss sg13_lv_nmos w=0.88u l=0.13u ad=2.99e-13 as=2.99e-13 pd=2.44e-06 ps=2.44e-06  $ 1/8 of a steering switch, held closed
+XMNRB rr3 von rr2 vss sg13_lv_nmos w=1u l=0.13u ng=2 ad=1.9e-13 as=3.4e-13 pd=1.76e-06 ps=3.36e-06 $ bit switch of two units, held closed
+XMN0 rr3 ibcp vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=1.9e-12 as=3.4e-12 pd=1.076e-05 ps=2.136e-05   $ 25 uA reference, two 12.5 uA units
 XMN1 pb ibcp vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=1.9e-12 as=3.4e-12 pd=1.076e-05 ps=2.136e-05    $ 25 uA into the PMOS diode
 XMN2 vbpc ibcp vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=1.9e-12 as=3.4e-12 pd=1.076e-05 ps=2.136e-05  $ 25 uA through the PMOS cascode bias
 XMP0 pb pb vdda vdda sg13_hv_pmos w=10u l=1u ad=3.4e-12 as=3.4e-12 pd=2.068e-05 ps=2.068e-05         $ 25 uA diode for the PMOS sources
 XMP1 vbnc pb vdda vdda sg13_hv_pmos w=10u l=1u ad=3.4e-12 as=3.4e-12 pd=2.068e-05 ps=2.068e-05       $ 25 uA into the NMOS cascode bias
 
-* NMOS cascode gate: a diode at the cascodes' 400 uA density over 0.3 V
+* NMOS cascode gate: a diode at the cascodes' 400 uA density over 0.55 V
 XMNB vbnc vbnc sn vss sg13_hv_nmos w=3u l=0.45u ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06      $ 1/16 of a cascode at 1/16 of 400 uA
-XRBN sn vss vss rppd w=0.5u l=22u              $ 0.3 V at 25 uA, headroom of cell and switch
+XRBN sn vss vss rppd w=0.5u l=40u              $ 0.55 V at 25 uA, keeps the 1 um cells out of their knee
 
 * PMOS cascode gate: a diode at the cascodes' 400 uA density under 0.35 V
 XRBP vdda sp vss rppd w=0.5u l=26u             $ 0.35 V at 25 uA, headroom of the source
@@ -116,7 +122,7 @@ XMP5 o1 vcmref tail vdda sg13_hv_pmos w=10u l=1u ad=3.4e-12 as=3.4e-12 pd=2.068e
 XMN4 o1m o1m vss vss sg13_hv_nmos w=2u l=1u ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06            $ mirror load
 XMN5 o1 o1m vss vss sg13_hv_nmos w=2u l=1u ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06             $ mirror load
 XMN6 vdum o1 vss vss sg13_hv_nmos w=32u l=1u ng=16 ad=6.08e-12 as=6.68e-12 pd=3.808e-05 ps=4.268e-05 $ sinks, 16 times the load density at 400 uA
-XMP3 vdum pb vdda vdda sg13_hv_pmos w=160u l=1u ng=16 ad=3.04e-11 as=3.34e-11 pd=0.0001661 ps=0.0001867 $ sources 400 uA, the largest Icp
+XMP3 vdum pb vdda vdda sg13_hv_pmos w=220u l=1u ng=22 ad=4.18e-11 as=4.59e-11 pd=0.0002284 ps=0.0002567 $ 550 uA, the largest Icp plus Rp's current at 0.4 V
 XCC  vdum o1  cap_cmim w=26u l=26u            $ Miller compensation, 1 pF
 XCD  vdum vss cap_cmim w=36u l=36u            $ holds vdum against switching kicks
 
@@ -135,5 +141,6 @@ CWXA xa   vss 5f   $ estimated wire load
 CWXB xb   vss 5f   $ estimated wire load
 CWXR xr   vss 5f   $ estimated wire load
 CWPR pr   vss 10f  $ estimated wire load
+CWRR rr1  vss 2f   $ estimated wire load
 
 .ends cp
