@@ -10,12 +10,12 @@ bias testbench: start-up, ring reference settling, temperature drift and power
 VDDA vdda 0 dc {vdd} pwl(0 0 10n 0 {10n+tramp} {vdd})
 
 XDUT ibcp ibgm ibring ibaux0 ibaux1 ibaux2 ibaux3 ibdiv0 ibdiv1 ibc2c
-+ ibspine0 ibspine1 ibspine2 ibspine3 vdda 0 bias
++ ibspine0 ibspine1 ibspine2 ibspine3 ibdum1 ibdum2 ibdum3 vdda 0 bias
 
 * ------------------------------------------------------------------------------
 * Receiver diodes, each behind a 0 V ammeter
 * ------------------------------------------------------------------------------
-* The CML receivers' diodes copy cml_div2 and spine_drv. The pump, Gm and ring
+* The CML receivers' diodes copy cml_div2, aux_load and spine_drv. The pump, Gm and ring
 * diodes are stand-ins of the same kind until those blocks fix their sizes.
 VMCP  ibcp     lcp  0
 XLCP  lcp  lcp  0 0 sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -45,6 +45,12 @@ VMS2  ibspine2 ls2  0
 XLS2  ls2  ls2  0 0 sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 VMS3  ibspine3 ls3  0
 XLS3  ls3  ls3  0 0 sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+VMU1  ibdum1   lu1  0
+XLU1  lu1  lu1  0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+VMU2  ibdum2   lu2  0
+XLU2  lu2  lu2  0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+VMU3  ibdum3   lu3  0
+XLU3  lu3  lu3  0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 .control
 set num_threads=1
@@ -60,7 +66,7 @@ let npts = length(time)
 let last = npts - 1
 
 let tstartup = 0
-foreach meter vma0 vma1 vma2 vma3 vmd0 vmd1 vmc vms0 vms1 vms2 vms3 vmgm
+foreach meter vma0 vma1 vma2 vma3 vmd0 vmd1 vmc vms0 vms1 vms2 vms3 vmu1 vmu2 vmu3 vmgm
   let iout = i($meter)
   let ifinal = iout[last]
   if abs(ifinal) lt 1e-6

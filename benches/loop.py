@@ -29,7 +29,7 @@ STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # code 15 with the loop's own loads (the osc bench gives band 24), the pump
 # code meets Icp*Rp*Kvp = 2 pi 3.3 MHz N from the measured Kvp, and the trim
 # code is the pfdbbpd bench's.
-PRESETS = {"tt": {"band": 23, "icp_code": 28, "bbpd_code": 10}}
+PRESETS = {"tt": {"band": 23, "icp_code": 26, "bbpd_code": 10}}
 
 REF_PERIOD = 10e-9
 PHASE_ERROR = 100e-12
@@ -55,6 +55,8 @@ def environment(name):
 # Deck assembly
 # ------------------------------------------------------------------------------
 
+# A 1 Tohm shunt on every node lets the operating point of the whole loop
+# converge. Without it the first ring pair stops the initial time point.
 def deck_text(header, netlist, tref0, trst, control, presets):
     body = (ROOT / "benches" / "loop.sp").read_text().replace("$ROOT", str(ROOT))
     title, _, body = body.partition("\n")
@@ -65,7 +67,7 @@ def deck_text(header, netlist, tref0, trst, control, presets):
     return (f"{title}\n.include {header}\n.include {netlist}\n{kit_cells}"
             f".param tref0={tref0:.6e} trst={trst:.6e}\n"
             + "".join(f".param {name}={value}\n" for name, value in presets.items())
-            + f"{body}\n.option klu\n"
+            + f"{body}\n.option klu rshunt=1e12\n"
             f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
 
 

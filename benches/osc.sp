@@ -24,12 +24,15 @@ VRING  vddr 0 {vdd}
 VDDL   vddl 0 {vddl}
 
 XBIAS  ibcp ibgm ibring ibaux0 ibaux1 ibaux2 ibaux3 ibdiv0 ibdiv1 ibc2c
-+      ibspine0 ibspine1 ibspine2 ibspine3 vdda 0 bias
++      ibspine0 ibspine1 ibspine2 ibspine3 ibdum1 ibdum2 ibdum3 vdda 0 bias
 
 * outputs whose blocks are not in this bench end in a copy of their diode
 XMDCP  ibcp  ibcp  0 0 sg13_hv_nmos w=10u l=1u ng=2 ad=1.7p as=5.7p pd=10.7u ps=32.3u
 XMDD1  ibdiv1 ibdiv1 0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMDC2  ibc2c ibc2c 0 0 sg13_hv_nmos w=10u l=1u ng=2 ad=1.7p as=5.7p pd=10.7u ps=32.3u
+XMDU1  ibdum1 ibdum1 0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMDU2  ibdum2 ibdum2 0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMDU3  ibdum3 ibdum3 0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * ------------------------------------------------------------------------------
 * Controls

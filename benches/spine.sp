@@ -20,7 +20,7 @@ VDDA  vdda  0 {vdd}
 VBIAS vddab 0 {vdd}
 
 XBIAS ibcp ibgm ibring ibaux0 ibaux1 ibaux2 ibaux3 ibdiv0 ibdiv1 ibc2c
-+     ibspine ibspine1 ibspine2 ibspine3 vddab 0 bias
++     ibspine ibspine1 ibspine2 ibspine3 ibdum1 ibdum2 ibdum3 vddab 0 bias
 
 * stand-ins for the other receivers' input diodes
 XLCP  ibcp     ibcp     0 0 sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
@@ -36,6 +36,9 @@ XLC2  ibc2c    ibc2c    0 0 sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10
 XLS1  ibspine1 ibspine1 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XLS2  ibspine2 ibspine2 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XLS3  ibspine3 ibspine3 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XLU1  ibdum1   ibdum1   0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XLU2  ibdum2   ibdum2   0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XLU3  ibdum3   ibdum3   0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * ------------------------------------------------------------------------------
 * Ring-level differential source, 50 ohm a side

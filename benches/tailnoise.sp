@@ -7,7 +7,7 @@ tailnoise testbench: relative current noise of the ring tail reference
 VDDA vdda 0 dc {vdd} ac 1
 
 XDUT ibcp ibgm ibring ibaux0 ibaux1 ibaux2 ibaux3 ibdiv0 ibdiv1 ibc2c
-+ ibspine0 ibspine1 ibspine2 ibspine3 vdda 0 bias
++ ibspine0 ibspine1 ibspine2 ibspine3 ibdum1 ibdum2 ibdum3 vdda 0 bias
 
 * ------------------------------------------------------------------------------
 * ibring into a noiseless sense resistor
@@ -34,6 +34,9 @@ XLS0 ibspine0 ibspine0 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.
 XLS1 ibspine1 ibspine1 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XLS2 ibspine2 ibspine2 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XLS3 ibspine3 ibspine3 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XLU1 ibdum1   ibdum1   0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XLU2 ibdum2   ibdum2   0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XLU3 ibdum3   ibdum3   0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt bias ibcp ibgm ibring ibaux0 ibaux1 ibaux2 ibaux3 ibdiv0 ibdiv1 ibc2c
-+ ibspine0 ibspine1 ibspine2 ibspine3 vdda vss
++ ibspine0 ibspine1 ibspine2 ibspine3 ibdum1 ibdum2 ibdum3 vdda vss
 
 * ==============================================================================
 * Constant-gm core, 50 uA a branch
@@ -40,6 +40,12 @@ XMOD0 dd0  gp   vdda vdda sg13_hv_pmos w=112u l=1u ng=16 ad=19p as=21.4p pd=61.4
 XMCD0 ibdiv0 vcp dd0 vdda sg13_hv_pmos w=56u l=1u ng=8 ad=9.52p as=11.9p pd=30.72u ps=52.4u      $ cascode
 XMOD1 dd1  gp   vdda vdda sg13_hv_pmos w=112u l=1u ng=16 ad=19p as=21.4p pd=61.44u ps=83.12u   $ two units
 XMCD1 ibdiv1 vcp dd1 vdda sg13_hv_pmos w=56u l=1u ng=8 ad=9.52p as=11.9p pd=30.72u ps=52.4u      $ cascode
+XMOU1 du1  gp   vdda vdda sg13_hv_pmos w=112u l=1u ng=16 ad=19p as=21.4p pd=61.44u ps=83.12u   $ two units, dummy load 1
+XMCU1 ibdum1 vcp du1 vdda sg13_hv_pmos w=56u l=1u ng=8 ad=9.52p as=11.9p pd=30.72u ps=52.4u      $ cascode
+XMOU2 du2  gp   vdda vdda sg13_hv_pmos w=112u l=1u ng=16 ad=19p as=21.4p pd=61.44u ps=83.12u   $ two units, dummy load 2
+XMCU2 ibdum2 vcp du2 vdda sg13_hv_pmos w=56u l=1u ng=8 ad=9.52p as=11.9p pd=30.72u ps=52.4u      $ cascode
+XMOU3 du3  gp   vdda vdda sg13_hv_pmos w=112u l=1u ng=16 ad=19p as=21.4p pd=61.44u ps=83.12u   $ two units, dummy load 3
+XMCU3 ibdum3 vcp du3 vdda sg13_hv_pmos w=56u l=1u ng=8 ad=9.52p as=11.9p pd=30.72u ps=52.4u      $ cascode
 XMOC  dc   gp   vdda vdda sg13_hv_pmos w=112u l=1u ng=16 ad=19p as=21.4p pd=61.44u ps=83.12u   $ two units
 XMCC  ibc2c vcp dc  vdda sg13_hv_pmos w=56u l=1u ng=8 ad=9.52p as=11.9p pd=30.72u ps=52.4u       $ cascode
 XMOS0 ds0  gp   vdda vdda sg13_hv_pmos w=112u l=1u ng=16 ad=19p as=21.4p pd=61.44u ps=83.12u   $ two units
@@ -126,8 +132,8 @@ XMRO  ibring rf rso vdda sg13_hv_pmos w=400u l=2u ng=40 ad=68p as=71.4p pd=213.6
 * ==============================================================================
 * Estimated wire loads
 * ==============================================================================
-CWG   gp   vss  150f   $ estimated wire load, gate line to eleven outputs
-CWP   vcp  vss  150f   $ estimated wire load, cascode line
+CWG   gp   vss  190f   $ estimated wire load, gate line to fourteen outputs
+CWP   vcp  vss  190f   $ estimated wire load, cascode line
 CWA   pa   vss  20f    $ estimated wire load
 CWC   pc   vss  20f    $ estimated wire load
 CWN   n1   vss  10f    $ estimated wire load

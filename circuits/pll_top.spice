@@ -14,7 +14,8 @@
 * Reference and detectors
 * ------------------------------------------------------------------------------
 Xrefbuf  ref_in clk_logic vddl vss refbuf
-Xpfd     clk_logic div up dn vddl vss pfd
+* The pump force inputs are held low: only the integral path acts in this loop.
+Xpfd     clk_logic div vss vss up dn vddl vss pfd
 Xlvl     up dn upp upn dnp dnn vddl vdda vss lvl_up
 Xcp      upp upn dnp dnn t0 t1 t2 t3 t4 vp ibcp vdda vss cp
 Xbbpd    clk_logic div d0 d1 d2 d3 early vddl vss bbpd
@@ -36,7 +37,13 @@ Xaux2    p2 n2 a2p a2n ibaux2 vdda vss aux_buf
 Xaux3    p3 n3 a3p a3n ibaux3 vdda vss aux_buf
 
 * dummy loads
-* With a single lane tap the three free spine bias outputs feed the dummies.
+* With a single lane tap the three free spine bias outputs feed the dummies,
+* so that this loop keeps the loads of its first run. The dummies' own bias
+* outputs end in a copy of the dummy's input diode, because an open current
+* output stops the operating point.
+XMDU1    ibdum1 ibdum1 vss vss sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ aux_load input diode
+XMDU2    ibdum2 ibdum2 vss vss sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ aux_load input diode
+XMDU3    ibdum3 ibdum3 vss vss sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ aux_load input diode
 Xdummy1  a1p a1n ibspine1 vdda vss aux_load
 Xdummy2  a2p a2n ibspine2 vdda vss aux_load
 Xdummy3  a3p a3n ibspine3 vdda vss aux_load
@@ -59,6 +66,6 @@ Xline    s0p s0n tap_p tap_n spine_tap_load
 * Bias
 * ------------------------------------------------------------------------------
 Xbias    ibcp ibgm ibring ibaux0 ibaux1 ibaux2 ibaux3 ibdiv0 ibdiv1 ibc2c
-+        ibspine0 ibspine1 ibspine2 ibspine3 vdda vss bias
++        ibspine0 ibspine1 ibspine2 ibspine3 ibdum1 ibdum2 ibdum3 vdda vss bias
 
 .ends pll_top

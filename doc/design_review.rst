@@ -36,8 +36,9 @@ covering run does not exist yet says so.
      - high
      - The trim freezes the integral path, holds the pump on at a small code in
        each direction and counts over 2000 reference cycles.
-     - Not covered yet: the trim module and its logic-bench case come with the
-       logic.
+     - The trim module (rtl/trim.sv) runs in the logic bench, which checks
+       its code against the plant's loop gain at every lock case. The model
+       runs the same integer trim on quantised counts.
    * - 3
      - A constant-gm tail current rises with temperature, so at a fixed code the
        ring leaves the 3 to 27 window after about 13 K.
@@ -52,8 +53,8 @@ covering run does not exist yet says so.
      - high
      - 2000-cycle count windows, a last comparison of two bands, tail preset 15,
        37% design overlap and a re-centring step.
-     - Not covered yet: band search, re-centring and their logic-bench cases
-       come with the logic. The band_overlap row is run by the osc bench.
+     - The logic bench's lock cases at both channels and its re-centring and
+       drift cases. The band_overlap row is run by the osc bench.
    * - 5
      - Tail current noise turns into frequency noise at the carrier; a bare
        constant-gm core (9·10⁻⁸/√Hz) alone costs 5.4 ps.
@@ -84,8 +85,8 @@ covering run does not exist yet says so.
      - medium
      - Every handshake has a timeout of two windows that reads as a zero count
        and raises loss of lock.
-     - Not covered yet: the counter and its "no divider clock" and "divider
-       stops after lock" cases come with the logic.
+     - The logic bench's "no divider clock" and "divider stops after lock"
+       cases.
    * - 9
      - The transistor loop may not fit the CPU budget (20 to 40 CPU minutes a
        corner estimated).
@@ -135,8 +136,10 @@ table below keeps each with its state.
      - The sequencer must wait for the filtered ring reference to settle to
        0.1% at the slowest corner before the band search. The bias bench
        measures that time (bias.ring_settle_us).
-     - The bias bench gives the wait. The sequencer and the cold-start model
-       with the filter are not built yet (pending).
+     - The sequencer waits 16000 reference cycles (160 µs) before the band
+       search, against 129 µs at tt and 157 µs at ss from the bias bench. The
+       model's cold-start case shows that without the wait the search lands
+       four bands off.
    * - 13
      - Nothing on the chip sets the BBPD delay trim, so a part keeps an
        arbitrary code while the pump bench picks the best one; at N = 32 an
@@ -145,7 +148,9 @@ table below keeps each with its state.
      - A calibration in lock alternates two pump codes and moves the delay trim
        until the accumulator's mean stops moving; the pump bench will use the
        code that it finds.
-     - Not built yet: the calibration belongs to the logic (pending).
+     - rtl/bbpd_cal.sv, with the logic bench's case of a BBPD zero 30 ps
+       early. The pump bench takes the code whose BBPD zero lies nearest the
+       PFD zero, which is where the calibration stops.
    * - 14
      - The pump current came from the constant-gm core, so a trim made at one
        temperature leaves the bandwidth at 1.7 to 9 MHz at the other extreme.
@@ -154,5 +159,85 @@ table below keeps each with its state.
        reference, and the Gm's transconductance is set by an rppd resistor like
        Rp, so Icp·Rp·Kvp holds over temperature without a new trim.
      - The bias bench prints the pump reference's drift (bias.cp_drift_pct).
-       The model case that trims at one extreme and judges at the other is not
-       built yet (pending).
+       The model's case that trims at one extreme and judges at the other runs
+       on test characterisations only, until the model bench feeds it two
+       corners (pending).
+
+3. Review of the first closed loop
+==================================
+
+The landed netlists, benches, logic, model and the tt loop's logs were read
+for faults, and the findings were checked against the files and against runs
+of the cp and pfdbbpd benches at ss and ff. The table below keeps each finding
+with its state. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The tt loop ends 551 ps from the reference with every BBPD decision
+       early, so it is held by the proportional path alone and is not phase
+       locked.
+     - high
+     - The settling run presets the accumulator word from its own
+       characterisation, and lock means a mean phase error within 25 ps with
+       both decisions present in the last 20 cycles.
+     - Not covered yet. The split-form loop bench that prints both figures is
+       under development (pending, loop-phase-lock).
+   * - 16
+     - The osc bench measures inside the ring's start-up transient, which
+       decays with a time constant near 125 ns, and reads Kvp 1.2 ns after a
+       vp step.
+     - high
+     - The ring's frequency must settle to 0.1% within 50 ns of start by a
+       change in the circuit, and Kvp is read at least 5 ns after a step.
+     - Not covered yet. The redesign of the ring, which hangs the tail and
+       follower sinks on a source follower, is not finished (pending,
+       ring_core-every-corner).
+   * - 17
+     - The band bank cannot reach 3.3 GHz at ss or 2.7 GHz at ff, because the
+       tuning ratio at tt is 1.62 against the 1.83 needed.
+     - high
+     - Faster tails and followers and a wider bank, with wire loads estimated
+       from a floorplan.
+     - Not covered yet (pending, range rows and ring_core-every-corner).
+   * - 18
+     - The loop's ring drives one of four spine lines, so its stage delays
+       differ by about 10% and the ring runs about 5% fast.
+     - medium
+     - pll_top carries four spine drivers with their lines, and bias gives the
+       dummy loads their own outputs.
+     - bias has the three dummy outputs. The full-spine pll_top comes with the
+       split-form loop bench (pending, bias-dummy-outputs).
+   * - 19
+     - The model took 6 MHz per cell by hand, against 8.7 to 10.2 MHz
+       measured.
+     - medium
+     - Every model parameter comes from the block characterisation at the same
+       corner (model/arnica/blocks.py), and Ki is chosen from the measured
+       cell step.
+     - The model's tests. The model bench that feeds it is under development
+       (pending, model rows).
+   * - 20
+     - The pump code that meets the trim target is 28 at tt and N = 32, and
+       beyond 31 at ff.
+     - medium
+     - Icp is brought onto (code+1)·12.5 µA at every corner, and the ring's
+       Kvp must lie between 0.43 and 1.68 GHz/V so that the code stays within
+       4 to 27 at every corner and both channels.
+     - The cp bench prints Icp at codes 0, 3, 15 and 31 at each corner, within
+       2.1% of the step. The Kvp window waits for the ring (pending).
+   * - 21
+     - Ring HBTs see about 1.7 V (tt) and 1.9 V (ff) against the kit's vce_max
+       of 1.6 V.
+     - medium
+     - Every ring HBT within 1.6 V at every corner, shown by an osc run with
+       the kit's warnings and a printed largest Vce.
+     - Not covered yet. The redesign cascodes the pairs and lowers the
+       follower rail, and is not finished (pending, ring_core-every-corner).

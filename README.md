@@ -48,31 +48,36 @@ figure names the run that made it and whether it comes from the schematic, the
 model or an extracted layout. No layout is drawn yet, so no figure is
 extracted. A row marked pending is listed with its reason in signoff/pending.
 
-The rows and their state after the run of `signoff run signoff/arnica.toml`
-made by `.ci/run` on a clean clone are listed below (schematic throughout).
+The rows and their state are listed below (schematic throughout). The pump
+figures come from `signoff sim` of the pump bench at each corner, the logic
+figures from `signoff sim` of the logic bench, and the loop figures from the
+first closed loop's run of `signoff run` made by `.ci/run` on a clean clone.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
 | range_low | 2.7 GHz at most | 2.30 GHz (tt), 1.97 GHz (ss), none at ff | osc bench, schematic | pending: the ff run stops at its start |
 | range_high | 3.3 GHz at least | 3.73 GHz (tt), 3.17 GHz (ss), none at ff | osc bench, schematic | pending: missed at ss, no figure at ff |
 | band_overlap | 20% at least | 70.8% (tt), 71.9% (ss), none at ff | osc bench, schematic | pending: no figure at ff |
-| bandwidth | 3 to 5 MHz | none | model bench, not built | pending |
-| phase_margin | 55° at least | none | model bench, not built | pending |
-| lock_time | 5 µs at most | none | model bench, not built | pending |
-| jitter | 8 ps at most | none | model bench, not built | pending |
-| quantization_jitter | 2 ps at most | none in sign-off; the model's own estimate is 0.45 ps | model bench, not built | pending |
-| reference_spur | -35 dBc at most | none | pump bench, not built | pending |
+| bandwidth | 3 to 5 MHz | none | model bench, not in the configuration | pending |
+| phase_margin | 55° at least | none | model bench, not in the configuration | pending |
+| lock_time | 5 µs at most | none | model bench, not in the configuration | pending |
+| jitter | 8 ps at most | none | model bench, not in the configuration | pending |
+| quantization_jitter | 2 ps at most | none in sign-off | model bench, not in the configuration | pending |
+| reference_spur | -35 dBc at most | -45.2 dBc (tt), -45.3 dBc (ss), -47.0 dBc (ff) | pump bench, schematic | met |
 | phase_spacing | 4° at 3σ | none | spread bench, not built | pending |
-| lock_typical | 50 ppm at most, tt | 10.5 ppm | loop bench at tt, schematic | met |
+| lock_typical | 50 ppm at most, tt | 10.5 ppm | loop bench at tt, schematic, first run (pump code 28 of the first-cut pump) | met |
 | lock | 50 ppm at most, every corner | 10.5 ppm at tt, none at ss and ff | loop bench, schematic | pending: no presets at ss and ff |
+| lock_count, lock_correction | 0, 50% at most | none | ten cycles of the split form, not finished | pending |
 | model_agreement | 20% at most | none | loop bench, no phase-step run yet | pending |
 | power | 200 mW at most, tt | none | loop bench drives one lane tap only | pending |
-| logic_failures, logic_cases, logic_reset | 0, 4 at least, 0 | none | logic bench, not built | pending |
+| logic_failures, logic_cases, logic_reset | 0, 4 at least, 0 | 0, 13, 0 | logic bench (Icarus with the model's plant) | met |
 | setup_slack, hold_slack, route_violations | 0 ns at least, 0 ns at least, 0 | none | OpenROAD flow, not built | pending |
 | core_area (reported) | | none | ring_core layout, not drawn | not reported |
 
 The closed loop at tt is listed below in more detail (loop bench, schematic,
-CPU time of the closed-loop transient alone on one core).
+CPU time of the closed-loop transient alone on one core). That run preset
+pump code 28 of the first-cut pump (322 µA). The pump now gives Icp on its
+step, so the loop presets code 26 (335 µA, Section 4) for the same gain.
 
 | figure | value |
 |---|---|
@@ -112,15 +117,17 @@ The figures are listed below, with the budget of the plan for each.
 | block | bench | figure | tt | budget |
 |---|---|---|---|---|
 | refbuf | pfdbbpd | edge, 20 to 80% | 32 ps | under 80 ps |
-| pfd | pfdbbpd | reset pulse | 329 ps | 0.2 to 0.5 ns |
+| pfd | pfdbbpd | reset pulse | 323 ps (457 ps ss, 237 ps ff) | 0.2 to 0.5 ns |
 | pfd | pfdbbpd | dead zone | 0 ps | none |
-| bbpd | pfdbbpd | PFD-to-BBPD zero offset, untrimmed (code 8) | 15.9 ps | |
-| bbpd | pfdbbpd | offset after trim (code 10, 7.4 ps a step) | 1.5 ps | 15 ps |
-| cp | cp | Icp at code 0, 15, 31 | 11.9, 184, 354 µA | (code+1)·12.5 µA |
-| cp | cp | UP/DN mismatch at Vcm, over Vcm ± 0.4 V | 0.05%, 0.08% | 2%, 5% |
-| cp | cp | Rp, ripple pole, Vcm | 4.92 kΩ, 38.7 MHz, 1.253 V | 5 kΩ, 30 to 50 MHz |
+| bbpd | pfdbbpd | PFD-to-BBPD zero offset, untrimmed (code 8) | 15.9 ps (19.8 ps ss, 13.1 ps ff) | |
+| bbpd | pfdbbpd | offset after trim | 1.5 ps, code 10 (-3.7 ps ss, code 10; -0.6 ps ff, code 11) | 15 ps |
+| cp | cp | Icp at code 0, 3, 15, 31 | 12.7, 50.6, 200.6, 396.5 µA | (code+1)·12.5 µA |
+| cp | cp | largest Icp error against the step, every corner | 2.1% (code 0 at ss) | |
+| cp | cp | forced current against Icp, codes 3 and 15, every corner | 0.36% at most | 1% |
+| cp | cp | UP/DN mismatch at Vcm, over Vcm ± 0.4 V, every corner | 0.065%, 0.096% | 2%, 5% |
+| cp | cp | Rp, ripple pole | 4.94 kΩ, 38.0 MHz (5.54 kΩ, 31.1 MHz ss; 4.41 kΩ, 46.8 MHz ff) | 5 kΩ, 30 to 50 MHz |
 | lvl_up | cp | UP/DN skew | 0 ps | under 10 ps |
-| cp, lvl_up | cp | power at code 15 | 3.0 mW | |
+| cp, lvl_up | cp | power at code 15 | 3.6 mW | |
 | ring_core | osc | lowest and highest frequency, codes 3 to 27 | 2.30, 3.73 GHz | 2.7, 3.3 GHz |
 | ring_core | osc | least band overlap | 70.8% | 37% |
 | ring_core | osc | Kvp at vp = 1.15 to 1.35 V | 0.41 GHz/V | about 0.6 GHz/V |
@@ -144,6 +151,29 @@ band misses 3.3 GHz, and at ff the run stops at its start with a time step too
 small in a bias HBT. The ring's power is about 40 mW against the plan's 15 mW,
 and its Kvp is two thirds of the plan's. Both are open items of the ring.
 The bias figure at ss comes from a run of the bias bench at ss during design.
+The pfdbbpd and cp figures at ss and ff come from `signoff sim` of those
+benches at each corner. The cp bench feeds the pump from an ideal 25 µA
+reference to isolate the pump; the pump bench below uses the real bias.
+
+The pump bench locks refbuf, the PFD, lvl_up and the pump at the code the trim
+would choose, with the BBPD trim code nearest the PFD's zero and the skew that
+remains, and reads the oscillator gain from a short ring run at the same
+corner. Its figures are listed below (`signoff sim` of the pump bench,
+schematic).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| Kvp, start-up drift removed | 0.580 GHz/V | 0.536 GHz/V | 0.684 GHz/V |
+| pump code for N = 32 | 18 | 17 | 17 |
+| BBPD trim code, offset left | 10, 3.3 ps | 10, -3.3 ps | 11, 0.2 ps |
+| vp ripple at 100 MHz | 1.89 mV | 2.02 mV | 1.31 mV |
+| reference spur | -45.2 dBc | -45.3 dBc | -47.0 dBc |
+| CPU time | 179 s | 176 s | 222 s |
+
+The pump bench reads Kvp near 0.58 GHz/V at tt, while the osc bench reads 0.41
+GHz/V 1.2 ns after each vp step, inside the ring's start-up transient. The
+loop design below still uses the osc bench's figure until the ring's repair
+gives a settled one.
 
 ## 4. Loop design
 
@@ -153,33 +183,66 @@ pump code is chosen so that Icp·Rp·Kvp = 2π·3.3 MHz·N, which places the clo
 loop's -3 dB point at 4.0 MHz once the sampling delay and the ripple pole are
 counted. The figures at tt are listed below (osc and cp benches, schematic).
 The pump current at a code is interpolated between the measured codes 15 and
-31.
+31 of the cp bench.
 
 | quantity | N = 28 | N = 32 |
 |---|---|---|
 | Kvp at vp = 1.25 V | 0.406 GHz/V | 0.406 GHz/V |
-| Rp | 4.92 kΩ | 4.92 kΩ |
+| Rp | 4.94 kΩ | 4.94 kΩ |
 | target Icp·Rp·Kvp | 5.81·10⁸ Hz | 6.63·10⁸ Hz |
-| Icp needed | 291 µA | 332 µA |
-| pump code, Icp | 25, 290 µA | 28, 322 µA |
-| Icp·Rp·Kvp at that code | 5.79·10⁸ Hz | 6.43·10⁸ Hz |
+| Icp needed | 290 µA | 331 µA |
+| pump code, Icp | 22, 286 µA | 26, 335 µA |
+| Icp·Rp·Kvp at that code | 5.74·10⁸ Hz | 6.73·10⁸ Hz |
 
-Because Kvp is two thirds of the planned 0.6 GHz/V, the pump runs near the
-top of its range, and at N = 32 the largest code gives only 10% above the
-target. The trim module, which measures Icp·Rp·Kvp in the loop itself, is not
-built yet, so the bandwidth is not yet a measured figure.
+The trim module (rtl/trim.sv) measures Icp·Rp·Kvp in the loop itself by
+forcing the pump on at code 3 in each direction and counting the shift over
+2000 reference cycles, so on silicon the code follows the ring's real gain.
+The bandwidth row needs the model bench, which is not in the configuration yet.
 
 The integral path runs at the tracking gain Ki = 2 LSB from closure on. The
-11 low bits of the accumulator drive the EFM3 with the word split 1-1-9 (most,
-intermediate and least significant parts), chosen in model/ by error masking
-(model/README.md, Section 2). At 6 MHz a cell and a 1.5 MHz pole the three
-stages' errors give 0.14, 0.17 and 0.40 ps from 10 kHz to 50 MHz, so the
-third-order stage masks both lower ones. The criterion as stated never rules a
-nested split out over this band, because the third-order error dominates from
-20 to 50 MHz, so 1-1-9 is the smallest nested split and no smaller one exists
-to fail it.
+11 low bits of the accumulator drive the EFM3 with the word split 1-2-8 (most,
+intermediate and least significant parts), chosen in the model by error
+masking over a bit-true sweep of the accumulator's fraction (model/README.md).
+The linear noise shapes alone keep 1-1-9 masked, but with a near-constant
+fraction its first-order stage makes an idle tone near 1.4 MHz that rises
+above the third-order error, so 1-2-8, the next split by hardware, is used.
+The model chooses Ki = 3 at 10 MHz a cell. The register keeps 2 until the
+ring's cell step is final.
 
-## 5. Sign-off
+## 5. Logic and model
+
+The control logic (rtl/, described in rtl/README.md) waits for the bias,
+searches the band, trims the proportional gain, closes the loop, calibrates
+the BBPD delay in lock and flags lock and loss of lock. Its self-checking
+bench runs it in Icarus under cocotb, closed around the model's plant once a
+reference cycle, and compares the DAC lines and the accumulator with the
+model bit for bit on every cycle. The cases and their results from
+`signoff sim` of the logic bench (90 CPU s) are listed below.
+
+| case | result |
+|---|---|
+| reset, at power-up and mid-run | no unknown output |
+| lock at tt, N = 28 and N = 32 | bands 14 and 23, trim codes 24 and 28, BBPD code 10 |
+| lock at ss, N = 28, and at ff, N = 32 | bands 25 and 8, trim codes 25 and 26 |
+| ss at N = 32 and ff at N = 28 | status 4 with loss of lock, because the first-cut ring cannot reach those channels there |
+| band landing near an edge | one re-centring, then lock at band 22 |
+| ring drifting in lock | one re-centring, lock held without loss of lock |
+| BBPD zero 30 ps early | calibration steps from code 8 to 6 |
+| ring too slow in every band | status 4 with loss of lock |
+| no divider clock | status 2 with loss of lock |
+| divider stopping after lock | loss of lock, a new search, lock after a restart |
+| garbled register writes | five writes refused, status bit set, lock held |
+
+The plant's figures at ss and ff are partly scaled from tt (signoff/pending,
+logic-plant-figures). The phase-domain model (model/, described in
+model/README.md) holds the linear loop with the trim on quantised counts, the
+cycle loop with the BBPD, accumulator and EFM3 bit-true, noise by source and
+the quantization sweep. It takes every block parameter from a characterisation
+file, and the model bench that measures that file at each corner is not in the
+configuration yet. Its jitter and phase noise are estimates from simulated
+sensitivities and device noise.
+
+## 6. Sign-off
 
 The project needs the `signoff` command (installed with the machine image) to
 judge its rows. `signoff run signoff/arnica.toml` runs every bench that a row
@@ -188,10 +251,11 @@ limits in signoff/arnica.limits.toml. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 pending list, signoff/pending, which CI prints on every run.
 
-## 6. Building and testing
+## 7. Building and testing
 
 The tools are ngspice 45 with the Icarus co-simulation library, Icarus
-Verilog, Python 3 with NumPy, SciPy, pytest and matplotlib, and the IHP SG13G2
+Verilog, Python 3 with the packages of requirements.txt (NumPy, SciPy, pytest,
+matplotlib and cocotb), and the IHP SG13G2
 kit under $PDK_ROOT. The targets are listed below.
 
 | command | what it does |
