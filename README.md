@@ -48,10 +48,10 @@ figure names the run that made it and whether it comes from the schematic, the
 model or an extracted layout. No layout is drawn yet, so no figure is
 extracted. A row marked pending is listed with its reason in signoff/pending.
 
-The rows and their state are listed below (schematic throughout). The pump
-figures come from `signoff sim` of the pump bench at each corner, the logic
-figures from `signoff sim` of the logic bench, and the loop figures from the
-first closed loop's run of `signoff run` made by `.ci/run` on a clean clone.
+The rows and their state are listed below (schematic throughout). The osc,
+pump and logic figures come from the run of `signoff run` made by `.ci/run` on
+a clean clone of the commit that added the dummy bias outputs, and the loop
+figure from the first closed loop's run.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
@@ -158,8 +158,9 @@ reference to isolate the pump; the pump bench below uses the real bias.
 The pump bench locks refbuf, the PFD, lvl_up and the pump at the code the trim
 would choose, with the BBPD trim code nearest the PFD's zero and the skew that
 remains, and reads the oscillator gain from a short ring run at the same
-corner. Its figures are listed below (`signoff sim` of the pump bench,
-schematic).
+corner. Its figures are listed below (the pump bench in the `signoff run` of
+`.ci/run` on a clean clone of the commit that added the dummy bias outputs,
+schematic; `signoff sim` runs before it gave the same figures).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -168,7 +169,7 @@ schematic).
 | BBPD trim code, offset left | 10, 3.3 ps | 10, -3.3 ps | 11, 0.2 ps |
 | vp ripple at 100 MHz | 1.89 mV | 2.02 mV | 1.31 mV |
 | reference spur | -45.2 dBc | -45.3 dBc | -47.0 dBc |
-| CPU time | 179 s | 176 s | 222 s |
+| CPU time | 148 s | 145 s | 185 s |
 
 The pump bench reads Kvp near 0.58 GHz/V at tt, while the osc bench reads 0.41
 GHz/V 1.2 ns after each vp step, inside the ring's start-up transient. The
@@ -217,7 +218,8 @@ the BBPD delay in lock and flags lock and loss of lock. Its self-checking
 bench runs it in Icarus under cocotb, closed around the model's plant once a
 reference cycle, and compares the DAC lines and the accumulator with the
 model bit for bit on every cycle. The cases and their results from
-`signoff sim` of the logic bench (90 CPU s) are listed below.
+`signoff sim` of the logic bench (90 CPU s, and 72 CPU s in the CI run) are
+listed below.
 
 | case | result |
 |---|---|
