@@ -65,7 +65,7 @@ figure from the first closed loop's run.
 | quantization_jitter | 2 ps at most | none in sign-off | model bench, not in the configuration | pending |
 | reference_spur | -35 dBc at most | -45.2 dBc (tt), -45.3 dBc (ss), -47.0 dBc (ff) | pump bench, schematic | met |
 | phase_spacing | 4° at 3σ | none | spread bench, not built | pending |
-| lock_typical | 50 ppm at most, tt | 10.5 ppm | loop bench at tt, schematic, first run (pump code 28 of the first-cut pump) | met |
+| lock_typical | 50 ppm at most, tt | 1.36 ppm | loop bench at tt, schematic, verification run (pump code 26) | met |
 | lock | 50 ppm at most, every corner | 10.5 ppm at tt, none at ss and ff | loop bench, schematic | pending: no presets at ss and ff |
 | lock_count, lock_correction | 0, 50% at most | none | ten cycles of the split form, not finished | pending |
 | model_agreement | 20% at most | none | loop bench, no phase-step run yet | pending |
@@ -81,7 +81,7 @@ step, so the loop presets code 26 (335 µA, Section 4) for the same gain.
 
 | figure | value |
 |---|---|
-| preset | band 23, tail code 15, pump code 28, BBPD trim code 10, vp from the pump's Vcm |
+| preset | band 23, tail code 15, pump code 28 (26 in the verification run), BBPD trim code 10, vp from the pump's Vcm |
 | phase error at the first comparison | +100.0 ps |
 | settling time to 5 ps of the final phase error | 510 ns |
 | final phase error (divider minus reference) | -551 ps |
@@ -267,3 +267,8 @@ kit under $PDK_ROOT. The targets are listed below.
 | `make bench BENCH=osc CORNER=ss` | one bench at one corner |
 | `make signoff` | `signoff run signoff/arnica.toml` |
 | `bash .ci/run` | installs the packages, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+
+The verification run of `.ci/run` on a clean clone (pump code 26, dummy bias
+outputs, `rshunt` on every node) gave 1.36 ppm, a settling time of 490 ns, a
+final phase error of -498 ps and vp of 1.173 V at tt, in 5478 CPU s for the
+850 ns transient.
