@@ -39,8 +39,8 @@ Xaux3    p3 n3 a3p a3n ibaux3 vdda vss aux_buf
 * dummy loads
 * With a single lane tap the three free spine bias outputs feed the dummies,
 * so that this loop keeps the loads of its first run. The dummies' own bias
-* outputs end in a copy of the dummy's input diode, because an open current
-* output stops the operating point.
+* outputs end in a copy of the dummy's input diode, so that they carry the
+* current they will carry in the IP.
 XMDU1    ibdum1 ibdum1 vss vss sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ aux_load input diode
 XMDU2    ibdum2 ibdum2 vss vss sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ aux_load input diode
 XMDU3    ibdum3 ibdum3 vss vss sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ aux_load input diode
