@@ -25,11 +25,12 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# Band, pump code and BBPD trim at each corner. Band 23 puts vp near Vcm at
-# code 15 with the loop's own loads (the osc bench gives band 24), the pump
-# code meets Icp*Rp*Kvp = 2 pi 3.3 MHz N from the measured Kvp, and the trim
-# code is the pfdbbpd bench's.
-PRESETS = {"tt": {"band": 23, "icp_code": 26, "bbpd_code": 10}}
+# Band, pump code and BBPD trim at each corner. Band 22 is one below the osc
+# bench's band nearest 3.2 GHz at code 15 (band 23), because the loop's own
+# loads run the ring about one band faster; the pump code is the pump bench's
+# (Icp*Rp*Kvp = 2 pi 3.3 MHz N from its measured Kvp, code 27 at tt), and the
+# trim code is the pfdbbpd bench's.
+PRESETS = {"tt": {"band": 22, "icp_code": 27, "bbpd_code": 10}}
 
 REF_PERIOD = 10e-9
 PHASE_ERROR = 100e-12

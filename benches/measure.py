@@ -100,3 +100,93 @@ def lock_figures(time, ref, div, threshold, ref_period, window_cycles, tolerance
         "final_phase_error_ps": final * 1e12,
         "phase_error_spread_ps": float(np.ptp(errors[-window_cycles:])) * 1e12,
     }
+
+
+# ------------------------------------------------------------------------------
+# Oscillator start-up and device stress
+# ------------------------------------------------------------------------------
+
+def read_named(path):
+    """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale.
+
+    Returns a dict from each vector's name (the header) to its values; the
+    first column is 'time'.
+    """
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read waveform file {path}: {error}") from None
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: the first line names no 'time' column")
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise MeasureError(
+            f"{path}: {len(names)} names in the header, but {data.shape[1]} columns "
+            f"of {data.shape[0]} rows")
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise MeasureError(f"{path}: time is not strictly increasing")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def mean_frequency(edges, start, stop, min_periods, steady=None):
+    """Mean frequency of the whole periods whose edges lie in [start, stop].
+
+    With `steady` (a fraction), the window's first and second halves must
+    agree within it, or the frequency is still moving.
+    """
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < min_periods + 1:
+        raise MeasureError(
+            f"{len(inside)} edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns, "
+            f"need {min_periods + 1}")
+    if steady is not None:
+        half = (len(inside) - 1) // 2
+        first = half / (inside[half] - inside[0])
+        second = (len(inside) - 1 - half) / (inside[-1] - inside[half])
+        if abs(second / first - 1.0) > steady:
+            raise MeasureError(
+                f"the frequency moves by {100 * (second / first - 1):.3f}% within "
+                f"the window from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def startup_time(edges, final, stop, tolerance, periods=2):
+    """Time after which every `periods`-period frequency up to `stop` stays
+    within `tolerance` (a fraction) of `final`.
+
+    Each estimate is dated at its last edge. If none strays, the answer is the
+    first time an estimate exists, the bench's resolution.
+    """
+    if final <= 0:
+        raise MeasureError(f"final frequency {final} is not positive")
+    early = edges[edges <= stop]
+    if len(early) < periods + 2:
+        raise MeasureError(f"{len(early)} edges before {stop * 1e9:.2f} ns, too few")
+    freq = periods / (early[periods:] - early[:-periods])
+    dated = early[periods:]
+    outside = np.nonzero(np.abs(freq / final - 1.0) > tolerance)[0]
+    if len(outside) == 0:
+        return dated[0]
+    last = outside[-1]
+    if last == len(freq) - 1:
+        raise MeasureError("the frequency has not settled before the final window")
+    return dated[last]
+
+
+def largest_vce(stress):
+    """Largest collector-emitter voltage over devices and time.
+
+    `stress` maps a device name to its (collector, emitter) voltage arrays.
+    Returns the voltage and the device's name.
+    """
+    if not stress:
+        raise MeasureError("no devices to check")
+    worst_name, worst = None, -np.inf
+    for name, (collector, emitter) in stress.items():
+        value = float(np.max(np.asarray(collector) - np.asarray(emitter)))
+        if not np.isfinite(value):
+            raise MeasureError(f"{name}: Vce is not finite")
+        if value > worst:
+            worst_name, worst = name, value
+    return worst, worst_name

@@ -1,18 +1,22 @@
-* osc: ring_core tuning curves, gain and drift with its buffers and loads
+* osc: ring_core range, overlap, gain, drift, start-up and Vce with its buffers and loads
 * ==============================================================================
-* osc.sp                   ring_core tuning curves, Kvp and drift
+* osc.sp                   ring_core tuning curves, Kvp, drift, start-up, Vce
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
 * Sweep parameters
 * ------------------------------------------------------------------------------
 
-* The band bits step through one band a window, so one transient gives a whole
-* tuning curve at a fixed tail code. The code itself settles behind the 1.5 MHz
-* mirror filter, so it is set once a run.
-.param code  = 15
-.param w0=0 w1=1 w2=2 w3=3 w4=4 w5=5 w6=6 w7=7 w8=8 w9=9 w10=10 w11=11 w12=12 w13=13 w14=14 w15=15 w16=16 w17=17 w18=18 w19=19 w20=20 w21=21 w22=22 w23=23 w24=24 w25=25 w26=26 w27=27 w28=28 w29=29 w30=30 w31=31
-.param v0=1.25 v1=1.25 v2=1.25 v3=1.25 v4=1.25 v5=1.25 v6=1.25 v7=1.25 v8=1.25 v9=1.25 v10=1.25 v11=1.25 v12=1.25 v13=1.25 v14=1.25 v15=1.25 v16=1.25 v17=1.25 v18=1.25 v19=1.25 v20=1.25 v21=1.25 v22=1.25 v23=1.25 v24=1.25 v25=1.25 v26=1.25 v27=1.25 v28=1.25 v29=1.25 v30=1.25 v31=1.25
+* Each run starts from the operating point with a kick and holds its first band
+* for a pre-roll of tp, long enough for the ring to settle. From tp on, the band
+* bits step to the next band every tw, so one transient gives a whole tuning
+* curve at a fixed tail code: window k (k = 1 to 31) holds band w<k> from
+* tp + (k-1) tw. The tail code settles behind the 1.6 MHz mirror filter, so it
+* is set once a run. vp holds vlo until tp and vhi after it.
+.param code = 15
+.param tp = 16n tw = 2.4n vlo = 1.25 vhi = 1.25
+.param w0=0 w1=1 w2=2 w3=3 w4=4 w5=5 w6=6 w7=7 w8=8 w9=9 w10=10 w11=11 w12=12 w13=13 w14=14 w15=15
++ w16=16 w17=17 w18=18 w19=19 w20=20 w21=21 w22=22 w23=23 w24=24 w25=25 w26=26 w27=27 w28=28 w29=29 w30=30 w31=31
 .func bit(x, j) = floor(x / pow(2, j)) - 2 * floor(x / pow(2, j + 1))
 
 * ------------------------------------------------------------------------------
@@ -34,114 +38,100 @@ XMDU1  ibdum1 ibdum1 0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76
 XMDU2  ibdum2 ibdum2 0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMDU3  ibdum3 ibdum3 0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
+
 * ------------------------------------------------------------------------------
 * Controls
 * ------------------------------------------------------------------------------
 
-VB0    b0 0 PWL(0 {vddl*bit(w0,0)} 3.87n {vddl*bit(w0,0)} 3.93n {vddl*bit(w1,0)}
-+      6.27n {vddl*bit(w1,0)} 6.33n {vddl*bit(w2,0)} 8.67n {vddl*bit(w2,0)} 8.73n {vddl*bit(w3,0)}
-+      11.07n {vddl*bit(w3,0)} 11.13n {vddl*bit(w4,0)} 13.47n {vddl*bit(w4,0)} 13.53n {vddl*bit(w5,0)}
-+      15.87n {vddl*bit(w5,0)} 15.93n {vddl*bit(w6,0)} 18.27n {vddl*bit(w6,0)} 18.33n {vddl*bit(w7,0)}
-+      20.67n {vddl*bit(w7,0)} 20.73n {vddl*bit(w8,0)} 23.07n {vddl*bit(w8,0)} 23.13n {vddl*bit(w9,0)}
-+      25.47n {vddl*bit(w9,0)} 25.53n {vddl*bit(w10,0)} 27.87n {vddl*bit(w10,0)} 27.93n {vddl*bit(w11,0)}
-+      30.27n {vddl*bit(w11,0)} 30.33n {vddl*bit(w12,0)} 32.67n {vddl*bit(w12,0)} 32.73n {vddl*bit(w13,0)}
-+      35.07n {vddl*bit(w13,0)} 35.13n {vddl*bit(w14,0)} 37.47n {vddl*bit(w14,0)} 37.53n {vddl*bit(w15,0)}
-+      39.87n {vddl*bit(w15,0)} 39.93n {vddl*bit(w16,0)} 42.27n {vddl*bit(w16,0)} 42.33n {vddl*bit(w17,0)}
-+      44.67n {vddl*bit(w17,0)} 44.73n {vddl*bit(w18,0)} 47.07n {vddl*bit(w18,0)} 47.13n {vddl*bit(w19,0)}
-+      49.47n {vddl*bit(w19,0)} 49.53n {vddl*bit(w20,0)} 51.87n {vddl*bit(w20,0)} 51.93n {vddl*bit(w21,0)}
-+      54.27n {vddl*bit(w21,0)} 54.33n {vddl*bit(w22,0)} 56.67n {vddl*bit(w22,0)} 56.73n {vddl*bit(w23,0)}
-+      59.07n {vddl*bit(w23,0)} 59.13n {vddl*bit(w24,0)} 61.47n {vddl*bit(w24,0)} 61.53n {vddl*bit(w25,0)}
-+      63.87n {vddl*bit(w25,0)} 63.93n {vddl*bit(w26,0)} 66.27n {vddl*bit(w26,0)} 66.33n {vddl*bit(w27,0)}
-+      68.67n {vddl*bit(w27,0)} 68.73n {vddl*bit(w28,0)} 71.07n {vddl*bit(w28,0)} 71.13n {vddl*bit(w29,0)}
-+      73.47n {vddl*bit(w29,0)} 73.53n {vddl*bit(w30,0)} 75.87n {vddl*bit(w30,0)} 75.93n {vddl*bit(w31,0)}
-+      )
-VB1    b1 0 PWL(0 {vddl*bit(w0,1)} 3.87n {vddl*bit(w0,1)} 3.93n {vddl*bit(w1,1)}
-+      6.27n {vddl*bit(w1,1)} 6.33n {vddl*bit(w2,1)} 8.67n {vddl*bit(w2,1)} 8.73n {vddl*bit(w3,1)}
-+      11.07n {vddl*bit(w3,1)} 11.13n {vddl*bit(w4,1)} 13.47n {vddl*bit(w4,1)} 13.53n {vddl*bit(w5,1)}
-+      15.87n {vddl*bit(w5,1)} 15.93n {vddl*bit(w6,1)} 18.27n {vddl*bit(w6,1)} 18.33n {vddl*bit(w7,1)}
-+      20.67n {vddl*bit(w7,1)} 20.73n {vddl*bit(w8,1)} 23.07n {vddl*bit(w8,1)} 23.13n {vddl*bit(w9,1)}
-+      25.47n {vddl*bit(w9,1)} 25.53n {vddl*bit(w10,1)} 27.87n {vddl*bit(w10,1)} 27.93n {vddl*bit(w11,1)}
-+      30.27n {vddl*bit(w11,1)} 30.33n {vddl*bit(w12,1)} 32.67n {vddl*bit(w12,1)} 32.73n {vddl*bit(w13,1)}
-+      35.07n {vddl*bit(w13,1)} 35.13n {vddl*bit(w14,1)} 37.47n {vddl*bit(w14,1)} 37.53n {vddl*bit(w15,1)}
-+      39.87n {vddl*bit(w15,1)} 39.93n {vddl*bit(w16,1)} 42.27n {vddl*bit(w16,1)} 42.33n {vddl*bit(w17,1)}
-+      44.67n {vddl*bit(w17,1)} 44.73n {vddl*bit(w18,1)} 47.07n {vddl*bit(w18,1)} 47.13n {vddl*bit(w19,1)}
-+      49.47n {vddl*bit(w19,1)} 49.53n {vddl*bit(w20,1)} 51.87n {vddl*bit(w20,1)} 51.93n {vddl*bit(w21,1)}
-+      54.27n {vddl*bit(w21,1)} 54.33n {vddl*bit(w22,1)} 56.67n {vddl*bit(w22,1)} 56.73n {vddl*bit(w23,1)}
-+      59.07n {vddl*bit(w23,1)} 59.13n {vddl*bit(w24,1)} 61.47n {vddl*bit(w24,1)} 61.53n {vddl*bit(w25,1)}
-+      63.87n {vddl*bit(w25,1)} 63.93n {vddl*bit(w26,1)} 66.27n {vddl*bit(w26,1)} 66.33n {vddl*bit(w27,1)}
-+      68.67n {vddl*bit(w27,1)} 68.73n {vddl*bit(w28,1)} 71.07n {vddl*bit(w28,1)} 71.13n {vddl*bit(w29,1)}
-+      73.47n {vddl*bit(w29,1)} 73.53n {vddl*bit(w30,1)} 75.87n {vddl*bit(w30,1)} 75.93n {vddl*bit(w31,1)}
-+      )
-VB2    b2 0 PWL(0 {vddl*bit(w0,2)} 3.87n {vddl*bit(w0,2)} 3.93n {vddl*bit(w1,2)}
-+      6.27n {vddl*bit(w1,2)} 6.33n {vddl*bit(w2,2)} 8.67n {vddl*bit(w2,2)} 8.73n {vddl*bit(w3,2)}
-+      11.07n {vddl*bit(w3,2)} 11.13n {vddl*bit(w4,2)} 13.47n {vddl*bit(w4,2)} 13.53n {vddl*bit(w5,2)}
-+      15.87n {vddl*bit(w5,2)} 15.93n {vddl*bit(w6,2)} 18.27n {vddl*bit(w6,2)} 18.33n {vddl*bit(w7,2)}
-+      20.67n {vddl*bit(w7,2)} 20.73n {vddl*bit(w8,2)} 23.07n {vddl*bit(w8,2)} 23.13n {vddl*bit(w9,2)}
-+      25.47n {vddl*bit(w9,2)} 25.53n {vddl*bit(w10,2)} 27.87n {vddl*bit(w10,2)} 27.93n {vddl*bit(w11,2)}
-+      30.27n {vddl*bit(w11,2)} 30.33n {vddl*bit(w12,2)} 32.67n {vddl*bit(w12,2)} 32.73n {vddl*bit(w13,2)}
-+      35.07n {vddl*bit(w13,2)} 35.13n {vddl*bit(w14,2)} 37.47n {vddl*bit(w14,2)} 37.53n {vddl*bit(w15,2)}
-+      39.87n {vddl*bit(w15,2)} 39.93n {vddl*bit(w16,2)} 42.27n {vddl*bit(w16,2)} 42.33n {vddl*bit(w17,2)}
-+      44.67n {vddl*bit(w17,2)} 44.73n {vddl*bit(w18,2)} 47.07n {vddl*bit(w18,2)} 47.13n {vddl*bit(w19,2)}
-+      49.47n {vddl*bit(w19,2)} 49.53n {vddl*bit(w20,2)} 51.87n {vddl*bit(w20,2)} 51.93n {vddl*bit(w21,2)}
-+      54.27n {vddl*bit(w21,2)} 54.33n {vddl*bit(w22,2)} 56.67n {vddl*bit(w22,2)} 56.73n {vddl*bit(w23,2)}
-+      59.07n {vddl*bit(w23,2)} 59.13n {vddl*bit(w24,2)} 61.47n {vddl*bit(w24,2)} 61.53n {vddl*bit(w25,2)}
-+      63.87n {vddl*bit(w25,2)} 63.93n {vddl*bit(w26,2)} 66.27n {vddl*bit(w26,2)} 66.33n {vddl*bit(w27,2)}
-+      68.67n {vddl*bit(w27,2)} 68.73n {vddl*bit(w28,2)} 71.07n {vddl*bit(w28,2)} 71.13n {vddl*bit(w29,2)}
-+      73.47n {vddl*bit(w29,2)} 73.53n {vddl*bit(w30,2)} 75.87n {vddl*bit(w30,2)} 75.93n {vddl*bit(w31,2)}
-+      )
-VB3    b3 0 PWL(0 {vddl*bit(w0,3)} 3.87n {vddl*bit(w0,3)} 3.93n {vddl*bit(w1,3)}
-+      6.27n {vddl*bit(w1,3)} 6.33n {vddl*bit(w2,3)} 8.67n {vddl*bit(w2,3)} 8.73n {vddl*bit(w3,3)}
-+      11.07n {vddl*bit(w3,3)} 11.13n {vddl*bit(w4,3)} 13.47n {vddl*bit(w4,3)} 13.53n {vddl*bit(w5,3)}
-+      15.87n {vddl*bit(w5,3)} 15.93n {vddl*bit(w6,3)} 18.27n {vddl*bit(w6,3)} 18.33n {vddl*bit(w7,3)}
-+      20.67n {vddl*bit(w7,3)} 20.73n {vddl*bit(w8,3)} 23.07n {vddl*bit(w8,3)} 23.13n {vddl*bit(w9,3)}
-+      25.47n {vddl*bit(w9,3)} 25.53n {vddl*bit(w10,3)} 27.87n {vddl*bit(w10,3)} 27.93n {vddl*bit(w11,3)}
-+      30.27n {vddl*bit(w11,3)} 30.33n {vddl*bit(w12,3)} 32.67n {vddl*bit(w12,3)} 32.73n {vddl*bit(w13,3)}
-+      35.07n {vddl*bit(w13,3)} 35.13n {vddl*bit(w14,3)} 37.47n {vddl*bit(w14,3)} 37.53n {vddl*bit(w15,3)}
-+      39.87n {vddl*bit(w15,3)} 39.93n {vddl*bit(w16,3)} 42.27n {vddl*bit(w16,3)} 42.33n {vddl*bit(w17,3)}
-+      44.67n {vddl*bit(w17,3)} 44.73n {vddl*bit(w18,3)} 47.07n {vddl*bit(w18,3)} 47.13n {vddl*bit(w19,3)}
-+      49.47n {vddl*bit(w19,3)} 49.53n {vddl*bit(w20,3)} 51.87n {vddl*bit(w20,3)} 51.93n {vddl*bit(w21,3)}
-+      54.27n {vddl*bit(w21,3)} 54.33n {vddl*bit(w22,3)} 56.67n {vddl*bit(w22,3)} 56.73n {vddl*bit(w23,3)}
-+      59.07n {vddl*bit(w23,3)} 59.13n {vddl*bit(w24,3)} 61.47n {vddl*bit(w24,3)} 61.53n {vddl*bit(w25,3)}
-+      63.87n {vddl*bit(w25,3)} 63.93n {vddl*bit(w26,3)} 66.27n {vddl*bit(w26,3)} 66.33n {vddl*bit(w27,3)}
-+      68.67n {vddl*bit(w27,3)} 68.73n {vddl*bit(w28,3)} 71.07n {vddl*bit(w28,3)} 71.13n {vddl*bit(w29,3)}
-+      73.47n {vddl*bit(w29,3)} 73.53n {vddl*bit(w30,3)} 75.87n {vddl*bit(w30,3)} 75.93n {vddl*bit(w31,3)}
-+      )
-VB4    b4 0 PWL(0 {vddl*bit(w0,4)} 3.87n {vddl*bit(w0,4)} 3.93n {vddl*bit(w1,4)}
-+      6.27n {vddl*bit(w1,4)} 6.33n {vddl*bit(w2,4)} 8.67n {vddl*bit(w2,4)} 8.73n {vddl*bit(w3,4)}
-+      11.07n {vddl*bit(w3,4)} 11.13n {vddl*bit(w4,4)} 13.47n {vddl*bit(w4,4)} 13.53n {vddl*bit(w5,4)}
-+      15.87n {vddl*bit(w5,4)} 15.93n {vddl*bit(w6,4)} 18.27n {vddl*bit(w6,4)} 18.33n {vddl*bit(w7,4)}
-+      20.67n {vddl*bit(w7,4)} 20.73n {vddl*bit(w8,4)} 23.07n {vddl*bit(w8,4)} 23.13n {vddl*bit(w9,4)}
-+      25.47n {vddl*bit(w9,4)} 25.53n {vddl*bit(w10,4)} 27.87n {vddl*bit(w10,4)} 27.93n {vddl*bit(w11,4)}
-+      30.27n {vddl*bit(w11,4)} 30.33n {vddl*bit(w12,4)} 32.67n {vddl*bit(w12,4)} 32.73n {vddl*bit(w13,4)}
-+      35.07n {vddl*bit(w13,4)} 35.13n {vddl*bit(w14,4)} 37.47n {vddl*bit(w14,4)} 37.53n {vddl*bit(w15,4)}
-+      39.87n {vddl*bit(w15,4)} 39.93n {vddl*bit(w16,4)} 42.27n {vddl*bit(w16,4)} 42.33n {vddl*bit(w17,4)}
-+      44.67n {vddl*bit(w17,4)} 44.73n {vddl*bit(w18,4)} 47.07n {vddl*bit(w18,4)} 47.13n {vddl*bit(w19,4)}
-+      49.47n {vddl*bit(w19,4)} 49.53n {vddl*bit(w20,4)} 51.87n {vddl*bit(w20,4)} 51.93n {vddl*bit(w21,4)}
-+      54.27n {vddl*bit(w21,4)} 54.33n {vddl*bit(w22,4)} 56.67n {vddl*bit(w22,4)} 56.73n {vddl*bit(w23,4)}
-+      59.07n {vddl*bit(w23,4)} 59.13n {vddl*bit(w24,4)} 61.47n {vddl*bit(w24,4)} 61.53n {vddl*bit(w25,4)}
-+      63.87n {vddl*bit(w25,4)} 63.93n {vddl*bit(w26,4)} 66.27n {vddl*bit(w26,4)} 66.33n {vddl*bit(w27,4)}
-+      68.67n {vddl*bit(w27,4)} 68.73n {vddl*bit(w28,4)} 71.07n {vddl*bit(w28,4)} 71.13n {vddl*bit(w29,4)}
-+      73.47n {vddl*bit(w29,4)} 73.53n {vddl*bit(w30,4)} 75.87n {vddl*bit(w30,4)} 75.93n {vddl*bit(w31,4)}
-+      )
+* band bits, 60 ps edges into ring_core's bit inverters
+VB0    b0 0 PWL(0 {vddl*bit(w0,0)}
++      {tp+0*tw-30p} {vddl*bit(w0,0)} {tp+0*tw+30p} {vddl*bit(w1,0)} {tp+1*tw-30p} {vddl*bit(w1,0)} {tp+1*tw+30p} {vddl*bit(w2,0)}
++      {tp+2*tw-30p} {vddl*bit(w2,0)} {tp+2*tw+30p} {vddl*bit(w3,0)} {tp+3*tw-30p} {vddl*bit(w3,0)} {tp+3*tw+30p} {vddl*bit(w4,0)}
++      {tp+4*tw-30p} {vddl*bit(w4,0)} {tp+4*tw+30p} {vddl*bit(w5,0)} {tp+5*tw-30p} {vddl*bit(w5,0)} {tp+5*tw+30p} {vddl*bit(w6,0)}
++      {tp+6*tw-30p} {vddl*bit(w6,0)} {tp+6*tw+30p} {vddl*bit(w7,0)} {tp+7*tw-30p} {vddl*bit(w7,0)} {tp+7*tw+30p} {vddl*bit(w8,0)}
++      {tp+8*tw-30p} {vddl*bit(w8,0)} {tp+8*tw+30p} {vddl*bit(w9,0)} {tp+9*tw-30p} {vddl*bit(w9,0)} {tp+9*tw+30p} {vddl*bit(w10,0)}
++      {tp+10*tw-30p} {vddl*bit(w10,0)} {tp+10*tw+30p} {vddl*bit(w11,0)} {tp+11*tw-30p} {vddl*bit(w11,0)} {tp+11*tw+30p} {vddl*bit(w12,0)}
++      {tp+12*tw-30p} {vddl*bit(w12,0)} {tp+12*tw+30p} {vddl*bit(w13,0)} {tp+13*tw-30p} {vddl*bit(w13,0)} {tp+13*tw+30p} {vddl*bit(w14,0)}
++      {tp+14*tw-30p} {vddl*bit(w14,0)} {tp+14*tw+30p} {vddl*bit(w15,0)} {tp+15*tw-30p} {vddl*bit(w15,0)} {tp+15*tw+30p} {vddl*bit(w16,0)}
++      {tp+16*tw-30p} {vddl*bit(w16,0)} {tp+16*tw+30p} {vddl*bit(w17,0)} {tp+17*tw-30p} {vddl*bit(w17,0)} {tp+17*tw+30p} {vddl*bit(w18,0)}
++      {tp+18*tw-30p} {vddl*bit(w18,0)} {tp+18*tw+30p} {vddl*bit(w19,0)} {tp+19*tw-30p} {vddl*bit(w19,0)} {tp+19*tw+30p} {vddl*bit(w20,0)}
++      {tp+20*tw-30p} {vddl*bit(w20,0)} {tp+20*tw+30p} {vddl*bit(w21,0)} {tp+21*tw-30p} {vddl*bit(w21,0)} {tp+21*tw+30p} {vddl*bit(w22,0)}
++      {tp+22*tw-30p} {vddl*bit(w22,0)} {tp+22*tw+30p} {vddl*bit(w23,0)} {tp+23*tw-30p} {vddl*bit(w23,0)} {tp+23*tw+30p} {vddl*bit(w24,0)}
++      {tp+24*tw-30p} {vddl*bit(w24,0)} {tp+24*tw+30p} {vddl*bit(w25,0)} {tp+25*tw-30p} {vddl*bit(w25,0)} {tp+25*tw+30p} {vddl*bit(w26,0)}
++      {tp+26*tw-30p} {vddl*bit(w26,0)} {tp+26*tw+30p} {vddl*bit(w27,0)} {tp+27*tw-30p} {vddl*bit(w27,0)} {tp+27*tw+30p} {vddl*bit(w28,0)}
++      {tp+28*tw-30p} {vddl*bit(w28,0)} {tp+28*tw+30p} {vddl*bit(w29,0)} {tp+29*tw-30p} {vddl*bit(w29,0)} {tp+29*tw+30p} {vddl*bit(w30,0)}
++      {tp+30*tw-30p} {vddl*bit(w30,0)} {tp+30*tw+30p} {vddl*bit(w31,0)})
+VB1    b1 0 PWL(0 {vddl*bit(w0,1)}
++      {tp+0*tw-30p} {vddl*bit(w0,1)} {tp+0*tw+30p} {vddl*bit(w1,1)} {tp+1*tw-30p} {vddl*bit(w1,1)} {tp+1*tw+30p} {vddl*bit(w2,1)}
++      {tp+2*tw-30p} {vddl*bit(w2,1)} {tp+2*tw+30p} {vddl*bit(w3,1)} {tp+3*tw-30p} {vddl*bit(w3,1)} {tp+3*tw+30p} {vddl*bit(w4,1)}
++      {tp+4*tw-30p} {vddl*bit(w4,1)} {tp+4*tw+30p} {vddl*bit(w5,1)} {tp+5*tw-30p} {vddl*bit(w5,1)} {tp+5*tw+30p} {vddl*bit(w6,1)}
++      {tp+6*tw-30p} {vddl*bit(w6,1)} {tp+6*tw+30p} {vddl*bit(w7,1)} {tp+7*tw-30p} {vddl*bit(w7,1)} {tp+7*tw+30p} {vddl*bit(w8,1)}
++      {tp+8*tw-30p} {vddl*bit(w8,1)} {tp+8*tw+30p} {vddl*bit(w9,1)} {tp+9*tw-30p} {vddl*bit(w9,1)} {tp+9*tw+30p} {vddl*bit(w10,1)}
++      {tp+10*tw-30p} {vddl*bit(w10,1)} {tp+10*tw+30p} {vddl*bit(w11,1)} {tp+11*tw-30p} {vddl*bit(w11,1)} {tp+11*tw+30p} {vddl*bit(w12,1)}
++      {tp+12*tw-30p} {vddl*bit(w12,1)} {tp+12*tw+30p} {vddl*bit(w13,1)} {tp+13*tw-30p} {vddl*bit(w13,1)} {tp+13*tw+30p} {vddl*bit(w14,1)}
++      {tp+14*tw-30p} {vddl*bit(w14,1)} {tp+14*tw+30p} {vddl*bit(w15,1)} {tp+15*tw-30p} {vddl*bit(w15,1)} {tp+15*tw+30p} {vddl*bit(w16,1)}
++      {tp+16*tw-30p} {vddl*bit(w16,1)} {tp+16*tw+30p} {vddl*bit(w17,1)} {tp+17*tw-30p} {vddl*bit(w17,1)} {tp+17*tw+30p} {vddl*bit(w18,1)}
++      {tp+18*tw-30p} {vddl*bit(w18,1)} {tp+18*tw+30p} {vddl*bit(w19,1)} {tp+19*tw-30p} {vddl*bit(w19,1)} {tp+19*tw+30p} {vddl*bit(w20,1)}
++      {tp+20*tw-30p} {vddl*bit(w20,1)} {tp+20*tw+30p} {vddl*bit(w21,1)} {tp+21*tw-30p} {vddl*bit(w21,1)} {tp+21*tw+30p} {vddl*bit(w22,1)}
++      {tp+22*tw-30p} {vddl*bit(w22,1)} {tp+22*tw+30p} {vddl*bit(w23,1)} {tp+23*tw-30p} {vddl*bit(w23,1)} {tp+23*tw+30p} {vddl*bit(w24,1)}
++      {tp+24*tw-30p} {vddl*bit(w24,1)} {tp+24*tw+30p} {vddl*bit(w25,1)} {tp+25*tw-30p} {vddl*bit(w25,1)} {tp+25*tw+30p} {vddl*bit(w26,1)}
++      {tp+26*tw-30p} {vddl*bit(w26,1)} {tp+26*tw+30p} {vddl*bit(w27,1)} {tp+27*tw-30p} {vddl*bit(w27,1)} {tp+27*tw+30p} {vddl*bit(w28,1)}
++      {tp+28*tw-30p} {vddl*bit(w28,1)} {tp+28*tw+30p} {vddl*bit(w29,1)} {tp+29*tw-30p} {vddl*bit(w29,1)} {tp+29*tw+30p} {vddl*bit(w30,1)}
++      {tp+30*tw-30p} {vddl*bit(w30,1)} {tp+30*tw+30p} {vddl*bit(w31,1)})
+VB2    b2 0 PWL(0 {vddl*bit(w0,2)}
++      {tp+0*tw-30p} {vddl*bit(w0,2)} {tp+0*tw+30p} {vddl*bit(w1,2)} {tp+1*tw-30p} {vddl*bit(w1,2)} {tp+1*tw+30p} {vddl*bit(w2,2)}
++      {tp+2*tw-30p} {vddl*bit(w2,2)} {tp+2*tw+30p} {vddl*bit(w3,2)} {tp+3*tw-30p} {vddl*bit(w3,2)} {tp+3*tw+30p} {vddl*bit(w4,2)}
++      {tp+4*tw-30p} {vddl*bit(w4,2)} {tp+4*tw+30p} {vddl*bit(w5,2)} {tp+5*tw-30p} {vddl*bit(w5,2)} {tp+5*tw+30p} {vddl*bit(w6,2)}
++      {tp+6*tw-30p} {vddl*bit(w6,2)} {tp+6*tw+30p} {vddl*bit(w7,2)} {tp+7*tw-30p} {vddl*bit(w7,2)} {tp+7*tw+30p} {vddl*bit(w8,2)}
++      {tp+8*tw-30p} {vddl*bit(w8,2)} {tp+8*tw+30p} {vddl*bit(w9,2)} {tp+9*tw-30p} {vddl*bit(w9,2)} {tp+9*tw+30p} {vddl*bit(w10,2)}
++      {tp+10*tw-30p} {vddl*bit(w10,2)} {tp+10*tw+30p} {vddl*bit(w11,2)} {tp+11*tw-30p} {vddl*bit(w11,2)} {tp+11*tw+30p} {vddl*bit(w12,2)}
++      {tp+12*tw-30p} {vddl*bit(w12,2)} {tp+12*tw+30p} {vddl*bit(w13,2)} {tp+13*tw-30p} {vddl*bit(w13,2)} {tp+13*tw+30p} {vddl*bit(w14,2)}
++      {tp+14*tw-30p} {vddl*bit(w14,2)} {tp+14*tw+30p} {vddl*bit(w15,2)} {tp+15*tw-30p} {vddl*bit(w15,2)} {tp+15*tw+30p} {vddl*bit(w16,2)}
++      {tp+16*tw-30p} {vddl*bit(w16,2)} {tp+16*tw+30p} {vddl*bit(w17,2)} {tp+17*tw-30p} {vddl*bit(w17,2)} {tp+17*tw+30p} {vddl*bit(w18,2)}
++      {tp+18*tw-30p} {vddl*bit(w18,2)} {tp+18*tw+30p} {vddl*bit(w19,2)} {tp+19*tw-30p} {vddl*bit(w19,2)} {tp+19*tw+30p} {vddl*bit(w20,2)}
++      {tp+20*tw-30p} {vddl*bit(w20,2)} {tp+20*tw+30p} {vddl*bit(w21,2)} {tp+21*tw-30p} {vddl*bit(w21,2)} {tp+21*tw+30p} {vddl*bit(w22,2)}
++      {tp+22*tw-30p} {vddl*bit(w22,2)} {tp+22*tw+30p} {vddl*bit(w23,2)} {tp+23*tw-30p} {vddl*bit(w23,2)} {tp+23*tw+30p} {vddl*bit(w24,2)}
++      {tp+24*tw-30p} {vddl*bit(w24,2)} {tp+24*tw+30p} {vddl*bit(w25,2)} {tp+25*tw-30p} {vddl*bit(w25,2)} {tp+25*tw+30p} {vddl*bit(w26,2)}
++      {tp+26*tw-30p} {vddl*bit(w26,2)} {tp+26*tw+30p} {vddl*bit(w27,2)} {tp+27*tw-30p} {vddl*bit(w27,2)} {tp+27*tw+30p} {vddl*bit(w28,2)}
++      {tp+28*tw-30p} {vddl*bit(w28,2)} {tp+28*tw+30p} {vddl*bit(w29,2)} {tp+29*tw-30p} {vddl*bit(w29,2)} {tp+29*tw+30p} {vddl*bit(w30,2)}
++      {tp+30*tw-30p} {vddl*bit(w30,2)} {tp+30*tw+30p} {vddl*bit(w31,2)})
+VB3    b3 0 PWL(0 {vddl*bit(w0,3)}
++      {tp+0*tw-30p} {vddl*bit(w0,3)} {tp+0*tw+30p} {vddl*bit(w1,3)} {tp+1*tw-30p} {vddl*bit(w1,3)} {tp+1*tw+30p} {vddl*bit(w2,3)}
++      {tp+2*tw-30p} {vddl*bit(w2,3)} {tp+2*tw+30p} {vddl*bit(w3,3)} {tp+3*tw-30p} {vddl*bit(w3,3)} {tp+3*tw+30p} {vddl*bit(w4,3)}
++      {tp+4*tw-30p} {vddl*bit(w4,3)} {tp+4*tw+30p} {vddl*bit(w5,3)} {tp+5*tw-30p} {vddl*bit(w5,3)} {tp+5*tw+30p} {vddl*bit(w6,3)}
++      {tp+6*tw-30p} {vddl*bit(w6,3)} {tp+6*tw+30p} {vddl*bit(w7,3)} {tp+7*tw-30p} {vddl*bit(w7,3)} {tp+7*tw+30p} {vddl*bit(w8,3)}
++      {tp+8*tw-30p} {vddl*bit(w8,3)} {tp+8*tw+30p} {vddl*bit(w9,3)} {tp+9*tw-30p} {vddl*bit(w9,3)} {tp+9*tw+30p} {vddl*bit(w10,3)}
++      {tp+10*tw-30p} {vddl*bit(w10,3)} {tp+10*tw+30p} {vddl*bit(w11,3)} {tp+11*tw-30p} {vddl*bit(w11,3)} {tp+11*tw+30p} {vddl*bit(w12,3)}
++      {tp+12*tw-30p} {vddl*bit(w12,3)} {tp+12*tw+30p} {vddl*bit(w13,3)} {tp+13*tw-30p} {vddl*bit(w13,3)} {tp+13*tw+30p} {vddl*bit(w14,3)}
++      {tp+14*tw-30p} {vddl*bit(w14,3)} {tp+14*tw+30p} {vddl*bit(w15,3)} {tp+15*tw-30p} {vddl*bit(w15,3)} {tp+15*tw+30p} {vddl*bit(w16,3)}
++      {tp+16*tw-30p} {vddl*bit(w16,3)} {tp+16*tw+30p} {vddl*bit(w17,3)} {tp+17*tw-30p} {vddl*bit(w17,3)} {tp+17*tw+30p} {vddl*bit(w18,3)}
++      {tp+18*tw-30p} {vddl*bit(w18,3)} {tp+18*tw+30p} {vddl*bit(w19,3)} {tp+19*tw-30p} {vddl*bit(w19,3)} {tp+19*tw+30p} {vddl*bit(w20,3)}
++      {tp+20*tw-30p} {vddl*bit(w20,3)} {tp+20*tw+30p} {vddl*bit(w21,3)} {tp+21*tw-30p} {vddl*bit(w21,3)} {tp+21*tw+30p} {vddl*bit(w22,3)}
++      {tp+22*tw-30p} {vddl*bit(w22,3)} {tp+22*tw+30p} {vddl*bit(w23,3)} {tp+23*tw-30p} {vddl*bit(w23,3)} {tp+23*tw+30p} {vddl*bit(w24,3)}
++      {tp+24*tw-30p} {vddl*bit(w24,3)} {tp+24*tw+30p} {vddl*bit(w25,3)} {tp+25*tw-30p} {vddl*bit(w25,3)} {tp+25*tw+30p} {vddl*bit(w26,3)}
++      {tp+26*tw-30p} {vddl*bit(w26,3)} {tp+26*tw+30p} {vddl*bit(w27,3)} {tp+27*tw-30p} {vddl*bit(w27,3)} {tp+27*tw+30p} {vddl*bit(w28,3)}
++      {tp+28*tw-30p} {vddl*bit(w28,3)} {tp+28*tw+30p} {vddl*bit(w29,3)} {tp+29*tw-30p} {vddl*bit(w29,3)} {tp+29*tw+30p} {vddl*bit(w30,3)}
++      {tp+30*tw-30p} {vddl*bit(w30,3)} {tp+30*tw+30p} {vddl*bit(w31,3)})
+VB4    b4 0 PWL(0 {vddl*bit(w0,4)}
++      {tp+0*tw-30p} {vddl*bit(w0,4)} {tp+0*tw+30p} {vddl*bit(w1,4)} {tp+1*tw-30p} {vddl*bit(w1,4)} {tp+1*tw+30p} {vddl*bit(w2,4)}
++      {tp+2*tw-30p} {vddl*bit(w2,4)} {tp+2*tw+30p} {vddl*bit(w3,4)} {tp+3*tw-30p} {vddl*bit(w3,4)} {tp+3*tw+30p} {vddl*bit(w4,4)}
++      {tp+4*tw-30p} {vddl*bit(w4,4)} {tp+4*tw+30p} {vddl*bit(w5,4)} {tp+5*tw-30p} {vddl*bit(w5,4)} {tp+5*tw+30p} {vddl*bit(w6,4)}
++      {tp+6*tw-30p} {vddl*bit(w6,4)} {tp+6*tw+30p} {vddl*bit(w7,4)} {tp+7*tw-30p} {vddl*bit(w7,4)} {tp+7*tw+30p} {vddl*bit(w8,4)}
++      {tp+8*tw-30p} {vddl*bit(w8,4)} {tp+8*tw+30p} {vddl*bit(w9,4)} {tp+9*tw-30p} {vddl*bit(w9,4)} {tp+9*tw+30p} {vddl*bit(w10,4)}
++      {tp+10*tw-30p} {vddl*bit(w10,4)} {tp+10*tw+30p} {vddl*bit(w11,4)} {tp+11*tw-30p} {vddl*bit(w11,4)} {tp+11*tw+30p} {vddl*bit(w12,4)}
++      {tp+12*tw-30p} {vddl*bit(w12,4)} {tp+12*tw+30p} {vddl*bit(w13,4)} {tp+13*tw-30p} {vddl*bit(w13,4)} {tp+13*tw+30p} {vddl*bit(w14,4)}
++      {tp+14*tw-30p} {vddl*bit(w14,4)} {tp+14*tw+30p} {vddl*bit(w15,4)} {tp+15*tw-30p} {vddl*bit(w15,4)} {tp+15*tw+30p} {vddl*bit(w16,4)}
++      {tp+16*tw-30p} {vddl*bit(w16,4)} {tp+16*tw+30p} {vddl*bit(w17,4)} {tp+17*tw-30p} {vddl*bit(w17,4)} {tp+17*tw+30p} {vddl*bit(w18,4)}
++      {tp+18*tw-30p} {vddl*bit(w18,4)} {tp+18*tw+30p} {vddl*bit(w19,4)} {tp+19*tw-30p} {vddl*bit(w19,4)} {tp+19*tw+30p} {vddl*bit(w20,4)}
++      {tp+20*tw-30p} {vddl*bit(w20,4)} {tp+20*tw+30p} {vddl*bit(w21,4)} {tp+21*tw-30p} {vddl*bit(w21,4)} {tp+21*tw+30p} {vddl*bit(w22,4)}
++      {tp+22*tw-30p} {vddl*bit(w22,4)} {tp+22*tw+30p} {vddl*bit(w23,4)} {tp+23*tw-30p} {vddl*bit(w23,4)} {tp+23*tw+30p} {vddl*bit(w24,4)}
++      {tp+24*tw-30p} {vddl*bit(w24,4)} {tp+24*tw+30p} {vddl*bit(w25,4)} {tp+25*tw-30p} {vddl*bit(w25,4)} {tp+25*tw+30p} {vddl*bit(w26,4)}
++      {tp+26*tw-30p} {vddl*bit(w26,4)} {tp+26*tw+30p} {vddl*bit(w27,4)} {tp+27*tw-30p} {vddl*bit(w27,4)} {tp+27*tw+30p} {vddl*bit(w28,4)}
++      {tp+28*tw-30p} {vddl*bit(w28,4)} {tp+28*tw+30p} {vddl*bit(w29,4)} {tp+29*tw-30p} {vddl*bit(w29,4)} {tp+29*tw+30p} {vddl*bit(w30,4)}
++      {tp+30*tw-30p} {vddl*bit(w30,4)} {tp+30*tw+30p} {vddl*bit(w31,4)})
 
-* vp per window
-VP     vp 0 PWL(0 {v0} 3.87n {v0} 3.93n {v1}
-+      6.27n {v1} 6.33n {v2} 8.67n {v2} 8.73n {v3}
-+      11.07n {v3} 11.13n {v4} 13.47n {v4} 13.53n {v5}
-+      15.87n {v5} 15.93n {v6} 18.27n {v6} 18.33n {v7}
-+      20.67n {v7} 20.73n {v8} 23.07n {v8} 23.13n {v9}
-+      25.47n {v9} 25.53n {v10} 27.87n {v10} 27.93n {v11}
-+      30.27n {v11} 30.33n {v12} 32.67n {v12} 32.73n {v13}
-+      35.07n {v13} 35.13n {v14} 37.47n {v14} 37.53n {v15}
-+      39.87n {v15} 39.93n {v16} 42.27n {v16} 42.33n {v17}
-+      44.67n {v17} 44.73n {v18} 47.07n {v18} 47.13n {v19}
-+      49.47n {v19} 49.53n {v20} 51.87n {v20} 51.93n {v21}
-+      54.27n {v21} 54.33n {v22} 56.67n {v22} 56.73n {v23}
-+      59.07n {v23} 59.13n {v24} 61.47n {v24} 61.53n {v25}
-+      63.87n {v25} 63.93n {v26} 66.27n {v26} 66.33n {v27}
-+      68.67n {v27} 68.73n {v28} 71.07n {v28} 71.13n {v29}
-+      73.47n {v29} 73.53n {v30} 75.87n {v30} 75.93n {v31}
-+      )
+* vp, one step at tp
+VP     vp 0 PWL(0 {vlo} {tp-30p} {vlo} {tp+30p} {vhi})
 
 * tail lines are static in this bench
 VC1     c1     0 {code >= 1 ? vddl : 0}
@@ -359,16 +349,21 @@ IKICK  p0 0 PWL(0 0 0.1n 0 0.12n 1m 0.22n 1m 0.24n 0)
 * Measurement
 * ------------------------------------------------------------------------------
 
+* Frequencies come from whole periods of v(p0) - v(n0): eight at the end of a
+* pre-roll, two in each band window after {settle} of it. The step is capped at
+* 3 ps: at 4 ps the divider's VBIC stepping stalled at the first band step at
+* tt and ss, as in the divider bench.
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
+option warn=1
 
-let period = 2.4e-9
-let start = 1.5e-9
-let settle = 0.5e-9
 let nwin = 32
+let tw = 2.4e-9
+let settle = 0.5e-9
 let fcode3 = vector(nwin)
 let fcode27 = vector(nwin)
-let fwin = vector(nwin)
 
 * Results are made here, before the first analysis, so that they live in the
 * const plot and stay visible after later transients open their own plots.
@@ -378,63 +373,140 @@ let overlap = 0
 let dfcell = 0
 let best = 0
 let err = 0
-let first = 0
-let cand0 = 0
-let cand1 = 0
-let cand2 = 0
-let bestband = 0
-let bandf = 0
+let flo = 0
+let fhi = 0
 let kvp = 0
+let bandf = 0
 let fcold = 0
 let fhot = 0
 let drift = 0
 
-* one window's frequency into fwin[w], or stop
-* tuning curve at code 3
-alterparam code = 3
-reset
-tran 4p 78.3n
-let w = 0
-while w < 32
-  let tdelay = start + w * period + settle
-  if w = 0
-    let tdelay = start - 0.3e-9
-  end
-  let ta = -1
-  let tb = -1
-  meas tran ta when v(p0)=v(n0) rise=1 td=$&tdelay
-  meas tran tb when v(p0)=v(n0) rise=3 td=$&tdelay
-  if (ta < 0) or (tb <= ta) or (tb > start + (w + 1) * period)
-    echo "osc: no clean oscillation in window $&w"
-    quit 1
-  end
-  let fwin[w] = 2 / (tb - ta)
-  let w = w + 1
-end
-let fcode3 = fwin
-
-* tuning curve at code 27
+* Run 1: code 27, 40 ns at band 31 from the kick (start-up, top of the range,
+* every HBT's Vce), then bands 30 down to 0
 alterparam code = 27
+alterparam tp = 40n
+alterparam w0=31
+alterparam w1=30
+alterparam w2=29
+alterparam w3=28
+alterparam w4=27
+alterparam w5=26
+alterparam w6=25
+alterparam w7=24
+alterparam w8=23
+alterparam w9=22
+alterparam w10=21
+alterparam w11=20
+alterparam w12=19
+alterparam w13=18
+alterparam w14=17
+alterparam w15=16
+alterparam w16=15
+alterparam w17=14
+alterparam w18=13
+alterparam w19=12
+alterparam w20=11
+alterparam w21=10
+alterparam w22=9
+alterparam w23=8
+alterparam w24=7
+alterparam w25=6
+alterparam w26=5
+alterparam w27=4
+alterparam w28=3
+alterparam w29=2
+alterparam w30=1
+alterparam w31=0
 reset
-tran 4p 78.3n
-let w = 0
-while w < 32
-  let tdelay = start + w * period + settle
-  if w = 0
-    let tdelay = start - 0.3e-9
-  end
+tran 3p 114.7n
+let ta = -1
+let tb = -1
+meas tran ta when v(p0)=v(n0) rise=1 td=35.5n
+meas tran tb when v(p0)=v(n0) rise=9 td=35.5n
+if (ta < 0) or (tb <= ta) or (tb > 40n)
+  echo "osc: no clean oscillation at the end of the pre-roll at band 31"
+  quit 1
+end
+let fcode27[31] = 8 / (tb - ta)
+let k = 1
+while k < nwin
+  let b = nwin - 1 - k
+  let tdelay = 40e-9 + (k - 1) * tw + settle
   let ta = -1
   let tb = -1
   meas tran ta when v(p0)=v(n0) rise=1 td=$&tdelay
   meas tran tb when v(p0)=v(n0) rise=3 td=$&tdelay
-  if (ta < 0) or (tb <= ta) or (tb > start + (w + 1) * period)
-    echo "osc: no clean oscillation in window $&w"
+  if (ta < 0) or (tb <= ta) or (tb > 40e-9 + k * tw)
+    echo "osc: no clean oscillation in window $&k"
     quit 1
   end
-  let fwin[w] = 2 / (tb - ta)
-  let w = w + 1
+  let fcode27[b] = 2 / (tb - ta)
+  let k = k + 1
 end
-let fcode27 = fwin
+echo "preroll_s 40e-9" > osc_start.txt
+wrdata osc_start.dat v(vddr) v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(xring.tail0) v(xring.tail1) v(xring.tail2) v(xring.tail3) v(xring.fp0) v(xring.fn0) v(xring.fp1) v(xring.fn1) v(xring.fp2) v(xring.fn2) v(xring.fp3) v(xring.fn3)
+
+* Run 2: code 3, 18 ns at band 0, then bands 1 up to 31
+alterparam code = 3
+alterparam tp = 18n
+alterparam w0=0
+alterparam w1=1
+alterparam w2=2
+alterparam w3=3
+alterparam w4=4
+alterparam w5=5
+alterparam w6=6
+alterparam w7=7
+alterparam w8=8
+alterparam w9=9
+alterparam w10=10
+alterparam w11=11
+alterparam w12=12
+alterparam w13=13
+alterparam w14=14
+alterparam w15=15
+alterparam w16=16
+alterparam w17=17
+alterparam w18=18
+alterparam w19=19
+alterparam w20=20
+alterparam w21=21
+alterparam w22=22
+alterparam w23=23
+alterparam w24=24
+alterparam w25=25
+alterparam w26=26
+alterparam w27=27
+alterparam w28=28
+alterparam w29=29
+alterparam w30=30
+alterparam w31=31
+reset
+tran 3p 92.7n
+let ta = -1
+let tb = -1
+meas tran ta when v(p0)=v(n0) rise=1 td=12.5n
+meas tran tb when v(p0)=v(n0) rise=9 td=12.5n
+if (ta < 0) or (tb <= ta) or (tb > 18n)
+  echo "osc: no clean oscillation at the end of the pre-roll at band 0"
+  quit 1
+end
+let fcode3[0] = 8 / (tb - ta)
+let k = 1
+while k < nwin
+  let b = k
+  let tdelay = 18e-9 + (k - 1) * tw + settle
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(p0)=v(n0) rise=1 td=$&tdelay
+  meas tran tb when v(p0)=v(n0) rise=3 td=$&tdelay
+  if (ta < 0) or (tb <= ta) or (tb > 18e-9 + k * tw)
+    echo "osc: no clean oscillation in window $&k"
+    quit 1
+  end
+  let fcode3[b] = 2 / (tb - ta)
+  let k = k + 1
+end
 
 * range, overlap and step per cell
 let lowf = fcode3[0] / 1e9
@@ -466,7 +538,7 @@ while w < nwin
 end
 let dfcell = dfcell / 1e6
 
-* preset: three bands around the code-15 estimate nearest 3.2 GHz
+* preset: the band whose code-15 estimate lies nearest 3.2 GHz
 let best = 0
 let err = 1e12
 let w = 0
@@ -478,107 +550,94 @@ while w < nwin
   end
   let w = w + 1
 end
-let first = best - 1
-if first < 0
-  let first = 0
-end
-if first > nwin - 3
-  let first = nwin - 3
-end
-let cand0 = first
-let cand1 = first + 1
-let cand2 = first + 2
-* Kvp on the middle candidate, vp 0.1 V either side of 1.25 V
-alterparam code = 15
-alterparam w0 = $&cand0
-alterparam w1 = $&cand1
-alterparam w2 = $&cand2
-alterparam w3 = $&cand1
-alterparam w4 = $&cand1
-alterparam v3 = 1.15
-alterparam v4 = 1.35
-reset
-tran 4p 13.5n
-let settle = 1.2e-9
-let w = 0
-while w < 5
-  let tdelay = start + w * period + settle
-  if w = 0
-    let tdelay = start - 0.3e-9
-  end
-  let ta = -1
-  let tb = -1
-  meas tran ta when v(p0)=v(n0) rise=1 td=$&tdelay
-  meas tran tb when v(p0)=v(n0) rise=3 td=$&tdelay
-  if (ta < 0) or (tb <= ta) or (tb > start + (w + 1) * period)
-    echo "osc: no clean oscillation in window $&w"
-    quit 1
-  end
-  let fwin[w] = 2 / (tb - ta)
-  let w = w + 1
-end
-let settle = 0.5e-9
-let kvp = (fwin[4] - fwin[3]) / 0.2 / 1e9
-let bestband = cand0
-let bandf = fwin[0]
-let err = abs(fwin[0] - 3.2e9)
-if abs(fwin[1] - 3.2e9) < err
-  let bestband = cand1
-  let bandf = fwin[1]
-  let err = abs(fwin[1] - 3.2e9)
-end
-if abs(fwin[2] - 3.2e9) < err
-  let bestband = cand2
-  let bandf = fwin[2]
-end
-let bandf = bandf / 1e9
 
-* drift at the preset band and code 15, -40 to 125 C
-alterparam w0 = $&bestband
-alterparam v3 = 1.25
-alterparam v4 = 1.25
+* Run 3: Kvp at the preset band and code 15, vp 1.15 V for 16 ns, then 1.35 V,
+* read 5 ns after the step
+alterparam code = 15
+alterparam vlo = 1.15
+alterparam vhi = 1.35
+alterparam w0 = $&best
+alterparam w1 = $&best
+alterparam w2 = $&best
+alterparam w3 = $&best
+alterparam w4 = $&best
+alterparam w5 = $&best
+alterparam w6 = $&best
+alterparam w7 = $&best
+alterparam w8 = $&best
+alterparam w9 = $&best
+alterparam w10 = $&best
+alterparam w11 = $&best
+alterparam w12 = $&best
+alterparam w13 = $&best
+alterparam w14 = $&best
+alterparam w15 = $&best
+alterparam w16 = $&best
+alterparam w17 = $&best
+alterparam w18 = $&best
+alterparam w19 = $&best
+alterparam w20 = $&best
+alterparam w21 = $&best
+alterparam w22 = $&best
+alterparam w23 = $&best
+alterparam w24 = $&best
+alterparam w25 = $&best
+alterparam w26 = $&best
+alterparam w27 = $&best
+alterparam w28 = $&best
+alterparam w29 = $&best
+alterparam w30 = $&best
+alterparam w31 = $&best
+reset
+tran 3p 24.5n
+let ta = -1
+let tb = -1
+meas tran ta when v(p0)=v(n0) rise=1 td=11.5n
+meas tran tb when v(p0)=v(n0) rise=9 td=11.5n
+if (ta < 0) or (tb <= ta) or (tb > 16n)
+  echo "osc: no clean oscillation at vp = 1.15 V"
+  quit 1
+end
+let flo = 8 / (tb - ta)
+let ta = -1
+let tb = -1
+meas tran ta when v(p0)=v(n0) rise=1 td=21n
+meas tran tb when v(p0)=v(n0) rise=9 td=21n
+if (ta < 0) or (tb <= ta) or (tb > 24.5n)
+  echo "osc: no clean oscillation at vp = 1.35 V"
+  quit 1
+end
+let fhi = 8 / (tb - ta)
+let kvp = (fhi - flo) / 0.2 / 1e9
+let bandf = (fhi + flo) / 2 / 1e9
+
+* Runs 4 and 5: drift at the preset band, code 15 and vp 1.25 V, -40 and 125 C
+alterparam vlo = 1.25
+alterparam vhi = 1.25
 reset
 option temp = -40
-tran 4p 3.9n
-let w = 0
-while w < 1
-  let tdelay = start + w * period + settle
-  if w = 0
-    let tdelay = start - 0.3e-9
-  end
-  let ta = -1
-  let tb = -1
-  meas tran ta when v(p0)=v(n0) rise=1 td=$&tdelay
-  meas tran tb when v(p0)=v(n0) rise=3 td=$&tdelay
-  if (ta < 0) or (tb <= ta) or (tb > start + (w + 1) * period)
-    echo "osc: no clean oscillation in window $&w"
-    quit 1
-  end
-  let fwin[w] = 2 / (tb - ta)
-  let w = w + 1
+tran 3p 16n
+let ta = -1
+let tb = -1
+meas tran ta when v(p0)=v(n0) rise=1 td=11.5n
+meas tran tb when v(p0)=v(n0) rise=9 td=11.5n
+if (ta < 0) or (tb <= ta) or (tb > 16n)
+  echo "osc: no clean oscillation at -40 C"
+  quit 1
 end
-let fcold = fwin[0]
+let fcold = 8 / (tb - ta)
 reset
 option temp = 125
-tran 4p 3.9n
-let w = 0
-while w < 1
-  let tdelay = start + w * period + settle
-  if w = 0
-    let tdelay = start - 0.3e-9
-  end
-  let ta = -1
-  let tb = -1
-  meas tran ta when v(p0)=v(n0) rise=1 td=$&tdelay
-  meas tran tb when v(p0)=v(n0) rise=3 td=$&tdelay
-  if (ta < 0) or (tb <= ta) or (tb > start + (w + 1) * period)
-    echo "osc: no clean oscillation in window $&w"
-    quit 1
-  end
-  let fwin[w] = 2 / (tb - ta)
-  let w = w + 1
+tran 3p 16n
+let ta = -1
+let tb = -1
+meas tran ta when v(p0)=v(n0) rise=1 td=11.5n
+meas tran tb when v(p0)=v(n0) rise=9 td=11.5n
+if (ta < 0) or (tb <= ta) or (tb > 16n)
+  echo "osc: no clean oscillation at 125 C"
+  quit 1
 end
-let fhot = fwin[0]
+let fhot = 8 / (tb - ta)
 let drift = abs(fhot - fcold) / ((fhot + fcold) / 2) / 165 * 1e6
 
 echo "low_ghz = $&lowf"
@@ -587,8 +646,9 @@ echo "overlap_pct = $&overlap"
 echo "kvp_ghz_per_v = $&kvp"
 echo "df_cell_mhz = $&dfcell"
 echo "drift_ppm_per_k = $&drift"
-echo "preset_band_3g2 = $&bestband"
+echo "preset_band_3g2 = $&best"
 echo "preset_f_ghz = $&bandf"
+rusage time
 .endc
 
 .end

@@ -197,16 +197,21 @@ with its state. No limit was eased.
      - high
      - The ring's frequency must settle to 0.1% within 50 ns of start by a
        change in the circuit, and Kvp is read at least 5 ns after a step.
-     - Not covered yet. The redesign of the ring, which hangs the tail and
-       follower sinks on a source follower, is not finished (pending,
-       ring_core-every-corner).
+     - The DAC current is now filtered on the PMOS mirror's gate line, and
+       the tail gate line is a 0.8 mA diode that absorbs the start-up kick in
+       about 2 ns. The osc bench prints osc.startup_ns (goal: 50 ns at most;
+       12.0 ns at tt and 10.8 ns at ff in design runs), reads every figure
+       after a pre-roll, and reads Kvp 5 ns after its step.
    * - 17
      - The band bank cannot reach 3.3 GHz at ss or 2.7 GHz at ff, because the
        tuning ratio at tt is 1.62 against the 1.83 needed.
      - high
      - Faster tails and followers and a wider bank, with wire loads estimated
        from a floorplan.
-     - Not covered yet (pending, range rows and ring_core-every-corner).
+     - The range rows on the osc bench at tt, ss and ff. Wire loads come from
+       a compact floorplan (12 fF on a ring node, 9 fF on a follower output,
+       7 fF on a tail, and each bank cap's bottom plate); the follower sinks
+       were doubled and the tails raised to about 3.2 mA to meet them.
    * - 18
      - The loop's ring drives one of four spine lines, so its stage delays
        differ by about 10% and the ring runs about 5% fast.
@@ -232,12 +237,16 @@ with its state. No limit was eased.
        Kvp must lie between 0.43 and 1.68 GHz/V so that the code stays within
        4 to 27 at every corner and both channels.
      - The cp bench prints Icp at codes 0, 3, 15 and 31 at each corner, within
-       2.1% of the step. The Kvp window waits for the ring (pending).
+       2.1% of the step. The repaired ring gives 0.38 GHz/V at band 16 in
+       the pump bench at tt (code 27), below the window (pending,
+       ring_core-power-kvp).
    * - 21
      - Ring HBTs see about 1.7 V (tt) and 1.9 V (ff) against the kit's vce_max
        of 1.6 V.
      - medium
      - Every ring HBT within 1.6 V at every corner, shown by an osc run with
        the kit's warnings and a printed largest Vce.
-     - Not covered yet. The redesign cascodes the pairs and lowers the
-       follower rail, and is not finished (pending, ring_core-every-corner).
+     - The osc bench prints osc.vce_max_v with the kit's warnings on (goal:
+       1.6 V at most). Not met: an off pair sees two Vbe by construction
+       (2.2 V at tt, 2.3 V at ff), so the fix needs a cascode with a smaller
+       clamped swing (pending, arnica:goals:osc.vce_max_v).

@@ -55,9 +55,9 @@ figure from the first closed loop's run.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
-| range_low | 2.7 GHz at most | 2.30 GHz (tt), 1.97 GHz (ss), none at ff | osc bench, schematic | pending: the ff run stops at its start |
-| range_high | 3.3 GHz at least | 3.73 GHz (tt), 3.17 GHz (ss), none at ff | osc bench, schematic | pending: missed at ss, no figure at ff |
-| band_overlap | 20% at least | 70.8% (tt), 71.9% (ss), none at ff | osc bench, schematic | pending: no figure at ff |
+| range_low | 2.7 GHz at most | 2.04 GHz (tt), 1.77 GHz (ss), 2.45 GHz (ff) | osc bench, schematic, signoff sim while designing | met |
+| range_high | 3.3 GHz at least | 4.06 GHz (tt), 3.47 GHz (ss), 4.85 GHz (ff) | osc bench, schematic, signoff sim while designing | met |
+| band_overlap | 20% at least | 57.1% (tt), 58.0% (ss), 58.6% (ff) | osc bench, schematic, signoff sim while designing | met |
 | bandwidth | 3 to 5 MHz | none | model bench, not in the configuration | pending |
 | phase_margin | 55° at least | none | model bench, not in the configuration | pending |
 | lock_time | 5 µs at most | none | model bench, not in the configuration | pending |
@@ -88,6 +88,10 @@ step, so the loop presets code 26 (335 µA, Section 4) for the same gain.
 | mean frequency error, last 20 reference cycles | 10.5 ppm (signed -10.5 ppm) |
 | vp, mean of the last 200 ns | 1.174 V |
 | CPU time of the 850 ns transient | 4479 s |
+
+These loop figures are from the ring before its repair for start-up and
+range. With the repaired ring the loop presets band 22 (one below the osc
+bench's band 23) and pump code 27 (the pump bench's at tt); LOOP_RESULT.
 
 The lock transient from that run is shown in doc/figures/lock_transient.png.
 The ring starts about 6% fast, so the first cycles pull the phase error to
@@ -128,12 +132,15 @@ The figures are listed below, with the budget of the plan for each.
 | cp | cp | Rp, ripple pole | 4.94 kΩ, 38.0 MHz (5.54 kΩ, 31.1 MHz ss; 4.41 kΩ, 46.8 MHz ff) | 5 kΩ, 30 to 50 MHz |
 | lvl_up | cp | UP/DN skew | 0 ps | under 10 ps |
 | cp, lvl_up | cp | power at code 15 | 3.6 mW | |
-| ring_core | osc | lowest and highest frequency, codes 3 to 27 | 2.30, 3.73 GHz | 2.7, 3.3 GHz |
-| ring_core | osc | least band overlap | 70.8% | 37% |
-| ring_core | osc | Kvp at vp = 1.15 to 1.35 V | 0.41 GHz/V | about 0.6 GHz/V |
-| ring_core | osc | Δf per cell, largest | 10.2 MHz | 12 MHz |
-| ring_core | osc | drift at a fixed code, -40 to 125 °C | 163 ppm/K | 300 ppm/K |
-| ring_core | osc | band nearest 3.2 GHz at code 15 | band 24, 3.213 GHz | |
+| ring_core | osc | lowest and highest frequency, codes 3 to 27 | 2.04, 4.06 GHz | 2.7, 3.3 GHz |
+| ring_core | osc | least band overlap | 57.1% | 37% |
+| ring_core | osc | Kvp at vp = 1.15 to 1.35 V, read 5 ns after the step | 0.52 GHz/V | about 0.6 GHz/V |
+| ring_core | osc | Δf per cell, largest | 10.8 MHz | 12 MHz |
+| ring_core | osc | drift at a fixed code, -40 to 125 °C | 316 ppm/K | 300 ppm/K |
+| ring_core | osc | band nearest 3.2 GHz at code 15 | band 23, 3.221 GHz | |
+| ring_core | osc | start-up, to 0.1% of the settled frequency | 12.0 ns | 50 ns |
+| ring_core | osc | largest HBT Vce (pair XQ1B) | 2.22 V | 1.6 V |
+| ring_core | osc | vddr current at codes 3 and 27 | 20.9, 22.5 mA | |
 | cml_div2, cml2cmos, div78 | div | division ratio at 3.2 and 2.8 GHz | 32, 28 | 32, 28 |
 | cml_div2 | div | input range divided correctly | 1.5 to 5 GHz | 2.2 to 4.0 GHz |
 | cml2cmos | div | duty cycle | 48.3% | 45 to 55% |
@@ -146,10 +153,16 @@ The figures are listed below, with the budget of the plan for each.
 | bias | bias | pump reference drift, constant-gm ratio | 0.53%, 1.50 | |
 | bias | tailnoise | ring reference noise at 100 kHz, 1 MHz | 3.1·10⁻⁸, 2.0·10⁻⁸ /√Hz | 4·10⁻⁸ /√Hz |
 
-At the other corners the osc bench gives 1.97 to 3.17 GHz at ss, so the top
-band misses 3.3 GHz, and at ff the run stops at its start with a time step too
-small in a bias HBT. The ring's power is about 40 mW against the plan's 15 mW,
-and its Kvp is two thirds of the plan's. Both are open items of the ring.
+The ring figures come from `signoff sim` of the osc bench at tt, ss and ff
+made while designing the repaired ring (schematic, with wire loads estimated
+from a floorplan; at tt and ff with 2.0 ns band windows, at ss with the
+committed 2.4 ns ones). At ff the ring covers 2.45 to 4.85 GHz with 58.6%
+overlap, Kvp 0.66 GHz/V, start-up 10.8 ns and 2.29 V the largest Vce; at ss
+it covers 1.77 to 3.47 GHz with 58.0% overlap, Kvp 0.44 GHz/V, start-up
+12.7 ns and 2.00 V the largest Vce. The drift (316 ppm/K at tt, 390 at ss,
+323 at ff) misses the plan's 300 ppm/K, and the largest Vce misses the kit's
+1.6 V at every corner (signoff/pending). The osc bench took 731 CPU s at tt,
+899 at ss and 1069 at ff, against its 5 minutes.
 The bias figure at ss comes from a run of the bias bench at ss during design.
 The pfdbbpd and cp figures at ss and ff come from `signoff sim` of those
 benches at each corner. The cp bench feeds the pump from an ideal 25 µA
@@ -171,10 +184,10 @@ schematic; `signoff sim` runs before it gave the same figures).
 | reference spur | -45.2 dBc | -45.3 dBc | -47.0 dBc |
 | CPU time | 148 s | 145 s | 185 s |
 
-The pump bench reads Kvp near 0.58 GHz/V at tt, while the osc bench reads 0.41
-GHz/V 1.2 ns after each vp step, inside the ring's start-up transient. The
-loop design below still uses the osc bench's figure until the ring's repair
-gives a settled one.
+These pump figures are from the ring before its repair. With the repaired
+ring, `signoff sim` of the pump bench at tt reads Kvp 0.385 GHz/V at band 16
+(2.85 GHz), chooses pump code 27, trim code 10 with 3.3 ps left, and gives a
+spur of -46.1 dBc in 137 CPU s.
 
 ## 4. Loop design
 

@@ -7,3 +7,5 @@
 **Fix.** The bench runs with a 4 ps step limit, about 75 steps a cycle at 3.3 GHz (5 ps also ran, but a later 125 C run with 5 ps stalled in the bias block), and starts the ring with a 0.1 ns current kick out of one ring node in place of an .ic.
 
 **Run.** signoff sim of the osc bench at tt, then plain ngspice of its run deck.
+
+**Again, with band steps after a 40 ns pre-roll.** The rewritten osc bench stalled at tt and ss at 39.97 ns, the first band step, in a cml_div2 HBT (xdiv.xqmh2), with a 4 ps cap; wider band-bit edges (100 ps) stalled the same way. With a 3 ps cap, as the divider bench uses, the first 52 ns ran through at tt (147 CPU s). The bench now caps every transient at 3 ps.
