@@ -554,6 +554,7 @@ end
 * Run 3: Kvp at the preset band and code 15, vp 1.15 V for 16 ns, then 1.35 V,
 * read 5 ns after the step
 alterparam code = 15
+alterparam tp = 16n
 alterparam vlo = 1.15
 alterparam vhi = 1.35
 alterparam w0 = $&best
@@ -648,7 +649,7 @@ echo "df_cell_mhz = $&dfcell"
 echo "drift_ppm_per_k = $&drift"
 echo "preset_band_3g2 = $&best"
 echo "preset_f_ghz = $&bandf"
-rusage time
+rusage all
 .endc
 
 .end

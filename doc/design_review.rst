@@ -199,7 +199,7 @@ with its state. No limit was eased.
        change in the circuit, and Kvp is read at least 5 ns after a step.
      - The DAC current is now filtered on the PMOS mirror's gate line, and
        the tail gate line is a 0.8 mA diode that absorbs the start-up kick in
-       about 2 ns. The osc bench prints osc.startup_ns (goal: 50 ns at most;
+       about 2 ns. The osc bench prints osc.startup_ns (the project's row ring_startup, 50 ns at most;
        12.0 ns at tt and 10.8 ns at ff in design runs), reads every figure
        after a pre-roll, and reads Kvp 5 ns after its step.
    * - 17
@@ -246,7 +246,7 @@ with its state. No limit was eased.
      - medium
      - Every ring HBT within 1.6 V at every corner, shown by an osc run with
        the kit's warnings and a printed largest Vce.
-     - The osc bench prints osc.vce_max_v with the kit's warnings on (goal:
-       1.6 V at most). Not met: an off pair sees two Vbe by construction
+     - The osc bench prints osc.vce_max_v with the kit's warnings on (the
+       project's row ring_vce, 1.6 V at most). Not met: an off pair sees two Vbe by construction
        (2.2 V at tt, 2.3 V at ff), so the fix needs a cascode with a smaller
-       clamped swing (pending, arnica:goals:osc.vce_max_v).
+       clamped swing (pending, ring_vce).

@@ -48,63 +48,63 @@ figure names the run that made it and whether it comes from the schematic, the
 model or an extracted layout. No layout is drawn yet, so no figure is
 extracted. A row marked pending is listed with its reason in signoff/pending.
 
-The rows and their state are listed below (schematic throughout). The osc,
-pump and logic figures come from the run of `signoff run` made by `.ci/run` on
-a clean clone of the commit that added the dummy bias outputs, and the loop
-figure from the first closed loop's run.
+The rows and their state are listed below (schematic throughout). The figures
+marked CI run come from the `signoff run` made by `.ci/run` on a clean clone of
+the commit that repaired the ring (the ring's start-up and range), and the
+loop figure from `signoff sim` of the loop bench at tt on the same commit.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
-| range_low | 2.7 GHz at most | 2.04 GHz (tt), 1.77 GHz (ss), 2.45 GHz (ff) | osc bench, schematic, signoff sim while designing | met |
-| range_high | 3.3 GHz at least | 4.06 GHz (tt), 3.47 GHz (ss), 4.85 GHz (ff) | osc bench, schematic, signoff sim while designing | met |
-| band_overlap | 20% at least | 57.1% (tt), 58.0% (ss), 58.6% (ff) | osc bench, schematic, signoff sim while designing | met |
+| range_low | 2.7 GHz at most | 2.04 GHz (tt), 1.77 GHz (ss), 2.45 GHz (ff) | osc bench, schematic, CI run | met |
+| range_high | 3.3 GHz at least | 4.06 GHz (tt), 3.47 GHz (ss), 4.85 GHz (ff) | osc bench, schematic, CI run | met |
+| band_overlap | 20% at least | 57.0% (tt), 58.0% (ss), 58.5% (ff) | osc bench, schematic, CI run | met |
 | bandwidth | 3 to 5 MHz | none | model bench, not in the configuration | pending |
 | phase_margin | 55° at least | none | model bench, not in the configuration | pending |
 | lock_time | 5 µs at most | none | model bench, not in the configuration | pending |
 | jitter | 8 ps at most | none | model bench, not in the configuration | pending |
 | quantization_jitter | 2 ps at most | none in sign-off | model bench, not in the configuration | pending |
-| reference_spur | -35 dBc at most | -45.2 dBc (tt), -45.3 dBc (ss), -47.0 dBc (ff) | pump bench, schematic | met |
+| reference_spur | -35 dBc at most | -46.1 dBc (tt), -45.6 dBc (ss), -48.2 dBc (ff) | pump bench, schematic, CI run | met |
 | phase_spacing | 4° at 3σ | none | spread bench, not built | pending |
-| lock_typical | 50 ppm at most, tt | 1.36 ppm | loop bench at tt, schematic, verification run (pump code 26) | met |
-| lock | 50 ppm at most, every corner | 10.5 ppm at tt, none at ss and ff | loop bench, schematic | pending: no presets at ss and ff |
+| lock_typical | 50 ppm at most, tt | 0.445 ppm (6.06 ppm in a signoff sim) | loop bench at tt, schematic, CI run (band 22, pump code 27) | met |
+| lock | 50 ppm at most, every corner | 0.445 ppm at tt, none at ss and ff | loop bench, schematic, CI run | pending: no presets at ss and ff |
 | lock_count, lock_correction | 0, 50% at most | none | ten cycles of the split form, not finished | pending |
 | model_agreement | 20% at most | none | loop bench, no phase-step run yet | pending |
 | power | 200 mW at most, tt | none | loop bench drives one lane tap only | pending |
-| logic_failures, logic_cases, logic_reset | 0, 4 at least, 0 | 0, 13, 0 | logic bench (Icarus with the model's plant) | met |
+| logic_failures, logic_cases, logic_reset | 0, 4 at least, 0 | 0, 13, 0 | logic bench (Icarus with the model's plant), CI run | met |
+| ring_startup (the project's) | 50 ns at most | 12.0 ns (tt), 12.7 ns (ss), 10.8 ns (ff) | osc bench, schematic, signoff sim | met |
+| ring_vce (the project's) | 1.6 V at most | 2.22 V (tt), 2.00 V (ss), 2.29 V (ff) | osc bench, schematic, signoff sim | pending |
 | setup_slack, hold_slack, route_violations | 0 ns at least, 0 ns at least, 0 | none | OpenROAD flow, not built | pending |
 | core_area (reported) | | none | ring_core layout, not drawn | not reported |
 
-The closed loop at tt is listed below in more detail (loop bench, schematic,
-CPU time of the closed-loop transient alone on one core). That run preset
-pump code 28 of the first-cut pump (322 µA). The pump now gives Icp on its
-step, so the loop presets code 26 (335 µA, Section 4) for the same gain.
+The closed loop at tt with the repaired ring is listed below (loop bench,
+`signoff sim` at tt of the commit that repaired the ring, schematic; CPU time of
+the closed-loop transient alone on one core). It presets band 22, one below
+the osc bench's band 23 at code 15 because the loop's own loads run the ring
+about one band faster, and pump code 27, the pump bench's at tt.
 
 | figure | value |
 |---|---|
-| preset | band 23, tail code 15, pump code 28 (26 in the verification run), BBPD trim code 10, vp from the pump's Vcm |
+| preset | band 22, tail code 15, pump code 27, BBPD trim code 10, vp from the pump's Vcm |
 | phase error at the first comparison | +100.0 ps |
-| settling time to 5 ps of the final phase error | 510 ns |
-| final phase error (divider minus reference) | -551 ps |
-| mean frequency error, last 20 reference cycles | 10.5 ppm (signed -10.5 ppm) |
-| vp, mean of the last 200 ns | 1.174 V |
-| CPU time of the 850 ns transient | 4479 s |
-
-These loop figures are from the ring before its repair for start-up and
-range. With the repaired ring the loop presets band 22 (one below the osc
-bench's band 23) and pump code 27 (the pump bench's at tt); LOOP_RESULT.
+| settling time to 5 ps of the final phase error | 59 ns |
+| final phase error (divider minus reference) | -1067 ps |
+| mean frequency error, last 20 reference cycles | 6.06 ppm |
+| vp, final | 1.074 V |
+| CPU time of the 850 ns transient | 4455 s |
 
 The lock transient from that run is shown in doc/figures/lock_transient.png.
-The ring starts about 6% fast, so the first cycles pull the phase error to
--1.15 ns, and the loop then settles on a static error of -551 ps that holds the
-ring's preset offset with vp near 1.17 V. Over the first 400 ns the frequency
-at a given vp falls by about 1%, with a time constant near that of the 1.5 MHz
-DAC filter, and this slow drift sets the settling time. Its cause is not
-isolated yet.
-The integral path, at Ki = 2 LSB, moves the tail by about one cell in 1000
-reference cycles, so it removes the static error only over tens of
-microseconds, far beyond this run. At 75 CPU minutes the run is over the
-30-minute budget of a corner, so the split form of the loop bench is still to
-come (signoff/pending).
+The ring now settles within about 12 ns of its start, so the slow 1% drift of
+the earlier ring's loop (510 ns to settle, with a time constant near the DAC
+filter's) is gone and the loop settles in 59 ns. It settles on a static error
+of -1.07 ns, which holds the ring's preset offset through the proportional path
+with vp near 1.07 V, so the pump pulses about 1 ns each cycle and vp swings by
+about 0.3 V. The integral path, at Ki = 2 LSB, moves the tail by about one cell
+in 1000 reference cycles, so it removes the static error only over tens of
+microseconds, far beyond this run: the loop is frequency locked, not phase
+locked (signoff/pending, loop-phase-lock). At 74 CPU minutes the run is over
+the 30-minute budget of a corner, so the split form of the loop bench is still
+to come (signoff/pending). The earlier ring's run (band 23, pump code 26) gave
+1.36 ppm with a -498 ps static error in 5478 CPU s.
 
 ![lock transient](doc/figures/lock_transient.png)
 
@@ -133,7 +133,7 @@ The figures are listed below, with the budget of the plan for each.
 | lvl_up | cp | UP/DN skew | 0 ps | under 10 ps |
 | cp, lvl_up | cp | power at code 15 | 3.6 mW | |
 | ring_core | osc | lowest and highest frequency, codes 3 to 27 | 2.04, 4.06 GHz | 2.7, 3.3 GHz |
-| ring_core | osc | least band overlap | 57.1% | 37% |
+| ring_core | osc | least band overlap | 57.0% | 37% |
 | ring_core | osc | Kvp at vp = 1.15 to 1.35 V, read 5 ns after the step | 0.52 GHz/V | about 0.6 GHz/V |
 | ring_core | osc | Δf per cell, largest | 10.8 MHz | 12 MHz |
 | ring_core | osc | drift at a fixed code, -40 to 125 °C | 316 ppm/K | 300 ppm/K |
@@ -153,16 +153,18 @@ The figures are listed below, with the budget of the plan for each.
 | bias | bias | pump reference drift, constant-gm ratio | 0.53%, 1.50 | |
 | bias | tailnoise | ring reference noise at 100 kHz, 1 MHz | 3.1·10⁻⁸, 2.0·10⁻⁸ /√Hz | 4·10⁻⁸ /√Hz |
 
-The ring figures come from `signoff sim` of the osc bench at tt, ss and ff
-made while designing the repaired ring (schematic, with wire loads estimated
-from a floorplan; at tt and ff with 2.0 ns band windows, at ss with the
-committed 2.4 ns ones). At ff the ring covers 2.45 to 4.85 GHz with 58.6%
-overlap, Kvp 0.66 GHz/V, start-up 10.8 ns and 2.29 V the largest Vce; at ss
-it covers 1.77 to 3.47 GHz with 58.0% overlap, Kvp 0.44 GHz/V, start-up
-12.7 ns and 2.00 V the largest Vce. The drift (316 ppm/K at tt, 390 at ss,
-323 at ff) misses the plan's 300 ppm/K, and the largest Vce misses the kit's
-1.6 V at every corner (signoff/pending). The osc bench took 731 CPU s at tt,
-899 at ss and 1069 at ff, against its 5 minutes.
+The ring figures at tt come from `signoff sim` of the osc bench at tt on the
+committed deck (schematic, with wire loads estimated from a floorplan), 822 CPU
+s. In the CI run the ring covers 1.77 to 3.47 GHz with 58.0% overlap at ss
+(start-up 12.7 ns, largest Vce 2.00 V, 8.9 MHz a cell, 390 ppm/K) and 2.45 to
+4.85 GHz with 58.5% overlap at ff (start-up 10.8 ns, largest Vce 2.29 V,
+13.5 MHz a cell, 323 ppm/K). The CI run read Kvp 3 ns after its vp step, not 5
+(a failure note has the cause; the deck is mended): `signoff sim` of the
+mended deck reads 0.52 GHz/V at tt and 0.50 GHz/V at ss, and a design run with
+the same 5 ns read 0.66 GHz/V at ff. The drift misses the plan's
+300 ppm/K at every corner and the largest Vce misses the kit's 1.6 V at every
+corner (signoff/pending). The osc bench took 822 CPU s at tt and 1018 at ss
+with the mended deck, and 1069 at ff in a design run, against its 5 minutes.
 The bias figure at ss comes from a run of the bias bench at ss during design.
 The pfdbbpd and cp figures at ss and ff come from `signoff sim` of those
 benches at each corner. The cp bench feeds the pump from an ideal 25 µA
@@ -170,24 +172,25 @@ reference to isolate the pump; the pump bench below uses the real bias.
 
 The pump bench locks refbuf, the PFD, lvl_up and the pump at the code the trim
 would choose, with the BBPD trim code nearest the PFD's zero and the skew that
-remains, and reads the oscillator gain from a short ring run at the same
-corner. Its figures are listed below (the pump bench in the `signoff run` of
-`.ci/run` on a clean clone of the commit that added the dummy bias outputs,
-schematic; `signoff sim` runs before it gave the same figures).
+remains, and reads the oscillator gain from a short ring run at band 16 at the
+same corner. Its figures with the repaired ring are listed below (the pump
+bench in the `signoff run` of `.ci/run` on a clean clone of the commit that
+repaired the ring, schematic).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| Kvp, start-up drift removed | 0.580 GHz/V | 0.536 GHz/V | 0.684 GHz/V |
-| pump code for N = 32 | 18 | 17 | 17 |
+| Kvp at band 16, start-up drift removed | 0.385 GHz/V | 0.358 GHz/V | 0.478 GHz/V |
+| Rp | 4.94 kΩ | 5.54 kΩ | 4.41 kΩ |
+| pump code for N = 32 | 27 | 26 | 24 |
 | BBPD trim code, offset left | 10, 3.3 ps | 10, -3.3 ps | 11, 0.2 ps |
-| vp ripple at 100 MHz | 1.89 mV | 2.02 mV | 1.31 mV |
-| reference spur | -45.2 dBc | -45.3 dBc | -47.0 dBc |
-| CPU time | 148 s | 145 s | 185 s |
+| vp ripple at 100 MHz | 2.57 mV | 2.94 mV | 1.63 mV |
+| reference spur | -46.1 dBc | -45.6 dBc | -48.2 dBc |
+| CPU time | 142 s | 137 s | 179 s |
 
-These pump figures are from the ring before its repair. With the repaired
-ring, `signoff sim` of the pump bench at tt reads Kvp 0.385 GHz/V at band 16
-(2.85 GHz), chooses pump code 27, trim code 10 with 3.3 ps left, and gives a
-spur of -46.1 dBc in 137 CPU s.
+With the earlier ring the same bench read 0.58, 0.54 and 0.68 GHz/V and chose
+codes 18, 17 and 17. The repaired ring's Kvp at band 16 sits below the window
+that keeps the code within 4 to 27 on both channels (signoff/pending,
+ring_core-power-kvp).
 
 ## 4. Loop design
 
@@ -197,7 +200,8 @@ pump code is chosen so that Icp·Rp·Kvp = 2π·3.3 MHz·N, which places the clo
 loop's -3 dB point at 4.0 MHz once the sampling delay and the ripple pole are
 counted. The figures at tt are listed below (osc and cp benches, schematic).
 The pump current at a code is interpolated between the measured codes 15 and
-31 of the cp bench.
+31 of the cp bench. These figures are from the ring before its repair for start-up and
+range; the repaired ring's pump codes, from the pump bench, are in Section 3.
 
 | quantity | N = 28 | N = 32 |
 |---|---|---|
@@ -281,7 +285,27 @@ kit under $PDK_ROOT. The targets are listed below.
 | `make signoff` | `signoff run signoff/arnica.toml` |
 | `bash .ci/run` | installs the packages, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-The verification run of `.ci/run` on a clean clone (pump code 26, dummy bias
-outputs, `rshunt` on every node) gave 1.36 ppm, a settling time of 490 ns, a
-final phase error of -498 ps and vp of 1.173 V at tt, in 5478 CPU s for the
-850 ns transient.
+The last whole run of `.ci/run` on a clean clone, with the ring repaired for
+start-up and range (commit 389b2f7), ended in SIGNOFF FAIL with exit 1: the
+spec check was OPEN with 8 of 22 rows met (range_low, range_high and
+band_overlap at every corner; reference_spur at every corner; lock_typical
+0.445 ppm at tt; logic_failures 0, logic_cases 13, logic_reset 0), the fault
+efm_sign was caught, and the two goals on the osc bench's start-up and Vce
+measured nothing, because a goal judges the run's own figures and not a
+bench's. The next commit makes them the project's rows ring_startup and
+ring_vce, checked with `signoff sim` of the osc bench at tt, ss and ff; the
+whole `.ci/run` was not repeated on it. That run took 82 minutes on 8 cores and
+8193 CPU s in all. The loop's 850 ns transient at tt took 4582 CPU s in it
+(0.445 ppm, settling 59 ns, final phase error -1063 ps), and 4455 CPU s with
+6.06 ppm in a `signoff sim` of the same commit.
+
+The CPU time of each bench, from the runs named, is listed below (one thread
+a run).
+
+| bench | tt | ss | ff | run |
+|---|---|---|---|---|
+| osc | 822 s | 1018 s | 1223 s | `signoff sim`, committed deck |
+| pump | 142 s | 137 s | 179 s | CI run |
+| loop (850 ns transient) | 4582 s | | | CI run |
+| logic | 67 s (no corner) | | | CI run |
+| cp, pfdbbpd, bias, tailnoise, div, spine | not recorded | | | no row reads them, so `signoff run` does not run them |
