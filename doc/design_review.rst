@@ -200,7 +200,8 @@ with its state. No limit was eased.
      - The DAC current is now filtered on the PMOS mirror's gate line, and
        the tail gate line is a 0.8 mA diode that absorbs the start-up kick in
        about 2 ns. The osc bench prints osc.startup_ns (the project's row ring_startup, 50 ns at most;
-       12.0 ns at tt and 10.8 ns at ff in design runs), reads every figure
+       12.0 ns at tt, 12.7 ns at ss and 10.8 ns at ff, schematic, in
+       signoff sim of the osc bench), reads every figure
        after a pre-roll, and reads Kvp 5 ns after its step.
    * - 17
      - The band bank cannot reach 3.3 GHz at ss or 2.7 GHz at ff, because the

@@ -160,11 +160,11 @@ s. In the CI run the ring covers 1.77 to 3.47 GHz with 58.0% overlap at ss
 4.85 GHz with 58.5% overlap at ff (start-up 10.8 ns, largest Vce 2.29 V,
 13.5 MHz a cell, 323 ppm/K). The CI run read Kvp 3 ns after its vp step, not 5
 (a failure note has the cause; the deck is mended): `signoff sim` of the
-mended deck reads 0.52 GHz/V at tt and 0.50 GHz/V at ss, and a design run with
-the same 5 ns read 0.66 GHz/V at ff. The drift misses the plan's
+mended deck reads 0.52 GHz/V at tt, 0.50 GHz/V at ss and 0.66 GHz/V at ff
+(schematic). The drift misses the plan's
 300 ppm/K at every corner and the largest Vce misses the kit's 1.6 V at every
-corner (signoff/pending). The osc bench took 822 CPU s at tt and 1018 at ss
-with the mended deck, and 1069 at ff in a design run, against its 5 minutes.
+corner (signoff/pending). The osc bench took 822 CPU s at tt, 1018 at ss and
+1223 at ff with the mended deck, against its 5 minutes.
 The bias figure at ss comes from a run of the bias bench at ss during design.
 The pfdbbpd and cp figures at ss and ff come from `signoff sim` of those
 benches at each corner. The cp bench feeds the pump from an ideal 25 µA
