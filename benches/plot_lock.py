@@ -14,7 +14,8 @@ import measure  # noqa: E402
 
 
 def main(wave_path, png_path, label):
-    time, (ref, div, vp) = measure.read_wrdata(wave_path, 3)
+    columns = 5 if Path(wave_path).name == "settle.dat" else 3
+    time, (ref, div, vp, *_) = measure.read_wrdata(wave_path, columns)
     threshold = 0.5 * (ref.max() + ref.min())
     ref_edges = measure.rising_edges(time, ref, threshold)
     div_edges = measure.rising_edges(time, div, threshold)
@@ -39,7 +40,7 @@ if __name__ == "__main__":
     if len(sys.argv) not in (3, 4):
         sys.exit("usage: plot_lock.py WAVE.dat OUT.png [LABEL]")
     label = sys.argv[3] if len(sys.argv) == 4 else (
-        "closed loop on transistors (schematic), loop bench at tt")
+        "settling run, split form (schematic blocks, fitted ring), loop bench at tt")
     try:
         main(sys.argv[1], sys.argv[2], label)
     except measure.MeasureError as error:

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# pump.py                  reference spur of the locked pump
+# pump.py                  pump code and reference spur of the locked pump
 # ==============================================================================
-"""Reference spur at one corner from the locked pump after the BBPD trim."""
+"""Pump code of both channels and the reference spur at one corner."""
 
 import math
 import os
@@ -13,6 +13,10 @@ import sys
 from pathlib import Path
 
 import numpy as np
+
+import measure
+from measure import MeasureError
+import ring_char
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -25,12 +29,19 @@ BANDWIDTH_HZ = 3.3e6
 ICP_UNIT = 12.5e-6
 EDGE = 100e-12
 SOURCE_OHM = 50
-TIMEOUT_S = 1800
+# a guard against a hung ngspice only; signoff holds the bench to its minutes
+TIMEOUT_S = 6 * 3600
 
-# ring state for the gain run: mid band, tail at the band search's code
-RING_BAND = 16
-RING_CODE = 15
+# Gain run: the band nearest each channel at the scan's tail code, both in
+# one transient. The ring follows a vp step with a tail of several ns, so each
+# window opens GAIN_SETTLE after the last change of band or vp, and spans 5
+# ring periods and more down to 2.4 GHz.
+CHANNELS = (28, 32)
 KVP_STEP_V = 0.1
+GAIN_SETTLE = 12.5e-9
+GAIN_WINDOW = 2.5e-9
+GAIN_PERIODS = 5
+BAND_TOLERANCE = 0.03
 
 # Detector runs. Each decision follows a cycle with div 200 ps late, so the
 # BBPD starts every decision from the same state, as in the pfdbbpd bench.
@@ -49,10 +60,6 @@ FINE_STEP = 1e-12
 # locked pump run
 LOCK_CYCLES = 8
 FOURIER_CYCLES = 3
-
-
-class MeasureError(Exception):
-    pass
 
 
 def fail(message):
@@ -184,6 +191,35 @@ def kvp_from_windows(freq, step):
     return kvp
 
 
+def channel_bands(bands, freqs, targets):
+    """Fitted frequency of every band, and the band nearest each target."""
+    if not all(np.isfinite(freqs)):
+        raise MeasureError("the band scan holds a frequency that is not finite")
+    every = ring_char.band_fit(bands, freqs)
+    return every, [ring_char.nearest_band(every, target) for target in targets]
+
+
+def channel_gains(edges, starts, bands, every):
+    """Kvp, mean frequency and drift of each band held for four windows.
+
+    The windows come four to a band, vp low, high, low, high, in the order of
+    `bands`. A band whose mean strays from the scan's fit (`every`) by more
+    than BAND_TOLERANCE was not the one switched in.
+    """
+    if not bands or len(starts) != 4 * len(bands):
+        raise MeasureError("the gain run needs four windows for every band")
+    gains = []
+    for k, band in enumerate(bands):
+        freq = [measure.mean_frequency(edges, start, start + GAIN_WINDOW, GAIN_PERIODS)
+                for start in starts[4 * k:4 * k + 4]]
+        middle = float(np.mean(freq))
+        if abs(middle / every[band] - 1) > BAND_TOLERANCE:
+            raise MeasureError(f"band {band} runs at {middle / 1e9:.4f} GHz in the gain run, "
+                               f"not near its fit of {every[band] / 1e9:.4f} GHz")
+        gains.append((kvp_from_windows(freq, KVP_STEP_V), middle, freq[2] - freq[0]))
+    return gains
+
+
 def pump_code(rp_ohm, kvp_hz_per_v, n_div=N_DIV):
     """Icp code that the proportional-gain trim aims at, and its unclamped value."""
     if rp_ohm <= 0 or kvp_hz_per_v <= 0:
@@ -300,67 +336,23 @@ XBIAS ibcp ibgm ibring ibaux0 ibaux1 ibaux2 ibaux3 ibdiv0 ibdiv1 ibc2c
 """
 
 
-def ring_deck(vcm):
-    """Ring with its aux buffers, dummy loads and spine, vp stepped low, high, low."""
+def gain_schedule(bands, vcm):
+    """Band and vp changes of the gain run, its window starts and its stop.
+
+    Each band holds vp low, high, low, high, and the next band switches in
+    with vp back to low.
+    """
     low, high = vcm - KVP_STEP_V / 2, vcm + KVP_STEP_V / 2
-    vp = pwl([(0, low), (9e-9, low), (9.1e-9, high), (18e-9, high),
-              (18.1e-9, low), (27e-9, low), (27.1e-9, high), (36e-9, high)])
-    band = bits(RING_BAND, 5)
-    controls = "\n".join(f"VB{k} b{k} 0 {{vddl*{band[k]}}}" for k in range(5))
-    controls += "\n" + "\n".join(f"VC{k} c{k} 0 {{vddl*{int(k <= RING_CODE)}}}"
-                                 for k in range(1, 32))
-    cells = " ".join(f"c{k}" for k in range(1, 32))
-    return f"""
-.include {ROOT / "circuits" / "spine_line.spice"}
-.option klu
-VDDA vdda 0 {{vdd}}
-VDDL vddl 0 {{vddl}}
-{BIAS}
-* outputs whose blocks are not in this run end in a copy of their diode
-XMDCP ibcp ibcp 0 0 sg13_hv_nmos w=10u l=1u ng=2 ad=1.7p as=5.7p pd=10.7u ps=32.3u
-XMDD1 ibdiv1 ibdiv1 0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMDC2 ibc2c ibc2c 0 0 sg13_hv_nmos w=10u l=1u ng=2 ad=1.7p as=5.7p pd=10.7u ps=32.3u
-XMDD0 ibdiv0 ibdiv0 0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-VP vp 0 {vp}
-{controls}
-XRING p0 n0 p1 n1 p2 n2 p3 n3 vp b0 b1 b2 b3 b4
-+ {cells}
-+ ibgm ibring vdda vddl 0 ring_core
-XAUX0 p0 n0 a0p a0n ibaux0 vdda 0 aux_buf
-XAUX1 p1 n1 a1p a1n ibaux1 vdda 0 aux_buf
-XAUX2 p2 n2 a2p a2n ibaux2 vdda 0 aux_buf
-XAUX3 p3 n3 a3p a3n ibaux3 vdda 0 aux_buf
-* the divider's first stage is stood for by a dummy of equal input
-XLOAD0 a0p a0n ibdum1 vdda 0 aux_load
-XLOAD1 a1p a1n ibdum1 vdda 0 aux_load
-XLOAD2 a2p a2n ibdum2 vdda 0 aux_load
-XLOAD3 a3p a3n ibdum3 vdda 0 aux_load
-XSP0 p0 n0 s0p s0n ibspine0 vdda 0 spine_drv
-XSP1 p1 n1 s1p s1n ibspine1 vdda 0 spine_drv
-XSP2 p2 n2 s2p s2n ibspine2 vdda 0 spine_drv
-XSP3 p3 n3 s3p s3n ibspine3 vdda 0 spine_drv
-XLN0 s0p s0n t00p t00n t01p t01n t02p t02n t03p t03n spine_line
-XLN1 s1p s1n t10p t10n t11p t11n t12p t12n t13p t13n spine_line
-XLN2 s2p s2n t20p t20n t21p t21n t22p t22n t23p t23n spine_line
-XLN3 s3p s3n t30p t30n t31p t31n t32p t32n t33p t33n spine_line
-IKICK p0 0 PWL(0 0 0.1n 0 0.12n 1m 0.22n 1m 0.24n 0)
-"""
-
-
-# vp steps low, high, low, high every 9 ns. Each window starts 5 ns after its
-# step and spans 8 ring periods, which fit down to 2 GHz.
-RING_CONTROL = """tran 6p 36n 0 6p
-meas tran a1 when v(p0)=v(n0) rise=1 td=5n
-meas tran b1 when v(p0)=v(n0) rise=9 td=5n
-meas tran a2 when v(p0)=v(n0) rise=1 td=14n
-meas tran b2 when v(p0)=v(n0) rise=9 td=14n
-meas tran a3 when v(p0)=v(n0) rise=1 td=23n
-meas tran b3 when v(p0)=v(n0) rise=9 td=23n
-meas tran a4 when v(p0)=v(n0) rise=1 td=32n
-meas tran b4 when v(p0)=v(n0) rise=9 td=32n
-let vlow = v(vp)[0]
-meas tran vhigh find v(vp) at=13n
-print a1 b1 a2 b2 a3 b3 a4 b4 vlow vhigh"""
+    interval = GAIN_SETTLE + GAIN_WINDOW
+    band_steps, vp_steps, starts = [], [], []
+    for k, band in enumerate(bands):
+        for level in range(4):
+            change = (4 * k + level) * interval
+            if level == 0:
+                band_steps.append((change, band))
+            vp_steps.append((change, high if level % 2 else low))
+            starts.append(change + GAIN_SETTLE)
+    return band_steps, vp_steps, starts, starts[-1] + GAIN_WINDOW
 
 
 def gm_copy():
@@ -424,13 +416,13 @@ Xgm vp ibgm vdda 0 gm_input
 # ngspice
 # ------------------------------------------------------------------------------
 
-def run(folder, name, header, netlist, body, control):
+def run(folder, name, header, netlist, body, control, title="pump"):
     deck = folder / f"{name}.sp"
     cells = Path(netlist).read_text()
     missing = [cell for cell in ("sg13g2_buf_1", "sg13g2_inv_1")
                if f".subckt {cell} " not in cells]
     kit_cells = f".include {STDCELLS}\n" if missing else ""
-    deck.write_text(f"pump {name}\n.include {header}\n.include {netlist}\n{kit_cells}{body}\n"
+    deck.write_text(f"{title} {name}\n.include {header}\n.include {netlist}\n{kit_cells}{body}\n"
                     f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
     log = folder / f"{name}.log"
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -458,11 +450,23 @@ def value(output, name):
     return number
 
 
-def environment(name):
+def environment(name, stop=None):
     text = os.environ.get(name)
     if not text:
-        fail(f"{name} is not set; run this bench through signoff")
+        (stop or fail)(f"{name} is not set; run this bench through signoff")
     return text
+
+
+def bench_inputs(stop=None):
+    """Corner, run folder, header and netlist that signoff hands a bench."""
+    corner = environment("SIGNOFF_CORNER", stop)
+    folder = Path(environment("SIGNOFF_DIR", stop))
+    header = environment("SIGNOFF_HEADER", stop)
+    netlist = environment("SIGNOFF_NETLIST", stop)
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            (stop or fail)(f"missing input file {path}")
+    return corner, folder, header, netlist
 
 
 def spiceinit(folder):
@@ -478,13 +482,7 @@ def spiceinit(folder):
 # ------------------------------------------------------------------------------
 
 def main():
-    corner = environment("SIGNOFF_CORNER")
-    folder = Path(environment("SIGNOFF_DIR"))
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    for path in (header, netlist):
-        if not Path(path).is_file():
-            fail(f"missing input file {path}")
+    corner, folder, header, netlist = bench_inputs()
     vddl = float(environment("SIGNOFF_VDDL"))
     vdd = float(environment("SIGNOFF_VDD"))
     half = vddl / 2
@@ -496,46 +494,31 @@ def main():
         output, cpu["rp"] = run(folder, "rp", header, netlist, RP_DECK, RP_CONTROL)
         rp = value(output, "rp")
 
-        # Kvp from the ring, its start-up drift taken out by four vp windows
-        output, cpu["kvp"] = run(folder, "kvp", header, netlist, ring_deck(vdd / 2),
-                                 RING_CONTROL)
-        freq = []
-        for k in (1, 2, 3, 4):
-            a, b = value(output, f"a{k}"), value(output, f"b{k}")
-            if b <= a or b > 9e-9 * k:
-                fail(f"no clean oscillation in gain window {k}")
-            freq.append(8 / (b - a))
-        kvp = kvp_from_windows(freq, value(output, "vhigh") - value(output, "vlow"))
-        code, code_raw = pump_code(rp, kvp)
+        # bands nearest each channel at the scan's code
+        vcm = vdd / 2
+        targets = [n * REF_HZ for n in CHANNELS]
+        scan_bands, scan_freqs, cpu["scan"] = ring_char.scan(folder, header, netlist, vcm)
+        every, bands = channel_bands(scan_bands, scan_freqs, targets)
 
-        # PFD zero and BBPD zeros, coarse then finer about the chosen codes
-        ramp = np.arange(-COARSE_SPAN, COARSE_SPAN + COARSE_STEP / 2, COARSE_STEP)
-        plan = [(skew, trim) for trim in END_CODES for skew in ramp]
-        pfd_coarse, zeros, cpu["coarse"] = detector_run(folder, "coarse", header, netlist,
-                                                        half, plan)
-        slope = (zeros[15] - zeros[0]) / 15
-        if slope >= 0:
-            fail("the BBPD trim does not move the zero earlier with code")
-        guess = int(round((pfd_coarse - zeros[0]) / slope))
-        codes = sorted({min(max(c, 0), 15) for c in (guess - 1, guess, guess + 1)})
-        ramp = np.arange(-MID_SPAN, MID_SPAN + MID_STEP / 2, MID_STEP)
-        plan = [(zeros[0] + slope * trim + skew, trim) for trim in codes for skew in ramp]
-        pfd_mid, mid_zeros, cpu["mid"] = detector_run(folder, "mid", header, netlist,
-                                                      half, plan)
-        ranked = sorted(mid_zeros, key=lambda code: abs(mid_zeros[code] - pfd_mid))[:2]
-        ramp = np.arange(-FINE_SPAN, FINE_SPAN + FINE_STEP / 2, FINE_STEP)
-        plan = [(mid_zeros[trim] + skew, trim) for trim in sorted(ranked) for skew in ramp]
-        pfd_fine, fine_zeros, cpu["fine"] = detector_run(folder, "fine", header, netlist,
-                                                         half, plan)
-        trim = nearest_code(fine_zeros, pfd_fine)
-        # zeros fall as the code rises, so an edge code is the nearest only
-        # if the PFD zero lies on the inner side of its zero
-        if (trim == min(codes) > 0 and fine_zeros[trim] < pfd_fine) or \
-                (trim == max(codes) < 15 and fine_zeros[trim] > pfd_fine):
-            fail(f"a code beyond {trim} may lie nearer the PFD zero")
-        skew = fine_zeros[trim]
-        offset = skew - pfd_fine
-        lsb = abs(mid_zeros[codes[-1]] - mid_zeros[codes[0]]) / max(codes[-1] - codes[0], 1)
+        # Kvp of both bands in one run, start-up and switch drift taken out
+        band_steps, vp_steps, starts, stop = gain_schedule(bands, vcm)
+        body = ring_char.ring_body(band_steps, [(0.0, ring_char.BASE_CODE)], vp_steps)
+        _, cpu["kvp"] = run(folder, "kvp", header, netlist, body,
+                            f"tran {ring_char.STEP} {stop:.6e} 0 {ring_char.STEP}\n"
+                            "wrdata kvp.dat v(p0,n0)")
+        time, (ring,) = measure.read_wrdata(folder / "kvp.dat", 1)
+        gains = channel_gains(measure.rising_edges(time, ring, 0.0), starts, bands, every)
+        channels = {}
+        for n, band, (kvp, middle, drift) in zip(CHANNELS, bands, gains):
+            code, code_raw = pump_code(rp, kvp, n)
+            channels[n] = {"band": band, "kvp": kvp, "middle": middle, "drift": drift,
+                           "code": code, "code_raw": code_raw}
+        kvp, code = channels[N_DIV]["kvp"], channels[N_DIV]["code"]
+
+        trim_figures = bbpd_trim(folder, header, netlist, half, cpu)
+        trim, skew = trim_figures["trim"], trim_figures["skew"]
+        pfd_fine, pfd_coarse = trim_figures["pfd_fine"], trim_figures["pfd_coarse"]
+        zeros, offset, lsb = trim_figures["zeros"], trim_figures["offset"], trim_figures["lsb"]
 
         # locked pump with that skew
         refs, body = lock_deck(skew, code, trim)
@@ -554,11 +537,17 @@ def main():
         fail(str(error))
 
     print(f"rp_kohm = {rp / 1e3:.4f}")
-    print(f"kvp_ghz_per_v = {kvp / 1e9:.4f}")
-    print(f"ring_ghz = {freq[1] / 1e9:.4f}")
-    print(f"ring_drift_mhz = {(freq[2] - freq[0]) / 1e6:.2f}")
-    print(f"icp_code = {code}")
-    print(f"icp_code_unclamped = {code_raw}")
+    for band, freq in zip(scan_bands, scan_freqs):
+        print(f"scan_band{band}_ghz = {freq / 1e9:.4f}")
+    for n, channel in channels.items():
+        band = channel["band"]
+        print(f"band_{n} = {band}")
+        print(f"ring_{n}_ghz = {channel['middle'] / 1e9:.4f}")
+        print(f"ring_{n}_fit_ghz = {every[band] / 1e9:.4f}")
+        print(f"ring_drift_{n}_mhz = {channel['drift'] / 1e6:.2f}")
+        print(f"kvp_{n}_ghz_per_v = {channel['kvp'] / 1e9:.4f}")
+        print(f"icp_code_{n} = {channel['code']}")
+        print(f"icp_code_{n}_unclamped = {channel['code_raw']}")
     print(f"pfd_zero_ps = {pfd_fine * 1e12:.2f}")
     print(f"pfd_zero_coarse_ps = {pfd_coarse * 1e12:.2f}")
     print(f"bbpd_zero_code0_ps = {zeros[0] * 1e12:.2f}")
@@ -572,6 +561,44 @@ def main():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_s = {sum(cpu.values()):.1f}")
     print(f"pump {corner}: done")
+
+
+def bbpd_trim(folder, header, netlist, half, cpu):
+    """PFD zero and BBPD zeros, coarse then finer about the chosen codes."""
+    ramp = np.arange(-COARSE_SPAN, COARSE_SPAN + COARSE_STEP / 2, COARSE_STEP)
+    plan = [(skew, trim) for trim in END_CODES for skew in ramp]
+    pfd_coarse, zeros, cpu["coarse"] = detector_run(folder, "coarse", header, netlist,
+                                                    half, plan)
+    slope = (zeros[15] - zeros[0]) / 15
+    if slope >= 0:
+        raise MeasureError("the BBPD trim does not move the zero earlier with code")
+    guess = int(round((pfd_coarse - zeros[0]) / slope))
+    codes = sorted({min(max(c, 0), 15) for c in (guess - 1, guess, guess + 1)})
+    ramp = np.arange(-MID_SPAN, MID_SPAN + MID_STEP / 2, MID_STEP)
+    plan = [(zeros[0] + slope * trim + skew, trim) for trim in codes for skew in ramp]
+    pfd_mid, mid_zeros, cpu["mid"] = detector_run(folder, "mid", header, netlist,
+                                                  half, plan)
+    ranked = sorted(mid_zeros, key=lambda code: abs(mid_zeros[code] - pfd_mid))[:2]
+    ramp = np.arange(-FINE_SPAN, FINE_SPAN + FINE_STEP / 2, FINE_STEP)
+    plan = [(mid_zeros[trim] + skew, trim) for trim in sorted(ranked) for skew in ramp]
+    pfd_fine, fine_zeros, cpu["fine"] = detector_run(folder, "fine", header, netlist,
+                                                     half, plan)
+    trim = nearest_code(fine_zeros, pfd_fine)
+    # zeros fall as the code rises, so an edge code is the nearest only
+    # if the PFD zero lies on the inner side of its zero
+    if (trim == min(codes) > 0 and fine_zeros[trim] < pfd_fine) or \
+            (trim == max(codes) < 15 and fine_zeros[trim] > pfd_fine):
+        raise MeasureError(f"a code beyond {trim} may lie nearer the PFD zero")
+    skew = fine_zeros[trim]
+    return {
+        "trim": trim,
+        "skew": skew,
+        "pfd_fine": pfd_fine,
+        "pfd_coarse": pfd_coarse,
+        "zeros": zeros,
+        "offset": skew - pfd_fine,
+        "lsb": abs(mid_zeros[codes[-1]] - mid_zeros[codes[0]]) / max(codes[-1] - codes[0], 1),
+    }
 
 
 def detector_run(folder, name, header, netlist, threshold, plan):

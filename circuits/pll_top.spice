@@ -1,5 +1,5 @@
 * ==============================================================================
-* pll_top.spice            arnica-spine loop with one lane tap
+* pll_top.spice            arnica-spine loop with the full spine
 * ==============================================================================
 * Included by the loop decks; it is not a cell, because a listed parent would
 * hide its leaves' own views.
@@ -36,17 +36,10 @@ Xaux1    p1 n1 a1p a1n ibaux1 vdda vss aux_buf
 Xaux2    p2 n2 a2p a2n ibaux2 vdda vss aux_buf
 Xaux3    p3 n3 a3p a3n ibaux3 vdda vss aux_buf
 
-* dummy loads
-* With a single lane tap the three free spine bias outputs feed the dummies,
-* so that this loop keeps the loads of its first run. The dummies' own bias
-* outputs end in a copy of the dummy's input diode, so that they carry the
-* current they will carry in the IP.
-XMDU1    ibdum1 ibdum1 vss vss sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ aux_load input diode
-XMDU2    ibdum2 ibdum2 vss vss sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ aux_load input diode
-XMDU3    ibdum3 ibdum3 vss vss sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ aux_load input diode
-Xdummy1  a1p a1n ibspine1 vdda vss aux_load
-Xdummy2  a2p a2n ibspine2 vdda vss aux_load
-Xdummy3  a3p a3n ibspine3 vdda vss aux_load
+* dummy loads, each on its own bias output
+Xdummy1  a1p a1n ibdum1 vdda vss aux_load
+Xdummy2  a2p a2n ibdum2 vdda vss aux_load
+Xdummy3  a3p a3n ibdum3 vdda vss aux_load
 
 * ------------------------------------------------------------------------------
 * Feedback divider, N = 28 or 32
@@ -57,10 +50,16 @@ Xc2c     h2p h2n h2c ibc2c vdda vddl vss cml2cmos
 Xdiv78   h2c sel8 div vddl vss div78
 
 * ------------------------------------------------------------------------------
-* Spine: one line to its first lane tap
+* Spine: four drivers, each with its 1 mm line and four lane taps
 * ------------------------------------------------------------------------------
-Xspine   p0 n0 s0p s0n ibspine0 vdda vss spine_drv
-Xline    s0p s0n tap_p tap_n spine_tap_load
+Xspine0  p0 n0 s0p s0n ibspine0 vdda vss spine_drv
+Xspine1  p1 n1 s1p s1n ibspine1 vdda vss spine_drv
+Xspine2  p2 n2 s2p s2n ibspine2 vdda vss spine_drv
+Xspine3  p3 n3 s3p s3n ibspine3 vdda vss spine_drv
+Xline0   s0p s0n t00p t00n t01p t01n t02p t02n tap_p tap_n spine_line
+Xline1   s1p s1n t10p t10n t11p t11n t12p t12n t13p t13n spine_line
+Xline2   s2p s2n t20p t20n t21p t21n t22p t22n t23p t23n spine_line
+Xline3   s3p s3n t30p t30n t31p t31n t32p t32n t33p t33n spine_line
 
 * ------------------------------------------------------------------------------
 * Bias

@@ -188,8 +188,12 @@ with its state. No limit was eased.
      - The settling run presets the accumulator word from its own
        characterisation, and lock means a mean phase error within 25 ps with
        both decisions present in the last 20 cycles.
-     - Not covered yet. The split-form loop bench that prints both figures is
-       under development (pending, loop-phase-lock).
+     - The loop bench's settling run (split form) presets the word from the
+       ring characterisation at the pump's resting vp and prints both figures,
+       the project's rows loop_phase_lock (met: 5.6, 9.5 and 3.1 ps at tt, ss
+       and ff after 1.2 µs) and loop_decisions (ff only: at tt and ss every
+       decision of the last 20 cycles is still early, because the integral path
+       walks 8 kHz a cycle; pending).
    * - 16
      - The osc bench measures inside the ring's start-up transient, which
        decays with a time constant near 125 ns, and reads Kvp 1.2 ns after a
@@ -219,8 +223,10 @@ with its state. No limit was eased.
      - medium
      - pll_top carries four spine drivers with their lines, and bias gives the
        dummy loads their own outputs.
-     - bias has the three dummy outputs. The full-spine pll_top comes with the
-       split-form loop bench (pending, bias-dummy-outputs).
+     - pll_top now carries the four spine drivers with their 1 mm lines and
+       four taps each, and the dummies sit on their own bias outputs. The loop
+       bench's ring characterisation and ten cycles on transistors both see
+       these loads.
    * - 19
      - The model took 6 MHz per cell by hand, against 8.7 to 10.2 MHz
        measured.
@@ -228,8 +234,11 @@ with its state. No limit was eased.
      - Every model parameter comes from the block characterisation at the same
        corner (model/arnica/blocks.py), and Ki is chosen from the measured
        cell step.
-     - The model's tests. The model bench that feeds it is under development
-       (pending, model rows).
+     - The model's tests. The loop bench measures the ring's Kvp, step per
+       cell and tail pole and the pump's Icp, Rp and ripple pole at its corner
+       and feeds them to the cycle model for the ten-cycle comparison. The
+       model bench that feeds every model row is still to come (pending,
+       model rows).
    * - 20
      - The pump code that meets the trim target is 28 at tt and N = 32, and
        beyond 31 at ff.
@@ -238,9 +247,11 @@ with its state. No limit was eased.
        Kvp must lie between 0.43 and 1.68 GHz/V so that the code stays within
        4 to 27 at every corner and both channels.
      - The cp bench prints Icp at codes 0, 3, 15 and 31 at each corner, within
-       2.1% of the step. The repaired ring gives 0.38 GHz/V at band 16 in
-       the pump bench at tt (code 27), below the window (pending,
-       ring_core-power-kvp).
+       2.1% of the step. The pump bench now reads Kvp at each channel's own
+       band, 12.5 ns after each vp step, and prints both codes as the project's
+       rows pump_code_28 and pump_code_32: 18 and 18 at tt, 16 and 14 at ss,
+       13 and 19 at ff (schematic, `signoff sim` of the pump bench). At band
+       16 and 5 ns after the step it had read 0.38 GHz/V and code 27.
    * - 21
      - Ring HBTs see about 1.7 V (tt) and 1.9 V (ff) against the kit's vce_max
        of 1.6 V.

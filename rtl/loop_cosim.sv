@@ -5,7 +5,7 @@
 
 module loop_cosim #(
   parameter int       KI          = 2,
-  parameter int       PRESET_CODE = 15,
+  parameter int       PRESET_WORD = 15 << 11,
   parameter bit [1:0] DITHER_MODE = 2'd1
 ) (
   input  wire [2:0]  din,
@@ -22,7 +22,7 @@ module loop_cosim #(
   logic [30:0] lines;
 
   integral_path #(
-    .RESET_WORD (PRESET_CODE << 11)
+    .RESET_WORD (PRESET_WORD)
   ) core (
     .clk         (clk),
     .rst_n       (rst_n),
@@ -39,6 +39,7 @@ module loop_cosim #(
   // The lines below the preset leave inverted and are inverted again by the
   // deck's output cells. d_cosim holds every output low through the operating
   // point, so the DAC then already sits at the preset code.
+  localparam int          PRESET_CODE = PRESET_WORD >> 11;
   localparam logic [30:0] PRESET_MASK = (31'(1) << PRESET_CODE) - 31'(1);
 
   assign dout = lines ^ PRESET_MASK;

@@ -156,6 +156,99 @@ def test_kvp_refuses_a_falling_gain_or_missing_window():
 
 
 # ------------------------------------------------------------------------------
+# Bands and gains of both channels
+# ------------------------------------------------------------------------------
+
+def scan_of(bands):
+    # period falls 4.2245 ps a band from 2.4 GHz at band 0
+    return list(bands), [1 / (1 / 2.4e9 - 4.2245e-12 * band) for band in bands]
+
+
+def test_channel_bands_take_the_nearest_band():
+    # 2.8 GHz lies between bands 14 (2.797) and 15 (2.830),
+    # 3.2 GHz between bands 24 (3.172) and 25 (3.215)
+    every, bands = pump.channel_bands(*scan_of((16, 4, 28)), [2.8e9, 3.2e9])
+    assert bands == [14, 25]
+    assert every[14] == pytest.approx(2.797e9, rel=1e-3)
+    assert pump.channel_bands(*scan_of((28, 16, 4)), [3.2e9, 2.8e9])[1] == [25, 14]
+
+
+def test_channel_bands_refuse_a_garbled_scan():
+    bands, freqs = scan_of((16, 4, 28))
+    with pytest.raises(pump.MeasureError):
+        pump.channel_bands(bands, [freqs[0], float("nan"), freqs[2]], [2.8e9])
+    with pytest.raises(pump.MeasureError):
+        pump.channel_bands(bands, freqs[::-1], [2.8e9])
+    with pytest.raises(pump.MeasureError):
+        pump.channel_bands(bands[:2], freqs[:2], [2.8e9])
+
+
+def test_gain_schedule_waits_after_every_change():
+    band_steps, vp_steps, starts, stop = pump.gain_schedule([14, 25], 0.6)
+    interval = pump.GAIN_SETTLE + pump.GAIN_WINDOW
+    assert band_steps == [(0.0, 14), pytest.approx((4 * interval, 25))]
+    assert [volts for _, volts in vp_steps] == pytest.approx([0.55, 0.65] * 4)
+    changes = [time for time, _ in vp_steps]
+    assert len(starts) == 8
+    for change, start in zip(changes, starts):
+        assert start - change == pytest.approx(pump.GAIN_SETTLE)
+    assert all(start + pump.GAIN_WINDOW <= later + 1e-15
+               for start, later in zip(starts, changes[1:] + [stop]))
+
+
+def ring_edges(segments, drift_per_s):
+    """Edges of a ring holding each (frequency, span) in turn, with a linear drift."""
+    time = np.arange(0, sum(span for _, span in segments), 0.1e-12)
+    ends = np.cumsum([span for _, span in segments])
+    index = np.minimum(np.searchsorted(ends, time, side="right"), len(segments) - 1)
+    freq = np.array([f for f, _ in segments])[index]
+    phase = np.cumsum(freq + drift_per_s * time) * 0.1e-12
+    return np.interp(np.arange(1, int(phase[-1])), phase, time)
+
+
+def two_bands(kvp_first, kvp_second, step=0.1):
+    interval = pump.GAIN_SETTLE + pump.GAIN_WINDOW
+    segments = []
+    for middle, kvp in ((2.8e9, kvp_first), (3.2e9, kvp_second)):
+        segments += [(middle + sign * kvp * step / 2, interval) for sign in (-1, 1, -1, 1)]
+    return segments
+
+
+def test_channel_gains_read_each_band():
+    _, _, starts, _ = pump.gain_schedule([14, 25], 0.6)
+    every = {14: 2.79e9, 25: 3.21e9}
+    edges = ring_edges(two_bands(0.45e9, 0.52e9), -0.4e15)
+    (kvp_28, mid_28, drift_28), (kvp_32, mid_32, _) = pump.channel_gains(
+        edges, starts, [14, 25], every)
+    assert kvp_28 == pytest.approx(0.45e9, rel=2e-3)
+    assert kvp_32 == pytest.approx(0.52e9, rel=2e-3)
+    centre = np.mean(starts[:4]) + pump.GAIN_WINDOW / 2
+    assert mid_28 == pytest.approx(2.8e9 - 0.4e15 * centre, rel=1e-4)
+    assert drift_28 == pytest.approx(-0.4e15 * (starts[2] - starts[0]), rel=0.02)
+    assert mid_32 > mid_28
+
+
+def test_channel_gains_refuse_a_band_that_did_not_switch():
+    _, _, starts, _ = pump.gain_schedule([14, 25], 0.6)
+    edges = ring_edges(two_bands(0.45e9, 0.52e9), 0.0)
+    with pytest.raises(pump.MeasureError):
+        pump.channel_gains(edges, starts, [25, 14], {14: 2.79e9, 25: 3.21e9})
+
+
+def test_channel_gains_refuse_a_reversed_step_or_missing_window():
+    _, _, starts, _ = pump.gain_schedule([14, 25], 0.6)
+    every = {14: 2.79e9, 25: 3.21e9}
+    reversed_step = ring_edges(two_bands(-0.45e9, 0.52e9), 0.0)
+    with pytest.raises(pump.MeasureError):
+        pump.channel_gains(reversed_step, starts, [14, 25], every)
+    edges = ring_edges(two_bands(0.45e9, 0.52e9), 0.0)
+    with pytest.raises(pump.MeasureError):
+        pump.channel_gains(edges[edges < starts[-1]], starts, [14, 25], every)
+    with pytest.raises(pump.MeasureError):
+        pump.channel_gains(edges, starts[:7], [14, 25], every)
+
+
+# ------------------------------------------------------------------------------
 # Pump code and spur
 # ------------------------------------------------------------------------------
 
@@ -165,6 +258,8 @@ def test_pump_code_follows_the_trim_target():
     assert pump.pump_code(5e3, kvp) == (15, 15)
     assert pump.pump_code(5e3, kvp / 4) == (31, 63)
     assert pump.pump_code(5e3, kvp * 40) == (0, -1)
+    # 28 of 32 the gain target: 16 units become 14
+    assert pump.pump_code(5e3, kvp, 28) == (13, 13)
     with pytest.raises(pump.MeasureError):
         pump.pump_code(5e3, -kvp)
 

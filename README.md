@@ -8,7 +8,8 @@ an rppd resistor, and that voltage (vp) moves a four-stage npn13G2 CML ring
 through a transconductor in its tails. The integral path is digital: a
 sense-amplifier bang-bang detector steps a 16-bit accumulator, whose word
 reaches a 31-cell unary tail DAC through a nested bus-split 1-2-3 third-order
-error-feedback modulator (EFM3) and an RC low-pass with its pole near 1.5 MHz.
+error-feedback modulator (EFM3) and an RC low-pass with its pole near 1.1 MHz
+at tt (0.8 MHz at ss, loop bench).
 
 ## 1. Block diagram
 
@@ -50,8 +51,9 @@ extracted. A row marked pending is listed with its reason in signoff/pending.
 
 The rows and their state are listed below (schematic throughout). The figures
 marked CI run come from the `signoff run` made by `.ci/run` on a clean clone of
-the commit that repaired the ring (the ring's start-up and range), and the
-loop figure from `signoff sim` of the loop bench at tt on the same commit.
+the commit that repaired the ring (the ring's start-up and range). The loop
+and pump figures come from `signoff sim` of those benches at each corner on
+the working tree of this commit, named in Sections 2 and 4.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
@@ -63,48 +65,74 @@ loop figure from `signoff sim` of the loop bench at tt on the same commit.
 | lock_time | 5 µs at most | none | model bench, not in the configuration | pending |
 | jitter | 8 ps at most | none | model bench, not in the configuration | pending |
 | quantization_jitter | 2 ps at most | none in sign-off | model bench, not in the configuration | pending |
-| reference_spur | -35 dBc at most | -46.1 dBc (tt), -45.6 dBc (ss), -48.2 dBc (ff) | pump bench, schematic, CI run | met |
+| reference_spur | -35 dBc at most | -45.5 dBc (tt), -44.7 dBc (ss), -47.4 dBc (ff) | pump bench, schematic, signoff sim | met |
 | phase_spacing | 4° at 3σ | none | spread bench, not built | pending |
-| lock_typical | 50 ppm at most, tt | 0.445 ppm (6.06 ppm in a signoff sim) | loop bench at tt, schematic, CI run (band 22, pump code 27) | met |
-| lock | 50 ppm at most, every corner | 0.445 ppm at tt, none at ss and ff | loop bench, schematic, CI run | pending: no presets at ss and ff |
-| lock_count, lock_correction | 0, 50% at most | none | ten cycles of the split form, not finished | pending |
-| model_agreement | 20% at most | none | loop bench, no phase-step run yet | pending |
-| power | 200 mW at most, tt | none | loop bench drives one lane tap only | pending |
+| lock_typical | 50 ppm at most, tt | 0.02 ppm | loop bench, settling run, signoff sim | met |
+| lock | 50 ppm at most, every corner | 0.02 ppm (tt), 15.6 ppm (ss), 4.7 ppm (ff) | loop bench, settling run, signoff sim | met |
+| lock_count | 0 | 0 at every corner | loop bench, ten cycles on transistors, signoff sim | met |
+| lock_correction | 50% at most | 45.6% (tt), 67.1% (ss), 74.3% (ff) | loop bench, ten cycles on transistors, signoff sim | pending |
+| model_agreement | 20% at most | 35.9% (tt), 130.8% (ss), 67.5% (ff) | loop bench against the cycle model, signoff sim | pending |
+| power | 200 mW at most, tt | 176.4 mW | loop bench, ten cycles with the full spine, signoff sim | met |
+| loop_phase_lock (the project's) | 25 ps at most | 5.6 ps (tt), 9.5 ps (ss), 3.1 ps (ff) | loop bench, settling run, signoff sim | met |
+| loop_decisions (the project's) | 1 at least | 0 (tt), 0 (ss), 2 (ff) | loop bench, settling run, signoff sim | pending |
+| pump_code_28, pump_code_32 (the project's) | 4 to 27 | 18 and 18 (tt), 16 and 14 (ss), 13 and 19 (ff) | pump bench, signoff sim | met |
 | logic_failures, logic_cases, logic_reset | 0, 4 at least, 0 | 0, 13, 0 | logic bench (Icarus with the model's plant), CI run | met |
 | ring_startup (the project's) | 50 ns at most | 12.0 ns (tt), 12.7 ns (ss), 10.8 ns (ff) | osc bench, schematic, signoff sim | met |
 | ring_vce (the project's) | 1.6 V at most | 2.22 V (tt), 2.00 V (ss), 2.29 V (ff) | osc bench, schematic, signoff sim | pending |
 | setup_slack, hold_slack, route_violations | 0 ns at least, 0 ns at least, 0 | none | OpenROAD flow, not built | pending |
 | core_area (reported) | | none | ring_core layout, not drawn | not reported |
 
-The closed loop at tt with the repaired ring is listed below (loop bench,
-`signoff sim` at tt of the commit that repaired the ring, schematic; CPU time of
-the closed-loop transient alone on one core). It presets band 22, one below
-the osc bench's band 23 at code 15 because the loop's own loads run the ring
-about one band faster, and pump code 27, the pump bench's at tt.
+The loop bench runs the split form of the specification at every corner. It
+first characterises the ring with its IP loads on transistors at the band
+nearest 3.2 GHz at tail code 15 (band scan, Kvp read 12.5 ns after each vp
+step, the step per DAC cell and the tail pole from two runs that differ only in
+the code), then the pump (Rp, Icp up and down at the chosen code, the ripple
+pole, vp at rest) and the BBPD trim. The settling run closes the loop for
+1.2 µs with ring_core and the dividers stood in by a model fitted to that
+characterisation (benches/ring_div_fit.spice), every other block on
+transistors, the integral path in Icarus through d_cosim, the accumulator
+preset from the characterisation and a 100 ps phase error. The ten-cycle run
+then starts every block on transistors, with the full spine, from the
+settling run's band, word and phase, steps the reference 50 ps late after the
+fifth edge and runs ten more cycles. The figures are from `signoff sim` of the
+loop bench at each corner on the working tree of this commit (schematic
+throughout).
 
-| figure | value |
-|---|---|
-| preset | band 22, tail code 15, pump code 27, BBPD trim code 10, vp from the pump's Vcm |
-| phase error at the first comparison | +100.0 ps |
-| settling time to 5 ps of the final phase error | 59 ns |
-| final phase error (divider minus reference) | -1067 ps |
-| mean frequency error, last 20 reference cycles | 6.06 ppm |
-| vp, final | 1.074 V |
-| CPU time of the 850 ns transient | 4455 s |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band, ring at code 15 | 22, 3.166 GHz | 30, 3.234 GHz | 12, 3.208 GHz |
+| Kvp, step per cell, tail pole | 0.557 GHz/V, 8.28 MHz, 1.12 MHz | 0.642 GHz/V, 8.83 MHz, 0.78 MHz | 0.610 GHz/V, 8.27 MHz, 1.45 MHz |
+| pump code, Icp, Rp, ripple pole | 18, 237 µA, 4.94 kΩ, 39.3 MHz | 14, 171 µA, 5.54 kΩ, 32.0 MHz | 19, 275 µA, 4.41 kΩ, 48.3 MHz |
+| BBPD trim code | 10 | 10 | 11 |
+| preset tail code (word / 2048) | 18.87 | 10.93 | 13.86 |
+| lock: mean frequency error, last 20 cycles | 0.02 ppm | 15.6 ppm | 4.7 ppm |
+| mean phase error, last 20 cycles | -5.6 ps | -9.5 ps | -3.1 ps |
+| BBPD decisions early, last 20 cycles | 20 of 20 | 20 of 20 | 18 of 20 |
+| settling time to 5 ps of the final phase error | 570 ns | 650 ns | 610 ns |
+| ten cycles: miscounts | 0 | 0 | 0 |
+| ten cycles: residual of the 50 ps step | 45.6% | 67.1% (overshoot) | 74.3% |
+| ten cycles: largest difference from the model | 35.9% | 130.8% | 67.5% |
+| power, both supplies, full spine | 176.4 mW | 171.0 mW | 194.5 mW |
+| CPU time of the bench | 2251 s | 2106 s | 2844 s |
 
-The lock transient from that run is shown in doc/figures/lock_transient.png.
-The ring now settles within about 12 ns of its start, so the slow 1% drift of
-the earlier ring's loop (510 ns to settle, with a time constant near the DAC
-filter's) is gone and the loop settles in 59 ns. It settles on a static error
-of -1.07 ns, which holds the ring's preset offset through the proportional path
-with vp near 1.07 V, so the pump pulses about 1 ns each cycle and vp swings by
-about 0.3 V. The integral path, at Ki = 2 LSB, moves the tail by about one cell
-in 1000 reference cycles, so it removes the static error only over tens of
-microseconds, far beyond this run: the loop is frequency locked, not phase
-locked (signoff/pending, loop-phase-lock). At 74 CPU minutes the run is over
-the 30-minute budget of a corner, so the split form of the loop bench is still
-to come (signoff/pending). The earlier ring's run (band 23, pump code 26) gave
-1.36 ppm with a -498 ps static error in 5478 CPU s.
+Every corner holds its frequency within 16 ppm and its phase within 10 ps
+of the PFD zero, so the rows lock, lock_typical and loop_phase_lock are met.
+The integral path steps 2 LSB a cycle, about 8 kHz, and the preset word is
+off by about 0.07 of a cell, so at tt and ss every decision of the last 20
+cycles is still early at 1.2 µs (the project's row loop_decisions, pending).
+The ten cycles on transistors count exactly 32 ring cycles in every divider
+period and draw 176 mW at tt, so lock_count and power are met. The step
+response is not yet clean: the transistor ring starts from a kick and runs
+about 0.9% fast for its first 10 ns, and its tail filter starts at the preset
+word's whole code while the modulator averages the fraction, so the phase
+still drifts by 20 to 50 ps over the ten cycles after the step
+(doc/failures, loop-ten-cycle-start). lock_correction is met at tt only, and
+model_agreement is missed at every corner (pending). The whole transistor
+loop of earlier runs stays a make target (`make loop-full`, 850 ns at tt,
+4455 CPU s); its last result, on the one-tap pll_top with band 22 and pump
+code 27, was 6.06 ppm with a static error of -1067 ps.
+
+The settling transient at tt is shown in doc/figures/lock_transient.png.
 
 ![lock transient](doc/figures/lock_transient.png)
 
@@ -172,45 +200,46 @@ reference to isolate the pump; the pump bench below uses the real bias.
 
 The pump bench locks refbuf, the PFD, lvl_up and the pump at the code the trim
 would choose, with the BBPD trim code nearest the PFD's zero and the skew that
-remains, and reads the oscillator gain from a short ring run at band 16 at the
-same corner. Its figures with the repaired ring are listed below (the pump
-bench in the `signoff run` of `.ci/run` on a clean clone of the commit that
-repaired the ring, schematic).
+remains, and reads the oscillator gain from one ring run at the bands of both
+channels at the same corner (Section 4). Its figures for the 3.2 GHz channel
+are listed below (`signoff sim` of the pump bench at each corner on the
+working tree of this commit, schematic).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| Kvp at band 16, start-up drift removed | 0.385 GHz/V | 0.358 GHz/V | 0.478 GHz/V |
+| Kvp at the channel's band, read 12.5 ns after each step | 0.563 GHz/V | 0.653 GHz/V | 0.614 GHz/V |
 | Rp | 4.94 kΩ | 5.54 kΩ | 4.41 kΩ |
-| pump code for N = 32 | 27 | 26 | 24 |
+| pump code for N = 32 | 18 | 14 | 19 |
 | BBPD trim code, offset left | 10, 3.3 ps | 10, -3.3 ps | 11, 0.2 ps |
-| vp ripple at 100 MHz | 2.57 mV | 2.94 mV | 1.63 mV |
-| reference spur | -46.1 dBc | -45.6 dBc | -48.2 dBc |
-| CPU time | 142 s | 137 s | 179 s |
+| vp ripple at 100 MHz | 1.89 mV | 1.78 mV | 1.40 mV |
+| reference spur | -45.5 dBc | -44.7 dBc | -47.4 dBc |
+| CPU time | 393 s | 458 s | 602 s |
 
-With the earlier ring the same bench read 0.58, 0.54 and 0.68 GHz/V and chose
-codes 18, 17 and 17. The repaired ring's Kvp at band 16 sits below the window
-that keeps the code within 4 to 27 on both channels (signoff/pending,
-ring_core-power-kvp).
+At band 16 and 5 ns after each step the same bench had read 0.385, 0.358 and
+0.478 GHz/V and chosen codes 27, 26 and 24 (CI run on the commit that repaired
+the ring).
 
 ## 4. Loop design
 
-The loop is designed from the oscillator gain measured on the osc bench, not
+The loop is designed from the oscillator gain measured at each corner, not
 from a hand value. The proportional loop gain is Icp·Rp·Kvp/(N·s), and the
 pump code is chosen so that Icp·Rp·Kvp = 2π·3.3 MHz·N, which places the closed
 loop's -3 dB point at 4.0 MHz once the sampling delay and the ripple pole are
-counted. The figures at tt are listed below (osc and cp benches, schematic).
-The pump current at a code is interpolated between the measured codes 15 and
-31 of the cp bench. These figures are from the ring before its repair for start-up and
-range; the repaired ring's pump codes, from the pump bench, are in Section 3.
+counted. The pump bench reads Kvp at the band each channel uses (the band
+nearest 2.8 or 3.2 GHz at tail code 15) and prints the code for both channels.
+Its figures are listed below (pump bench, `signoff sim` at each corner on the
+working tree of this commit, schematic).
+The codes are the project's rows pump_code_28 and pump_code_32, 4 to 27.
 
-| quantity | N = 28 | N = 32 |
-|---|---|---|
-| Kvp at vp = 1.25 V | 0.406 GHz/V | 0.406 GHz/V |
-| Rp | 4.94 kΩ | 4.94 kΩ |
-| target Icp·Rp·Kvp | 5.81·10⁸ Hz | 6.63·10⁸ Hz |
-| Icp needed | 290 µA | 331 µA |
-| pump code, Icp | 22, 286 µA | 26, 335 µA |
-| Icp·Rp·Kvp at that code | 5.74·10⁸ Hz | 6.73·10⁸ Hz |
+| corner | band, N = 28 / 32 | ring, GHz | Kvp, GHz/V | pump code | Rp |
+|---|---|---|---|---|---|
+| tt | 15 / 22 | 2.774 / 3.168 | 0.504 / 0.563 | 18 / 18 | 4.94 kΩ |
+| ss | 23 / 30 | 2.741 / 3.235 | 0.501 / 0.653 | 16 / 14 | 5.54 kΩ |
+| ff | 4 / 12 | 2.789 / 3.208 | 0.773 / 0.614 | 13 / 19 | 4.41 kΩ |
+
+The gain is read 12.5 ns after each vp step, because the ring reaches only
+about three quarters of its frequency change 5 ns after it (doc/failures,
+ring_core-kvp-slow-settling).
 
 The trim module (rtl/trim.sv) measures Icp·Rp·Kvp in the loop itself by
 forcing the pump on at code 3 in each direction and counting the shift over
@@ -270,6 +299,15 @@ limits in signoff/arnica.limits.toml. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 pending list, signoff/pending, which CI prints on every run.
 
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy
+of the project, and whose first lines say that it is a deliberate test bug.
+The faults and what catches them are listed below.
+
+| fault | patch | caught by |
+|---|---|---|
+| efm_sign | flips one feedback sign of the EFM3 | logic_failures (logic bench) |
+| open_band_switch | cuts the gate line of band bit 3, so none of its eight switches closes | band_overlap (osc bench): -211% at tt on a patched copy in `signoff sim`, against 57.0% |
+
 ## 7. Building and testing
 
 The tools are ngspice 45 with the Icarus co-simulation library, Icarus
@@ -279,25 +317,19 @@ kit under $PDK_ROOT. The targets are listed below.
 
 | command | what it does |
 |---|---|
-| `make` | builds the logic and runs the closed loop at tt, writing doc/figures/lock_transient.png |
+| `make` | builds the logic and runs the loop bench at tt (split form), writing doc/figures/lock_transient.png |
+| `make loop-full` | the whole loop on transistors at tt for 850 ns (about 75 CPU minutes), outside CI |
 | `make test` | the project's tests: model, logic against the model in Icarus and ngspice, measurement code |
 | `make bench BENCH=osc CORNER=ss` | one bench at one corner |
 | `make signoff` | `signoff run signoff/arnica.toml` |
 | `bash .ci/run` | installs the packages, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-The last whole run of `.ci/run` on a clean clone, with the ring repaired for
-start-up and range (commit 389b2f7), ended in SIGNOFF FAIL with exit 1: the
-spec check was OPEN with 8 of 22 rows met (range_low, range_high and
-band_overlap at every corner; reference_spur at every corner; lock_typical
-0.445 ppm at tt; logic_failures 0, logic_cases 13, logic_reset 0), the fault
-efm_sign was caught, and the two goals on the osc bench's start-up and Vce
-measured nothing, because a goal judges the run's own figures and not a
-bench's. The next commit makes them the project's rows ring_startup and
-ring_vce, checked with `signoff sim` of the osc bench at tt, ss and ff; the
-whole `.ci/run` was not repeated on it. That run took 82 minutes on 8 cores and
-8193 CPU s in all. The loop's 850 ns transient at tt took 4582 CPU s in it
-(0.445 ppm, settling 59 ns, final phase error -1063 ps), and 4455 CPU s with
-6.06 ppm in a `signoff sim` of the same commit.
+The last whole run of `.ci/run` recorded here was on a clean clone of the
+commit that repaired the ring (389b2f7). It ended in SIGNOFF FAIL only because
+two goals on bench figures measured nothing; the commit after it made them the
+project's rows ring_startup and ring_vce. That run took 82 minutes on 8 cores
+and 8193 CPU s, 4582 of them in the whole transistor loop that the split form
+has since replaced.
 
 The CPU time of each bench, from the runs named, is listed below (one thread
 a run).
@@ -305,7 +337,9 @@ a run).
 | bench | tt | ss | ff | run |
 |---|---|---|---|---|
 | osc | 822 s | 1018 s | 1223 s | `signoff sim`, committed deck |
-| pump | 142 s | 137 s | 179 s | CI run |
-| loop (850 ns transient) | 4582 s | | | CI run |
+| pump | 393 s | 458 s | 602 s | `signoff sim`, Kvp at both channels' bands |
+| loop (split form) | 2251 s | 2106 s | 2844 s | `signoff sim`, this commit |
+| loop, of which ten cycles on transistors | 1228 s | 1100 s | 1564 s | same runs |
+| loop_full (850 ns on transistors, make target) | 4455 s | | | `signoff sim` before the split form |
 | logic | 67 s (no corner) | | | CI run |
 | cp, pfdbbpd, bias, tailnoise, div, spine | not recorded | | | no row reads them, so `signoff run` does not run them |
