@@ -171,7 +171,11 @@ def diode(name, node, width="10u", length="1u"):
 
 
 def logic_section(word, trst, vvp):
-    """Integral path in Icarus, its input cells and its DAC line drivers."""
+    """Integral path in Icarus, its input cells and its DAC line drivers.
+
+    ngspice lowercases the deck, sim_args included, so the image is named
+    relative to the run folder, where ngspice runs.
+    """
     preset_code = word // WORD_PER_CODE
     lines = " ".join(f"l{k}" for k in range(31, 0, -1))
     gates = " ".join(f"g{k}" for k in range(31, 0, -1))
@@ -185,7 +189,7 @@ XLearly early_in early vddl 0 sg13g2_buf_1
 Vrst rst_src 0 pwl(0 0 {trst:.6e} 0 {trst + 0.1e-9:.6e} {{vddl}})
 .model logic_in adc_bridge in_low=0.5 in_high=0.7
 .model logic_out dac_bridge out_low=0 out_high=1.2 t_rise=40p t_fall=40p
-.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"]
+.model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"]
 Ain [rst_src early_in clk_in] [rst_d early_d clk_d] logic_in
 Alogic [rst_d early_d clk_d] [{lines}] logic
 Aout [{lines}] [{gates}] logic_out

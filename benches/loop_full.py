@@ -11,6 +11,7 @@ split form (benches/loop.py).
 """
 
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -46,7 +47,10 @@ SETTLE_TOLERANCE = 5e-12
 # A 1 Tohm shunt on every node lets the operating point of the whole loop
 # converge. Without it the first ring pair stops the initial time point.
 def deck_body(tref0, trst, presets):
-    body = (ROOT / "benches" / "loop.sp").read_text().replace("$ROOT", str(ROOT))
+    # ngspice lowercases sim_args, so the logic image is copied next to the deck
+    body = (ROOT / "benches" / "loop.sp").read_text()
+    body = body.replace("$ROOT/build/logic/loop_cosim.vvp", "loop_cosim.vvp")
+    body = body.replace("$ROOT", str(ROOT))
     _, _, body = body.partition("\n")
     return (f".param tref0={tref0:.6e} trst={trst:.6e}\n"
             + "".join(f".param {name}={value}\n" for name, value in presets.items())
@@ -70,6 +74,7 @@ def main():
     vddl = float(environment("SIGNOFF_VDDL"))
     threshold = vddl / 2
     pump.spiceinit(folder)
+    shutil.copy(ROOT / "build" / "logic" / "loop_cosim.vvp", folder / "loop_cosim.vvp")
 
     # first divider edge with the reference held off; the reference must lead
     # it, or the detector pumps down from start-up until the reference arrives

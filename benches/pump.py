@@ -433,8 +433,11 @@ def run(folder, name, header, netlist, body, control, title="pump"):
         except subprocess.TimeoutExpired:
             fail(f"{name}: ngspice ran past {TIMEOUT_S} s")
     output = log.read_text(errors="replace")
+    # a co-simulation that cannot load its image only warns and runs on with
+    # its outputs held low, so that counts as a failure too
     if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|"
-                                           r"could not be simulated", output, re.M):
+                                           r"could not be simulated|Unable to open input file|"
+                                           r"mismatched XSPICE/co-simulator", output, re.M):
         fail(f"{name}: ngspice failed, see {log}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
     return output, cpu

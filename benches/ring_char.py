@@ -3,8 +3,9 @@
 # ==============================================================================
 """Band, gain, step per cell and tail pole of ring_core at one corner.
 
-The ring runs with the loads it has in the IP: its four aux buffers, a dummy
-for the divider's first stage, the dummies and the full spine. Three short
+The ring runs with its four aux buffers, an aux_load on each (the first stands
+for the divider's first stage, and the first two share one bias output) and
+the full spine, so its loads differ from pll_top's in the divider. Three short
 transients give what the loop benches fit: a band scan, and two runs at the
 chosen band that step vp alike and differ in the tail code.
 """

@@ -193,3 +193,25 @@ def test_model_step_decays_by_the_proportional_gain():
     assert response[0] == pytest.approx(-50e-12)
     assert response[1] == pytest.approx(-40e-12, rel=0.01)
     assert response[2] == pytest.approx(-32e-12, rel=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Co-simulation that does not load
+# ------------------------------------------------------------------------------
+
+def test_a_logic_image_that_does_not_load_fails(tmp_path):
+    import pump
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* no models\n")
+    netlist.write_text(".subckt sg13g2_buf_1 x a vdd vss\n.ends\n"
+                       ".subckt sg13g2_inv_1 y a vdd vss\n.ends\n")
+    body = """
+Vclk clk 0 pulse(0 1.2 1n 50p 50p 5n 10n)
+Rclk clk 0 1k
+.model adc adc_bridge in_low=0.4 in_high=0.8
+.model logic d_cosim simulation="ivlng" sim_args=["Missing.vvp"]
+aadc [clk clk clk] [d1 d2 d3] adc
+alogic [d1 d2 d3] [o1] logic
+"""
+    with pytest.raises(SystemExit):
+        pump.run(tmp_path, "cosim", str(header), str(netlist), body, "tran 10p 20n")

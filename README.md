@@ -324,12 +324,17 @@ kit under $PDK_ROOT. The targets are listed below.
 | `make signoff` | `signoff run signoff/arnica.toml` |
 | `bash .ci/run` | installs the packages, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-The last whole run of `.ci/run` recorded here was on a clean clone of the
-commit that repaired the ring (389b2f7). It ended in SIGNOFF FAIL only because
-two goals on bench figures measured nothing; the commit after it made them the
-project's rows ring_startup and ring_vce. That run took 82 minutes on 8 cores
-and 8193 CPU s, 4582 of them in the whole transistor loop that the split form
-has since replaced.
+The last whole run of `.ci/run`, on a clean clone of the commit that brought
+the split form (20ecfe6) with an empty HOME, took 69 minutes on 8 cores and
+13772 CPU s, over the 100 minutes that 2 cores allow (signoff/pending,
+bench-loop-cpu). `make test` passed, lock and both faults passed (1239 s), and
+the spec check failed with 14 of 28 rows met: in that clone's mixed-case path
+the loop bench's logic image did not load, so its settling runs ended 84 to
+107 ps from the reference and loop_phase_lock failed (doc/failures,
+loop-cosim-path-case). The commit after it names the image relative to the
+run folder and fails any run whose co-simulation does not load. The figures of
+Sections 2 and 4 come from `signoff sim` runs in the working tree, whose path
+is lowercase, and are not affected.
 
 The CPU time of each bench, from the runs named, is listed below (one thread
 a run).
