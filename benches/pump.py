@@ -433,14 +433,21 @@ def run(folder, name, header, netlist, body, control, title="pump"):
         except subprocess.TimeoutExpired:
             fail(f"{name}: ngspice ran past {TIMEOUT_S} s")
     output = log.read_text(errors="replace")
-    # a co-simulation that cannot load its image only warns and runs on with
-    # its outputs held low, so that counts as a failure too
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|"
-                                           r"could not be simulated|Unable to open input file|"
-                                           r"mismatched XSPICE/co-simulator", output, re.M):
+    if failed(result.returncode, output):
         fail(f"{name}: ngspice failed, see {log}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
     return output, cpu
+
+
+def failed(returncode, output):
+    """An ngspice run that stopped, or whose co-simulation did not load.
+
+    d_cosim only warns when it cannot open its image and runs on with every
+    output held low, so those warnings count as a failure too.
+    """
+    return returncode != 0 or bool(re.search(
+        r"^Error|simulation\(s\) aborted|could not be simulated|"
+        r"Unable to open input file|mismatched XSPICE/co-simulator", output, re.M))
 
 
 def value(output, name):

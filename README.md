@@ -331,8 +331,11 @@ bench-loop-cpu). `make test` passed, lock and both faults passed (1239 s), and
 the spec check failed with 14 of 28 rows met: in that clone's mixed-case path
 the loop bench's logic image did not load, so its settling runs ended 84 to
 107 ps from the reference and loop_phase_lock failed (doc/failures,
-loop-cosim-path-case). The commit after it names the image relative to the
-run folder and fails any run whose co-simulation does not load. The figures of
+loop-cosim-path-case). The commits after it name the image relative to the
+run folder and fail any run whose co-simulation does not load. A second
+`.ci/run`, on the first of them, hung in `make test` on a test that ran
+ngspice with a missing image, and was stopped; the test now checks the log
+text instead. No whole `.ci/run` has run on the last commit. The figures of
 Sections 2 and 4 come from `signoff sim` runs in the working tree, whose path
 is lowercase, and are not affected.
 
