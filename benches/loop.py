@@ -299,12 +299,7 @@ Xbbpd clk_logic div d0 d1 d2 d3 early vddl 0 bbpd
 {chr(10).join(f"Vt{k} t{k} 0 {{vddl*{icp[k]}}}" for k in range(5))}
 {chr(10).join(f"Vd{k} d{k} 0 {{vddl*{trims[k]}}}" for k in range(4))}
 
-* ring_core's Gm input, copied, loads vp
-.subckt gm_input vp ibgm vdda vss
-{pump.gm_copy()}
-CWNG ngt vss 20f
-.ends gm_input
-Xgm vp ibgm vdda 0 gm_input
+{pump.gm_load()}
 
 * ring_core and dividers, fitted
 Xring vp {cells} div vddl 0 ring_div_fit

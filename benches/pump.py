@@ -369,6 +369,16 @@ def gm_copy():
     return "\n".join(lines)
 
 
+def gm_load():
+    """ring_core's Gm input as a subcircuit on vp, with its gate-line wire."""
+    return f"""* ring_core's Gm input, copied
+.subckt gm_input vp ibgm vdda vss
+{gm_copy()}
+CWNG ngt vss 20f
+.ends gm_input
+Xgm vp ibgm vdda 0 gm_input"""
+
+
 def lock_deck(skew, code, trim):
     """refbuf, PFD, lvl_up, pump and BBPD at lock, div `skew` after ref."""
     refs = [2e-9 + k * PERIOD for k in range(LOCK_CYCLES + 1)]
@@ -403,12 +413,7 @@ Xcp upp upn dnp dnn t0 t1 t2 t3 t4 vp ibcp vdda 0 cp
 Xbbpd ref div d0 d1 d2 d3 early vddl 0 bbpd
 Xlogck logck ref vddl 0 sg13g2_buf_1
 Xlogin logear early vddl 0 sg13g2_buf_1
-* ring_core's Gm input, copied
-.subckt gm_input vp ibgm vdda vss
-{gm_copy()}
-CWNG ngt vss 20f
-.ends gm_input
-Xgm vp ibgm vdda 0 gm_input
+{gm_load()}
 """
 
 
