@@ -23,10 +23,11 @@ Xbbpd    clk_logic div d0 d1 d2 d3 early vddl vss bbpd
 * ------------------------------------------------------------------------------
 * Oscillator
 * ------------------------------------------------------------------------------
-Xring    p0 n0 p1 n1 p2 n2 p3 n3 vp b0 b1 b2 b3 b4
+Xring    p0 n0 p1 n1 p2 n2 p3 n3 b0 b1 b2 b3 b4
 +        c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16
 +        c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31
-+        ibgm ibring vdda vddl vss ring_core
++        ibring sum nd ngt gb vdda vddl vss ring_core
+Xtune    vp ibgm ibring sum nd ngt gb vdda vss ring_tune
 
 * ------------------------------------------------------------------------------
 * Ring buffers, one a phase pair
