@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_osc_measure.py      start-up time and Vce of the osc bench, known answers
+# test_osc_measure.py      osc bench start-up, Vce and tail pole, known answers
 # ==============================================================================
 import math
 import os
@@ -13,6 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
+import osc_post  # noqa: E402
 
 F0 = 3.2e9
 
@@ -118,7 +119,22 @@ def run_post(folder):
                           env=env, capture_output=True, text=True)
 
 
-def write_run(folder, vdd=2.5, tail=0.7):
+def pole_run(tau, direction=1, stop=100e-9, step=2e-9, vddl=1.2, drop=-5e-3, offset=1e-4):
+    """Stepped DAC line and filter voltage of a first-order tail filter."""
+    time = np.arange(0.0, stop, 0.1e-9)
+    line = np.where(time < step, 0.0, vddl) if direction > 0 else np.where(time < step, vddl, 0.0)
+    after = np.clip(time - step, 0.0, None)
+    vrf = offset + np.where(time < step, 0.0, direction * drop * np.exp(-after / tau))
+    return {"time": time, "v(c19)": line, "vrf": vrf}
+
+
+def write_table(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, table, header=" ".join(names), comments=" ")
+
+
+def write_run(folder, vdd=2.5, tail=0.7, tau=120e-9):
     time, wave = chirp(30e-9, 0.03, 3e-9, step=4e-12)
     columns = {"time": time, "v(vddr)": np.full_like(time, vdd)}
     for k in range(4):
@@ -127,10 +143,9 @@ def write_run(folder, vdd=2.5, tail=0.7):
         columns[f"v(xring.tail{k})"] = np.full_like(time, tail)
         columns[f"v(xring.fp{k})"] = columns[f"v(p{k})"] - 0.9
         columns[f"v(xring.fn{k})"] = columns[f"v(n{k})"] - 0.9
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    np.savetxt(folder / "osc_start.dat", table, header=" ".join(names), comments=" ")
+    write_table(folder / "osc_start.dat", columns)
     (folder / "osc_start.txt").write_text("preroll_s 3E-08\n")
+    write_table(folder / "osc_pole.dat", pole_run(tau))
 
 
 def test_post_reads_a_run(tmp_path):
@@ -141,6 +156,8 @@ def test_post_reads_a_run(tmp_path):
     # 3% with 3 ns reaches 0.1% at 3 ln 30 = 10.2 ns; the pair off-side sees 2.5 - 0.7
     assert float(figures["startup_ns"]) == pytest.approx(10.2, abs=0.8)
     assert float(figures["vce_max_v"]) == pytest.approx(1.8, abs=0.01)
+    # 120 ns is 1.326 MHz
+    assert float(figures["tail_pole_mhz"]) == pytest.approx(1.326, rel=2e-3)
 
 
 def test_post_without_its_files_fails(tmp_path):
@@ -152,4 +169,68 @@ def test_post_without_its_files_fails(tmp_path):
 def test_post_with_a_garbled_preroll_fails(tmp_path):
     write_run(tmp_path)
     (tmp_path / "osc_start.txt").write_text("preroll_s forty\n")
+    assert run_post(tmp_path).returncode != 0
+
+
+# ------------------------------------------------------------------------------
+# Tail pole
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("tau", [80e-9, 160e-9])
+def test_pole_of_a_known_decay(tau):
+    # a factor of 2 in tau must show as a factor of 2 in the pole
+    pole = osc_post.tail_pole(pole_run(tau))
+    assert pole == pytest.approx(1 / (2 * math.pi * tau), rel=1e-3)
+
+
+def test_pole_of_a_code_step_down():
+    pole = osc_post.tail_pole(pole_run(100e-9, direction=-1))
+    assert pole == pytest.approx(1.5915e6, rel=1e-3)
+
+
+def test_pole_with_the_wrong_sign_fails():
+    # the summing node rising on a code step up means swapped nodes or a wrong step
+    run = pole_run(100e-9, drop=5e-3)
+    with pytest.raises(measure.MeasureError, match="wrong sign"):
+        osc_post.tail_pole(run)
+
+
+def test_pole_of_two_time_constants_fails():
+    run = pole_run(150e-9)
+    step = run["time"] >= 2e-9
+    run["vrf"] = run["vrf"] - step * 5e-3 * np.exp(-np.clip(run["time"] - 2e-9, 0, None) / 20e-9)
+    with pytest.raises(measure.MeasureError, match="first order"):
+        osc_post.tail_pole(run)
+
+
+def test_pole_run_too_short_fails():
+    with pytest.raises(measure.MeasureError, match="ends"):
+        osc_post.tail_pole(pole_run(100e-9, stop=40e-9))
+
+
+def test_pole_without_a_code_step_fails():
+    run = pole_run(100e-9)
+    run["v(c19)"] = np.zeros_like(run["time"])
+    with pytest.raises(measure.MeasureError, match="not a code step"):
+        osc_post.tail_pole(run)
+
+
+def test_pole_without_its_vector_fails():
+    run = pole_run(100e-9)
+    del run["vrf"]
+    with pytest.raises(measure.MeasureError, match="vrf"):
+        osc_post.tail_pole(run)
+
+
+def test_post_without_its_pole_file_fails(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "osc_pole.dat").unlink()
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "osc_pole.dat" in result.stderr
+
+
+def test_post_with_a_garbled_pole_file_fails(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "osc_pole.dat").write_text(" time v(c19) vrf\n 0 0 1e-4\n 1e-10 nan\n")
     assert run_post(tmp_path).returncode != 0
