@@ -17,10 +17,18 @@ XMT   tail  ibcml vss   vss sg13_hv_nmos w=64u l=0.5u ng=16 ad=12.16p as=13.36p 
 * ------------------------------------------------------------------------------
 XQEP  vdda  inp   clkp  vss npn13G2 Nx=1   $ same follower as cml_div2's clock input
 XQEN  vdda  inn   clkn  vss npn13G2 Nx=1   $ matched follower
-XQC1  vdda  clkp  tail  vss npn13G2 Nx=1   $ master clock-pair base
-XQC2  vdda  clkn  tail  vss npn13G2 Nx=1   $ master clock-pair base
-XQC3  vdda  clkn  tail  vss npn13G2 Nx=1   $ slave clock-pair base
-XQC4  vdda  clkp  tail  vss npn13G2 Nx=1   $ slave clock-pair base
+XQC1  colp  clkp  tail  vss npn13G2 Nx=1   $ master clock-pair base
+XQC2  coln  clkn  tail  vss npn13G2 Nx=1   $ master clock-pair base
+XQC3  coln  clkn  tail  vss npn13G2 Nx=1   $ slave clock-pair base
+XQC4  colp  clkp  tail  vss npn13G2 Nx=1   $ slave clock-pair base
+
+* ------------------------------------------------------------------------------
+* Collector loads
+* ------------------------------------------------------------------------------
+* Each side's collectors sit one Vbe below vdda, where cml_div2's latch pairs
+* hold its clock-pair collectors. On vdda itself the off device saw two Vbe.
+XQDP  vdda  vdda  colp  vss npn13G2 Nx=1   $ diode for the latch pairs, one device at 0.8 mA as in cml_div2
+XQDN  vdda  vdda  coln  vss npn13G2 Nx=1   $ matched diode
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

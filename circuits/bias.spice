@@ -63,15 +63,16 @@ XMCG  ibgm vcp  dg  vdda sg13_hv_pmos w=28u  l=1u ng=4  ad=4.76p as=7.14p pd=14.
 * PTAT core, delta-Vbe over R1 with 8:1 emitters
 * ==============================================================================
 XQP1  qb   qb   vss  vss  npn13G2 Nx=1                                                          $ unit emitter
-XQP2A pa   qb   qe   vss  npn13G2 Nx=1                                                          $ eight units, ln 8
-XQP2B pa   qb   qe   vss  npn13G2 Nx=1                                                          $ eight units
-XQP2C pa   qb   qe   vss  npn13G2 Nx=1                                                          $ eight units
-XQP2D pa   qb   qe   vss  npn13G2 Nx=1                                                          $ eight units
-XQP2E pa   qb   qe   vss  npn13G2 Nx=1                                                          $ eight units
-XQP2F pa   qb   qe   vss  npn13G2 Nx=1                                                          $ eight units
-XQP2G pa   qb   qe   vss  npn13G2 Nx=1                                                          $ eight units
-XQP2H pa   qb   qe   vss  npn13G2 Nx=1                                                          $ eight units
+XQP2A pq   qb   qe   vss  npn13G2 Nx=1                                                          $ eight units, ln 8
+XQP2B pq   qb   qe   vss  npn13G2 Nx=1                                                          $ eight units
+XQP2C pq   qb   qe   vss  npn13G2 Nx=1                                                          $ eight units
+XQP2D pq   qb   qe   vss  npn13G2 Nx=1                                                          $ eight units
+XQP2E pq   qb   qe   vss  npn13G2 Nx=1                                                          $ eight units
+XQP2F pq   qb   qe   vss  npn13G2 Nx=1                                                          $ eight units
+XQP2G pq   qb   qe   vss  npn13G2 Nx=1                                                          $ eight units
+XQP2H pq   qb   qe   vss  npn13G2 Nx=1                                                          $ eight units
 XRP1  qe   vss  vss  rppd w=1u l=25u                                                             $ 55 mV over R1, about 8 uA
+XMKP  pa   vcn  pq   vss  sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u     $ cascode, holds the x8 collectors near one Vbe
 XMP1  pa   pa   vdda vdda sg13_hv_pmos w=24u l=2u ng=4 ad=4.08p as=6.12p pd=13.36u ps=32.04u    $ diode on the degenerated side
 XMP2  qb   pa   vdda vdda sg13_hv_pmos w=24u l=2u ng=4 ad=4.08p as=6.12p pd=13.36u ps=32.04u    $ matches XMP1
 
@@ -83,7 +84,8 @@ XMPS3 vss  sps  pa   vdda sg13_hv_pmos w=4u   l=0.5u ng=1 ad=1.36p as=1.36p pd=8
 * ==============================================================================
 * CTAT core, Vbe over R2
 * ==============================================================================
-XQC1  cc   ce   vss  vss  npn13G2 Nx=1                                                          $ sets Vbe at the branch current
+XQC1  cq   ce   vss  vss  npn13G2 Nx=1                                                          $ sets Vbe at the branch current
+XMKC  cc   vcn  cq   vss  sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u     $ cascode, XQC1's collector near one Vbe
 XRC2  ce   vss  vss  rppd w=0.5u l=88.1u                                                         $ Vbe over R2, about 17 uA
 XMC1  pc   cc   ce   vss  sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u     $ follower, low Vgs keeps XMC3 saturated
 XMC2  pc   pc   vdda vdda sg13_hv_pmos w=48u l=2u ng=8 ad=8.16p as=10.2p pd=26.72u ps=45.4u     $ two units of the PTAT PMOS
@@ -96,17 +98,27 @@ XMKS2 scs  vdda vss  vss  sg13_hv_nmos w=0.5u l=100u ng=1 ad=0.17p as=0.17p pd=1
 XMKS3 vss  scs  pc   vdda sg13_hv_pmos w=4u   l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ kick, strong against the 5 pF node
 
 * ==============================================================================
+* Cascode gate for the core HBTs
+* ==============================================================================
+* The collectors would otherwise sit one PMOS Vsg below vdda (PTAT) or a Vbe
+* plus a Vgs above vss (CTAT), up to 1.84 V at ss and -40 C, past the HBT's
+* 1.6 V vce_max. The gate line tracks a Vbe plus a narrow device's Vgs.
+XMNB  vcn  pa   vdda vdda sg13_hv_pmos w=24u l=2u ng=4 ad=4.08p as=6.12p pd=13.36u ps=32.04u    $ PTAT copy, about 8 uA
+XMND  vcn  vcn  vbn  vss  sg13_hv_nmos w=4u  l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u      $ narrow, Vgs above the cascodes' sets their collector margin
+XQND  vbn  vbn  vss  vss  npn13G2 Nx=1                                                          $ diode, one Vbe under the gate line
+
+* ==============================================================================
 * ibcp, PTAT plus CTAT summed under one cascode
 * ==============================================================================
-XMPP  dcp  pa   vdda vdda sg13_hv_pmos w=24u l=2u ng=4 ad=4.08p as=6.12p pd=13.36u ps=32.04u    $ PTAT share
-XMPC  dcp  pc   vdda vdda sg13_hv_pmos w=48u l=2u ng=8 ad=8.16p as=10.2p pd=26.72u ps=45.4u     $ CTAT share
+XMPP  dcp  pa   vdda vdda sg13_hv_pmos w=24.5u l=2u ng=4 ad=4.165p as=6.248p pd=13.61u ps=32.67u $ PTAT share, trimmed for the least drift
+XMPC  dcp  pc   vdda vdda sg13_hv_pmos w=47.5u l=2u ng=8 ad=8.075p as=10.09p pd=26.47u ps=44.96u $ CTAT share, trimmed with XMPP
 XMPK  ibcp vcp  dcp  vdda sg13_hv_pmos w=48u l=1u ng=8 ad=8.16p as=10.2p pd=26.72u ps=45.4u     $ cascode
 
 * ==============================================================================
 * ibring, summed, scaled by four, degenerated and filtered
 * ==============================================================================
-XMSP  ns   pa   vdda vdda sg13_hv_pmos w=24u l=2u ng=4 ad=4.08p as=6.12p pd=13.36u ps=32.04u    $ PTAT share
-XMSC  ns   pc   vdda vdda sg13_hv_pmos w=48u l=2u ng=8 ad=8.16p as=10.2p pd=26.72u ps=45.4u     $ CTAT share
+XMSP  ns   pa   vdda vdda sg13_hv_pmos w=24.5u l=2u ng=4 ad=4.165p as=6.248p pd=13.61u ps=32.67u $ PTAT share, trimmed for the least drift
+XMSC  ns   pc   vdda vdda sg13_hv_pmos w=47.5u l=2u ng=8 ad=8.075p as=10.09p pd=26.47u ps=44.96u $ CTAT share, trimmed with XMSP
 XMSN  ns   ns   vss  vss  sg13_hv_nmos w=20u l=2u ng=2 ad=3.4p as=6.8p pd=10.68u ps=41.36u      $ 25 uA sum
 XMSM  rd   ns   vss  vss  sg13_hv_nmos w=78.5u l=2u ng=8 ad=13.3p as=16.7p pd=42.1u ps=72.3u    $ times four, trimmed for the drain voltage offset
 XRRD  vdda rsd  vss  rppd w=2u l=24u                                                            $ degeneration, 0.33 V at 100 uA
@@ -137,6 +149,7 @@ CWP   vcp  vss  190f   $ estimated wire load, cascode line
 CWA   pa   vss  20f    $ estimated wire load
 CWC   pc   vss  20f    $ estimated wire load
 CWN   n1   vss  10f    $ estimated wire load
+CWK   vcn  vss  10f    $ estimated wire load, cascode gates
 CWS   ns   vss  10f    $ estimated wire load
 CWF   rf   vss  30f    $ estimated wire load, filter node
 .ends bias
