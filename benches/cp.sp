@@ -6,7 +6,9 @@ cp charge pump and lvl_up characterisation
 * fourth copy runs free on a 30 fF Gm load and is pulsed from the PFD side. A
 * fifth copy sits behind refbuf and the PFD, with vp held at Vcm, and is forced
 * up and then down while the PFD keeps running. ibcp comes from a bench
-* current source, so the figures are the pump's own ratios.
+* current source in these copies, so the figures are the pump's own ratios. A
+* sixth copy, idle at code 15 with the Gm's input on vp, gives the noise at vp
+* against the Gm's reference.
 
 .param tpulse = 200p
 
@@ -91,6 +93,25 @@ ib3 vdda3 ib3 25u
 xcp3 upp3 upn3 dnp3 dnn3 t0 t1 t2 t3 t4 vp3 ib3 vdda3 0 cp
 vmf vmid vp3 0
 
+* ------------------------------------------------------------------------------
+* Noise copy: idle at code 15, Gm input on vp
+* ------------------------------------------------------------------------------
+* vdda4 carries the AC unit that .noise needs for its input; no other analysis
+* reads this copy. Its references are bench current sources like the other
+* copies', because the bias block's start-up stops the DC sweeps at ff.
+vdda4 vdda4 0 dc {vdd} ac 1
+vddl4 vddl4 0 {vddl}
+ib4 vdda4 ibcp4 25u
+igm4 vdda4 ibgm4 50u
+iring4 vdda4 ibring4 100u
+vsu4 su4 0 0
+vsd4 sd4 0 0
+rsu4 su4 up4 50
+rsd4 sd4 dn4 50
+xlv4 up4 dn4 upp4 upn4 dnp4 dnn4 vddl4 vdda4 0 lvl_up
+xcp4 upp4 upn4 dnp4 dnn4 t0 t1 t2 t3 t4 vp4 ibcp4 vdda4 0 cp
+xtune4 vp4 ibgm4 ibring4 sum4 nd4 ngt4 gb4 vdda4 0 ring_tune
+
 .control
 set num_threads=1
 
@@ -122,8 +143,14 @@ foreach code 15 0 3 31
   alter vt4 dc = $&bit4
 
   dc vofs -0.4 0.4 0.4
+  let iup = 0
+  let idn = 0
   let iup = i(vmi) - i(vmu)
   let idn = i(vmd) - i(vmi)
+  if length(iup) < 3 or length(idn) < 3
+    echo "ERROR: DC sweep failed at code $code"
+    quit 1
+  end
   let mis = 200 * abs(iup - idn) / abs(iup + idn)
   let icp = 1e6 * (iup[1] + idn[1]) / 2
   let ideal = 12.5 * ($code + 1)
@@ -222,6 +249,90 @@ if fp < 1e6
 end
 let fpmhz = fp / 1e6
 echo "ripple_pole_mhz = $&fpmhz"
+
+* ------------------------------------------------------------------------------
+* Noise at vp against the Gm's reference
+* ------------------------------------------------------------------------------
+* Ten points a decade from 1 kHz put 10 kHz, 100 kHz, 1 MHz and 10 MHz on
+* points 10, 20, 30 and 40. Each device's own vector holds all of its sources.
+* noise leaves its integral plot current, with the densities in the one before
+noise v(vp4, xtune4.vref) vdda4 dec 10 1k 100meg 1
+setplot previous
+let spectrum = 0
+let spectrum = onoise_spectrum
+if length(spectrum) < 41
+  echo "ERROR: no noise spectrum at vp"
+  quit 1
+end
+foreach point 10 20 30 40
+  let fnoise = frequency[$point]
+  let fwant = 1e3 * 10 ^ ($point / 10)
+  if abs(fnoise / fwant - 1) > 1e-3
+    echo "ERROR: noise point $point is not at a decade"
+    quit 1
+  end
+end
+let vn10k = 1e9 * spectrum[10]
+let vn100k = 1e9 * spectrum[20]
+let vn1m = 1e9 * spectrum[30]
+let vn10m = 1e9 * spectrum[40]
+if vn1m <= 0 or vn100k <= 0
+  echo "ERROR: no noise at vp"
+  quit 1
+end
+echo "vp_noise_10k_nv = $&vn10k"
+echo "vp_noise_100k_nv = $&vn100k"
+echo "vp_noise_1m_nv = $&vn1m"
+echo "vp_noise_10m_nv = $&vn10m"
+
+* named sources at 1 MHz, and whatever the list leaves out
+let listed = 0
+foreach device xmpv xmpr xmp4 xmp5
+  let density = 0
+  let density = onoise_n.xcp4.{$device}.nsg13_hv_pmos
+  if length(density) < 31
+    echo "ERROR: no noise vector for $device"
+    quit 1
+  end
+  let part = 1e9 * density[30]
+  let listed = listed + part ^ 2
+  echo "vp_noise_1m_nv_$device = $&part"
+end
+foreach device xmac4 xmrc4 xmac3 xmrc3 xmac2 xmrc2 xmn4 xmn5 xmvf1 xmvf2
+  let density = 0
+  let density = onoise_n.xcp4.{$device}.nsg13_hv_nmos
+  if length(density) < 31
+    echo "ERROR: no noise vector for $device"
+    quit 1
+  end
+  let part = 1e9 * density[30]
+  let listed = listed + part ^ 2
+  echo "vp_noise_1m_nv_$device = $&part"
+end
+foreach device xrp xrv1 xrv2
+  let density = 0
+  let density = onoise_n.xcp4.{$device}.nr1
+  if length(density) < 31
+    echo "ERROR: no noise vector for $device"
+    quit 1
+  end
+  let part = 1e9 * density[30]
+  let listed = listed + part ^ 2
+  echo "vp_noise_1m_nv_$device = $&part"
+end
+foreach device xrv1 xrv2
+  let density = 0
+  let density = onoise_n.xtune4.{$device}.nr1
+  if length(density) < 31
+    echo "ERROR: no noise vector for $device"
+    quit 1
+  end
+  let part = 1e9 * density[30]
+  let listed = listed + part ^ 2
+  echo "vp_noise_1m_nv_gm_$device = $&part"
+end
+let rest = sqrt(abs(vn1m ^ 2 - listed))
+echo "vp_noise_1m_nv_others = $&rest"
 
 * ------------------------------------------------------------------------------
 * Pulsed run: lvl_up skew, pulse width, power
