@@ -19,6 +19,12 @@ XP4   lsbn  y     vddl  vddl sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544
 XN4   lsbn  in    n3    vss  sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ stacked pull-down
 XN5   n3    y     vss   vss  sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ stacked pull-down
 
+* Keeper on lsbn. While the clock is low both output stacks are off, so a
+* stopped clock would leave lsbn floating at mid-rail on three static gates and
+* the operating point undefined (it fails at -40 C, where leakage is least).
+XKP   lsbn  lsb   vddl  vddl sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ long and narrow, about 30x weaker than XP4
+XKN   lsbn  lsb   vss   vss  sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ long and narrow, about 30x weaker than the XN4 stack
+
 * ------------------------------------------------------------------------------
 * Upper count bits
 * ------------------------------------------------------------------------------
