@@ -276,7 +276,7 @@ def settling_deck(fit, presets, phase0, trst, vvp):
     icp = pump.bits(presets["icp_code"], 5)
     trims = pump.bits(presets["trim"], 4)
     cells = " ".join(f"c{k}" for k in range(1, 32))
-    unused = ["ibdiv0", "ibdiv1", "ibc2c", "ibring"] + [f"ibaux{k}" for k in range(4)] + \
+    unused = ["ibdiv0", "ibdiv1", "ibc2c"] + [f"ibaux{k}" for k in range(4)] + \
              [f"ibspine{k}" for k in range(4)] + [f"ibdum{k}" for k in range(1, 4)]
     return f"""
 .include {ROOT / "benches" / "ring_div_fit.spice"}
@@ -331,10 +331,9 @@ def main():
         # ring, pump and detectors at this corner
         fit = ring_char.characterise(folder, header, netlist, vdd / 2, TARGET_HZ)
         cpu.update(fit.pop("cpu"))
-        output, cpu["rp"] = pump.run(folder, "rp", header, netlist, pump.RP_DECK,
-                                     pump.RP_CONTROL, title="loop")
-        rp = pump.value(output, "rp")
-        icp_code, icp_raw = pump.pump_code(rp, fit["kvp_hz_per_v"], N_DIV)
+        rp, table, cpu["icp"] = pump.pump_table(folder, header, netlist, vdd / 2, vddl,
+                                                title="loop")
+        icp_code, icp_raw, _ = pump.pump_code(table, rp, fit["kvp_hz_per_v"], N_DIV)
         output, cpu["pump"] = pump.run(folder, "pump", header, netlist,
                                        pump_deck(icp_code, vdd), PUMP_CONTROL, title="loop")
         idle, up, down = (pump.value(output, state) for state in ("idle", "up", "down"))

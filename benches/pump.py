@@ -19,14 +19,14 @@ from measure import MeasureError
 import ring_char
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+from arnica import trim as trim_model  # noqa: E402
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 REF_HZ = 100e6
 PERIOD = 1 / REF_HZ
 N_DIV = 32
-BANDWIDTH_HZ = 3.3e6
-ICP_UNIT = 12.5e-6
 EDGE = 100e-12
 SOURCE_OHM = 50
 # a guard against a hung ngspice only; signoff holds the bench to its minutes
@@ -35,12 +35,14 @@ TIMEOUT_S = 6 * 3600
 # Gain run: the band nearest each channel at the scan's tail code, both in
 # one transient. The ring follows a vp step with a tail of several ns, so each
 # window opens GAIN_SETTLE after the last change of band or vp, and spans 5
-# ring periods and more down to 2.4 GHz.
+# ring periods and more down to 2.4 GHz. vp alternates low and high from one
+# window to the next, GAIN_LEVELS windows to a band.
 CHANNELS = (28, 32)
 KVP_STEP_V = 0.1
 GAIN_SETTLE = 12.5e-9
 GAIN_WINDOW = 2.5e-9
 GAIN_PERIODS = 5
+GAIN_LEVELS = 3
 BAND_TOLERANCE = 0.03
 
 # Detector runs. Each decision follows a cycle with div 200 ps late, so the
@@ -60,6 +62,17 @@ FINE_STEP = 1e-12
 # locked pump run
 LOCK_CYCLES = 8
 FOURIER_CYCLES = 3
+
+# Pump code as the logic's trim sets it. The trim counts divided cycles with
+# the pump forced up and then down at trim_model.K_TRIM, and aims at
+# Icp Rp Kvp = 2 pi BANDWIDTH_HZ N. The bench reads Icp at K_TRIM from
+# operating points with the real bias, vp held at Vcm and the pump forced
+# through the PFD, turns it with Rp and Kvp into those counts, and applies the
+# logic's own division. Icp at the code it sets is read again as a check.
+BANDWIDTH_HZ = 3.3e6
+CODES = 32
+RP_CODE = 15
+RP_SWING_V = 0.2
 
 
 def fail(message):
@@ -177,15 +190,21 @@ def fourier_amplitude(time, value, frequency, start, cycles):
     return float(np.hypot(real, imaginary))
 
 
-def kvp_from_windows(freq, step):
-    """Oscillator gain from four equally spaced windows at vp low, high, low, high.
+def kvp_from_windows(freq, step, first_low=True):
+    """Oscillator gain from equally spaced windows that alternate vp low and high.
 
-    The third difference of the four frequencies removes any start-up drift
-    up to a quadratic and keeps four times the step's frequency change.
+    The second difference of three windows removes a straight-line drift and
+    keeps twice the step's frequency change. The third difference of four
+    removes a drift up to a quadratic and keeps four times the change.
     """
-    if len(freq) != 4 or step <= 0 or not all(np.isfinite(freq)):
-        raise MeasureError("the gain needs four window frequencies and a positive step")
-    kvp = (-freq[0] + 3 * freq[1] - 3 * freq[2] + freq[3]) / (4 * step)
+    if len(freq) not in (3, 4) or step <= 0 or not all(np.isfinite(freq)):
+        raise MeasureError("the gain needs three or four window frequencies and a positive step")
+    if len(freq) == 3:
+        kvp = (-freq[0] + 2 * freq[1] - freq[2]) / (2 * step)
+    else:
+        kvp = (-freq[0] + 3 * freq[1] - 3 * freq[2] + freq[3]) / (4 * step)
+    if not first_low:
+        kvp = -kvp
     if kvp <= 0:
         raise MeasureError(f"the ring slows as vp rises (Kvp {kvp / 1e9:.3f} GHz/V)")
     return kvp
@@ -200,32 +219,91 @@ def channel_bands(bands, freqs, targets):
 
 
 def channel_gains(edges, starts, bands, every):
-    """Kvp, mean frequency and drift of each band held for four windows.
+    """Kvp, mean frequency and drift of each band held for GAIN_LEVELS windows.
 
-    The windows come four to a band, vp low, high, low, high, in the order of
-    `bands`. A band whose mean strays from the scan's fit (`every`) by more
-    than BAND_TOLERANCE was not the one switched in.
+    The windows come in the order of `bands`, and vp alternates from the
+    first window, which is low. A band whose mean strays from the scan's fit
+    (`every`) by more than BAND_TOLERANCE was not the one switched in.
     """
-    if not bands or len(starts) != 4 * len(bands):
-        raise MeasureError("the gain run needs four windows for every band")
+    if not bands or len(starts) != GAIN_LEVELS * len(bands):
+        raise MeasureError(f"the gain run needs {GAIN_LEVELS} windows for every band")
     gains = []
     for k, band in enumerate(bands):
+        first = GAIN_LEVELS * k
         freq = [measure.mean_frequency(edges, start, start + GAIN_WINDOW, GAIN_PERIODS)
-                for start in starts[4 * k:4 * k + 4]]
-        middle = float(np.mean(freq))
+                for start in starts[first:first + GAIN_LEVELS]]
+        # at vcm, as much low as high
+        middle = float(np.mean(freq[::2]) + np.mean(freq[1::2])) / 2
         if abs(middle / every[band] - 1) > BAND_TOLERANCE:
             raise MeasureError(f"band {band} runs at {middle / 1e9:.4f} GHz in the gain run, "
                                f"not near its fit of {every[band] / 1e9:.4f} GHz")
-        gains.append((kvp_from_windows(freq, KVP_STEP_V), middle, freq[2] - freq[0]))
+        kvp = kvp_from_windows(freq, KVP_STEP_V, first_low=first % 2 == 0)
+        gains.append((kvp, middle, freq[2] - freq[0]))
     return gains
 
 
-def pump_code(rp_ohm, kvp_hz_per_v, n_div=N_DIV):
-    """Icp code that the proportional-gain trim aims at, and its unclamped value."""
+def trim_numerator():
+    """The trim's integer numerator for 2 pi BANDWIDTH_HZ N, as the logic holds it."""
+    numerator = round(32 * 2 * math.pi * BANDWIDTH_HZ * 2 * trim_model.WINDOW_CYCLES / REF_HZ)
+    if numerator != trim_model.TARGET_NUMERATOR:
+        raise MeasureError(f"the bench's target gives a numerator of {numerator}, "
+                           f"the logic's trim holds {trim_model.TARGET_NUMERATOR}")
+    return numerator
+
+
+def icp_table(idle, up, down):
+    """Forced UP and DN currents by code, each less the idle current.
+
+    Every argument maps a code to the current out of the pump in that state.
+    The currents must rise with the code, so a swapped bit or sign fails.
+    """
+    codes = sorted(idle)
+    if not codes or set(up) != set(codes) or set(down) != set(codes):
+        raise MeasureError("the pump table needs idle, up and down currents at the same codes")
+    values = [idle[c] for c in codes] + [up[c] for c in codes] + [down[c] for c in codes]
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("the pump table holds a current that is not finite")
+    table = {code: (up[code] - idle[code], idle[code] - down[code]) for code in codes}
+    for side, name in ((0, "UP"), (1, "DN")):
+        icp = [table[code][side] for code in codes]
+        if icp[0] <= 0 or not all(later > earlier for earlier, later in zip(icp, icp[1:])):
+            raise MeasureError(f"the forced {name} current does not rise from above zero "
+                               "with the code")
+    return table
+
+
+def forced(table, code):
+    if code not in table:
+        raise MeasureError(f"the pump table holds no currents at code {code}")
+    return table[code]
+
+
+def trim_counts(table, rp_ohm, kvp_hz_per_v, n_div):
+    """Divided cycles the trim counts with the pump forced up and down at K_TRIM."""
     if rp_ohm <= 0 or kvp_hz_per_v <= 0:
         raise MeasureError("Rp and Kvp must be positive")
-    plus_one = round(2 * math.pi * BANDWIDTH_HZ * n_div / (ICP_UNIT * rp_ohm * kvp_hz_per_v))
-    return min(max(plus_one - 1, 0), 31), plus_one - 1
+    icp_up, icp_down = forced(table, trim_model.K_TRIM)
+    locked = n_div * REF_HZ
+    return (trim_model.divider_count(locked + kvp_hz_per_v * rp_ohm * icp_up, n_div, REF_HZ),
+            trim_model.divider_count(locked - kvp_hz_per_v * rp_ohm * icp_down, n_div, REF_HZ))
+
+
+def pump_code(table, rp_ohm, kvp_hz_per_v, n_div=N_DIV):
+    """Code that the trim sets, that code before clamping, and the two counts."""
+    counts = trim_counts(table, rp_ohm, kvp_hz_per_v, n_div)
+    difference = counts[0] - counts[1]
+    if difference <= 0:
+        raise MeasureError(f"the forced counts {counts[0]} and {counts[1]} leave no "
+                           "positive difference")
+    # the logic's restoring division
+    plus_one = (trim_numerator() * (trim_model.K_TRIM + 1) + 16 * difference) // (32 * difference)
+    return min(max(plus_one - 1, 0), CODES - 1), plus_one - 1, counts
+
+
+def landed_gain(table, code, rp_ohm, kvp_hz_per_v, n_div):
+    """Icp at the code and Icp Rp Kvp as a share of the trim's target."""
+    icp = sum(forced(table, code)) / 2
+    return icp, icp * rp_ohm * kvp_hz_per_v / (2 * math.pi * BANDWIDTH_HZ * n_div)
 
 
 def spur_dbc(kvp_hz_per_v, v1, reference_hz=REF_HZ):
@@ -316,67 +394,150 @@ Xlogin logear early vddl 0 sg13g2_buf_1
 """, f"tran 2p {stop:.6e} 0 20p\nwrdata detector.dat v(up) v(dn) v(early)"
 
 
-RP_DECK = """
-vdda vdda 0 {vdd}
-vh vh 0 {vddl}
-ibcp vdda ibcp 25u
-xcp 0 vh 0 vh vh vh vh vh 0 vp ibcp vdda 0 cp
-vcm vmid 0 {vdd/2}
-vofs vps vmid 0
-vm vps vp 0
-"""
-RP_CONTROL = """dc vofs -0.2 0.2 0.4
-let rp = 0.4 / (i(vm)[1] - i(vm)[0])
-print rp"""
-
-
 BIAS = """
 XBIAS ibcp ibgm ibring ibaux0 ibaux1 ibaux2 ibaux3 ibdiv0 ibdiv1 ibc2c
 + ibspine0 ibspine1 ibspine2 ibspine3 ibdum1 ibdum2 ibdum3 vdda 0 bias
 """
 
+# copies of each block's input diode, for bias outputs whose block is left out
+DIODES = {
+    "ibcp":    "w=10u l=1u ng=2 ad=1.7p as=5.7p pd=10.7u ps=32.3u",
+    "ibdiv":   "w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u",
+    "ibc2c":   "w=10u l=1u ng=2 ad=1.7p as=5.7p pd=10.7u ps=32.3u",
+    "ibaux":   "w=10u l=1u ng=2 ad=1.7p as=5.7p pd=10.7u ps=32.3u",
+    "ibspine": "w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u",
+    "ibdum":   "w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u",
+}
+
+
+def bias_diodes(nodes):
+    return "\n".join(f"XMD_{node} {node} {node} 0 0 sg13_hv_nmos {DIODES[node.rstrip('0123')]}"
+                     for node in nodes)
+
+
+STATES = {"idle": (0, 0), "up": (1, 0), "down": (0, 1)}
+
+
+def icp_deck(vcm):
+    """Bias, PFD, lvl_up and pump, vp held at vcm, for the forced operating points."""
+    unused = ["ibdiv0", "ibdiv1", "ibc2c"] + [f"ibaux{k}" for k in range(4)] + \
+             [f"ibspine{k}" for k in range(4)] + [f"ibdum{k}" for k in range(1, 4)]
+    return f"""
+VDDA vdda 0 {{vdd}}
+VDDL vddl 0 {{vddl}}
+{BIAS}
+{bias_diodes(unused)}
+Vref ref 0 0
+Vdiv div 0 0
+Vfu fu 0 0
+Vfd fd 0 0
+{chr(10).join(f"Vt{k} t{k} 0 0" for k in range(5))}
+Xpfd ref div fu fd up dn vddl 0 pfd
+Xlvl up dn upp upn dnp dnn vddl vdda 0 lvl_up
+Xcp upp upn dnp dnn t0 t1 t2 t3 t4 vp ibcp vdda 0 cp
+{gm_load()}
+Vvp vp 0 {vcm:.6f}
+"""
+
+
+def icp_control(vcm, vddl, codes, rp=False):
+    """Idle, UP and DN currents at each code, and Rp about vcm at RP_CODE first."""
+    def code_lines(code):
+        return [f"alter vt{k} dc = {vddl * bit}" for k, bit in enumerate(bits(code, 5))]
+
+    lines = []
+    if rp:
+        lines += code_lines(RP_CODE)
+        for name, volts in (("rp_low", vcm - RP_SWING_V), ("rp_high", vcm + RP_SWING_V)):
+            lines += [f"alter vvp dc = {volts:.6f}", "op", f"let {name} = i(vvp)",
+                      f"print {name}"]
+        lines.append(f"alter vvp dc = {vcm:.6f}")
+    for code in codes:
+        lines += code_lines(code)
+        for state, (up, down) in STATES.items():
+            lines += [f"alter vfu dc = {vddl * up}", f"alter vfd dc = {vddl * down}", "op",
+                      f"let {state}_{code} = i(vvp)", f"print {state}_{code}"]
+    return "\n".join(lines)
+
+
+def figure(output, name):
+    """A printed figure, or a MeasureError when it is missing or not a number."""
+    match = re.search(rf"^{name}\s*=\s*(\S+)", output, re.M)
+    if not match:
+        raise MeasureError(f"{name} not found in the ngspice output")
+    try:
+        number = float(match.group(1))
+    except ValueError:
+        raise MeasureError(f"{name} reads {match.group(1)!r}, not a number") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} is not finite")
+    return number
+
+
+def rp_figure(output):
+    """Rp from the idle pump's current out at the two held vp levels."""
+    low, high = figure(output, "rp_low"), figure(output, "rp_high")
+    # the current out of the pump falls as the held vp rises
+    if low <= high:
+        raise MeasureError("the pump's current does not fall as vp rises")
+    return 2 * RP_SWING_V / (low - high)
+
+
+def table_figures(output, codes):
+    """Forced UP and DN currents of the codes from the run's output."""
+    idle, up, down = ({code: figure(output, f"{state}_{code}") for code in codes}
+                      for state in STATES)
+    return icp_table(idle, up, down)
+
+
+def pump_table(folder, header, netlist, vcm, vddl, codes=(), title="pump"):
+    """Rp and the forced currents at K_TRIM and `codes`, and the run's CPU time.
+
+    Every operating point starts afresh and takes about a CPU second, so the
+    run visits only the codes it is given.
+    """
+    codes = sorted({trim_model.K_TRIM, *codes})
+    output, cpu = run(folder, "icp", header, netlist, icp_deck(vcm),
+                      icp_control(vcm, vddl, codes, rp=True), title=title)
+    return rp_figure(output), table_figures(output, codes), cpu
+
+
+def check_table(folder, header, netlist, vcm, vddl, codes, title="pump"):
+    """Forced currents at `codes` alone, and the run's CPU time."""
+    codes = sorted(set(codes))
+    output, cpu = run(folder, "icp_check", header, netlist, icp_deck(vcm),
+                      icp_control(vcm, vddl, codes), title=title)
+    return table_figures(output, codes), cpu
+
 
 def gain_schedule(bands, vcm):
     """Band and vp changes of the gain run, its window starts and its stop.
 
-    Each band holds vp low, high, low, high, and the next band switches in
-    with vp back to low.
+    vp steps before every window, low first, and each band switches in with
+    the step before its first window.
     """
     low, high = vcm - KVP_STEP_V / 2, vcm + KVP_STEP_V / 2
     interval = GAIN_SETTLE + GAIN_WINDOW
     band_steps, vp_steps, starts = [], [], []
     for k, band in enumerate(bands):
-        for level in range(4):
-            change = (4 * k + level) * interval
+        for level in range(GAIN_LEVELS):
+            window = GAIN_LEVELS * k + level
+            change = window * interval
             if level == 0:
                 band_steps.append((change, band))
-            vp_steps.append((change, high if level % 2 else low))
+            vp_steps.append((change, high if window % 2 else low))
             starts.append(change + GAIN_SETTLE)
     return band_steps, vp_steps, starts, starts[-1] + GAIN_WINDOW
 
 
-def gm_copy():
-    """Transistor copy of ring_core's proportional Gm input, the load on vp."""
-    text = (ROOT / "circuits" / "ring_core.spice").read_text()
-    section = re.search(r"\* Proportional Gm\n\* =+\n(.*?)\n\* =+", text, re.S)
-    if not section:
-        raise MeasureError("ring_core has no Proportional Gm section to copy")
-    # the Gm's devices and its reference divider, not the other biases there
-    lines = [line.split("$")[0].rstrip() for line in section.group(1).splitlines()
-             if re.match(r"(XMG|XMPG|XMNG|XRDEG|XRV[12]\s|XCV\s)", line)]
-    if not any(line.split()[2] == "vp" for line in lines if line.startswith("XMG")):
-        raise MeasureError("ring_core's Gm has no device gated by vp")
-    return "\n".join(lines)
-
-
 def gm_load():
-    """ring_core's Gm input as a subcircuit on vp, with its gate-line wire."""
-    return f"""* ring_core's Gm input, copied
-.subckt gm_input vp ibgm vdda vss
-{gm_copy()}
-CWNG ngt vss 20f
-.ends gm_input
-Xgm vp ibgm vdda 0 gm_input"""
+    """ring_tune on vp, its tail and Gm gate lines loaded by their wires alone."""
+    return """* ring_tune as the load on vp, on the bias's ibring
+Xgm vp ibgm ibring gmsum gmnd gmngt gmgb vdda 0 ring_tune
+Cgmngt gmngt 0 36f
+Cgmgb gmgb 0 36f
+Cgmnd gmnd 0 36f
+Cgmsum gmsum 0 30f"""
 
 
 def lock_deck(skew, code, trim):
@@ -395,7 +556,6 @@ VDDL vddl 0 {{vddl}}
 XMDD0 ibdiv0 ibdiv0 0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMDD1 ibdiv1 ibdiv1 0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMDC2 ibc2c ibc2c 0 0 sg13_hv_nmos w=10u l=1u ng=2 ad=1.7p as=5.7p pd=10.7u ps=32.3u
-XMDR ibring ibring 0 0 sg13_hv_nmos w=10u l=1u ng=2 ad=1.7p as=5.7p pd=10.7u ps=32.3u
 {chr(10).join(f"XMDA{k} ibaux{k} ibaux{k} 0 0 sg13_hv_nmos w=10u l=1u ng=2 ad=1.7p as=5.7p pd=10.7u ps=32.3u" for k in range(4))}
 {chr(10).join(f"XMDS{k} ibspine{k} ibspine{k} 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u" for k in range(4))}
 {chr(10).join(f"XMDU{k} ibdum{k} ibdum{k} 0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u" for k in range(1, 4))}
@@ -505,12 +665,11 @@ def main():
     cpu = {}
 
     try:
-        # Rp of a static pump
-        output, cpu["rp"] = run(folder, "rp", header, netlist, RP_DECK, RP_CONTROL)
-        rp = value(output, "rp")
+        # Rp and the forced currents at the trim's code
+        vcm = vdd / 2
+        rp, table, cpu["icp"] = pump_table(folder, header, netlist, vcm, vddl)
 
         # bands nearest each channel at the scan's code
-        vcm = vdd / 2
         targets = [n * REF_HZ for n in CHANNELS]
         scan_bands, scan_freqs, cpu["scan"] = ring_char.scan(folder, header, netlist, vcm)
         every, bands = channel_bands(scan_bands, scan_freqs, targets)
@@ -525,9 +684,16 @@ def main():
         gains = channel_gains(measure.rising_edges(time, ring, 0.0), starts, bands, every)
         channels = {}
         for n, band, (kvp, middle, drift) in zip(CHANNELS, bands, gains):
-            code, code_raw = pump_code(rp, kvp, n)
+            code, code_raw, counts = pump_code(table, rp, kvp, n)
             channels[n] = {"band": band, "kvp": kvp, "middle": middle, "drift": drift,
-                           "code": code, "code_raw": code_raw}
+                           "code": code, "code_raw": code_raw, "counts": counts}
+
+        # Icp at the codes the trim sets, and the gain it lands on
+        checked, cpu["icp_check"] = check_table(folder, header, netlist, vcm, vddl,
+                                                [c["code"] for c in channels.values()])
+        for n, channel in channels.items():
+            channel["icp"], channel["share"] = landed_gain(checked, channel["code"], rp,
+                                                           channel["kvp"], n)
         kvp, code = channels[N_DIV]["kvp"], channels[N_DIV]["code"]
 
         trim_figures = bbpd_trim(folder, header, netlist, half, cpu)
@@ -552,6 +718,8 @@ def main():
         fail(str(error))
 
     print(f"rp_kohm = {rp / 1e3:.4f}")
+    print(f"icp_trim_up_ua = {table[trim_model.K_TRIM][0] * 1e6:.3f}")
+    print(f"icp_trim_down_ua = {table[trim_model.K_TRIM][1] * 1e6:.3f}")
     for band, freq in zip(scan_bands, scan_freqs):
         print(f"scan_band{band}_ghz = {freq / 1e9:.4f}")
     for n, channel in channels.items():
@@ -563,6 +731,10 @@ def main():
         print(f"kvp_{n}_ghz_per_v = {channel['kvp'] / 1e9:.4f}")
         print(f"icp_code_{n} = {channel['code']}")
         print(f"icp_code_{n}_unclamped = {channel['code_raw']}")
+        print(f"trim_count_up_{n} = {channel['counts'][0]}")
+        print(f"trim_count_down_{n} = {channel['counts'][1]}")
+        print(f"icp_{n}_ua = {channel['icp'] * 1e6:.2f}")
+        print(f"trim_gain_{n} = {channel['share']:.4f}")
     print(f"pfd_zero_ps = {pfd_fine * 1e12:.2f}")
     print(f"pfd_zero_coarse_ps = {pfd_coarse * 1e12:.2f}")
     print(f"bbpd_zero_code0_ps = {zeros[0] * 1e12:.2f}")

@@ -74,9 +74,10 @@ XMDD1 ibdiv1 ibdiv1 0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u
 XMDC2 ibc2c ibc2c 0 0 sg13_hv_nmos w=10u l=1u ng=2 ad=1.7p as=5.7p pd=10.7u ps=32.3u
 XMDD0 ibdiv0 ibdiv0 0 0 sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 {chr(10).join(lines)}
-XRING p0 n0 p1 n1 p2 n2 p3 n3 vp b0 b1 b2 b3 b4
+XRING p0 n0 p1 n1 p2 n2 p3 n3 b0 b1 b2 b3 b4
 + {cells}
-+ ibgm ibring vdda vddl 0 ring_core
++ ibring sum nd ngt gb vdda vddl 0 ring_core
+XTUNE vp ibgm ibring sum nd ngt gb vdda 0 ring_tune
 XAUX0 p0 n0 a0p a0n ibaux0 vdda 0 aux_buf
 XAUX1 p1 n1 a1p a1n ibaux1 vdda 0 aux_buf
 XAUX2 p2 n2 a2p a2n ibaux2 vdda 0 aux_buf
