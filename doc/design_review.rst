@@ -262,3 +262,113 @@ with its state. No limit was eased.
        project's row ring_vce, 1.6 V at most). Not met: an off pair sees two Vbe by construction
        (2.2 V at tt, 2.3 V at ff), so the fix needs a cascode with a smaller
        clamped swing (pending, ring_vce).
+
+4. Review of the corners work
+=============================
+
+The netlists, benches, logic and model landed by the corners work were read
+for faults, with short runs of the Gm, the ring's step response and the
+proportional input's noise. The table below keeps each finding with its
+state. The figures are from `signoff sim` of the named bench at tt, ss and ff
+on the schematic. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The pump's always-on source and bank A, the half-VDDA dividers of the
+       pump's Vcm and of the Gm's vref, and the Vcm buffer reach vp at full
+       duty, while the model weights the pump by its reset share: 68 nV/√Hz
+       at 1 MHz and 422 nV/√Hz at 10 kHz at ff.
+     - high
+     - The Gm's vref divider is 2 MΩ a leg with 10 pF to each rail (pole
+       near 8 kHz), the Vcm divider feeds 4 pF through triode devices (pole
+       9 to 26 kHz), and the bank, source and buffer devices are longer. The
+       model takes the density from `.noise` of v(vp, vref) at full duty.
+     - The cp bench prints the density: 83.8, 94.8 and 75.1 nV/√Hz at
+       100 kHz and 57.0, 68.5 and 47.4 nV/√Hz at 1 MHz (tt, ss, ff), against
+       141, 156 and 125 and 73.2, 85.5 and 62.7 before. At 1 MHz the source
+       and the bank units are now thermal-limited. The model bench that takes
+       it into the jitter row is still to come (pending, jitter).
+   * - 23
+     - The tail pole leaves 1 to 2 MHz at ss (0.78 MHz), because the summing
+       diode's 1/gm sits in series with the filter resistor.
+     - high
+     - The filter resistor is raised to 9.7 kΩ with 7.4 pF, and both mirror
+       devices are degenerated, so the diode's share of the resistance falls
+       from about 30% to 12%. The passives alone move the pole by 0.65 from
+       ff to ss.
+     - The locked row tail_pole on the osc bench, from a code step and a fit
+       of the filter resistor's current: 1.46, 1.18 and 1.82 MHz.
+   * - 24
+     - The bias's CTAT and PTAT devices and the aux_load dummies exceed the
+       kit's vce_max of 1.6 V (1.73 to 1.76 V at ff).
+     - medium
+     - NMOS cascodes on the PTAT and CTAT collectors, and the dummies'
+       clock-pair collectors on an HBT diode as in cml_div2.
+     - The vce bench reads every HBT of the IP from the netlists (267 at
+       present) over an operating point and 4 ns of oscillation. The project's
+       row hbt_vce_outside_ring is met (1.534, 1.474 and 1.595 V, aux_buf),
+       and hbt_vce is missed by the ring (2.19, 1.89 and 2.23 V, pending).
+       A ring without followers kept every ring HBT under 1.0 V but missed
+       Kvp at ss and ff and the step per cell at tt (failure note
+       ring_core-vce-topology-attempt), so the ring keeps its followers.
+   * - 25
+     - The pump code comes from a typed-in 12.5 µA unit, so Icp·Rp·Kvp lands
+       8% low at ss and 12% high at ff.
+     - medium
+     - The pump bench and the loop bench force the pump at the trim's code 3
+       on the real bias, read Icp and Rp, and apply the logic's own integer
+       trim to the counts that it would read.
+     - The rows pump_code_28 and pump_code_32: 17 and 18 at tt, 16 and 15 at
+       ss, 11 and 17 at ff, each landing within 3% of the trim target.
+   * - 26
+     - The osc bench holds vp at 1.25 V while the Gm's vref is vdd/2, and the
+       loop is closed at N = 32 only.
+     - medium
+     - The osc bench holds vp at vdd/2 and steps it 0.1 V up from there.
+     - range_low, range_high and band_overlap on the osc bench. Closing both
+       channels is left to the model and loop bench work (pending, lock at
+       N = 28).
+   * - 27
+     - The ring's Kvp settles slowly (0.39 GHz/V 3 ns after a step against
+       0.55 settled at tt) and its first response may start the wrong way.
+     - medium
+     - The Gm's sink gate line is driven by a shorter diode, the vref kick is
+       held by the new divider, and the tail diode carries twice the current,
+       which halves the kick that the tails' gate-drain capacitance gives the
+       tail gate line. The rest of the lag is that kick and the follower
+       sinks on the same line (failure note ring_core-kvp-slow-settling).
+     - The osc bench prints Kvp 1, 3, 5 and 20 ns after its step: 80 to 85%
+       of the settled gain at 3 ns at every corner, against the 90% aimed at,
+       and no wrong-way start in ±50 mV steps (pending, ring_core-kvp-lag).
+   * - 28
+     - The divider chain's bench fails its operating point at -40 °C.
+     - medium
+     - The counter's TSPC output floated while the clock was low, so a weak
+       keeper now holds it.
+     - The project's rows divider_cold_32, divider_cold_28, divider_cold_duty,
+       divider_cold_fmin and divider_cold_fmax on the div bench at each
+       corner's process and supply at -40 °C.
+   * - 29
+     - The ring is characterised three times a corner, and CI is over its CPU
+       budget before the model joins it.
+     - high
+     - One characterisation module and shorter benches.
+     - The osc bench now takes 285, 261 and 353 CPU s (was 822 to 1223) and
+       the pump bench 300, 305 and 401 CPU s (was 393 to 602). One
+       characterisation module and the loop bench's share are still to come
+       (pending, bench-loop-cpu and bench-pump-cpu).
+   * - 30
+     - The linear model counts the ripple pole's lag twice, so the trim
+       target lands the loop about 12% under 4 MHz.
+     - medium
+     - Bandwidth and margin from a loop with exact sampling, and the trim
+       target moved to place its -3 dB point at 4.0 MHz.
+     - Not built yet (pending, bandwidth and phase_margin).

@@ -8,14 +8,16 @@ an rppd resistor, and that voltage (vp) moves a four-stage npn13G2 CML ring
 through a transconductor in its tails. The integral path is digital: a
 sense-amplifier bang-bang detector steps a 16-bit accumulator, whose word
 reaches a 31-cell unary tail DAC through a nested bus-split 1-2-3 third-order
-error-feedback modulator (EFM3) and an RC low-pass with its pole near 1.1 MHz
-at tt (0.8 MHz at ss, loop bench).
+error-feedback modulator (EFM3) and an RC low-pass with its pole at 1.46 MHz
+at tt (1.18 MHz at ss and 1.82 MHz at ff, osc bench).
 
 ## 1. Block diagram
 
 The leaf blocks and their connections are shown below. Each leaf is one
 hand-written SPICE subcircuit in circuits/, and circuits/pll_top.spice wires
-them for the loop bench.
+them for the loop bench. The ring is two leaves: ring_core (stages, band bank
+and DAC cells, the part to be drawn) and ring_tune (the DAC's mirror and RC
+filter, the tail diode and the proportional Gm).
 
 ```
  ref ─[refbuf]─┬──────────────┐                      ┌── 31 unary lines
@@ -49,36 +51,39 @@ figure names the run that made it and whether it comes from the schematic, the
 model or an extracted layout. No layout is drawn yet, so no figure is
 extracted. A row marked pending is listed with its reason in signoff/pending.
 
-The rows and their state are listed below (schematic throughout). The figures
-marked CI run come from the `signoff run` made by `.ci/run` on a clean clone of
-the commit that repaired the ring (the ring's start-up and range). The loop
-and pump figures come from `signoff sim` of those benches at each corner on
-the working tree of this commit, named in Sections 2 and 4.
+The rows and their state are listed below (schematic throughout). Every
+figure comes from `signoff sim` of the named bench at each corner on the
+working tree of this commit, except the logic rows, which come from the CI run
+of an earlier commit (the logic has not changed since).
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
-| range_low | 2.7 GHz at most | 2.04 GHz (tt), 1.77 GHz (ss), 2.45 GHz (ff) | osc bench, schematic, CI run | met |
-| range_high | 3.3 GHz at least | 4.06 GHz (tt), 3.47 GHz (ss), 4.85 GHz (ff) | osc bench, schematic, CI run | met |
-| band_overlap | 20% at least | 57.0% (tt), 58.0% (ss), 58.5% (ff) | osc bench, schematic, CI run | met |
+| range_low | 2.7 GHz at most | 2.02 GHz (tt), 1.72 GHz (ss), 2.48 GHz (ff) | osc bench | met |
+| range_high | 3.3 GHz at least | 3.99 GHz (tt), 3.37 GHz (ss), 4.82 GHz (ff) | osc bench | met |
+| band_overlap | 20% at least | 34.9% (tt), 39.3% (ss), 34.7% (ff) | osc bench | met |
+| tail_pole | 1 to 2 MHz | 1.46 MHz (tt), 1.18 MHz (ss), 1.82 MHz (ff) | osc bench, code step 15 to 19 | met |
 | bandwidth | 3 to 5 MHz | none | model bench, not in the configuration | pending |
 | phase_margin | 55° at least | none | model bench, not in the configuration | pending |
 | lock_time | 5 µs at most | none | model bench, not in the configuration | pending |
 | jitter | 8 ps at most | none | model bench, not in the configuration | pending |
 | quantization_jitter | 2 ps at most | none in sign-off | model bench, not in the configuration | pending |
-| reference_spur | -35 dBc at most | -45.5 dBc (tt), -44.7 dBc (ss), -47.4 dBc (ff) | pump bench, schematic, signoff sim | met |
+| reference_spur | -35 dBc at most | -44.7 dBc (tt), -43.7 dBc (ss), -46.9 dBc (ff) | pump bench | met |
 | phase_spacing | 4° at 3σ | none | spread bench, not built | pending |
-| lock_typical | 50 ppm at most, tt | 0.02 ppm | loop bench, settling run, signoff sim | met |
-| lock | 50 ppm at most, every corner | 0.02 ppm (tt), 15.6 ppm (ss), 4.7 ppm (ff) | loop bench, settling run, signoff sim | met |
-| lock_count | 0 | 0 at every corner | loop bench, ten cycles on transistors, signoff sim | met |
-| lock_correction | 50% at most | 45.6% (tt), 67.1% (ss), 74.3% (ff) | loop bench, ten cycles on transistors, signoff sim | pending |
-| model_agreement | 20% at most | 35.9% (tt), 130.8% (ss), 67.5% (ff) | loop bench against the cycle model, signoff sim | pending |
-| power | 200 mW at most, tt | 176.4 mW | loop bench, ten cycles with the full spine, signoff sim | met |
-| loop_phase_lock (the project's) | 25 ps at most | 5.6 ps (tt), 9.5 ps (ss), 3.1 ps (ff) | loop bench, settling run, signoff sim | met |
-| loop_decisions (the project's) | 1 at least | 0 (tt), 0 (ss), 2 (ff) | loop bench, settling run, signoff sim | pending |
-| pump_code_28, pump_code_32 (the project's) | 4 to 27 | 18 and 18 (tt), 16 and 14 (ss), 13 and 19 (ff) | pump bench, signoff sim | met |
+| lock_typical | 50 ppm at most, tt | 3.4 ppm | loop bench, settling run | met |
+| lock | 50 ppm at most, every corner | 3.4 ppm (tt), 6.5 ppm (ss), 1.3 ppm (ff) | loop bench, settling run | met |
+| lock_count | 0 | 0 at every corner | loop bench, ten cycles on transistors | met |
+| lock_correction | 50% at most | 61.9% (tt), 82.9% (ss), 81.4% (ff) | loop bench, ten cycles on transistors | pending |
+| model_agreement | 20% at most | 52.0% (tt), 74.5% (ss), 72.0% (ff) | loop bench against the cycle model | pending |
+| power | 200 mW at most, tt | 176.4 mW | loop bench, ten cycles with the full spine | met |
+| loop_phase_lock (the project's) | 25 ps at most | 4.3 ps (tt), 8.6 ps (ss), 3.5 ps (ff) | loop bench, settling run | met |
+| loop_decisions (the project's) | 1 at least | 0 (tt), 0 (ss), 8 (ff) | loop bench, settling run | pending |
+| pump_code_28, pump_code_32 (the project's) | 4 to 27 | 17 and 18 (tt), 16 and 15 (ss), 11 and 17 (ff) | pump bench | met |
 | logic_failures, logic_cases, logic_reset | 0, 4 at least, 0 | 0, 13, 0 | logic bench (Icarus with the model's plant), CI run | met |
-| ring_startup (the project's) | 50 ns at most | 12.0 ns (tt), 12.7 ns (ss), 10.8 ns (ff) | osc bench, schematic, signoff sim | met |
-| ring_vce (the project's) | 1.6 V at most | 2.22 V (tt), 2.00 V (ss), 2.29 V (ff) | osc bench, schematic, signoff sim | pending |
+| ring_startup (the project's) | 50 ns at most | 6.5 ns (tt), 6.9 ns (ss), 6.0 ns (ff) | osc bench | met |
+| hbt_vce (the project's) | 1.6 V at most | 2.19 V (tt), 1.89 V (ss), 2.23 V (ff), ring pairs and followers | vce bench | pending |
+| hbt_vce_outside_ring (the project's) | 1.6 V at most | 1.53 V (tt), 1.47 V (ss), 1.60 V (ff) | vce bench | met |
+| divider_cold_32, divider_cold_28 (the project's) | 32 and 28 within 0.1 | 32.00 and 28 at every corner, -40 °C | div bench | met |
+| divider_cold_duty, _fmin, _fmax (the project's) | 45 to 55%, 2.2 GHz at most, 4.0 GHz at least | 48.1%, 46.9%, 49.1%; 2.2 to 4.0 GHz at every corner, -40 °C | div bench | met |
 | setup_slack, hold_slack, route_violations | 0 ns at least, 0 ns at least, 0 | none | OpenROAD flow, not built | pending |
 | core_area (reported) | | none | ring_core layout, not drawn | not reported |
 
@@ -100,37 +105,38 @@ throughout).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, ring at code 15 | 22, 3.166 GHz | 30, 3.234 GHz | 12, 3.208 GHz |
-| Kvp, step per cell, tail pole | 0.557 GHz/V, 8.28 MHz, 1.12 MHz | 0.642 GHz/V, 8.83 MHz, 0.78 MHz | 0.610 GHz/V, 8.27 MHz, 1.45 MHz |
-| pump code, Icp, Rp, ripple pole | 18, 237 µA, 4.94 kΩ, 39.3 MHz | 14, 171 µA, 5.54 kΩ, 32.0 MHz | 19, 275 µA, 4.41 kΩ, 48.3 MHz |
+| band, ring at code 15 | 23, 3.210 GHz | 30, 3.214 GHz | 13, 3.233 GHz |
+| Kvp, step per cell, tail pole | 0.585 GHz/V, 5.91 MHz, 1.48 MHz | 0.675 GHz/V, 6.08 MHz, 1.08 MHz | 0.608 GHz/V, 5.92 MHz, 1.88 MHz |
+| pump code, Icp, Rp, ripple pole | 17, 224.5 µA, 4.94 kΩ, 39.2 MHz | 15, 181.9 µA, 5.54 kΩ, 31.8 MHz | 17, 247.2 µA, 4.41 kΩ, 48.3 MHz |
 | BBPD trim code | 10 | 10 | 11 |
-| preset tail code (word / 2048) | 18.87 | 10.93 | 13.86 |
-| lock: mean frequency error, last 20 cycles | 0.02 ppm | 15.6 ppm | 4.7 ppm |
-| mean phase error, last 20 cycles | -5.6 ps | -9.5 ps | -3.1 ps |
-| BBPD decisions early, last 20 cycles | 20 of 20 | 20 of 20 | 18 of 20 |
-| settling time to 5 ps of the final phase error | 570 ns | 650 ns | 610 ns |
+| preset tail code (word / 2048) | 13.45 | 12.79 | 9.51 |
+| lock: mean frequency error, last 20 cycles | 3.4 ppm | 6.5 ppm | 1.3 ppm |
+| mean phase error, last 20 cycles | -4.3 ps | -8.6 ps | -3.5 ps |
+| BBPD decisions early, last 20 cycles | 20 of 20 | 20 of 20 | 12 of 20 |
+| settling time to 5 ps of the final phase error | 100 ns | 410 ns | 120 ns |
 | ten cycles: miscounts | 0 | 0 | 0 |
-| ten cycles: residual of the 50 ps step | 45.6% | 67.1% (overshoot) | 74.3% |
-| ten cycles: largest difference from the model | 35.9% | 130.8% | 67.5% |
-| power, both supplies, full spine | 176.4 mW | 171.0 mW | 194.5 mW |
-| CPU time of the bench | 2251 s | 2106 s | 2844 s |
+| ten cycles: residual of the 50 ps step | 61.9% | 82.9% | 81.4% |
+| ten cycles: largest difference from the model | 52.0% | 74.5% | 72.0% |
+| power, both supplies, full spine | 176.4 mW | 172.4 mW | 194.7 mW |
+| CPU time of the bench | 2064 s | 1626 s | 2215 s |
 
-Every corner holds its frequency within 16 ppm and its phase within 10 ps
-of the PFD zero, so the rows lock, lock_typical and loop_phase_lock are met.
-The integral path steps 2 LSB a cycle, about 8 kHz, and the preset word is
-off by about 0.07 of a cell, so at tt and ss every decision of the last 20
-cycles is still early at 1.2 µs (the project's row loop_decisions, pending).
-The ten cycles on transistors count exactly 32 ring cycles in every divider
-period and draw 176 mW at tt, so lock_count and power are met. The step
-response is not yet clean: the transistor ring starts from a kick and runs
-about 0.9% fast for its first 10 ns, and its tail filter starts at the preset
+Every corner holds its frequency within 7 ppm and its phase within 9 ps of
+the PFD zero, so the rows lock, lock_typical and loop_phase_lock are met. The
+integral path steps 2 LSB a cycle, about 6 kHz at the new cell step, and at tt
+and ss every decision of the last 20 cycles is still early at 1.2 µs (the
+project's row loop_decisions, pending). The ten cycles on transistors count
+exactly 32 ring cycles in every divider period and draw 176 mW at tt, so
+lock_count and power are met. The step response is not yet clean: the
+transistor ring starts from a kick, and its tail filter starts at the preset
 word's whole code while the modulator averages the fraction, so the phase
-still drifts by 20 to 50 ps over the ten cycles after the step
-(doc/failures, loop-ten-cycle-start). lock_correction is met at tt only, and
-model_agreement is missed at every corner (pending). The whole transistor
-loop of earlier runs stays a make target (`make loop-full`, 850 ns at tt,
-4455 CPU s); its last result, on the one-tap pll_top with band 22 and pump
-code 27, was 6.06 ppm with a static error of -1067 ps.
+drifts by 20 to 40 ps over the ten cycles after the step (doc/failures,
+loop-ten-cycle-start). lock_correction and model_agreement are missed at every
+corner (pending). The loop bench's own tail-pole fit reads the frequency over
+the first 22 ns after a code step and lies within 8% of the osc bench's, which
+fits the filter resistor's current over 30 to 90 ns. The whole transistor loop
+of earlier runs stays a make target (`make loop-full`, 850 ns at tt, 4455 CPU
+s); its last result, on the one-tap pll_top with band 22 and pump code 27, was
+6.06 ppm with a static error of -1067 ps.
 
 The settling transient at tt is shown in doc/figures/lock_transient.png.
 
@@ -139,64 +145,78 @@ The settling transient at tt is shown in doc/figures/lock_transient.png.
 
 ## 3. Block benches
 
-The first-cut blocks were designed on their own benches, run with
-`make bench BENCH=name CORNER=tt`. The figures below are from those runs
-(schematic, typical corner unless stated). No locked row reads them, so
-`signoff run` does not repeat them.
+Each block was designed on its own bench, run with
+`make bench BENCH=name CORNER=tt`. The ring, pump, cp, vce and div figures
+below come from `signoff sim` of those benches at tt, ss and ff on the working
+tree of this commit (schematic, with wire loads estimated from a floorplan).
+The other figures are from the runs named in earlier releases of this table and
+did not change, because their blocks did not change.
 
 The figures are listed below, with the budget of the plan for each.
 
-| block | bench | figure | tt | budget |
-|---|---|---|---|---|
-| refbuf | pfdbbpd | edge, 20 to 80% | 32 ps | under 80 ps |
-| pfd | pfdbbpd | reset pulse | 323 ps (457 ps ss, 237 ps ff) | 0.2 to 0.5 ns |
-| pfd | pfdbbpd | dead zone | 0 ps | none |
-| bbpd | pfdbbpd | PFD-to-BBPD zero offset, untrimmed (code 8) | 15.9 ps (19.8 ps ss, 13.1 ps ff) | |
-| bbpd | pfdbbpd | offset after trim | 1.5 ps, code 10 (-3.7 ps ss, code 10; -0.6 ps ff, code 11) | 15 ps |
-| cp | cp | Icp at code 0, 3, 15, 31 | 12.7, 50.6, 200.6, 396.5 µA | (code+1)·12.5 µA |
-| cp | cp | largest Icp error against the step, every corner | 2.1% (code 0 at ss) | |
-| cp | cp | forced current against Icp, codes 3 and 15, every corner | 0.36% at most | 1% |
-| cp | cp | UP/DN mismatch at Vcm, over Vcm ± 0.4 V, every corner | 0.065%, 0.096% | 2%, 5% |
-| cp | cp | Rp, ripple pole | 4.94 kΩ, 38.0 MHz (5.54 kΩ, 31.1 MHz ss; 4.41 kΩ, 46.8 MHz ff) | 5 kΩ, 30 to 50 MHz |
-| lvl_up | cp | UP/DN skew | 0 ps | under 10 ps |
-| cp, lvl_up | cp | power at code 15 | 3.6 mW | |
-| ring_core | osc | lowest and highest frequency, codes 3 to 27 | 2.04, 4.06 GHz | 2.7, 3.3 GHz |
-| ring_core | osc | least band overlap | 57.0% | 37% |
-| ring_core | osc | Kvp at vp = 1.15 to 1.35 V, read 5 ns after the step | 0.52 GHz/V | about 0.6 GHz/V |
-| ring_core | osc | Δf per cell, largest | 10.8 MHz | 12 MHz |
-| ring_core | osc | drift at a fixed code, -40 to 125 °C | 316 ppm/K | 300 ppm/K |
-| ring_core | osc | band nearest 3.2 GHz at code 15 | band 23, 3.221 GHz | |
-| ring_core | osc | start-up, to 0.1% of the settled frequency | 12.0 ns | 50 ns |
-| ring_core | osc | largest HBT Vce (pair XQ1B) | 2.22 V | 1.6 V |
-| ring_core | osc | vddr current at codes 3 and 27 | 20.9, 22.5 mA | |
-| cml_div2, cml2cmos, div78 | div | division ratio at 3.2 and 2.8 GHz | 32, 28 | 32, 28 |
-| cml_div2 | div | input range divided correctly | 1.5 to 5 GHz | 2.2 to 4.0 GHz |
-| cml2cmos | div | duty cycle | 48.3% | 45 to 55% |
-| divider chain | div | delay, power | 752 ps, 13.7 mW | 20 mW |
-| spine_drv | spine | far-tap swing, 20 to 80% edge | 404 mV, 40.7 ps | 250 mV, 60 ps |
-| spine_drv | spine | power | 19.6 mW | 20 mW |
-| bias | bias | start-up | 0.38 µs | 1 µs |
-| bias | bias | filtered ring reference settled to 0.1% | 129 µs (157 µs at ss) | |
-| bias | bias | ring reference drift, -40 to 125 °C | 0.51% | ±3% |
-| bias | bias | pump reference drift, constant-gm ratio | 0.53%, 1.50 | |
-| bias | tailnoise | ring reference noise at 100 kHz, 1 MHz | 3.1·10⁻⁸, 2.0·10⁻⁸ /√Hz | 4·10⁻⁸ /√Hz |
+| block | bench | figure | tt | ss | ff | budget |
+|---|---|---|---|---|---|---|
+| refbuf | pfdbbpd | edge, 20 to 80% | 32 ps | | | under 80 ps |
+| pfd | pfdbbpd | reset pulse | 323 ps | 457 ps | 237 ps | 0.2 to 0.5 ns |
+| pfd | pfdbbpd | dead zone | 0 ps | | | none |
+| bbpd | pfdbbpd | PFD-to-BBPD zero offset, untrimmed (code 8) | 15.9 ps | 19.8 ps | 13.1 ps | |
+| bbpd | pfdbbpd | offset after trim, code | 1.5 ps, 10 | -3.7 ps, 10 | -0.6 ps, 11 | 15 ps |
+| cp | cp | Icp at code 0, 3, 15, 31 (µA) | 12.6, 50.4, 200.4, 397.8 | 12.7, 50.6, 201.0, 396.2 | 12.6, 50.4, 200.3, 397.5 | (code+1)·12.5 µA |
+| cp | cp | largest Icp error against the step | 0.84% | 1.35% | 1.11% | |
+| cp | cp | forced current against Icp, codes 3 and 15 | 0.07% | 0.09% | 0.13% | 1% |
+| cp | cp | UP/DN mismatch at Vcm, over Vcm ± 0.4 V | 0.029%, 0.050% | 0.050%, 0.094% | 0.016%, 0.027% | 2%, 5% |
+| cp | cp | Rp, ripple pole | 4.94 kΩ, 38.0 MHz | 5.54 kΩ, 31.0 MHz | 4.41 kΩ, 46.8 MHz | 5 kΩ, 30 to 50 MHz |
+| cp | cp | noise of v(vp, vref) at 100 kHz, 1 MHz (nV/√Hz) | 83.8, 57.0 | 94.8, 68.5 | 75.1, 47.4 | about 1.0 ps of jitter |
+| lvl_up | cp | UP/DN skew | 0.01 ps | 0 ps | 0 ps | under 10 ps |
+| cp, lvl_up | cp | power at code 15 | 3.52 mW | 3.31 mW | 3.78 mW | |
+| ring_core | osc | lowest and highest frequency, codes 3 to 27 (GHz) | 2.024, 3.991 | 1.722, 3.374 | 2.484, 4.820 | 2.7, 3.3 GHz |
+| ring_core | osc | least band overlap | 34.9% | 39.3% | 34.7% | 37% |
+| ring_tune | osc | tail pole | 1.46 MHz | 1.18 MHz | 1.82 MHz | 1 to 2 MHz |
+| ring_core | osc | Kvp 1, 3, 5, 20 ns after a 0.1 V step up from vdd/2 (GHz/V) | 0.27, 0.46, 0.49, 0.56 | 0.32, 0.54, 0.60, 0.67 | 0.31, 0.48, 0.53, 0.56 | 90% at 3 ns |
+| ring_core | osc | Δf per cell, largest band | 7.2 MHz | 6.0 MHz | 8.7 MHz | 12 MHz |
+| ring_core | osc | drift at a fixed code, -40 to 125 °C | 316 ppm/K | 329 ppm/K | 334 ppm/K | 300 ppm/K |
+| ring_core | osc | band nearest 3.2 GHz at code 15 | 23, 3.208 GHz | 30, 3.215 GHz | 12, 3.178 GHz | |
+| ring_core | osc | start-up, to 0.1% of the settled frequency | 6.5 ns | 6.9 ns | 6.0 ns | 50 ns |
+| ring_core | osc | vddr current at codes 3 and 27 (operating point) | 21.6, 22.8 mA | | | |
+| every block | vce | largest HBT Vce, ring (device) | 2.19 V (xq1b1) | 1.89 V (xq0n1) | 2.23 V (xq1b1) | 1.6 V |
+| every block | vce | largest HBT Vce outside the ring (device) | 1.53 V (aux_buf) | 1.47 V (spine_drv) | 1.60 V (aux_buf) | 1.6 V |
+| cml_div2, cml2cmos, div78 | div | division ratio at 3.2 and 2.8 GHz, at -40 °C | 32, 28 | 32, 28 | 32, 28 | 32, 28 |
+| cml_div2 | div | input range divided correctly, at -40 °C | 2.2 to 4.0 GHz | 2.2 to 4.0 GHz | 2.2 to 4.0 GHz | 2.2 to 4.0 GHz |
+| cml2cmos | div | duty cycle, at -40 °C | 48.1% | 46.9% | 49.1% | 45 to 55% |
+| divider chain | div | delay, power, at -40 °C | 737 ps, 13.5 mW | 944 ps, 12.4 mW | 588 ps, 14.7 mW | 20 mW |
+| spine_drv | spine | far-tap swing, 20 to 80% edge | 404 mV, 40.7 ps | | | 250 mV, 60 ps |
+| spine_drv | spine | power | 19.6 mW | | | 20 mW |
+| bias | bias | start-up | 0.38 µs | 0.51 µs | 0.29 µs | 1 µs |
+| bias | bias | filtered ring reference settled to 0.1% | 128 µs | 156 µs | 104 µs | |
+| bias | bias | ring reference drift, -40 to 125 °C | 0.59% | 0.77% | 0.81% | ±3% |
+| bias | bias | pump reference drift | 0.61% | 0.66% | 0.69% | |
+| bias | tailnoise | ring reference noise at 100 kHz, 1 MHz (/√Hz) | 3.1·10⁻⁸, 2.0·10⁻⁸ | 3.3·10⁻⁸, 2.4·10⁻⁸ | 3.1·10⁻⁸, 1.7·10⁻⁸ | 4·10⁻⁸ |
 
-The ring figures at tt come from `signoff sim` of the osc bench at tt on the
-committed deck (schematic, with wire loads estimated from a floorplan), 822 CPU
-s. In the CI run the ring covers 1.77 to 3.47 GHz with 58.0% overlap at ss
-(start-up 12.7 ns, largest Vce 2.00 V, 8.9 MHz a cell, 390 ppm/K) and 2.45 to
-4.85 GHz with 58.5% overlap at ff (start-up 10.8 ns, largest Vce 2.29 V,
-13.5 MHz a cell, 323 ppm/K). The CI run read Kvp 3 ns after its vp step, not 5
-(a failure note has the cause; the deck is mended): `signoff sim` of the
-mended deck reads 0.52 GHz/V at tt, 0.50 GHz/V at ss and 0.66 GHz/V at ff
-(schematic). The drift misses the plan's
-300 ppm/K at every corner and the largest Vce misses the kit's 1.6 V at every
-corner (signoff/pending). The osc bench took 822 CPU s at tt, 1018 at ss and
-1223 at ff with the mended deck, against its 5 minutes.
-The bias figure at ss comes from a run of the bias bench at ss during design.
-The pfdbbpd and cp figures at ss and ff come from `signoff sim` of those
-benches at each corner. The cp bench feeds the pump from an ideal 25 µA
-reference to isolate the pump; the pump bench below uses the real bias.
+The ring is split into two leaves. ring_core holds the four stages with their
+loads, clamps, followers and sinks, the band bank and the 31 DAC cells, which
+are the part to be drawn as layout. ring_tune holds the DAC's reference and
+fixed share, the summing mirror with its RC filter, the tail diode and the
+proportional Gm with its reference. The tail pole is 1/(2π·C·(RF + 1/gm)) of
+the summing diode, and the osc bench reads it from a step of the DAC code as
+the decay of the filter resistor's current. The filter resistor is six times
+the diode's 1/gm, so the pole's spread over the corners comes mostly from the
+rppd and cmim corners themselves (a factor of 0.65 from ff to ss). The step
+per cell is now about 6 MHz at the bands nearest 3.2 GHz (5.8 MHz at tt,
+5.9 MHz at ss, 5.7 MHz at ff in the ring decks), against 8.3 to 8.8 MHz
+before. The ring's Kvp reaches 80 to 85% of its settled value 3 ns after a vp
+step, against the 90% aimed at, with no wrong-way start (failure note
+ring_core-kvp-slow-settling, pending). The largest HBT Vce of the ring misses
+the kit's 1.6 V at every corner, because an off pair sees two Vbe, and every
+other HBT is within it (pending, hbt_vce).
+
+The bias cores' HBTs now sit under cascodes (0.84 V at most at every corner
+and temperature), and the aux_load dummies' clock-pair collectors sit on an
+HBT diode as in cml_div2. The cp bench feeds the pump from ideal 25 µA, 50 µA
+and 100 µA references to isolate the pump, and reads the noise of v(vp, vref)
+with ring_tune on vp. The pump bench below uses the real bias. The divider
+chain's bench runs at -40 °C at every corner's process and supply, because
+its counter's TSPC stage had no defined output at cold until a keeper was
+added (failure note div78-floating-lsb-cold).
 
 The pump bench locks refbuf, the PFD, lvl_up and the pump at the code the trim
 would choose, with the BBPD trim code nearest the PFD's zero and the skew that
@@ -207,39 +227,37 @@ working tree of this commit, schematic).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| Kvp at the channel's band, read 12.5 ns after each step | 0.563 GHz/V | 0.653 GHz/V | 0.614 GHz/V |
+| Kvp at the channel's band, read 12.5 ns after each step | 0.564 GHz/V | 0.672 GHz/V | 0.606 GHz/V |
 | Rp | 4.94 kΩ | 5.54 kΩ | 4.41 kΩ |
-| pump code for N = 32 | 18 | 14 | 19 |
+| Icp at the trim's code 3, real bias | 50.2 µA | 45.8 µA | 55.3 µA |
+| pump code for N = 32, Icp there | 18, 236.9 µA | 15, 181.9 µA | 17, 247.2 µA |
 | BBPD trim code, offset left | 10, 3.3 ps | 10, -3.3 ps | 11, 0.2 ps |
-| vp ripple at 100 MHz | 1.89 mV | 1.78 mV | 1.40 mV |
-| reference spur | -45.5 dBc | -44.7 dBc | -47.4 dBc |
-| CPU time | 393 s | 458 s | 602 s |
-
-At band 16 and 5 ns after each step the same bench had read 0.385, 0.358 and
-0.478 GHz/V and chosen codes 27, 26 and 24 (CI run on the commit that repaired
-the ring).
+| vp ripple at 100 MHz | 2.08 mV | 1.95 mV | 1.49 mV |
+| reference spur | -44.7 dBc | -43.7 dBc | -46.9 dBc |
+| CPU time | 300 s | 305 s | 401 s |
 
 ## 4. Loop design
 
 The loop is designed from the oscillator gain measured at each corner, not
 from a hand value. The proportional loop gain is Icp·Rp·Kvp/(N·s), and the
-pump code is chosen so that Icp·Rp·Kvp = 2π·3.3 MHz·N, which places the closed
-loop's -3 dB point at 4.0 MHz once the sampling delay and the ripple pole are
-counted. The pump bench reads Kvp at the band each channel uses (the band
-nearest 2.8 or 3.2 GHz at tail code 15) and prints the code for both channels.
-Its figures are listed below (pump bench, `signoff sim` at each corner on the
+pump code is chosen so that Icp·Rp·Kvp = 2π·3.3 MHz·N. The pump bench reads
+Kvp at the band each channel uses (the band nearest 2.8 or 3.2 GHz at tail
+code 15), forces the pump at the trim's code 3 on the real bias to read Icp,
+works out the divided-cycle counts that the trim would read over 2000
+reference cycles, and applies the logic's own integer division to them. The
+codes are the project's rows pump_code_28 and pump_code_32, 4 to 27. Its
+figures are listed below (pump bench, `signoff sim` at each corner on the
 working tree of this commit, schematic).
-The codes are the project's rows pump_code_28 and pump_code_32, 4 to 27.
 
-| corner | band, N = 28 / 32 | ring, GHz | Kvp, GHz/V | pump code | Rp |
-|---|---|---|---|---|---|
-| tt | 15 / 22 | 2.774 / 3.168 | 0.504 / 0.563 | 18 / 18 | 4.94 kΩ |
-| ss | 23 / 30 | 2.741 / 3.235 | 0.501 / 0.653 | 16 / 14 | 5.54 kΩ |
-| ff | 4 / 12 | 2.789 / 3.208 | 0.773 / 0.614 | 13 / 19 | 4.41 kΩ |
+| corner | band, N = 28 / 32 | ring, GHz | Kvp, GHz/V | pump code | Icp·Rp·Kvp against the target | Rp |
+|---|---|---|---|---|---|---|
+| tt | 16 / 22 | 2.810 / 3.146 | 0.522 / 0.564 | 17 / 18 | 0.998 / 0.995 | 4.94 kΩ |
+| ss | 24 / 30 | 2.791 / 3.216 | 0.557 / 0.672 | 16 / 15 | 1.028 / 1.021 | 5.54 kΩ |
+| ff | 5 / 13 | 2.802 / 3.234 | 0.791 / 0.606 | 11 / 17 | 0.993 / 0.995 | 4.41 kΩ |
 
-The gain is read 12.5 ns after each vp step, because the ring reaches only
-about three quarters of its frequency change 5 ns after it (doc/failures,
-ring_core-kvp-slow-settling).
+The gain is read 12.5 ns after each vp step, because the ring reaches 80 to
+85% of its frequency change 3 ns after it and the rest over tens of ns
+(doc/failures, ring_core-kvp-slow-settling).
 
 The trim module (rtl/trim.sv) measures Icp·Rp·Kvp in the loop itself by
 forcing the pump on at code 3 in each direction and counting the shift over
@@ -253,8 +271,8 @@ masking over a bit-true sweep of the accumulator's fraction (model/README.md).
 The linear noise shapes alone keep 1-1-9 masked, but with a near-constant
 fraction its first-order stage makes an idle tone near 1.4 MHz that rises
 above the third-order error, so 1-2-8, the next split by hardware, is used.
-The model chooses Ki = 3 at 10 MHz a cell. The register keeps 2 until the
-ring's cell step is final.
+The model chose Ki = 3 at 10 MHz a cell. The ring's step is now about 6 MHz a
+cell, and the register keeps 2 until the model bench chooses Ki from it.
 
 ## 5. Logic and model
 
@@ -306,7 +324,7 @@ The faults and what catches them are listed below.
 | fault | patch | caught by |
 |---|---|---|
 | efm_sign | flips one feedback sign of the EFM3 | logic_failures (logic bench) |
-| open_band_switch | cuts the gate line of band bit 3, so none of its eight switches closes | band_overlap (osc bench): -211% at tt on a patched copy in `signoff sim`, against 57.0% |
+| open_band_switch | cuts the gate line of band bit 3, so none of its eight switches closes | band_overlap (osc bench): -211% at tt on a patched copy in `signoff sim` of the ring before its resizing, against 57.0% |
 
 ## 7. Building and testing
 
@@ -339,15 +357,19 @@ text instead. No whole `.ci/run` has run on the last commit. The figures of
 Sections 2 and 4 come from `signoff sim` runs in the working tree, whose path
 is lowercase, and are not affected.
 
-The CPU time of each bench, from the runs named, is listed below (one thread
-a run).
+The CPU time of each bench, from `signoff sim` at each corner on the working
+tree of this commit, is listed below (one thread a run, user time).
 
-| bench | tt | ss | ff | run |
+| bench | tt | ss | ff | runs in `signoff run` |
 |---|---|---|---|---|
-| osc | 822 s | 1018 s | 1223 s | `signoff sim`, committed deck |
-| pump | 393 s | 458 s | 602 s | `signoff sim`, Kvp at both channels' bands |
-| loop (split form) | 2251 s | 2106 s | 2844 s | `signoff sim`, this commit |
-| loop, of which ten cycles on transistors | 1228 s | 1100 s | 1564 s | same runs |
-| loop_full (850 ns on transistors, make target) | 4455 s | | | `signoff sim` before the split form |
-| logic | 67 s (no corner) | | | CI run |
-| cp, pfdbbpd, bias, tailnoise, div, spine | not recorded | | | no row reads them, so `signoff run` does not run them |
+| osc | 285 s | 261 s | 353 s | every corner, and again for the open_band_switch fault |
+| pump | 300 s | 305 s | 401 s | every corner |
+| loop (split form) | 2064 s | 1626 s | 2215 s | every corner |
+| loop, of which ten cycles on transistors | 974 s | 856 s | 1207 s | |
+| vce | 27 s | 29 s | 40 s | every corner |
+| div, at -40 °C | 148 s | 173 s | 136 s | every corner at -40 °C |
+| cp | 132 s | 138 s | 140 s | no row reads it |
+| bias, tailnoise | 10, 2 s | 9, 2 s | 10, 1 s | no row reads them |
+| logic | 67 s (no corner) | | | once, and again for the efm_sign fault |
+| make test | 80 s | | | once |
+| loop_full (850 ns on transistors, make target) | 4455 s | | | no |
