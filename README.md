@@ -323,8 +323,8 @@ The faults and what catches them are listed below.
 
 | fault | patch | caught by |
 |---|---|---|
-| efm_sign | flips one feedback sign of the EFM3 | logic_failures (logic bench) |
-| open_band_switch | cuts the gate line of band bit 3, so none of its eight switches closes | band_overlap (osc bench): -211% at tt on a patched copy in `signoff sim` of the ring before its resizing, against 57.0% |
+| efm_sign | flips one feedback sign of the EFM3 | logic_failures (logic bench): 315087 failures, CI run |
+| open_band_switch | cuts the gate line of band bit 3, so none of its eight switches closes | band_overlap (osc bench): -377% at tt and -322% at the least, against 34.7% at the least, CI run |
 
 ## 7. Building and testing
 
@@ -342,20 +342,16 @@ kit under $PDK_ROOT. The targets are listed below.
 | `make signoff` | `signoff run signoff/arnica.toml` |
 | `bash .ci/run` | installs the packages, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-The last whole run of `.ci/run`, on a clean clone of the commit that brought
-the split form (20ecfe6) with an empty HOME, took 69 minutes on 8 cores and
-13772 CPU s, over the 100 minutes that 2 cores allow (signoff/pending,
-bench-loop-cpu). `make test` passed, lock and both faults passed (1239 s), and
-the spec check failed with 14 of 28 rows met: in that clone's mixed-case path
-the loop bench's logic image did not load, so its settling runs ended 84 to
-107 ps from the reference and loop_phase_lock failed (doc/failures,
-loop-cosim-path-case). The commits after it name the image relative to the
-run folder and fail any run whose co-simulation does not load. A second
-`.ci/run`, on the first of them, hung in `make test` on a test that ran
-ngspice with a missing image, and was stopped; the test now checks the log
-text instead. No whole `.ci/run` has run on the last commit. The figures of
-Sections 2 and 4 come from `signoff sim` runs in the working tree, whose path
-is lowercase, and are not affected.
+The last whole run of `.ci/run` was made on a clean clone of the commit that
+repaired the ring and bias (b1e4ce3), with a copy of the shared folder beside
+it, an empty HOME and CI=true, and measured with GNU time. It exited 0 in 53.8
+minutes on 8 cores and used 10248 CPU s (10195 user, 53 system), within the
+11400 CPU s that let 2 cores finish inside CI's 120 minutes, though not within
+the 100 minutes on 2 cores that the plan's budget aims at. `make test` passed
+320 tests, lock passed, the spec check ended OPEN with 22 of 35 items passed
+and every failure on the pending list (2787 s of wall time), and both faults
+were caught (379 s). Its figures equal those of Sections 2 to 4. The commit
+after it changes only this paragraph and the fault table.
 
 The CPU time of each bench, from `signoff sim` at each corner on the working
 tree of this commit, is listed below (one thread a run, user time).
