@@ -346,8 +346,8 @@ The last whole run of `.ci/run` was made on a clean clone of the commit that
 repaired the ring and bias (b1e4ce3), with a copy of the shared folder beside
 it, an empty HOME and CI=true, and measured with GNU time. It exited 0 in 53.8
 minutes on 8 cores and used 10248 CPU s (10195 user, 53 system), within the
-11400 CPU s that let 2 cores finish inside CI's 120 minutes, though not within
-the 100 minutes on 2 cores that the plan's budget aims at. `make test` passed
+11400 CPU s that let 2 cores finish inside CI's 120 minutes and within the
+plan's 181 CPU minutes (about 85 minutes on 2 cores). `make test` passed
 320 tests, lock passed, the spec check ended OPEN with 22 of 35 items passed
 and every failure on the pending list (2787 s of wall time), and both faults
 were caught (379 s). Its figures equal those of Sections 2 to 4. The commit
