@@ -196,13 +196,6 @@ Aout [{lines}] [{gates}] logic_out
 {outputs}"""
 
 
-def register_bits(name, value, count, node):
-    """Static register outputs through the kit's buffers."""
-    return "\n".join(f"V{name}{k} {name}{k}_src 0 {{vddl*{bit}}}\n"
-                      f"XR{name}{k} {node}{k} {name}{k}_src vddl 0 sg13g2_buf_1"
-                      for k, bit in enumerate(pump.bits(value, count)))
-
-
 def transistor_deck(band, presets, tref, trst, vvp, step_time):
     """Every block on transistors, full spine, the reference stepped at step_time."""
     cells = " ".join(f"c{k}" for k in range(1, 32))
@@ -222,9 +215,9 @@ Xtop ref_in clk_logic early
 + div vp tap_p tap_n p0 vdda vddl 0 pll_top
 
 * register outputs, N = 32
-{register_bits("band", band, 5, "b")}
-{register_bits("icp", presets["icp_code"], 5, "t")}
-{register_bits("trim", presets["trim"], 4, "d")}
+{pump.register_bits("band", band, 5, "b")}
+{pump.register_bits("icp", presets["icp_code"], 5, "t")}
+{pump.register_bits("trim", presets["trim"], 4, "d")}
 Vsel sel_src 0 {{vddl}}
 XRsel n_sel sel_src vddl 0 sg13g2_buf_1
 

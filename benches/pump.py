@@ -331,6 +331,13 @@ def bits(code, count):
     return [(code >> k) & 1 for k in range(count)]
 
 
+def register_bits(name, value, count, node):
+    """Static register outputs through the kit's buffers."""
+    return "\n".join(f"V{name}{k} {name}{k}_src 0 {{vddl*{bit}}}\n"
+                      f"XR{name}{k} {node}{k} {name}{k}_src vddl 0 sg13g2_buf_1"
+                      for k, bit in enumerate(bits(value, count)))
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
 

@@ -254,13 +254,6 @@ TOP_NETS = ["ref_in", "clk_logic", "early"] + [f"c{k}" for k in range(1, 32)] + 
                                    "vdda", "vddl", "0"]
 
 
-def register_bits(name, value, count, node):
-    """Static register outputs through the kit's buffers."""
-    return "\n".join(f"V{name}{k} {name}{k}_src 0 {{vddl*{bit}}}\n"
-                     f"XR{name}{k} {node}{k} {name}{k}_src vddl 0 sg13g2_buf_1"
-                     for k, bit in enumerate(pump.bits(value, count)))
-
-
 def deck_body():
     tail = "\n".join(f"Vcell{k} cell{k}_src 0 {{vddl*{int(k <= TAIL_CODE)}}}\n"
                      f"XRcell{k} c{k} cell{k}_src vddl 0 sg13g2_buf_1" for k in range(1, 32))
@@ -282,9 +275,9 @@ Xtop {" ".join(TOP_NETS[:3])}
 
 * static registers, N = 32
 {tail}
-{register_bits("band", BAND, 5, "b")}
-{register_bits("icp", PUMP_CODE, 5, "t")}
-{register_bits("trim", TRIM, 4, "d")}
+{pump.register_bits("band", BAND, 5, "b")}
+{pump.register_bits("icp", PUMP_CODE, 5, "t")}
+{pump.register_bits("trim", TRIM, 4, "d")}
 Vsel sel_src 0 {{vddl}}
 XRsel n_sel sel_src vddl 0 sg13g2_buf_1
 
