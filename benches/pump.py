@@ -623,12 +623,10 @@ def failed(returncode, output):
 
 
 def value(output, name):
-    match = re.search(rf"^{name}\s*=\s*(\S+)", output, re.M)
-    if not match:
-        fail(f"{name} not found in the ngspice output")
-    number = float(match.group(1))
+    """A printed measure, which ngspice leaves at -1 when it failed."""
+    number = figure(output, name)
     if number == -1:
-        fail(f"{name} was not measured")
+        raise MeasureError(f"{name} was not measured")
     return number
 
 

@@ -434,3 +434,16 @@ def test_read_wrdata_refuses_a_garbled_file(tmp_path):
         pump.read_wrdata(path, 1)
     with pytest.raises(pump.MeasureError):
         pump.read_wrdata(tmp_path / "missing.dat", 1)
+
+
+def test_value_reads_a_printed_measure():
+    output = "ripple = 3.918e+07\nrest = 1.2494\n"
+    assert pump.value(output, "ripple") == pytest.approx(3.918e7)
+    assert pump.value(output, "rest") == pytest.approx(1.2494)
+
+
+@pytest.mark.parametrize("output", ["ripple = -1\n", "rest = 1.25\n", "ripple = nan\n",
+                                    "ripple = forty\n"])
+def test_value_fails_on_a_failed_missing_or_garbled_measure(output):
+    with pytest.raises(pump.MeasureError):
+        pump.value(output, "ripple")
