@@ -6,8 +6,10 @@ PYTHON  ?= python3
 CONFIG  ?= signoff/arnica.toml
 CORNER  ?= tt
 BENCH   ?= osc
+MODEL    = build/signoff/arnica.sim.model/spec/model/$(CORNER)
 RUN      = build/signoff/arnica.sim.loop/spec/loop/$(CORNER)
 FULL     = build/signoff/loop_full.sim.loop_full/spec/loop_full/tt
+PLOTS    = build/plots
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
@@ -15,12 +17,24 @@ export TMPDIR   ?= /tmp
 
 RTL = $(wildcard rtl/*.sv)
 
-.PHONY: all logic loop loop-full bench test signoff clean
+.PHONY: all requirements model logic loop loop-full figures bench test signoff clean
 
 # ------------------------------------------------------------------------------
-# Main job: the closed loop at typical
+# Main job: the model bench at typical
 # ------------------------------------------------------------------------------
-all: loop
+# The model bench characterises every block at the corner and prints the
+# datasheet's loop figures in a few CPU minutes.
+all: model
+
+requirements:
+	@$(PYTHON) -c 'import sys, importlib.metadata as meta; \
+	have = {d.metadata["Name"].lower(): d.version for d in meta.distributions()}; \
+	pins = [line.strip().split("==") for line in open("requirements.txt") if "==" in line]; \
+	sys.exit(any(have.get(name.lower()) != pin for name, pin in pins))' \
+	|| $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+model: requirements logic
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 logic: build/logic/loop_cosim.vvp
 
@@ -28,14 +42,24 @@ build/logic/loop_cosim.vvp: $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s loop_cosim -o $@ $(RTL)
 
-loop: logic
+loop: requirements logic
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) benches/plot_lock.py $(RUN)/settle.dat doc/figures/lock_transient.png
+	mkdir -p $(PLOTS)
+	$(PYTHON) benches/plot_lock.py $(RUN)/settle_32.dat $(PLOTS)/lock_transient.png
+
+# committed plots, from runs at tt
+figures: requirements logic
+	signoff sim $(CONFIG) model --corner tt
+	cp build/signoff/arnica.sim.model/spec/model/tt/phase_noise_by_source.png doc/figures/
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) benches/plot_lock.py build/signoff/arnica.sim.loop/spec/loop/tt/settle_32.dat \
+	    doc/figures/lock_transient.png
 
 # whole loop on transistors at tt, about 75 CPU minutes; results go to the README
-loop-full: logic
+loop-full: requirements logic
 	signoff sim signoff/make/loop_full.toml loop_full --corner tt
-	$(PYTHON) benches/plot_lock.py $(FULL)/loop_wave.dat doc/figures/lock_transient_full.png \
+	mkdir -p $(PLOTS)
+	$(PYTHON) benches/plot_lock.py $(FULL)/loop_wave.dat $(PLOTS)/lock_transient_full.png \
 	    "closed loop on transistors (schematic), loop_full bench at tt"
 
 # ------------------------------------------------------------------------------
@@ -47,7 +71,7 @@ bench: logic
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: logic
+test: requirements logic
 	$(PYTHON) -m pytest -q -p no:cacheprovider model tests
 
 signoff: logic

@@ -20,7 +20,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import pump  # noqa: E402
-from loop import environment, fail  # noqa: E402
+from loop import fail  # noqa: E402
+from spice_run import environment  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -76,7 +77,7 @@ def main():
     pump.spiceinit(folder)
     shutil.copy(ROOT / "build" / "logic" / "loop_cosim.vvp", folder / "loop_cosim.vvp")
 
-    # first divider edge with the reference held off; the reference must lead
+    # first divider edge with the reference held off; the reference must precede
     # it, or the detector pumps down from start-up until the reference arrives
     off = 1e-6
     output, _ = ngspice(folder, "start", header, netlist, deck_body(off, off, presets), (

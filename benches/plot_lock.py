@@ -14,7 +14,7 @@ import measure  # noqa: E402
 
 
 def main(wave_path, png_path, label):
-    columns = 5 if Path(wave_path).name == "settle.dat" else 3
+    columns = 5 if Path(wave_path).name.startswith("settle") else 3
     time, (ref, div, vp, *_) = measure.read_wrdata(wave_path, columns)
     threshold = 0.5 * (ref.max() + ref.min())
     ref_edges = measure.rising_edges(time, ref, threshold)

@@ -10,7 +10,7 @@
 + c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31
 + div vddl vss
 + fmid=3.2g kvp=0.5g vcm=1.25 dfcell=10meg code0=15 tau=100n ndiv=32 phase0=0.5 sharp=70
-+ code_start=15
++ code_start=15 direct=1 share1=0 tau1=1n share2=0 tau2=10n
 
 * ------------------------------------------------------------------------------
 * Tail code behind the DAC's pole
@@ -24,11 +24,22 @@ Bpole    vss code I = time > 0 ? 1n * (v(count) - v(code)) / tau : 1u * (code_st
 Cpole    code vss 1n
 
 * ------------------------------------------------------------------------------
+* Kvp step response
+* ------------------------------------------------------------------------------
+* A direct share and two lags, the shares summing to one. A negative direct
+* share gives the measured wrong-way start. Both lags start at vp.
+Blag1    vss lag1 I = 1n * (v(vp) - v(lag1)) / tau1
+Clag1    lag1 vss 1n
+Blag2    vss lag2 I = 1n * (v(vp) - v(lag2)) / tau2
+Clag2    lag2 vss 1n
+Btuned   tuned vss V = direct * v(vp) + share1 * v(lag1) + share2 * v(lag2)
+
+* ------------------------------------------------------------------------------
 * Phase in divider cycles
 * ------------------------------------------------------------------------------
 * The operating point pins the phase at phase0; from then on it integrates
 * the fitted frequency over N.
-Bphase   vss phase I = time > 0 ? 1n * (fmid + kvp * (v(vp) - vcm) + dfcell * (v(code) - code0)) / ndiv : 1u * (phase0 - v(phase))
+Bphase   vss phase I = time > 0 ? 1n * (fmid + kvp * (v(tuned) - vcm) + dfcell * (v(code) - code0)) / ndiv : 1u * (phase0 - v(phase))
 Cphase   phase vss 1n
 
 * ------------------------------------------------------------------------------

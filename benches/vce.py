@@ -23,7 +23,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
-import pump  # noqa: E402
+import spice_run as pump  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP_FILES = [ROOT / "circuits" / "pll_top.spice", ROOT / "circuits" / "spine_line.spice"]

@@ -25,11 +25,10 @@ covering run does not exist yet says so.
        -3 dB point then lies near 5.2 MHz because of the sampling delay and the
        ripple pole, past the 5 MHz limit before any trim error.
      - high
-     - The trim targets Icp·Rp·Kvp = 2π·3.3 MHz·N, which puts the -3 dB point at
-       4.0 MHz.
-     - Loop design note in the README from the measured Kvp at both N. The
-       bandwidth and phase_margin rows need the model bench, which is not built
-       yet (pending).
+     - The trim targeted Icp·Rp·Kvp = 2π·3.3 MHz·N from the continuous
+       model, and now targets 2π·3.48 MHz·N from the sampled loop (case 30).
+     - The bandwidth and phase_margin rows on the model bench at every corner
+       and both channels.
    * - 2
      - Counting at tail codes 8 and 24 measured the DAC's gain, not the
        proportional gain, with ±12 to 25% count error.
@@ -294,8 +293,11 @@ on the schematic. No limit was eased.
      - The cp bench prints the density: 83.8, 94.8 and 75.1 nV/√Hz at
        100 kHz and 57.0, 68.5 and 47.4 nV/√Hz at 1 MHz (tt, ss, ff), against
        141, 156 and 125 and 73.2, 85.5 and 62.7 before. At 1 MHz the source
-       and the bank units are now thermal-limited. The model bench that takes
-       it into the jitter row is still to come (pending, jitter).
+       and the bank units are now thermal-limited. The model bench takes
+       the density from its own `.noise` of v(vp, vref) at full duty by
+       source group (pump, Vcm, Rp, vref, Gm, other) into the jitter row:
+       1.5 to 1.8 ps at tt, ss and ff against the plan's 1.0 ps line
+       (pending, cp-vp-noise), with the jitter row met at 3.9 to 4.4 ps.
    * - 23
      - The tail pole leaves 1 to 2 MHz at ss (0.78 MHz), because the summing
        diode's 1/gm sits in series with the filter resistor.
@@ -371,4 +373,11 @@ on the schematic. No limit was eased.
      - medium
      - Bandwidth and margin from a loop with exact sampling, and the trim
        target moved to place its -3 dB point at 4.0 MHz.
-     - Not built yet (pending, bandwidth and phase_margin).
+     - The model's loop is now sampled (z-domain) with the pump's kick spread
+       through the ripple pole and the measured Kvp step response, and a test
+       shows the cycle loop's own transfer under a small sinusoidal phase
+       modulation of the reference agreeing with it within 3% at 0.5, 2, 4
+       and 8 MHz. The trim target is 2π·3.48 MHz·N (rtl/trim.sv, numerator
+       27988). The model bench gives 3.79, 3.80 and 3.63 MHz and 80.9°,
+       80.2° and 79.8° at tt, ss and ff, worse channel (rows bandwidth and
+       phase_margin met).

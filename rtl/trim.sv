@@ -23,10 +23,10 @@ module trim #(
   output logic        failed
 );
 
-  // Icp*Rp*Kvp = 2 pi 3.3 MHz N from counts of divided cycles over 2000
+  // Icp*Rp*Kvp = 2 pi 3.48 MHz N from counts of divided cycles over 2000
   // reference cycles, measured with the pump forced at code K_TRIM
   localparam int          K_TRIM    = 3;
-  localparam logic [17:0] NUMERATOR = 18'(26540 * (K_TRIM + 1));
+  localparam logic [17:0] NUMERATOR = 18'(27988 * (K_TRIM + 1));
 
   typedef enum logic [2:0] {IDLE, SETTLE_UP, COUNT_UP, SETTLE_DOWN, COUNT_DOWN, DIVIDE} phase_t;
 
@@ -111,7 +111,7 @@ module trim #(
               done   <= 1'b1;
               phase  <= IDLE;
             end else begin
-              // code + 1 = (26540 (K + 1) + 16 dc) / (32 dc), restoring division
+              // code + 1 = (27988 (K + 1) + 16 dc) / (32 dc), restoring division
               dividend  <= 23'(NUMERATOR) + 23'({count_up - count, 4'd0});
               divisor   <= 23'({count_up - count, 5'd0});
               remainder <= '0;

@@ -137,146 +137,13 @@ def test_nearest_code_in_both_orders():
 
 
 # ------------------------------------------------------------------------------
-# Oscillator gain
-# ------------------------------------------------------------------------------
-
-def test_kvp_removes_a_quadratic_drift():
-    # 0.6 GHz/V over a 0.1 V step, on a ring settling by 40 MHz and more
-    drift = [3.2e9 + 40e6 - 20e6 * k + 3e6 * k * k for k in range(4)]
-    freq = [d + s * 0.6e9 * 0.05 for d, s in zip(drift, (-1, 1, -1, 1))]
-    assert pump.kvp_from_windows(freq, 0.1) == pytest.approx(0.6e9, rel=1e-9)
-
-
-def test_kvp_of_three_windows_removes_a_straight_drift():
-    drift = [3.2e9 + 40e6 - 20e6 * k for k in range(3)]
-    freq = [d + s * 0.6e9 * 0.05 for d, s in zip(drift, (-1, 1, -1))]
-    assert pump.kvp_from_windows(freq, 0.1) == pytest.approx(0.6e9, rel=1e-9)
-    # the same gain read from high, low, high
-    freq = [d + s * 0.6e9 * 0.05 for d, s in zip(drift, (1, -1, 1))]
-    assert pump.kvp_from_windows(freq, 0.1, first_low=False) == pytest.approx(0.6e9, rel=1e-9)
-    # twice the gain reads twice
-    freq = [d + s * 1.2e9 * 0.05 for d, s in zip(drift, (-1, 1, -1))]
-    assert pump.kvp_from_windows(freq, 0.1) == pytest.approx(1.2e9, rel=1e-9)
-
-
-def test_kvp_refuses_a_falling_gain_or_missing_window():
-    freq = [3.2e9 + s * 0.6e9 * 0.05 for s in (1, -1, 1, -1)]
-    with pytest.raises(pump.MeasureError):
-        pump.kvp_from_windows(freq, 0.1)
-    with pytest.raises(pump.MeasureError):
-        pump.kvp_from_windows(freq[:3], 0.1)
-    with pytest.raises(pump.MeasureError):
-        pump.kvp_from_windows(freq[1:], 0.1, first_low=False)
-    with pytest.raises(pump.MeasureError):
-        pump.kvp_from_windows(freq[:2], 0.1)
-
-
-# ------------------------------------------------------------------------------
-# Bands and gains of both channels
-# ------------------------------------------------------------------------------
-
-def scan_of(bands):
-    # period falls 4.2245 ps a band from 2.4 GHz at band 0
-    return list(bands), [1 / (1 / 2.4e9 - 4.2245e-12 * band) for band in bands]
-
-
-def test_channel_bands_take_the_nearest_band():
-    # 2.8 GHz lies between bands 14 (2.797) and 15 (2.830),
-    # 3.2 GHz between bands 24 (3.172) and 25 (3.215)
-    every, bands = pump.channel_bands(*scan_of((16, 4, 28)), [2.8e9, 3.2e9])
-    assert bands == [14, 25]
-    assert every[14] == pytest.approx(2.797e9, rel=1e-3)
-    assert pump.channel_bands(*scan_of((28, 16, 4)), [3.2e9, 2.8e9])[1] == [25, 14]
-
-
-def test_channel_bands_refuse_a_garbled_scan():
-    bands, freqs = scan_of((16, 4, 28))
-    with pytest.raises(pump.MeasureError):
-        pump.channel_bands(bands, [freqs[0], float("nan"), freqs[2]], [2.8e9])
-    with pytest.raises(pump.MeasureError):
-        pump.channel_bands(bands, freqs[::-1], [2.8e9])
-    with pytest.raises(pump.MeasureError):
-        pump.channel_bands(bands[:2], freqs[:2], [2.8e9])
-
-
-def test_gain_schedule_waits_after_every_change():
-    band_steps, vp_steps, starts, stop = pump.gain_schedule([14, 25], 0.6)
-    interval = pump.GAIN_SETTLE + pump.GAIN_WINDOW
-    levels = pump.GAIN_LEVELS
-    assert band_steps == [(0.0, 14), pytest.approx((levels * interval, 25))]
-    assert [volts for _, volts in vp_steps] == pytest.approx([0.55, 0.65] * levels)
-    changes = [time for time, _ in vp_steps]
-    assert len(starts) == 2 * levels
-    for change, start in zip(changes, starts):
-        assert start - change == pytest.approx(pump.GAIN_SETTLE)
-    assert all(start + pump.GAIN_WINDOW <= later + 1e-15
-               for start, later in zip(starts, changes[1:] + [stop]))
-
-
-def ring_edges(segments, drift_per_s):
-    """Edges of a ring holding each (frequency, span) in turn, with a linear drift."""
-    time = np.arange(0, sum(span for _, span in segments), 0.1e-12)
-    ends = np.cumsum([span for _, span in segments])
-    index = np.minimum(np.searchsorted(ends, time, side="right"), len(segments) - 1)
-    freq = np.array([f for f, _ in segments])[index]
-    phase = np.cumsum(freq + drift_per_s * time) * 0.1e-12
-    return np.interp(np.arange(1, int(phase[-1])), phase, time)
-
-
-def two_bands(kvp_first, kvp_second, step=0.1):
-    """Ring frequency over the gain run, vp alternating from low across both bands."""
-    interval = pump.GAIN_SETTLE + pump.GAIN_WINDOW
-    segments = []
-    window = 0
-    for middle, kvp in ((2.8e9, kvp_first), (3.2e9, kvp_second)):
-        for _ in range(pump.GAIN_LEVELS):
-            sign = 1 if window % 2 else -1
-            segments.append((middle + sign * kvp * step / 2, interval))
-            window += 1
-    return segments
-
-
-def test_channel_gains_read_each_band():
-    _, _, starts, _ = pump.gain_schedule([14, 25], 0.6)
-    every = {14: 2.79e9, 25: 3.21e9}
-    edges = ring_edges(two_bands(0.45e9, 0.52e9), -0.4e15)
-    (kvp_28, mid_28, drift_28), (kvp_32, mid_32, _) = pump.channel_gains(
-        edges, starts, [14, 25], every)
-    assert kvp_28 == pytest.approx(0.45e9, rel=2e-3)
-    assert kvp_32 == pytest.approx(0.52e9, rel=2e-3)
-    centre = np.mean(starts[:pump.GAIN_LEVELS]) + pump.GAIN_WINDOW / 2
-    assert mid_28 == pytest.approx(2.8e9 - 0.4e15 * centre, rel=1e-4)
-    assert drift_28 == pytest.approx(-0.4e15 * (starts[2] - starts[0]), rel=0.02)
-    assert mid_32 > mid_28
-
-
-def test_channel_gains_refuse_a_band_that_did_not_switch():
-    _, _, starts, _ = pump.gain_schedule([14, 25], 0.6)
-    edges = ring_edges(two_bands(0.45e9, 0.52e9), 0.0)
-    with pytest.raises(pump.MeasureError):
-        pump.channel_gains(edges, starts, [25, 14], {14: 2.79e9, 25: 3.21e9})
-
-
-def test_channel_gains_refuse_a_reversed_step_or_missing_window():
-    _, _, starts, _ = pump.gain_schedule([14, 25], 0.6)
-    every = {14: 2.79e9, 25: 3.21e9}
-    reversed_step = ring_edges(two_bands(-0.45e9, 0.52e9), 0.0)
-    with pytest.raises(pump.MeasureError):
-        pump.channel_gains(reversed_step, starts, [14, 25], every)
-    edges = ring_edges(two_bands(0.45e9, 0.52e9), 0.0)
-    with pytest.raises(pump.MeasureError):
-        pump.channel_gains(edges[edges < starts[-1]], starts, [14, 25], every)
-    with pytest.raises(pump.MeasureError):
-        pump.channel_gains(edges, starts[:-1], [14, 25], every)
-
-
-# ------------------------------------------------------------------------------
 # Pump code and spur
 # ------------------------------------------------------------------------------
 
 UNIT = 12.5e-6
-# Kvp for which Icp Rp Kvp = 2 pi 3.3 MHz 32 at 16 units of 12.5 uA and 5 kohm
-KVP_32 = 2 * math.pi * 3.3e6 * 32 / (16 * UNIT * 5e3)
+TARGET_HZ = pump.characterise.trim_target_hz()
+# Kvp for which Icp Rp Kvp = 2 pi F 32 at 16 units of 12.5 uA and 5 kohm
+KVP_32 = 2 * math.pi * TARGET_HZ * 32 / (16 * UNIT * 5e3)
 
 
 def linear_table(unit=UNIT, up_share=1.0, down_share=1.0):
@@ -285,9 +152,11 @@ def linear_table(unit=UNIT, up_share=1.0, down_share=1.0):
 
 
 def test_pump_code_of_a_known_table():
-    # shift 165 MHz at code 3: 2103 and 1896 divided cycles, 16 units
+    # a shift of 2 pi F 8 at code 3, counted over 2000 cycles of 100 MHz, 16 units
+    shift = 2 * math.pi * TARGET_HZ * 8
     code, raw, counts = pump.pump_code(linear_table(), 5e3, KVP_32)
-    assert counts == (2103, 1896)
+    assert counts == (math.floor((3.2e9 + shift) / 32 * 2e-5),
+                      math.floor((3.2e9 - shift) / 32 * 2e-5))
     assert (code, raw) == (15, 15)
     # 28 of 32 the gain target: 14 units
     assert pump.pump_code(linear_table(), 5e3, KVP_32, 28)[:2] == (13, 13)
@@ -303,7 +172,9 @@ def test_pump_code_clamps_below_zero_and_above_31():
     code, raw, _ = pump.pump_code(linear_table(), 5e3, KVP_32 / 4)
     assert code == 31 and 60 <= raw <= 64
     # a shift under one count still leaves the floors one count apart
-    assert pump.pump_code(linear_table(), 5e3, KVP_32 / 1e4)[:2] == (31, 3317)
+    numerator = pump.trim_numerator()
+    assert pump.pump_code(linear_table(), 5e3, KVP_32 / 1e4)[:2] == (
+        31, (numerator * 4 + 16) // 32 - 1)
 
 
 def test_pump_code_reads_only_the_trim_code():

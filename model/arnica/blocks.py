@@ -9,12 +9,17 @@ and the model reads nothing else about the blocks.
 
 import json
 import math
+import re
 from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
 
-BANDS = 32
+from .sampling import SamplingError, step_response
+
+BANDS    = 32
+CHANNELS = (28, 32)
+SOURCE   = re.compile(r"[a-z][a-z0-9_]*")
 
 
 class FiguresError(ValueError):
@@ -34,14 +39,21 @@ class BlockFigures:
     ripple_pole_hz: float
     icp_codes: tuple                # pump codes measured
     icp_a: tuple                    # Icp at those codes
-    kvp_hz_per_v: float             # ring frequency per volt of vp, settled
+
+    # channels
+    channel_divide: tuple           # divide ratio of each channel
+    channel_band: tuple             # band chosen for each channel
+    channel_kvp_hz_per_v: tuple     # settled Kvp at each channel's band
+    channel_cell_step_hz: tuple     # one DAC cell at each channel's band
+    kvp_step_s: tuple               # times of the Kvp step response
+    kvp_step_share: tuple           # share of the settled change at those times
 
     # ring and integral path
     tuning_codes: tuple             # tail codes of the tuning curves
     band_hz: tuple                  # [band][code] at vp = vcm, settled
-    cell_step_hz: float             # largest frequency step of one DAC cell
     rc_pole_hz: float               # DAC filter pole
     drift_ppm_per_k: float          # at a fixed band and code
+    ring_power_w: float             # ring_core's own supply power
 
     # bias
     bias_settle_s: float            # filtered ring reference to 0.1% from power-up
@@ -54,11 +66,12 @@ class BlockFigures:
     # noise: frequency grid and one-sided densities
     noise_hz: tuple
     ring_isf_rms: float             # rms of the ISF, per unit charge swing
-    ring_isf_dc: float              # mean of the ISF, for flicker upconversion
+    ring_isf_dc: float              # mean of the ISF, either sign, for flicker upconversion
     ring_qmax_c: float              # charge swing of one ring node
     ring_node_noise_a2_hz: tuple    # device current noise into one ring node
     tail_noise_rel_hz: tuple        # relative tail current noise, (i_n / I)^2 per Hz
-    cp_noise_a2_hz: tuple           # pump output current noise while on
+    vp_noise_sources: tuple         # source groups of the noise at vp
+    vp_noise_v2_hz: tuple           # [source][f] noise of v(vp, vref), full duty
     ref_jitter_s2_hz: tuple         # reference path edge jitter, refbuf and PFD
 
 
@@ -97,14 +110,12 @@ def _check_shapes(block, path):
             fail(f"{field.name} must be one number")
         if field.type in (tuple, "tuple") and not isinstance(value, tuple):
             fail(f"{field.name} must be a list")
-    positive = ("reference_hz", "rp_ohm", "ripple_pole_hz", "kvp_hz_per_v",
-                "cell_step_hz", "rc_pole_hz", "pfd_reset_s", "ring_isf_rms",
-                "ring_qmax_c", "bias_settle_s")
+    positive = ("reference_hz", "rp_ohm", "ripple_pole_hz", "rc_pole_hz",
+                "ring_power_w", "pfd_reset_s", "ring_isf_rms", "ring_qmax_c",
+                "bias_settle_s")
     for name in positive:
         if not getattr(block, name) > 0:
             fail(f"{name} must be positive")
-    if block.ring_isf_dc < 0:
-        fail("ring_isf_dc must not be negative")
 
     def vector(name):
         value = getattr(block, name)
@@ -134,11 +145,46 @@ def _check_shapes(block, path):
     grid = vector("noise_hz")
     if list(grid) != sorted(set(grid)) or grid[0] <= 0 or len(grid) < 2:
         fail("noise_hz must rise from a positive frequency")
-    for name in ("ring_node_noise_a2_hz", "tail_noise_rel_hz", "cp_noise_a2_hz",
-                 "ref_jitter_s2_hz"):
+    for name in ("ring_node_noise_a2_hz", "tail_noise_rel_hz", "ref_jitter_s2_hz"):
         density = vector(name)
         if len(density) != len(grid) or min(density) <= 0:
             fail(f"{name} needs one positive density per noise_hz point")
+
+    # channels and the Kvp step response
+    divides = vector("channel_divide")
+    if any(value != round(value) or value <= 0 for value in divides) or len(
+            set(divides)) != len(divides):
+        fail("channel_divide must hold distinct positive whole numbers")
+    missing = [divide for divide in CHANNELS if divide not in divides]
+    if missing:
+        fail(f"channel_divide lacks the channel of N = {missing[0]}")
+    for name in ("channel_band", "channel_kvp_hz_per_v", "channel_cell_step_hz"):
+        if len(vector(name)) != len(divides):
+            fail(f"{name} needs one value per channel_divide entry")
+    if any(band != round(band) or not 0 <= band < BANDS for band in block.channel_band):
+        fail(f"channel_band must hold band numbers 0 to {BANDS - 1}")
+    for name in ("channel_kvp_hz_per_v", "channel_cell_step_hz"):
+        if min(getattr(block, name)) <= 0:
+            fail(f"every value of {name} must be positive")
+    if len(vector("kvp_step_share")) != len(vector("kvp_step_s")):
+        fail("kvp_step_s and kvp_step_share must pair up")
+    try:
+        step_response(block.kvp_step_s, block.kvp_step_share)
+    except SamplingError as error:
+        fail(str(error))
+
+    # noise at vp, source by source
+    names = block.vp_noise_sources
+    if not names or any(not isinstance(name, str) or not SOURCE.fullmatch(name)
+                        for name in names) or len(set(names)) != len(names):
+        fail("vp_noise_sources must hold distinct lower-case names")
+    rows = block.vp_noise_v2_hz
+    if not isinstance(rows, tuple) or len(rows) != len(names):
+        fail("vp_noise_v2_hz needs one density per vp_noise_sources name")
+    for name, row in zip(names, rows):
+        if (not isinstance(row, tuple) or len(row) != len(grid)
+                or any(not isinstance(v, float) or v <= 0 for v in row)):
+            fail(f"vp_noise_v2_hz of {name} needs one positive density per noise_hz point")
 
 
 # ------------------------------------------------------------------------------
@@ -151,6 +197,26 @@ def icp_at(block, code):
         raise FiguresError(f"pump code {code} lies outside the measured "
                            f"{codes[0]:g} to {codes[-1]:g}")
     return float(np.interp(code, codes, block.icp_a))
+
+
+def _channel(block, divide):
+    if divide not in block.channel_divide:
+        raise FiguresError(f"no channel of N = {divide} in the characterisation")
+    return block.channel_divide.index(divide)
+
+
+def kvp(block, divide):
+    """Settled Kvp (Hz/V) at the channel's band."""
+    return block.channel_kvp_hz_per_v[_channel(block, divide)]
+
+
+def cell_step(block, divide):
+    """Frequency step (Hz) of one DAC cell at the channel's band."""
+    return block.channel_cell_step_hz[_channel(block, divide)]
+
+
+def channel_band(block, divide):
+    return int(block.channel_band[_channel(block, divide)])
 
 
 def band_frequency(block, band, code):

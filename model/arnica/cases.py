@@ -13,11 +13,10 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import cycle_loop, linear_loop, trim
-from .blocks import BANDS, band_frequency, icp_at
+from .blocks import BANDS, CHANNELS, band_frequency, cell_step, channel_band, icp_at, kvp
 from .cycle_loop import FRACTION_BITS, PRESET_CODE, LoopParameters
 from .efm import DITHER_ZEROTH, Split
 
-CHANNELS        = (28, 32)
 SPLIT           = Split(1, 2, 8)    # least hardware masked at the worst fraction
 LOCK_PPM        = 50.0
 PHASE_LOCK_S    = 25e-12
@@ -41,10 +40,11 @@ def loop_parameters(block, divide, pump_code=None, split=SPLIT,
     code = trim.run_trim(block, divide).code if pump_code is None else pump_code
     return LoopParameters(
         reference_hz=block.reference_hz, divide=divide,
-        proportional_hz=icp_at(block, code) * block.rp_ohm * block.kvp_hz_per_v,
-        cell_step_hz=block.cell_step_hz, rc_pole_hz=block.rc_pole_hz,
-        split=split, dither_mode=dither_mode,
-        ripple_pole_hz=block.ripple_pole_hz, bbpd_offset_s=bbpd_offset(block))
+        proportional_hz=icp_at(block, code) * block.rp_ohm * kvp(block, divide),
+        cell_step_hz=cell_step(block, divide), rc_pole_hz=block.rc_pole_hz,
+        ripple_pole_hz=block.ripple_pole_hz, kvp_step_s=block.kvp_step_s,
+        kvp_step_share=block.kvp_step_share, bbpd_offset_s=bbpd_offset(block),
+        split=split, dither_mode=dither_mode)
 
 
 def nearest_band(block, target_hz, code=PRESET_CODE):
@@ -124,7 +124,7 @@ def lock_from_preset(block, divide, ki, initial_errors=None):
     """
     parameters = loop_parameters(block, divide)
     target = divide * block.reference_hz
-    band = nearest_band(block, target)
+    band = channel_band(block, divide)
     offset = band_frequency(block, band, PRESET_CODE) - target
     period = 1 / block.reference_hz
     if initial_errors is None:
@@ -193,10 +193,7 @@ def temperature_ramp(block, divide, ki, kelvin=RAMP_KELVIN, seconds=RAMP_SECONDS
 def trim_crossing(trimmed_at, judged_at, divide, ki=0, bbpd_sigma_s=None):
     """Bandwidth (Hz) at judged_at with the pump code trimmed at trimmed_at."""
     code = trim.run_trim(trimmed_at, divide).code
-    loop = linear_loop.Loop(
-        judged_at.reference_hz, divide,
-        icp_at(judged_at, code) * judged_at.rp_ohm * judged_at.kvp_hz_per_v,
-        judged_at.ripple_pole_hz, judged_at.cell_step_hz, judged_at.rc_pole_hz, ki)
+    loop = linear_loop.Loop.of(loop_parameters(judged_at, divide, pump_code=code), ki)
     if ki and bbpd_sigma_s:
         loop = loop.with_bbpd_sigma(bbpd_sigma_s)
     return code, linear_loop.bandwidth(loop)
@@ -262,7 +259,7 @@ def cold_start(block, divide, ki, wait_s=None):
 
     # gain trim at the chosen band
     centre = band_frequency(block, band, PRESET_CODE)
-    shift = block.kvp_hz_per_v * icp_at(block, trim.K_TRIM) * block.rp_ohm
+    shift = kvp(block, divide) * icp_at(block, trim.K_TRIM) * block.rp_ohm
     up, down = count(centre + shift), count(centre - shift)
     code = trim.pump_code(up - down)
 

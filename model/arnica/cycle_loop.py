@@ -5,21 +5,23 @@
 
 The timing error e is the divider edge minus the reference edge (s), so a
 fast ring makes e negative and the BBPD reports early. The pump is on for
-|e| and leaves a charge on Rp and its ripple capacitor. That charge moves the
-ring by Icp Rp Kvp e in ring cycles, delivered with the ripple pole's time
-constant, so a share exp(-T / tau) of it reaches the next period. The
-integral path steps the accumulator by -+Ki, the EFM3 and the tail DAC turn it
-into cells, and the RC low-pass (one pole) brings the cell current to the
-ring. The BBPD resolves after the reference edge, so the logic acts on its
-decision one reference period later.
+|e| and its charge moves the ring by Icp Rp Kvp e in ring cycles, spread over
+the following periods by the ripple pole and the Kvp step response
+(sampling.kick_shares). The integral path steps the accumulator by -+Ki, the
+EFM3 and the tail DAC turn it into cells, and the tail pole filters each held
+code. The BBPD resolves after the reference edge, so the logic acts on its
+decision one reference period later, and the DAC takes the new word at the
+edge after that.
 """
 
+from collections import deque
 from dataclasses import dataclass
 
 import numpy as np
 
 from . import efm
 from .efm import Split
+from .sampling import kick_shares, step_response, tail_pole_constants
 
 FRACTION_BITS = 11
 CODE_MIN = 3
@@ -29,19 +31,35 @@ PRESET_CODE = 15
 
 @dataclass(frozen=True)
 class LoopParameters:
-    reference_hz: float = 100e6
-    divide: int = 32
-    proportional_hz: float = 2 * np.pi * 3.3e6 * 32
-    cell_step_hz: float = 6e6
-    rc_pole_hz: float = 1.5e6
+    reference_hz: float
+    divide: int
+    proportional_hz: float          # Icp Rp Kvp, settled
+    cell_step_hz: float
+    rc_pole_hz: float
+    ripple_pole_hz: float
+    kvp_step_s: tuple
+    kvp_step_share: tuple
+    bbpd_offset_s: float
     split: Split = Split(1, 2, 8)
     dither_mode: int = efm.DITHER_ZEROTH
-    ripple_pole_hz: float = np.inf
-    bbpd_offset_s: float = 0.0
+
+    def __post_init__(self):
+        for name in ("reference_hz", "proportional_hz", "cell_step_hz", "rc_pole_hz",
+                     "ripple_pole_hz"):
+            if not getattr(self, name) > 0:
+                raise ValueError(f"{name} must be positive")
+        if not isinstance(self.kvp_step_s, tuple) or not isinstance(
+                self.kvp_step_share, tuple):
+            raise ValueError("the Kvp step response must be given as tuples")
+        step_response(self.kvp_step_s, self.kvp_step_share)
 
     @property
     def carrier_hz(self):
         return self.divide * self.reference_hz
+
+    def kick_shares(self):
+        return kick_shares(self.reference_hz, self.ripple_pole_hz, self.kvp_step_s,
+                           self.kvp_step_share)
 
 
 @dataclass
@@ -55,38 +73,48 @@ class LoopRun:
 
 def simulate(parameters, cycles, ki, initial_error_s=0.0,
              ring_offset_hz=0.0, preset_word=PRESET_CODE << FRACTION_BITS,
-             quantised=True):
+             quantised=True, reference_phase_s=0.0, bbpd_gain=None):
     """Run the loop; ring_offset_hz is the ring's error at the preset code.
 
-    ring_offset_hz may be one value or one value a cycle (a drift). Without
-    quantised, the DAC takes the word itself and no EFM3, which leaves the
-    bang-bang limit cycle alone.
+    ring_offset_hz and reference_phase_s (the reference edge's own shift) may
+    be one value or one value a cycle. Without quantised, the DAC takes the
+    word itself and no EFM3, which leaves the bang-bang limit cycle alone.
+    With bbpd_gain (per second of timing error), the BBPD is replaced by its
+    describing-function gain, as the linear loop takes it, and the word is
+    no longer whole.
     """
     if cycles < 1 or ki < 0:
         raise ValueError("cycles must be positive and ki non-negative")
+    if bbpd_gain is not None and quantised:
+        raise ValueError("a linearised BBPD needs the DAC to take the word itself")
     p = parameters
     period = 1 / p.reference_hz
-    proportional_gain = p.proportional_hz / p.carrier_hz
-    alpha = 1 - np.exp(-2 * np.pi * p.rc_pole_hz * period)
-    ripple_hold = np.exp(-2 * np.pi * p.ripple_pole_hz * period)
+    carrier = p.carrier_hz
+    proportional_gain = p.proportional_hz / carrier
+    kick = p.kick_shares()
+    head = kick.head + (kick.tail,)
+    decay, mean_share = tail_pole_constants(p.reference_hz, p.rc_pole_hz)
     centre_code = preset_word >> FRACTION_BITS
     word_min = CODE_MIN << FRACTION_BITS
     word_max = ((CODE_MAX + 1) << FRACTION_BITS) - 1
     offsets = np.broadcast_to(np.asarray(ring_offset_hz, dtype=float), (cycles,))
+    reference = np.broadcast_to(np.asarray(reference_phase_s, dtype=float), (cycles,))
 
-    error = initial_error_s
+    divider = initial_error_s + reference[0]
     word = preset_word
-    early = False
-    pending = 0.0
+    decision = 1 if bbpd_gain is None else 0.0
+    kicks = deque([0.0] * len(head), maxlen=len(head))
+    settled = 0.0
     filtered_hz = p.cell_step_hz * (preset_word / 2**FRACTION_BITS - centre_code)
     modulator = _StreamingEfm(p.split, p.dither_mode)
 
     timing = np.empty(cycles)
     frequency = np.empty(cycles)
-    words = np.empty(cycles, dtype=np.int64)
+    words = np.empty(cycles, dtype=np.int64 if bbpd_gain is None else float)
     codes = np.empty(cycles, dtype=np.int64)
     decisions = np.empty(cycles, dtype=bool)
     for n in range(cycles):
+        error = divider - reference[n]
         timing[n] = error
         words[n] = word
         if quantised:
@@ -94,21 +122,30 @@ def simulate(parameters, cycles, ki, initial_error_s=0.0,
         else:
             code = word / 2**FRACTION_BITS
         codes[n] = np.floor(code)
-        dac_hz = p.cell_step_hz * (code - centre_code)
-        filtered_hz += alpha * (dac_hz - filtered_hz)
-        integral = (filtered_hz + offsets[n]) / p.carrier_hz
 
-        # pump charge of this edge plus what the ripple pole still holds
-        pending += proportional_gain * error
-        delivered = pending * (1 - ripple_hold)
-        pending -= delivered
+        # held code through the tail pole: mean over the period and its end
+        dac_hz = p.cell_step_hz * (code - centre_code)
+        mean_hz = dac_hz + (filtered_hz - dac_hz) * mean_share
+        filtered_hz = dac_hz + (filtered_hz - dac_hz) * decay
+        integral = (mean_hz + offsets[n]) / carrier
+
+        # this edge's kick, the earlier kicks' shares and the settled tail
+        kicks.appendleft(proportional_gain * error)
+        settled = settled * kick.ratio + kick.tail * kicks[-1]
+        delivered = settled
+        for share, earlier in zip(kick.head, kicks):
+            delivered += share * earlier
 
         step = -delivered - integral * period
         frequency[n] = -step / period
-        word = min(max(word - ki if early else word + ki, word_min), word_max)
-        early = error < p.bbpd_offset_s
-        decisions[n] = early
-        error += step
+        if bbpd_gain is None:
+            word = min(max(word + ki * decision, word_min), word_max)
+            decision = -1 if error < p.bbpd_offset_s else 1
+        else:
+            word = word + ki * decision
+            decision = bbpd_gain * (error - p.bbpd_offset_s)
+        decisions[n] = error < p.bbpd_offset_s
+        divider += step
     return LoopRun(timing, frequency, words, codes, decisions)
 
 

@@ -1,45 +1,61 @@
 # ==============================================================================
-# linear_loop.py     phase-domain loop, bandwidth and phase margin
+# linear_loop.py     sampled phase-domain loop, bandwidth and phase margin
 # ==============================================================================
-"""Linear phase-domain model of the hybrid loop.
+"""Linear model of the hybrid loop, exact at the reference edges.
 
-Timing error e (divider edge minus reference edge, s) drives two paths to the
-ring frequency. The pump delivers Icp e per reference period into Rp with its
-ripple pole, and the tail Gm turns vp into frequency with Kvp:
+The state is the timing error e[n] at reference edge n. With z = exp(j w T),
+the pump kick of each edge reaches the ring over the following periods with
+the shares h_j of sampling.kick_shares (a few periods, then falling by a
+each period, a = exp(-2 pi f_ripple T)), and the tail pole turns each held DAC
+code into a period's mean frequency through
 
-    P(s) = Icp Rp Kvp fref / (1 + s / wr) * exp(-s T / 2)
+    M(z) = ((1 - c) + (c - b) z^-1) / (1 - b z^-1)
 
-The BBPD is linearised by its describing function Kbb = sqrt(2 / pi) / sigma_e
-for a Gaussian timing error of rms sigma_e. The accumulator steps Ki LSB a
-cycle, 2^11 LSB make one cell, and the EFM3 and DAC act one cycle later behind
-the RC pole:
+(b and c from sampling.tail_pole_constants). The BBPD is linearised by its
+describing function Kbb = sqrt(2 / pi) / sigma_e. Its decision of edge n
+moves the word at edge n + 1 and the DAC at edge n + 2, so
 
-    I(s) = Ki / 2^11 df_cell Kbb fref / s / (1 + s / wrc) * exp(-3 s T / 2)
+    P(z) = Icp Rp Kvp / f0 * sum_j h_j z^-j
+    I(z) = Ki / 2^11 * df_cell * Kbb * T / f0 * M(z) z^-2 / (1 - z^-1)
+    L(z) = (P + I) / (z - 1)
 
-The ring integrates frequency, so L(s) = (P + I) / (f0 s), the reference to
-output transfer is H = L / (1 + L) and the ring's own noise sees 1 / (1 + L).
+The divider's edges follow the reference through H = L / (1 + L), and the
+ring's own noise sees 1 / (1 + L).
 """
 
 from dataclasses import dataclass, replace
+from functools import cached_property
 
 import numpy as np
 from scipy import optimize
 
+from .sampling import kick_shares, tail_pole_constants
+
 FRACTION_BITS = 11
-GRID          = np.logspace(3, 8.5, 2201)
+GRID_POINTS   = 2201
+GRID_LOW_HZ   = 1e3
 
 
 @dataclass(frozen=True)
 class Loop:
     reference_hz: float
     divide: int
-    proportional_hz: float          # Icp Rp Kvp
-    ripple_pole_hz: float = np.inf
-    cell_step_hz: float = 0.0
-    rc_pole_hz: float = np.inf
+    proportional_hz: float          # Icp Rp Kvp, settled
+    ripple_pole_hz: float
+    kvp_step_s: tuple
+    kvp_step_share: tuple
+    cell_step_hz: float
+    rc_pole_hz: float
     ki: int = 0
     bbpd_gain: float = 0.0          # Kbb, per second of timing error
-    sampling: bool = True
+
+    @classmethod
+    def of(cls, parameters, ki=0, bbpd_gain=0.0):
+        """Linear loop of a cycle loop's parameters."""
+        p = parameters
+        return cls(p.reference_hz, p.divide, p.proportional_hz, p.ripple_pole_hz,
+                   p.kvp_step_s, p.kvp_step_share, p.cell_step_hz, p.rc_pole_hz,
+                   ki, bbpd_gain)
 
     @property
     def carrier_hz(self):
@@ -49,22 +65,47 @@ class Loop:
     def period(self):
         return 1 / self.reference_hz
 
+    @cached_property
+    def kick(self):
+        return kick_shares(self.reference_hz, self.ripple_pole_hz, self.kvp_step_s,
+                           self.kvp_step_share)
+
+    @cached_property
+    def grid(self):
+        """Offsets from 1 kHz to just below half the reference rate."""
+        return np.logspace(np.log10(GRID_LOW_HZ), np.log10(0.4999 * self.reference_hz),
+                           GRID_POINTS)
+
+    def delay(self, f):
+        """z^-1 on the unit circle."""
+        return np.exp(-2j * np.pi * np.asarray(f, dtype=float) * self.period)
+
     def proportional(self, f):
-        s = 2j * np.pi * np.asarray(f, dtype=float)
-        delay = np.exp(-s * self.period / 2) if self.sampling else 1.0
-        ripple = 1 / (1 + s / (2 * np.pi * self.ripple_pole_hz))
-        return self.proportional_hz * self.reference_hz * ripple * delay
+        inverse = self.delay(f)
+        kick = self.kick
+        shares = kick.tail * inverse ** len(kick.head) / (1 - kick.ratio * inverse)
+        for j, share in enumerate(kick.head):
+            shares = shares + share * inverse**j
+        return self.proportional_hz / self.carrier_hz * shares
+
+    def tail_pole(self, f):
+        """M(z): held code to the period's mean frequency, one at DC."""
+        inverse = self.delay(f)
+        decay, mean_share = tail_pole_constants(self.reference_hz, self.rc_pole_hz)
+        return ((1 - mean_share) + (mean_share - decay) * inverse) / (1 - decay * inverse)
+
+    def decision(self, f):
+        """Timing step per period for one unit of BBPD decision, before Kbb."""
+        inverse = self.delay(f)
+        gain = self.ki / 2**FRACTION_BITS * self.cell_step_hz * self.period / self.carrier_hz
+        return gain * self.tail_pole(f) * inverse**2 / (1 - inverse)
 
     def integral(self, f):
-        s = 2j * np.pi * np.asarray(f, dtype=float)
-        gain = (self.ki / 2**FRACTION_BITS * self.cell_step_hz * self.bbpd_gain
-                * self.reference_hz)
-        delay = np.exp(-1.5 * s * self.period) if self.sampling else 1.0
-        return gain / s / (1 + s / (2 * np.pi * self.rc_pole_hz)) * delay
+        return self.bbpd_gain * self.decision(f)
 
     def open_loop(self, f):
-        s = 2j * np.pi * np.asarray(f, dtype=float)
-        return (self.proportional(f) + self.integral(f)) / (self.carrier_hz * s)
+        inverse = self.delay(f)
+        return (self.proportional(f) + self.integral(f)) * inverse / (1 - inverse)
 
     def closed_loop(self, f):
         gain = self.open_loop(f)
@@ -93,21 +134,21 @@ def _last_crossing(f, values, level):
     return f[falls[-1]], f[falls[-1] + 1]
 
 
+def _solve(function, level, grid):
+    def excess(log_f):
+        return function(np.exp(log_f)) - level
+
+    low, high = _last_crossing(grid, function(grid), level)
+    return float(np.exp(optimize.brentq(excess, np.log(low), np.log(high), xtol=1e-12)))
+
+
 def bandwidth(loop):
     """Closed-loop -3 dB frequency of |H| (Hz), the highest crossing."""
-    def excess(log_f):
-        return abs(loop.closed_loop(np.exp(log_f))) - np.sqrt(0.5)
-
-    low, high = _last_crossing(GRID, np.abs(loop.closed_loop(GRID)), np.sqrt(0.5))
-    return float(np.exp(optimize.brentq(excess, np.log(low), np.log(high))))
+    return _solve(lambda f: np.abs(loop.closed_loop(f)), np.sqrt(0.5), loop.grid)
 
 
 def unity_gain(loop):
-    def excess(log_f):
-        return abs(loop.open_loop(np.exp(log_f))) - 1.0
-
-    low, high = _last_crossing(GRID, np.abs(loop.open_loop(GRID)), 1.0)
-    return float(np.exp(optimize.brentq(excess, np.log(low), np.log(high))))
+    return _solve(lambda f: np.abs(loop.open_loop(f)), 1.0, loop.grid)
 
 
 def phase_margin(loop):
@@ -119,4 +160,4 @@ def phase_margin(loop):
 
 
 def peaking_db(loop):
-    return float(20 * np.log10(np.max(np.abs(loop.closed_loop(GRID)))))
+    return float(20 * np.log10(np.max(np.abs(loop.closed_loop(loop.grid)))))

@@ -31,12 +31,12 @@ from .efm import DITHER_FIRST, DITHER_OFF, DITHER_ZEROTH, Split
 class PhasePath:
     """Path from one DAC cell to output phase."""
 
-    reference_hz: float = 100e6
-    cell_step_hz: float = 6e6
-    rc_pole_hz: float = 1.5e6
-    loop_bandwidth_hz: float = 4e6
+    reference_hz: float
+    cell_step_hz: float
+    rc_pole_hz: float
+    carrier_hz: float
+    loop_bandwidth_hz: float = 4e6      # the bandwidth row's centre
     integral_zero_ratio: float = 0.1
-    carrier_hz: float = 3.2e9
     band: tuple = (10e3, 50e6)
 
     def loop_gain(self):

@@ -14,11 +14,11 @@ Ring devices (Hajimiri and Lee), for each of the eight ring nodes:
     S_phi = Gamma_dc^2 (S_i - S_white) / (q_max^2 w^2)  flicker, upconverted
 
 with S_white the node density at the top of the noise grid. The tail current
-noise is frequency noise at the full carrier, S_f = f0^2 (i_n / I)^2. The pump
-is on only for the PFD's reset pulse and the BBPD offset, so its density is
-weighted by that share of the period, and it meets Rp with its ripple pole, as
-does the resistor's own 4kT/Rp. Ring, tail and pump noise reach the output
-through 1 / (1 + L), the reference path's edge jitter through L / (1 + L).
+noise is frequency noise at the full carrier, S_f = f0^2 (i_n / I)^2. The noise
+of v(vp, vref) is measured at full duty, source group by source group, and
+becomes frequency through Kvp and the Kvp step response. Ring, tail and vp
+noise reach the output through 1 / (1 + L), the reference path's edge jitter
+through L / (1 + L), both of the sampled loop.
 """
 
 from dataclasses import dataclass
@@ -26,18 +26,23 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.integrate import trapezoid
 
-from .blocks import BlockFigures
+from .blocks import BlockFigures, kvp
+from .sampling import kvp_response
 
 RING_NODES = 8                  # four differential stages
-BOLTZMANN  = 1.380649e-23
 BAND       = (10e3, 50e6)
+OFFSET_HZ  = 1e6                # free-running phase noise and figure of merit
+
+
+def interpolate(block: BlockFigures, values, f):
+    """Log-log interpolation of a density on the noise grid, held flat past its ends."""
+    grid = np.log(np.asarray(block.noise_hz))
+    return np.exp(np.interp(np.log(np.asarray(f, dtype=float)), grid,
+                            np.log(np.asarray(values))))
 
 
 def density(block: BlockFigures, name, f):
-    """Log-log interpolation of a measured density, held flat past its ends."""
-    grid = np.log(np.asarray(block.noise_hz))
-    values = np.log(np.asarray(getattr(block, name)))
-    return np.exp(np.interp(np.log(np.asarray(f, dtype=float)), grid, values))
+    return interpolate(block, getattr(block, name), f)
 
 
 # ------------------------------------------------------------------------------
@@ -63,24 +68,30 @@ def tail(block, f, carrier_hz):
     return carrier_hz**2 * density(block, "tail_noise_rel_hz", f) / f**2
 
 
-def _vp_to_phase(block, f):
+def vp_source(block, f, source, kvp_hz_per_v):
+    """Phase density of one source group at vp, through Kvp and its step response."""
     f = np.asarray(f, dtype=float)
-    ripple = 1 / (1 + (f / block.ripple_pole_hz) ** 2)
-    return (block.kvp_hz_per_v * block.rp_ohm) ** 2 * ripple / f**2
+    index = block.vp_noise_sources.index(source)
+    voltage = interpolate(block, block.vp_noise_v2_hz[index], f)
+    response = np.abs(kvp_response(f, block.kvp_step_s, block.kvp_step_share)) ** 2
+    return kvp_hz_per_v**2 * response * voltage / f**2
 
 
-def pump_on_share(block, bbpd_offset_s):
-    return (block.pfd_reset_s + abs(bbpd_offset_s)) * block.reference_hz
+def free_running(block, f, carrier_hz):
+    """Ring and tail phase density without the loop, rad^2/Hz."""
+    return ring_thermal(block, f) + ring_flicker(block, f) + tail(block, f, carrier_hz)
 
 
-def pump(block, f, bbpd_offset_s=0.0):
-    share = pump_on_share(block, bbpd_offset_s)
-    return share * density(block, "cp_noise_a2_hz", f) * _vp_to_phase(block, f)
+def free_running_dbc(block, carrier_hz, offset_hz=OFFSET_HZ):
+    """L(f) of the free-running ring, dBc/Hz (half the one-sided phase density)."""
+    return float(10 * np.log10(free_running(block, offset_hz, carrier_hz) / 2))
 
 
-def resistor(block, f):
-    kelvin = block.temperature_c + 273.15
-    return 4 * BOLTZMANN * kelvin / block.rp_ohm * _vp_to_phase(block, f)
+def figure_of_merit(block, carrier_hz, offset_hz=OFFSET_HZ):
+    """L(f) + 10 log(P / 1 mW) - 20 log(f0 / f), dBc/Hz."""
+    return (free_running_dbc(block, carrier_hz, offset_hz)
+            + 10 * np.log10(block.ring_power_w / 1e-3)
+            - 20 * np.log10(carrier_hz / offset_hz))
 
 
 def reference(block, f, carrier_hz):
@@ -93,7 +104,7 @@ def bbpd_decisions(loop, f):
 
     A sign detector with Gaussian input gives Kbb e plus an uncorrelated
     white error of variance 1 - 2 / pi a decision. The accumulator integrates
-    it and the DAC and RC pole bring it to the ring.
+    it and the DAC and tail pole bring it to the ring.
     """
     f = np.asarray(f, dtype=float)
     white = 2 * (1 - 2 / np.pi) / loop.reference_hz
@@ -126,25 +137,33 @@ def integrated_jitter(f, output, carrier_hz, band=BAND):
     return float(np.sqrt(variance) / (2 * np.pi * carrier_hz))
 
 
-def output_spectra(block, loop, f, bbpd_offset_s=0.0):
-    """Output phase density of every analog source, keyed by name."""
+def analog_sources(block, loop, f):
+    """Free-running phase density of every analog source that 1 / (1 + L) shapes."""
     carrier = loop.carrier_hz
-    error = np.abs(loop.error(f)) ** 2
-    closed = np.abs(loop.closed_loop(f)) ** 2
-    free = {
+    gain = kvp(block, loop.divide)
+    sources = {
         "ring_thermal": ring_thermal(block, f),
         "ring_flicker": ring_flicker(block, f),
         "tail": tail(block, f, carrier),
-        "pump": pump(block, f, bbpd_offset_s),
-        "rp": resistor(block, f),
-        "bbpd": bbpd_decisions(loop, f) if loop.bbpd_gain > 0 else 0 * f,
     }
+    for name in block.vp_noise_sources:
+        sources[f"vp_{name}"] = vp_source(block, f, name, gain)
+    return sources
+
+
+def output_spectra(block, loop, f):
+    """Output phase density of every source, keyed by name."""
+    carrier = loop.carrier_hz
+    error = np.abs(loop.error(f)) ** 2
+    closed = np.abs(loop.closed_loop(f)) ** 2
+    free = analog_sources(block, loop, f)
+    free["bbpd"] = bbpd_decisions(loop, f) if loop.bbpd_gain > 0 else 0 * f
     spectra = {name: Spectrum(name, f, value * error) for name, value in free.items()}
     spectra["reference"] = Spectrum("reference", f, reference(block, f, carrier) * closed)
     return spectra
 
 
-def detector_sigma(block, loop, f, bbpd_offset_s=0.0):
+def detector_sigma(block, loop, f):
     """Rms timing error (s) at the detectors from the analog sources.
 
     The ring's own noise and the reference both reach the detector through
@@ -152,7 +171,5 @@ def detector_sigma(block, loop, f, bbpd_offset_s=0.0):
     """
     carrier = loop.carrier_hz
     error = np.abs(loop.error(f)) ** 2
-    total = (ring_thermal(block, f) + ring_flicker(block, f) + tail(block, f, carrier)
-             + pump(block, f, bbpd_offset_s) + resistor(block, f)
-             + reference(block, f, carrier)) * error
-    return integrated_jitter(f, total, carrier, (BAND[0], loop.reference_hz / 2))
+    total = sum(analog_sources(block, loop, f).values()) + reference(block, f, carrier)
+    return integrated_jitter(f, total * error, carrier, (BAND[0], loop.reference_hz / 2))

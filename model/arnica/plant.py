@@ -20,6 +20,7 @@ import numpy as np
 
 from . import efm
 from .efm import Split
+from .trim import TARGET_HZ, TARGET_NUMERATOR
 
 FRACTION_BITS = 11
 CODE_MIN = 3
@@ -29,9 +30,9 @@ WORD_MAX = ((CODE_MAX + 1) << FRACTION_BITS) - 1
 
 # shared trim formula
 K_TRIM = 3
-TRIM_NUMERATOR = 26540
+TRIM_NUMERATOR = TARGET_NUMERATOR
 WINDOW = 2000
-BANDWIDTH_HZ = 3.3e6
+BANDWIDTH_HZ = TARGET_HZ
 
 FIGURE_NAMES = ("corner", "reference_hz", "vcm_v", "rp_ohm", "icp_codes", "icp_a",
                 "kvp_hz_per_v", "tuning_codes", "band_hz", "rc_pole_hz",

@@ -21,12 +21,16 @@ LABELS = {
     "ring_thermal": "ring, thermal (ISF)",
     "ring_flicker": "ring, flicker (ISF)",
     "tail": "tail reference, DAC, Gm, mirrors",
-    "pump": "pump",
-    "rp": "Rp",
     "bbpd": "BBPD decisions",
     "reference": "reference, refbuf, PFD",
     "efm": "EFM3 quantization, worst fraction",
 }
+
+
+def label(name):
+    if name.startswith("vp_"):
+        return f"vp, {name[3:]} (.noise, full duty)"
+    return LABELS[name]
 
 
 def efm_spectrum(evaluation, divide):
@@ -47,13 +51,12 @@ def draw(block, target, source_name):
     evaluation = evaluate(block)
     divide = worst_channel(evaluation.totals)
     channel = evaluation.channels[divide]
-    spectra = noise.output_spectra(block, channel.loop, NOISE_GRID,
-                                   min(block.bbpd_offset_s, key=abs))
+    spectra = noise.output_spectra(block, channel.loop, NOISE_GRID)
     figure, axes = pyplot.subplots(figsize=(8.0, 4.4), dpi=80)
     for name, spectrum in spectra.items():
         ps = 1e12 * channel.jitter_s[name]
         axes.semilogx(spectrum.f, 10 * np.log10(spectrum.output / 2 + 1e-30),
-                      label=f"{LABELS[name]} ({ps:.2f} ps)", linewidth=1)
+                      label=f"{label(name)} ({ps:.2f} ps)", linewidth=1)
     f, output = efm_spectrum(evaluation, divide)
     ps = 1e12 * channel.jitter_s["efm"]
     axes.semilogx(f, 10 * np.log10(output / 2 + 1e-30),

@@ -9,6 +9,7 @@ sensitivities and device noise.
 """
 
 import sys
+import time
 from dataclasses import dataclass
 
 import numpy as np
@@ -19,6 +20,8 @@ from .blocks import BlockFigures, FiguresError, load
 CHANNELS         = cases.CHANNELS
 NOISE_GRID       = np.logspace(np.log10(noise.BAND[0]), np.log10(noise.BAND[1]), 1200)
 SIGMA_ITERATIONS = 8
+BANDWIDTH_ROW    = (3.0, 5.0)       # MHz
+MARGIN_ROW       = 55.0             # degrees
 
 
 @dataclass
@@ -39,15 +42,12 @@ def channel_loop(block, divide, ki, cycle_sigma_s):
     iterated to agreement.
     """
     result = trim.run_trim(block, divide)
-    loop = linear_loop.Loop(
-        block.reference_hz, divide, result.icp_a * block.rp_ohm * block.kvp_hz_per_v,
-        block.ripple_pole_hz, block.cell_step_hz, block.rc_pole_hz, ki)
-    offset = cases.bbpd_offset(block)
-    sigma = np.hypot(noise.detector_sigma(block, loop, NOISE_GRID, offset), cycle_sigma_s)
+    parameters = cases.loop_parameters(block, divide, pump_code=result.code)
+    loop = linear_loop.Loop.of(parameters, ki)
+    sigma = np.hypot(noise.detector_sigma(block, loop, NOISE_GRID), cycle_sigma_s)
     for _ in range(SIGMA_ITERATIONS):
         loop = loop.with_bbpd_sigma(sigma)
-        sigma = np.hypot(noise.detector_sigma(block, loop, NOISE_GRID, offset),
-                         cycle_sigma_s)
+        sigma = np.hypot(noise.detector_sigma(block, loop, NOISE_GRID), cycle_sigma_s)
     return result, loop.with_bbpd_sigma(sigma), sigma
 
 
@@ -65,7 +65,6 @@ def evaluate(block: BlockFigures):
     """Trimmed loops, Ki, noise by source and the quantization sweep."""
     ki, limits = cases.choose_ki(block)
     run_ki = max(ki, 1)
-    offset = cases.bbpd_offset(block)
 
     # trim, linear loop and analog noise, each channel
     channels = {}
@@ -74,7 +73,7 @@ def evaluate(block: BlockFigures):
         cycle_sigma = cases.tracking_sigma(parameters, run_ki)
         limit_sigma = cases.tracking_sigma(parameters, run_ki, quantised=False)
         result, loop, sigma = channel_loop(block, divide, run_ki, cycle_sigma)
-        spectra = noise.output_spectra(block, loop, NOISE_GRID, offset)
+        spectra = noise.output_spectra(block, loop, NOISE_GRID)
         jitter = {name: spectrum.jitter(loop.carrier_hz)
                   for name, spectrum in spectra.items()}
         jitter["bbpd"] = float(np.hypot(jitter["bbpd"], limit_sigma))
@@ -97,6 +96,11 @@ def worst_channel(values):
     return max(values, key=values.get)
 
 
+def least_margin(values, low=-np.inf, high=np.inf):
+    """Channel whose value lies nearest to an end of its row."""
+    return min(values, key=lambda channel: min(values[channel] - low, high - values[channel]))
+
+
 def model_figures(block: BlockFigures, other: BlockFigures = None) -> list[tuple[str, float]]:
     """Every figure of the model bench, in print order.
 
@@ -104,6 +108,7 @@ def model_figures(block: BlockFigures, other: BlockFigures = None) -> list[tuple
     temperature extreme, the bandwidth is also judged with the pump code
     trimmed at one and the figures of the other, both ways.
     """
+    start = time.process_time()
     evaluation = evaluate(block)
     ki, limits = evaluation.ki, evaluation.limits
     run_ki = max(ki, 1)
@@ -120,16 +125,25 @@ def model_figures(block: BlockFigures, other: BlockFigures = None) -> list[tuple
              for divide in CHANNELS for kelvin in (cases.RAMP_KELVIN, -cases.RAMP_KELVIN)]
     starts = [cases.cold_start(block, divide, run_ki) for divide in CHANNELS]
 
-    figures = []
-    figures += [("bw_mhz", linear_loop.bandwidth(channels[d].loop) / 1e6) for d in CHANNELS]
-    figures += [("pm_deg", linear_loop.phase_margin(channels[d].loop)) for d in CHANNELS]
-    figures += [
+    bandwidths = {d: linear_loop.bandwidth(channels[d].loop) / 1e6 for d in CHANNELS}
+    margins = {d: linear_loop.phase_margin(channels[d].loop) for d in CHANNELS}
+    carrier = max(CHANNELS) * block.reference_hz
+
+    figures = [
+        ("bw_mhz", bandwidths[least_margin(bandwidths, *BANDWIDTH_ROW)]),
+        ("pm_deg", margins[least_margin(margins, MARGIN_ROW)]),
         ("lock_us", 1e6 * max(lock.lock_s for lock in locks)),
         ("jitter_ps", 1e12 * totals[worst]),
         ("qjitter_ps", 1e12 * channels[qworst].jitter_s["efm"]),
         ("trim_code_28", channels[28].trim.code),
         ("trim_code_32", channels[32].trim.code),
         ("ki_lsb", ki),
+    ]
+    figures += [(f"bw_mhz_{d}", bandwidths[d]) for d in CHANNELS]
+    figures += [(f"pm_deg_{d}", margins[d]) for d in CHANNELS]
+    figures += [
+        ("free_running_dbc_1mhz", noise.free_running_dbc(block, carrier)),
+        ("fom_dbc", noise.figure_of_merit(block, carrier)),
     ]
 
     # designer figures
@@ -176,6 +190,7 @@ def model_figures(block: BlockFigures, other: BlockFigures = None) -> list[tuple
                 sigma = channels[divide].sigma_s
                 _, crossing = cases.trim_crossing(trimmed, judged, divide, run_ki, sigma)
                 figures.append((f"crossing_bw_mhz_{divide}", crossing / 1e6))
+    figures.append(("report_cpu_s", time.process_time() - start))
     return [(name, float(value)) for name, value in figures]
 
 

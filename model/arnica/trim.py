@@ -6,18 +6,21 @@
 The integral path is frozen and the pump is forced on at code K_TRIM, first
 up and then down. vp then sits at Vcm +- Icp Rp, and the divider cycles are
 counted over 2000 reference cycles in each state. The shared integer formula
-turns the difference into the code that makes Icp Rp Kvp = 2 pi 3.3 MHz N.
+turns the difference into the code that makes Icp Rp Kvp = 2 pi TARGET_HZ N.
 """
 
 from dataclasses import dataclass
 from math import floor
 
-from .blocks import icp_at
+from .blocks import icp_at, kvp
 
 K_TRIM           = 3
 WINDOW_CYCLES    = 2000
-TARGET_NUMERATOR = 26540        # round(32 * 2 pi 3.3 MHz * 2 * 2000 / 100 MHz)
 CODE_MAX         = 31
+
+# TARGET_HZ puts the sampled loop's -3 dB point at 4.0 MHz at tt, N = 32
+TARGET_HZ        = 3.48e6
+TARGET_NUMERATOR = 27988        # round(32 * 2 pi TARGET_HZ * 2 * 2000 / 100 MHz)
 
 
 class TrimError(ValueError):
@@ -55,8 +58,8 @@ def run_trim(block, divide, locked_hz=None, kvp_hz_per_v=None):
     """Counts the logic would read and the code it would set."""
     reference = block.reference_hz
     locked = divide * reference if locked_hz is None else locked_hz
-    kvp = block.kvp_hz_per_v if kvp_hz_per_v is None else kvp_hz_per_v
-    shift = kvp * icp_at(block, K_TRIM) * block.rp_ohm
+    gain = kvp(block, divide) if kvp_hz_per_v is None else kvp_hz_per_v
+    shift = gain * icp_at(block, K_TRIM) * block.rp_ohm
     up = divider_count(locked + shift, divide, reference)
     down = divider_count(locked - shift, divide, reference)
     code = pump_code(up - down)

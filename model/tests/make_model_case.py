@@ -17,6 +17,7 @@ TARGET = ROOT / "tests" / "cases" / "model_characterisation_example.json"
 BANDS = 32
 TUNING_CODES = [0, 3, 9, 15, 21, 27, 31]
 CELL_STEP_HZ = 10e6
+VP_SOURCES = {"pump": 20e-9, "rp": 9e-9, "vcm": 10e-9, "vref": 10e-9, "gm": 8e-9}
 
 
 def band_table():
@@ -30,6 +31,7 @@ def band_table():
 def characterisation():
     noise_hz = np.logspace(3, 8, 51)
     flicker = lambda corner: 1 + corner / noise_hz
+    ripple = 1 / (1 + (noise_hz / 38.7e6) ** 2)
     return {
         "about": "test input for the model's tests, figures near the first cut, "
                  "written by model/tests/make_model_case.py; not a measurement",
@@ -42,13 +44,19 @@ def characterisation():
         "ripple_pole_hz": 38.7e6,
         "icp_codes": [0, 3, 7, 11, 15, 19, 23, 27, 31],
         "icp_a": [(code + 1) * 12.5e-6 for code in [0, 3, 7, 11, 15, 19, 23, 27, 31]],
-        "kvp_hz_per_v": 0.6e9,
+
+        "channel_divide": [28, 32],
+        "channel_band": [13, 20],
+        "channel_kvp_hz_per_v": [0.62e9, 0.6e9],
+        "channel_cell_step_hz": [9.5e6, CELL_STEP_HZ],
+        "kvp_step_s": [1e-9, 3e-9, 5e-9, 20e-9],
+        "kvp_step_share": [0.48, 0.82, 0.88, 1.0],
 
         "tuning_codes": TUNING_CODES,
         "band_hz": band_table(),
-        "cell_step_hz": CELL_STEP_HZ,
         "rc_pole_hz": 1.5e6,
         "drift_ppm_per_k": -120.0,
+        "ring_power_w": 0.052,
 
         "bias_settle_s": 129e-6,
 
@@ -62,7 +70,9 @@ def characterisation():
         "ring_qmax_c": 4e-14,
         "ring_node_noise_a2_hz": (4e-22 * flicker(1e6)).tolist(),
         "tail_noise_rel_hz": (5e-16 * flicker(2e5)).tolist(),
-        "cp_noise_a2_hz": (4e-23 * flicker(1e6)).tolist(),
+        "vp_noise_sources": list(VP_SOURCES),
+        "vp_noise_v2_hz": [(level**2 * flicker(1e5) * ripple).tolist()
+                           for level in VP_SOURCES.values()],
         "ref_jitter_s2_hz": (6e-32 * flicker(1e5)).tolist(),
     }
 

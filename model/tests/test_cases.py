@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from arnica import cases, linear_loop, trim
-from arnica.blocks import load
+from arnica.blocks import cell_step, channel_band, load
 
 EXAMPLE = load(Path(__file__).resolve().parents[2] / "tests" / "cases" /
                "model_characterisation_example.json")
@@ -27,7 +27,8 @@ def test_tracking_gain_from_the_measured_cell_step(ki_choice):
 
 
 def test_limit_cycle_grows_with_the_cell_step():
-    coarse = replace(EXAMPLE, cell_step_hz=2 * EXAMPLE.cell_step_hz)
+    coarse = replace(EXAMPLE, channel_cell_step_hz=tuple(
+        2 * value for value in EXAMPLE.channel_cell_step_hz))
     fine = cases.tracking_limit_ppm(cases.loop_parameters(EXAMPLE, 32), 2)
     double = cases.tracking_limit_ppm(cases.loop_parameters(coarse, 32), 2)
     assert double == pytest.approx(2 * fine, rel=0.25)
@@ -48,7 +49,8 @@ def test_lock_from_the_preset_band(divide):
     lock = cases.lock_from_preset(EXAMPLE, divide, KI)
     assert lock.settle_s < 1e-6
     # the integral path carries the band's offset at Ki LSB a cycle
-    cells = abs(lock.ring_offset_hz) / EXAMPLE.cell_step_hz
+    assert lock.band == channel_band(EXAMPLE, divide)
+    cells = abs(lock.ring_offset_hz) / cell_step(EXAMPLE, divide)
     ramp_s = cells * 2**11 / KI / EXAMPLE.reference_hz
     assert 0.5 * ramp_s < lock.phase_lock_s < 2 * ramp_s + 2e-6
     assert lock.lock_s >= lock.settle_s
@@ -74,14 +76,17 @@ def test_ramp_past_the_code_range_is_not_held():
 def test_crossing_at_the_same_temperature_is_the_plain_trim():
     code, bandwidth = cases.trim_crossing(EXAMPLE, EXAMPLE, 32)
     assert code == trim.run_trim(EXAMPLE, 32).code
-    loop = linear_loop.Loop(100e6, 32, 225e-6 * 4920 * 0.6e9, 38.7e6)
+    loop = linear_loop.Loop(100e6, 32, 237.5e-6 * 4920 * 0.6e9, 38.7e6, EXAMPLE.kvp_step_s,
+                            EXAMPLE.kvp_step_share, 10e6, 1.5e6)
     assert bandwidth == pytest.approx(linear_loop.bandwidth(loop), rel=1e-9)
 
 
 def test_trim_at_one_extreme_judged_at_the_other():
     # Kvp 5% lower at one end, 5% higher at the other
-    cold = replace(EXAMPLE, kvp_hz_per_v=0.95 * EXAMPLE.kvp_hz_per_v)
-    hot = replace(EXAMPLE, kvp_hz_per_v=1.05 * EXAMPLE.kvp_hz_per_v)
+    cold = replace(EXAMPLE, channel_kvp_hz_per_v=tuple(
+        0.95 * value for value in EXAMPLE.channel_kvp_hz_per_v))
+    hot = replace(EXAMPLE, channel_kvp_hz_per_v=tuple(
+        1.05 * value for value in EXAMPLE.channel_kvp_hz_per_v))
     code_cold, judged_hot = cases.trim_crossing(cold, hot, 32)
     code_hot, judged_cold = cases.trim_crossing(hot, cold, 32)
     assert code_cold > code_hot

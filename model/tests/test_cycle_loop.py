@@ -1,6 +1,8 @@
 # ==============================================================================
 # test_cycle_loop.py  tracking gain from the cycle-based loop
 # ==============================================================================
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -10,7 +12,11 @@ from arnica.cycle_loop import (
     LoopParameters, LoopRun, limit_cycle_ppm, lock_time, moving_average,
     phase_lock_time, simulate)
 
-PARAMETERS = LoopParameters()
+PROMPT = ((1e-15,), (1.0,))             # Kvp settled at once
+PARAMETERS = LoopParameters(
+    reference_hz=100e6, divide=32, proportional_hz=2 * np.pi * 3.3e6 * 32,
+    cell_step_hz=6e6, rc_pole_hz=1.5e6, ripple_pole_hz=np.inf,
+    kvp_step_s=PROMPT[0], kvp_step_share=PROMPT[1], bbpd_offset_s=0.0)
 PERIOD = 1 / PARAMETERS.reference_hz
 TRACKING_KI = 2
 
@@ -141,7 +147,7 @@ def test_proportional_step_is_its_gain_times_the_error():
 
 
 def test_ripple_pole_delays_but_keeps_the_charge():
-    slow = LoopParameters(ripple_pole_hz=38.7e6, proportional_hz=1.0)
+    slow = replace(PARAMETERS, ripple_pole_hz=38.7e6, proportional_hz=1.0)
     run = simulate(slow, 40, ki=0, initial_error_s=100e-12, quantised=False)
     share = 1 - np.exp(-2 * np.pi * 38.7e6 / 100e6)
     moved = run.timing_error[0] - run.timing_error[1]
@@ -160,17 +166,42 @@ def test_ring_offset_per_cycle_drifts_the_error():
 
 
 def test_bbpd_offset_moves_the_settled_error():
-    shifted = LoopParameters(bbpd_offset_s=10e-12)
+    shifted = replace(PARAMETERS, bbpd_offset_s=10e-12)
     run = simulate(shifted, 20000, ki=TRACKING_KI, ring_offset_hz=20e6)
     assert run.timing_error[-2000:].mean() == pytest.approx(10e-12, abs=2e-12)
 
 
-def test_cycle_and_linear_loops_share_the_crossover():
-    # the error decays by (1 - g) a period, with g = wu T of the linear loop
-    from arnica.linear_loop import Loop, unity_gain
+def test_proportional_error_decays_by_its_gain_a_period():
     run = simulate(PARAMETERS, 30, ki=0, initial_error_s=100e-12, quantised=False)
     decay = np.log(run.timing_error[20] / run.timing_error[0]) / 20
-    linear = Loop(PARAMETERS.reference_hz, PARAMETERS.divide,
-                  PARAMETERS.proportional_hz, sampling=False)
-    wu_period = 2 * np.pi * unity_gain(linear) / PARAMETERS.reference_hz
-    assert 1 - np.exp(decay) == pytest.approx(wu_period, rel=1e-3)
+    gain = PARAMETERS.proportional_hz / PARAMETERS.carrier_hz
+    assert 1 - np.exp(decay) == pytest.approx(gain, rel=1e-9)
+
+
+def test_slow_kvp_delivers_part_of_the_kick_a_period_later():
+    # Kvp rising linearly over two periods, vp an impulse: half in each, so
+    # from the second period on two kicks of a near-constant error add
+    slow = replace(PARAMETERS, proportional_hz=1.0, kvp_step_s=(20e-9,),
+                   kvp_step_share=(1.0,))
+    run = simulate(slow, 4, ki=0, initial_error_s=100e-12, quantised=False)
+    moved = -np.diff(run.timing_error)
+    kick = 100e-12 / slow.carrier_hz
+    assert moved == pytest.approx([kick / 2, kick, kick], rel=1e-6)
+
+
+def test_parameters_have_no_measured_defaults():
+    with pytest.raises(TypeError):
+        LoopParameters()
+    with pytest.raises(TypeError):
+        LoopParameters(100e6, 32, 1e9, 6e6, 1.5e6, 39e6, (1e-9,), (1.0,))
+
+
+@pytest.mark.parametrize("step", [((), ()), ([1e-9], [1.0]), ((1e-9,), (0.8,))])
+def test_empty_or_garbled_step_response_is_refused(step):
+    with pytest.raises(ValueError):
+        replace(PARAMETERS, kvp_step_s=step[0], kvp_step_share=step[1])
+
+
+def test_linearised_bbpd_needs_the_word_itself():
+    with pytest.raises(ValueError):
+        simulate(PARAMETERS, 10, 2, bbpd_gain=1e11)

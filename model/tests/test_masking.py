@@ -1,6 +1,8 @@
 # ==============================================================================
 # test_masking.py    word split of the EFM3 by error masking
 # ==============================================================================
+from dataclasses import replace
+
 import numpy as np
 import pytest
 from scipy import signal
@@ -11,7 +13,8 @@ from arnica.masking import (
     PhasePath, choose_split, hardware_cost, masked, nested_splits,
     stage_jitter, stage_phase_variance, stage_weights)
 
-PATH = PhasePath()
+PATH = PhasePath(reference_hz=100e6, cell_step_hz=6e6, rc_pole_hz=1.5e6,
+                 carrier_hz=3.2e9)
 # the linear shapes alone; the bit-true sweep in test_quantization.py moves
 # the choice to 1-2-8
 CHOSEN = Split(1, 1, 9)
@@ -47,7 +50,7 @@ def test_third_order_jitter_at_6_mhz_per_cell():
 
 
 def test_jitter_scales_with_cell_step():
-    double = PhasePath(cell_step_hz=12e6)
+    double = replace(PATH, cell_step_hz=12e6)
     ratio = stage_jitter(CHOSEN, double)[3] / stage_jitter(CHOSEN, PATH)[3]
     assert ratio == pytest.approx(2.0, rel=1e-6)
 
@@ -83,4 +86,4 @@ def test_quantization_jitter_within_the_2_ps_row():
     total = quantization_jitter(CHOSEN, PATH)
     assert 0.397e-12 < total < 0.5e-12
     # 12 MHz is the largest cell step the ring budget allows
-    assert quantization_jitter(CHOSEN, PhasePath(cell_step_hz=12e6)) < 2e-12
+    assert quantization_jitter(CHOSEN, replace(PATH, cell_step_hz=12e6)) < 2e-12

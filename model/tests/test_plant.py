@@ -25,9 +25,9 @@ def typical():
 # ------------------------------------------------------------------------------
 
 def test_trim_formula_known_answers():
-    # (26540 * 4 + 16 * 125) / (32 * 125) = 27.04, so code 26
-    assert plant.trim_code(2125, 2000) == 26
-    # (106160 + 16 * 4000) / 128000 = 1.33, so code 0
+    # (27988 * 4 + 16 * 125) / (32 * 125) = 28.49, so code 27
+    assert plant.trim_code(2125, 2000) == 27
+    # (111952 + 16 * 4000) / 128000 = 1.37, so code 0
     assert plant.trim_code(6000, 2000) == 0
     # a small difference asks for more than the largest code
     assert plant.trim_code(2010, 2000) == 31
@@ -45,7 +45,7 @@ def test_trim_formula_agrees_with_the_model_trim():
 
 
 def test_trim_targets_the_bandwidth_at_both_channels(typical):
-    """The code from exact counts meets Icp Rp Kvp = 2 pi 3.3 MHz N."""
+    """The code from exact counts meets Icp Rp Kvp = 2 pi TARGET_HZ N."""
     for divide in (28, 32):
         ring = plant.Plant(typical, divide)
         g = ring.gain_hz(plant.K_TRIM)

@@ -15,7 +15,8 @@ from arnica.quantization import (
     FractionResult, cells_to_output_phase, fraction_runs, masked_at,
     masking_ratio, sequence_jitter, sweep_fractions, worst)
 
-LOOP = Loop(100e6, 32, 2 * np.pi * 3.3e6 * 32, 38.7e6, 10e6, 1.5e6)
+STEP = ((1e-9, 3e-9, 5e-9, 20e-9), (0.48, 0.82, 0.88, 1.0))
+LOOP = Loop(100e6, 32, 2 * np.pi * 3.5e6 * 32, 38.7e6, *STEP, 10e6, 1.5e6)
 
 
 def test_white_sequence_reads_its_density():
@@ -29,7 +30,7 @@ def test_white_sequence_reads_its_density():
 
 def test_jitter_follows_the_cell_step():
     sequence = np.random.default_rng(4).normal(0, 0.5, 1 << 15)
-    double = Loop(100e6, 32, LOOP.proportional_hz, 38.7e6, 20e6, 1.5e6)
+    double = Loop(100e6, 32, LOOP.proportional_hz, 38.7e6, *STEP, 20e6, 1.5e6)
     ratio = sequence_jitter(sequence, double) / sequence_jitter(sequence, LOOP)
     assert ratio == pytest.approx(2.0, rel=1e-9)
 
@@ -79,8 +80,9 @@ EXAMPLE = load(Path(__file__).resolve().parents[2] / "tests" / "cases" /
 
 @pytest.fixture(scope="module")
 def example_loop():
-    return Loop(100e6, 32, 225e-6 * 4920 * 0.6e9, EXAMPLE.ripple_pole_hz,
-                EXAMPLE.cell_step_hz, EXAMPLE.rc_pole_hz, ki=3, bbpd_gain=1.3e11)
+    return Loop(100e6, 32, 237.5e-6 * 4920 * 0.6e9, EXAMPLE.ripple_pole_hz,
+                EXAMPLE.kvp_step_s, EXAMPLE.kvp_step_share, 10e6, EXAMPLE.rc_pole_hz,
+                ki=3, bbpd_gain=1.3e11)
 
 
 def test_near_constant_first_order_input_unmasks_1_1_9(example_loop):

@@ -7,22 +7,25 @@ import time
 from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from arnica.blocks import load
-from arnica.report import model_figures, worst_channel
+from arnica.report import least_margin, model_figures, worst_channel
 
 MODEL = Path(__file__).resolve().parents[1]
 EXAMPLE = MODEL.parent / "tests" / "cases" / "model_characterisation_example.json"
-LEADING = ["bw_mhz", "bw_mhz", "pm_deg", "pm_deg", "lock_us", "jitter_ps",
-           "qjitter_ps", "trim_code_28", "trim_code_32", "ki_lsb"]
+LEADING = ["bw_mhz", "pm_deg", "lock_us", "jitter_ps", "qjitter_ps", "trim_code_28",
+           "trim_code_32", "ki_lsb", "bw_mhz_28", "bw_mhz_32", "pm_deg_28", "pm_deg_32",
+           "free_running_dbc_1mhz", "fom_dbc"]
 
 
 @pytest.fixture(scope="module")
 def figures():
     # the second characterisation stands for the other temperature extreme
     block = load(EXAMPLE)
-    hotter = replace(block, kvp_hz_per_v=1.05 * block.kvp_hz_per_v)
+    hotter = replace(block, channel_kvp_hz_per_v=tuple(
+        1.05 * value for value in block.channel_kvp_hz_per_v))
     start = time.process_time()
     result = model_figures(block, hotter)
     return result, time.process_time() - start
@@ -41,17 +44,37 @@ def test_leading_figures_in_order(figures):
     assert all(isinstance(value, float) for _, value in figures[0])
 
 
-def test_runs_within_three_cpu_minutes(figures):
-    assert figures[1] < 180
+def test_runs_within_a_cpu_minute_and_says_so(figures):
+    values = named(figures)
+    assert figures[1] < 60
+    assert values["report_cpu_s"][0] == pytest.approx(figures[1], rel=0.05)
+    assert [name for name, _ in figures[0]][-1] == "report_cpu_s"
 
 
 def test_example_meets_the_model_rows(figures):
     values = named(figures)
-    assert all(3.0 <= bw <= 5.0 for bw in values["bw_mhz"])
-    assert all(pm >= 55 for pm in values["pm_deg"])
+    assert all(3.0 <= values[f"bw_mhz_{d}"][0] <= 5.0 for d in (28, 32))
+    assert all(values[f"pm_deg_{d}"][0] >= 55 for d in (28, 32))
     assert values["jitter_ps"][0] <= 8 and values["qjitter_ps"][0] <= 2
-    assert values["trim_code_28"] == [15.0] and values["trim_code_32"] == [17.0]
+    assert values["trim_code_28"] == [15.0] and values["trim_code_32"] == [18.0]
     assert values["ki_lsb"] == [3.0]
+
+
+def test_leading_rows_take_the_channel_of_least_margin(figures):
+    values = named(figures)
+    bandwidths = {d: values[f"bw_mhz_{d}"][0] for d in (28, 32)}
+    margins = {d: values[f"pm_deg_{d}"][0] for d in (28, 32)}
+    assert values["bw_mhz"][0] == bandwidths[least_margin(bandwidths, 3.0, 5.0)]
+    assert values["pm_deg"][0] == min(margins.values())
+
+
+def test_free_running_figures(figures):
+    values = named(figures)
+    assert -110 < values["free_running_dbc_1mhz"][0] < -60
+    # 52 mW at 3.2 GHz
+    assert values["fom_dbc"][0] == pytest.approx(
+        values["free_running_dbc_1mhz"][0] + 10 * np.log10(52) - 20 * np.log10(3200),
+        abs=1e-6)
 
 
 def test_chosen_split_masks_at_its_worst_fraction(figures):
@@ -65,7 +88,8 @@ def test_sources_add_as_powers(figures):
     values = named(figures)
     sources = [value[0] for name, value in values.items()
                if name.startswith("jitter_") and name.endswith("_ps") and name != "jitter_ps"]
-    assert len(sources) == 8
+    assert len(sources) == 11
+    assert all(f"jitter_vp_{name}_ps" in values for name in ("pump", "rp", "vcm", "vref", "gm"))
     assert sum(value**2 for value in sources) ** 0.5 == pytest.approx(
         values["jitter_ps"][0], rel=1e-6)
 
@@ -89,6 +113,18 @@ def test_crossing_both_ways(figures):
 def test_worst_channel_either_order():
     assert worst_channel({28: 2.0, 32: 1.0}) == 28
     assert worst_channel({28: 1.0, 32: 2.0}) == 32
+
+
+@pytest.mark.parametrize("values, low, high, channel", [
+    ({28: 3.2, 32: 4.0}, 3.0, 5.0, 28),
+    ({28: 4.0, 32: 3.2}, 3.0, 5.0, 32),
+    ({28: 4.9, 32: 3.5}, 3.0, 5.0, 28),
+    ({28: 3.5, 32: 4.9}, 3.0, 5.0, 32),
+    ({28: 70.0, 32: 60.0}, 55.0, np.inf, 32),
+    ({28: 60.0, 32: 70.0}, 55.0, np.inf, 28),
+])
+def test_least_margin_either_order(values, low, high, channel):
+    assert least_margin(values, low, high) == channel
 
 
 # ------------------------------------------------------------------------------

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from arnica import trim
-from arnica.blocks import load
+from arnica.blocks import kvp, load
 from arnica.trim import TrimError, divider_count, pump_code, run_trim
 
 EXAMPLE = load(Path(__file__).resolve().parents[2] / "tests" / "cases" /
@@ -16,13 +16,20 @@ EXAMPLE = load(Path(__file__).resolve().parents[2] / "tests" / "cases" /
 
 
 def test_target_numerator():
-    assert trim.TARGET_NUMERATOR == round(32 * 2 * pi * 3.3e6 * 2 * 2000 / 100e6)
+    assert trim.TARGET_NUMERATOR == round(32 * 2 * pi * trim.TARGET_HZ * 2 * 2000 / 100e6)
+    # the logic holds the numerator times K_TRIM + 1 in 18 bits
+    assert trim.TARGET_NUMERATOR * (trim.K_TRIM + 1) < 2**18
+
+
+def test_logic_holds_the_same_numerator():
+    text = (Path(__file__).resolve().parents[2] / "rtl" / "trim.sv").read_text()
+    assert f"18'({trim.TARGET_NUMERATOR} * (K_TRIM + 1))" in text
 
 
 @pytest.mark.parametrize("difference, code", [
-    (185, 17),      # (106160 + 2960) // 5920 = 18
-    (211, 15),      # (106160 + 3376) // 6752 = 16
-    (3317, 0),      # code + 1 = 1
+    (185, 18),      # (111952 + 2960) // 5920 = 19
+    (217, 15),      # (111952 + 3472) // 6944 = 16
+    (3499, 0),      # code + 1 = 1
     (20, 31),       # clamped at the top
 ])
 def test_shared_integer_formula(difference, code):
@@ -45,21 +52,28 @@ def test_counts_of_the_example_at_32():
     # Kvp Icp(3) Rp = 0.6 GHz/V * 50 uA * 4.92 kOhm = 147.6 MHz
     result = run_trim(EXAMPLE, 32)
     assert (result.count_up, result.count_down) == (2092, 1907)
-    assert result.code == 17 and result.icp_a == pytest.approx(225e-6)
+    assert result.code == 18 and result.icp_a == pytest.approx(237.5e-6)
+
+
+def test_each_channel_trims_with_its_own_kvp():
+    # Kvp 0.62 GHz/V at N = 28: 0.62 * 50 uA * 4.92 kOhm = 152.5 MHz, 217 counts
+    result = run_trim(EXAMPLE, 28)
+    assert result.count_up - result.count_down == 217 and result.code == 15
 
 
 @pytest.mark.parametrize("divide", [28, 32])
 def test_trim_meets_the_gain_target_within_half_a_step(divide):
     result = run_trim(EXAMPLE, divide)
-    gain = result.icp_a * EXAMPLE.rp_ohm * EXAMPLE.kvp_hz_per_v
-    target = 2 * pi * 3.3e6 * divide
+    gain = result.icp_a * EXAMPLE.rp_ohm * kvp(EXAMPLE, divide)
+    target = 2 * pi * trim.TARGET_HZ * divide
     half_step = 0.5 / (result.code + 1)
     assert abs(gain / target - 1) < half_step + 0.01
 
 
 def test_double_oscillator_gain_halves_the_current():
     once = run_trim(EXAMPLE, 32)
-    twice = run_trim(replace(EXAMPLE, kvp_hz_per_v=2 * EXAMPLE.kvp_hz_per_v), 32)
+    doubled = tuple(2 * value for value in EXAMPLE.channel_kvp_hz_per_v)
+    twice = run_trim(replace(EXAMPLE, channel_kvp_hz_per_v=doubled), 32)
     assert (twice.code + 1) == pytest.approx((once.code + 1) / 2, abs=0.5)
 
 

@@ -1,0 +1,172 @@
+# ==============================================================================
+# spice_run.py             ngspice runs and deck pieces shared by the benches
+# ==============================================================================
+"""Helpers that every Python bench uses to build, run and read ngspice decks."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError, read_wrdata  # noqa: F401  (re-exported for the benches)
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# a guard against a hung ngspice only; signoff holds the bench to its minutes
+TIMEOUT_S = 6 * 3600
+
+
+def fail(message):
+    print(f"{Path(sys.argv[0]).stem}: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# ------------------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------------------
+
+def bits(code, count):
+    return [(code >> k) & 1 for k in range(count)]
+
+
+def register_bits(name, value, count, node):
+    """Static register outputs through the kit's buffers."""
+    return "\n".join(f"V{name}{k} {name}{k}_src 0 {{vddl*{bit}}}\n"
+                     f"XR{name}{k} {node}{k} {name}{k}_src vddl 0 sg13g2_buf_1"
+                     for k, bit in enumerate(bits(value, count)))
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+
+
+BIAS = """
+XBIAS ibcp ibgm ibring ibaux0 ibaux1 ibaux2 ibaux3 ibdiv0 ibdiv1 ibc2c
++ ibspine0 ibspine1 ibspine2 ibspine3 ibdum1 ibdum2 ibdum3 vdda 0 bias
+"""
+
+# copies of each block's input diode, for bias outputs whose block is left out
+DIODES = {
+    "ibcp":    "w=10u l=1u ng=2 ad=1.7p as=5.7p pd=10.7u ps=32.3u",
+    "ibdiv":   "w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u",
+    "ibc2c":   "w=10u l=1u ng=2 ad=1.7p as=5.7p pd=10.7u ps=32.3u",
+    "ibaux":   "w=10u l=1u ng=2 ad=1.7p as=5.7p pd=10.7u ps=32.3u",
+    "ibspine": "w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u",
+    "ibdum":   "w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u",
+    "ibgm":    "w=10u l=1u ng=2 ad=1.7p as=3.8p pd=10.7u ps=21.5u",
+    "ibring":  "w=200u l=4u ng=20 ad=34p as=41.8p pd=207u ps=228u",
+}
+
+
+def bias_diodes(nodes):
+    return "\n".join(f"XMD_{node} {node} {node} 0 0 sg13_hv_nmos {DIODES[node.rstrip('0123')]}"
+                     for node in nodes)
+
+
+def gm_load():
+    """ring_tune on vp, its tail and Gm gate lines loaded by their wires alone."""
+    return """* ring_tune as the load on vp, on the bias's ibring
+Xgm vp ibgm ibring gmsum gmnd gmngt gmgb vdda 0 ring_tune
+Cgmngt gmngt 0 36f
+Cgmgb gmgb 0 36f
+Cgmnd gmnd 0 36f
+Cgmsum gmsum 0 30f"""
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+def run(folder, name, header, netlist, body, control, title="bench"):
+    """Write and run one deck in `folder`; its output and CPU seconds."""
+    deck = Path(folder) / f"{name}.sp"
+    cells = Path(netlist).read_text()
+    missing = [cell for cell in ("sg13g2_buf_1", "sg13g2_inv_1")
+               if f".subckt {cell} " not in cells]
+    kit_cells = f".include {STDCELLS}\n" if missing else ""
+    deck.write_text(f"{title} {name}\n.include {header}\n.include {netlist}\n{kit_cells}{body}\n"
+                    f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
+    log = Path(folder) / f"{name}.log"
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(log, "w") as out:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                    stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise MeasureError(f"{name}: ngspice ran past {TIMEOUT_S} s") from None
+    output = log.read_text(errors="replace")
+    if failed(result.returncode, output):
+        raise MeasureError(f"{name}: ngspice failed, see {log}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+    return output, cpu
+
+
+def failed(returncode, output):
+    """An ngspice run that stopped, or whose co-simulation did not load.
+
+    d_cosim only warns when it cannot open its image and runs on with every
+    output held low, so those warnings count as a failure too.
+    """
+    return returncode != 0 or bool(re.search(
+        r"^Error|simulation\(s\) aborted|could not be simulated|"
+        r"Unable to open input file|mismatched XSPICE/co-simulator", output, re.M))
+
+
+def figure(output, name):
+    """A printed figure, or a MeasureError when it is missing or not a number."""
+    match = re.search(rf"^{name}\s*=\s*(\S+)", output, re.M)
+    if not match:
+        raise MeasureError(f"{name} not found in the ngspice output")
+    try:
+        number = float(match.group(1))
+    except ValueError:
+        raise MeasureError(f"{name} reads {match.group(1)!r}, not a number") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} is not finite")
+    return number
+
+
+def value(output, name):
+    """A printed measure, which ngspice leaves at -1 when it failed."""
+    number = figure(output, name)
+    if number == -1:
+        raise MeasureError(f"{name} was not measured")
+    return number
+
+
+# ------------------------------------------------------------------------------
+# Bench environment
+# ------------------------------------------------------------------------------
+
+def environment(name, stop=None):
+    text = os.environ.get(name)
+    if not text:
+        (stop or fail)(f"{name} is not set; run this bench through signoff")
+    return text
+
+
+def bench_inputs(stop=None):
+    """Corner, run folder, header and netlist that signoff hands a bench."""
+    corner = environment("SIGNOFF_CORNER", stop)
+    folder = Path(environment("SIGNOFF_DIR", stop))
+    header = environment("SIGNOFF_HEADER", stop)
+    netlist = environment("SIGNOFF_NETLIST", stop)
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            (stop or fail)(f"missing input file {path}")
+    return corner, folder, header, netlist
+
+
+def spiceinit(folder):
+    osdi = KIT / "libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += [f"osdi {osdi / name}" for name in
+              ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")

@@ -1,0 +1,299 @@
+# ==============================================================================
+# test_ring_noise.py       ISF and noise readers of the ring noise bench
+# ==============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import ring_noise  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+# ------------------------------------------------------------------------------
+# Noise listings
+# ------------------------------------------------------------------------------
+
+FREQUENCY = np.array([1e3, 1e4, 1e5, 1e6])
+
+
+def write_raw(path, columns):
+    names = list(columns)
+    rows = len(FREQUENCY)
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {rows}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for row in range(rows):
+        values = [columns[name][row] for name in names]
+        lines.append(f" {row}\t{values[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in values[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def listing(tmp_path):
+    """Rp 3 nV, a pump source 4 nV (its flicker listed apart), an HBT of 1 nV in
+    its own element and 2 nV in its substrate resistor, and a bench resistor 6 nV."""
+    rp = np.full(4, 3e-9)
+    source = np.full(4, 4e-9)
+    hbt_q, hbt_r = np.full(4, 1e-9), np.full(4, 2e-9)
+    bench = np.full(4, 6e-9)
+    total = np.sqrt(rp ** 2 + source ** 2 + hbt_q ** 2 + hbt_r ** 2 + bench ** 2)
+    columns = {
+        "frequency": FREQUENCY,
+        "inoise_spectrum": total * 10,
+        "onoise_spectrum": total,
+        "onoise_n.xcp.xrp.nr1": rp,
+        "onoise_n.xcp.xrp.nr1_body": rp * 0.9,
+        "onoise_n.xcp.xmpv.nsg13_hv_pmos": source,
+        "onoise_n.xcp.xmpv.nsg13_hv_pmos_flicker": source * 0.8,
+        "onoise_q.xgm.xq1.qnpn13g2": hbt_q,
+        "onoise_q.xgm.xq1.qnpn13g2_ic": hbt_q * 0.7,
+        "onoise_r.xgm.xq1.rsub": hbt_r,
+        "onoise_rsense": bench,
+    }
+    path = tmp_path / "noise.raw"
+    write_raw(path, columns)
+    return path
+
+
+def test_device_totals_add_elements_and_skip_single_sources(tmp_path):
+    frequency, total, devices = ring_noise.device_totals(*ring_noise.read_raw(listing(tmp_path)))
+    assert list(frequency) == list(FREQUENCY)
+    assert set(devices) == {"xcp.xrp", "xcp.xmpv", "xgm.xq1", "rsense"}
+    assert devices["xcp.xrp"][0] == pytest.approx(3e-9)
+    assert devices["xgm.xq1"][0] == pytest.approx(math.sqrt(5) * 1e-9)
+    assert devices["rsense"][0] == pytest.approx(6e-9)
+    ring_noise.check_sum(total, [d ** 2 for d in devices.values()])
+
+
+def test_groups_take_the_first_match(tmp_path):
+    _, total, devices = ring_noise.device_totals(*ring_noise.read_raw(listing(tmp_path)))
+    power = ring_noise.groups_of(devices, (("rp", r"^xcp\.xrp$"), ("pump", r"^xcp\."),
+                                           ("gm", r"^xgm\."), ("other", r".")))
+    assert math.sqrt(power["rp"][0]) == pytest.approx(3e-9)
+    assert math.sqrt(power["pump"][0]) == pytest.approx(4e-9)
+    assert math.sqrt(power["gm"][0]) == pytest.approx(math.sqrt(5) * 1e-9)
+    assert math.sqrt(power["other"][0]) == pytest.approx(6e-9)
+    with pytest.raises(MeasureError, match="no noise group"):
+        ring_noise.groups_of(devices, (("rp", r"xrp"),))
+
+
+def test_parts_that_miss_the_total_fail():
+    total = np.full(3, 5e-9)
+    with pytest.raises(MeasureError, match="add to the total"):
+        ring_noise.check_sum(total, [np.full(3, 9e-18), np.full(3, 14e-18)])
+
+
+def test_missing_and_garbled_listings_fail(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        ring_noise.read_raw(tmp_path / "absent.raw")
+    path = listing(tmp_path)
+    path.write_text(path.read_text().replace("3.000000000000000e-09", "3.0e-0x", 1))
+    with pytest.raises(MeasureError, match="garbled"):
+        ring_noise.read_raw(path)
+    short = tmp_path / "short.raw"
+    short.write_text(listing(tmp_path).read_text().rsplit("\n", 4)[0])
+    with pytest.raises(MeasureError):
+        ring_noise.read_raw(short)
+    bare = tmp_path / "bare.raw"
+    write_raw(bare, {"frequency": FREQUENCY, "onoise_spectrum": np.ones(4)})
+    with pytest.raises(MeasureError, match="no device"):
+        ring_noise.device_totals(*ring_noise.read_raw(bare))
+
+
+def test_grid_interpolation_and_range():
+    frequency = np.logspace(3, 8, 51)
+    density = 1e-8 * (1e6 / frequency) ** 0.5
+    grid = ring_noise.check_grid([1e3, 1e5, 1e8])
+    values = ring_noise.on_grid(frequency, density, grid)
+    assert values == pytest.approx([1e-8 * 31.6227766, 1e-8 * 3.16227766, 1e-9], rel=1e-6)
+    with pytest.raises(MeasureError, match="past the simulated sweep"):
+        ring_noise.on_grid(frequency, density, np.array([1e2, 1e4]))
+    with pytest.raises(MeasureError, match="rising"):
+        ring_noise.check_grid([1e6, 1e3])
+
+
+def test_printed_figures():
+    assert ring_noise.figure("cnode = 1.5e-13\n", "cnode") == 1.5e-13
+    with pytest.raises(MeasureError, match="not found"):
+        ring_noise.figure("other = 1\n", "cnode")
+    with pytest.raises(MeasureError, match="not a number"):
+        ring_noise.figure("cnode = abc\n", "cnode")
+    with pytest.raises(MeasureError, match="not finite"):
+        ring_noise.figure("cnode = nan\n", "cnode")
+
+
+# ------------------------------------------------------------------------------
+# Edge trains and the ISF
+# ------------------------------------------------------------------------------
+
+PERIOD = 312.5e-12
+QMAX = 100e-15
+
+
+def test_fine_crossings_on_uneven_steps():
+    rng = np.random.default_rng(3)
+    time = np.cumsum(rng.uniform(2e-12, 6e-12, 600))
+    value = np.sin(2 * np.pi * (time - 7e-12) / PERIOD)
+    edges = ring_noise.fine_crossings(time, value)
+    expected = 7e-12 + PERIOD * np.arange(edges.size)
+    assert np.max(np.abs(edges - expected)) < 5e-15
+
+
+def shape(phase):
+    return 0.1 + 0.5 * np.sin(phase)
+
+
+def planned_times(period=PERIOD):
+    """Kick times as kick_control() places them for a ring of `period`."""
+    plan = ring_noise.kick_plan()
+    periods = math.floor(ring_noise.KICK_GAP / period + 0.5)
+    now, times = ring_noise.STARTUP, []
+    for _, advance in plan:
+        now += periods * period + advance * period
+        times.append(now)
+    return times, [charge for charge, _ in plan]
+
+
+def kicked_train(times, charges, gamma=shape):
+    """Edges every PERIOD with a slow drift, each kick moving later edges by
+    -Γ(φ)·T·Δq/(2π·qmax)."""
+    count = int((times[-1] + 3e-9) / PERIOD)
+    edges = PERIOD * np.arange(count) + 2e-6 * (PERIOD * np.arange(count)) ** 2 / 1e-9
+    truth = []
+    for kick, charge in zip(times, charges):
+        before = edges[edges < kick][-1]
+        phase = 2 * np.pi * (kick - before) / PERIOD
+        shift = -gamma(phase) * PERIOD * charge / (2 * np.pi * QMAX)
+        edges = np.where(edges > kick, edges + shift, edges)
+        truth.append((phase, gamma(phase)))
+    return edges, truth
+
+
+def test_gamma_samples_recover_sign_and_size():
+    times, charges = planned_times()
+    edges, truth = kicked_train(times, charges)
+    samples, residual = ring_noise.gamma_samples(edges, times, charges, QMAX)
+    assert residual < 1e-15
+    for (phase, gamma, *_), (true_phase, true_gamma) in zip(samples, truth):
+        assert phase == pytest.approx(true_phase, abs=0.02)
+        assert gamma == pytest.approx(true_gamma, abs=0.01)
+
+
+def test_half_kicks_sit_at_their_partners_phase():
+    times, charges = planned_times()
+    edges, _ = kicked_train(times, charges)
+    samples, _ = ring_noise.gamma_samples(edges, times, charges, QMAX)
+    miss, drift = ring_noise.linearity(samples)
+    assert miss < 0.05
+    assert drift < ring_noise.PAIR_PHASE
+    half = [k for k, sample in enumerate(samples) if sample[2] != ring_noise.KICK_CHARGE]
+    assert len(half) == len(ring_noise.HALF_BEFORE)
+
+
+def test_linearity_sees_half_kicks_out_of_line():
+    def with_halves(scale, where=(12, 7, 2)):
+        samples = [(p, shape(p), ring_noise.KICK_CHARGE, PERIOD)
+                   for p in np.linspace(0, 2 * np.pi, 20, endpoint=False)]
+        for index in where:
+            phase, gamma, *_ = samples[index]
+            samples.insert(index, (phase, scale * gamma, ring_noise.KICK_CHARGE / 2, PERIOD))
+        return samples
+
+    miss, drift = ring_noise.linearity(with_halves(1.0))
+    assert miss == pytest.approx(0, abs=1e-9)
+    assert drift == 0
+    assert ring_noise.linearity(with_halves(1.5))[0] == pytest.approx(0.5)
+    assert ring_noise.linearity(with_halves(0.5))[0] == pytest.approx(0.5)
+    with pytest.raises(MeasureError, match="too few"):
+        ring_noise.linearity(with_halves(1.0, where=(11,)))
+
+
+def test_gamma_of_a_wrong_way_kick_is_negative():
+    times, charges = planned_times()
+    edges, truth = kicked_train(times, charges, gamma=lambda phase: -0.4 + 0 * phase)
+    samples, _ = ring_noise.gamma_samples(edges, times, charges, QMAX)
+    assert all(gamma == pytest.approx(-0.4, abs=0.01) for _, gamma, *_ in samples)
+
+
+def test_swapped_edges_fail():
+    times, charges = planned_times()
+    edges, _ = kicked_train(times, charges)
+    edges[40], edges[41] = edges[41], edges[40]
+    with pytest.raises(MeasureError, match="do not rise"):
+        ring_noise.gamma_samples(edges, times, charges, QMAX)
+
+
+def test_a_train_that_stops_fails():
+    times, charges = planned_times()
+    edges, _ = kicked_train(times, charges)
+    with pytest.raises(MeasureError, match="cover the kicks"):
+        ring_noise.gamma_samples(edges[edges < times[-3]], times, charges, QMAX)
+
+
+def test_full_kicks_step_evenly_over_a_period():
+    for period in (250e-12, 317e-12, 455e-12):
+        times, charges = planned_times(period)
+        full = np.array([t for t, q in zip(times, charges) if q == ring_noise.KICK_CHARGE])
+        assert full.size == ring_noise.KICK_COUNT
+        phases = np.sort(((full - ring_noise.STARTUP) / period) % 1)
+        assert np.diff(phases) == pytest.approx(np.full(full.size - 1, 1 / full.size))
+
+
+def test_kick_control_places_every_kick():
+    plan = ring_noise.kick_plan()
+    control = ring_noise.kick_control(plan)
+    alter = [line for line in control.splitlines() if line.startswith("alter @iq[pwl]")]
+    assert len(alter) == 1
+    assert alter[0].count("$&kick") == len(plan)
+    half_peak = f"{ring_noise.KICK_CHARGE / ring_noise.KICK_WIDTH:.6e}"
+    assert alter[0].count(f" {half_peak} ") == len(ring_noise.HALF_BEFORE)
+    output = "".join(f"kick{k} = {1e-8 + k * 2e-9:.5e}\n" for k in range(len(plan)))
+    times, charges = ring_noise.kick_times(output, plan)
+    assert times[1] - times[0] == pytest.approx(2e-9)
+    with pytest.raises(MeasureError, match="kick3"):
+        ring_noise.kick_times(output.replace("kick3 =", "kick3:"), plan)
+    swapped = output.replace("kick1 = ", "kick1 = 9").replace("kick2 = ", "kick2 = 1")
+    with pytest.raises(MeasureError):
+        ring_noise.kick_times(swapped, plan)
+
+
+def test_gamma_figures_of_a_known_curve():
+    jitter = np.random.default_rng(5).uniform(-0.1, 0.1, 20)
+    phases = np.linspace(0, 2 * np.pi, 20, endpoint=False) + jitter
+    mean, rms = ring_noise.gamma_figures(phases, shape(phases))
+    assert mean == pytest.approx(0.1, abs=0.02)
+    assert rms == pytest.approx(math.sqrt(0.1 ** 2 + 0.5 ** 2 / 2), rel=0.05)
+    with pytest.raises(MeasureError, match="gap"):
+        clustered = np.linspace(0, 4.0, 12)
+        ring_noise.gamma_figures(clustered, shape(clustered))
+
+
+# ------------------------------------------------------------------------------
+# Reference jitter
+# ------------------------------------------------------------------------------
+
+def test_folded_jitter_of_white_noise():
+    frequency = np.logspace(3, 10, 141)
+    density = np.full(frequency.size, 2e-8)
+    slew = 1e10
+    grid = np.array([1e3, 1e6, 1e7])
+    result = ring_noise.folded_jitter(frequency, density, slew, grid)
+    nyquist = ring_noise.REF_HZ / 2
+    expected = (2e-8) ** 2 * (1 + (1e10 - nyquist) / nyquist) / slew ** 2
+    assert result == pytest.approx(np.full(3, expected), rel=0.01)
+    with pytest.raises(MeasureError, match="slew"):
+        ring_noise.folded_jitter(frequency, density, -slew, grid)
+
+
+def test_slew_of_a_ramp():
+    time = np.linspace(0, 100e-12, 101)
+    value = np.clip((time - 20e-12) * 2e10, 0, 1.2)
+    assert ring_noise.slew_at_half(time, value, 1.2) == pytest.approx(2e10, rel=1e-6)
+    with pytest.raises(MeasureError, match="too few"):
+        ring_noise.slew_at_half(time, np.zeros(101), 1.2)

@@ -62,12 +62,14 @@ of an earlier commit (the logic has not changed since).
 | range_high | 3.3 GHz at least | 3.99 GHz (tt), 3.37 GHz (ss), 4.82 GHz (ff) | osc bench | met |
 | band_overlap | 20% at least | 34.9% (tt), 39.3% (ss), 34.7% (ff) | osc bench | met |
 | tail_pole | 1 to 2 MHz | 1.46 MHz (tt), 1.18 MHz (ss), 1.82 MHz (ff) | osc bench, code step 15 to 19 | met |
-| bandwidth | 3 to 5 MHz | none | model bench, not in the configuration | pending |
-| phase_margin | 55° at least | none | model bench, not in the configuration | pending |
-| lock_time | 5 µs at most | none | model bench, not in the configuration | pending |
-| jitter | 8 ps at most | none | model bench, not in the configuration | pending |
-| quantization_jitter | 2 ps at most | none in sign-off | model bench, not in the configuration | pending |
-| reference_spur | -35 dBc at most | -44.7 dBc (tt), -43.7 dBc (ss), -46.9 dBc (ff) | pump bench | met |
+| bandwidth | 3 to 5 MHz | 3.79 MHz (tt), 3.80 MHz (ss), 3.63 MHz (ff), worse channel | model bench | met |
+| bandwidth_stretch | 3.4 to 4.6 MHz | as bandwidth | model bench | met |
+| phase_margin | 55° at least | 80.9° (tt), 80.2° (ss), 79.8° (ff), worse channel | model bench | met |
+| lock_time | 5 µs at most | 0.38 µs (tt), 0.38 µs (ss), 0.42 µs (ff) | model bench, cycle loop | met |
+| jitter | 8 ps at most | 3.92 ps (tt), 4.44 ps (ss), 3.96 ps (ff), estimate | model bench | met |
+| jitter_stretch | 6 ps at most | as jitter | model bench | met |
+| quantization_jitter | 2 ps at most | 0.47 ps (tt), 0.40 ps (ss), 0.57 ps (ff) | model bench, bit-true EFM3 | met |
+| reference_spur | -35 dBc at most | -44.9 dBc (tt), -43.5 dBc (ss), -46.4 dBc (ff) | pump bench | met |
 | phase_spacing | 4° at 3σ | none | spread bench, not built | pending |
 | lock_typical | 50 ppm at most, tt | 3.4 ppm | loop bench, settling run | met |
 | lock | 50 ppm at most, every corner | 3.4 ppm (tt), 6.5 ppm (ss), 1.3 ppm (ff) | loop bench, settling run | met |
@@ -77,7 +79,7 @@ of an earlier commit (the logic has not changed since).
 | power | 200 mW at most, tt | 176.4 mW | loop bench, ten cycles with the full spine | met |
 | loop_phase_lock (the project's) | 25 ps at most | 4.3 ps (tt), 8.6 ps (ss), 3.5 ps (ff) | loop bench, settling run | met |
 | loop_decisions (the project's) | 1 at least | 0 (tt), 0 (ss), 8 (ff) | loop bench, settling run | pending |
-| pump_code_28, pump_code_32 (the project's) | 4 to 27 | 17 and 18 (tt), 16 and 15 (ss), 11 and 17 (ff) | pump bench | met |
+| pump_code_28, pump_code_32 (the project's) | 4 to 27 | 18 and 18 (tt), 17 and 15 (ss), 12 and 18 (ff) | pump bench | met |
 | logic_failures, logic_cases, logic_reset | 0, 4 at least, 0 | 0, 13, 0 | logic bench (Icarus with the model's plant), CI run | met |
 | ring_startup (the project's) | 50 ns at most | 6.5 ns (tt), 6.9 ns (ss), 6.0 ns (ff) | osc bench | met |
 | hbt_vce (the project's) | 1.6 V at most | 2.19 V (tt), 1.89 V (ss), 2.23 V (ff), ring pairs and followers | vce bench | pending |
@@ -86,6 +88,56 @@ of an earlier commit (the logic has not changed since).
 | divider_cold_duty, _fmin, _fmax (the project's) | 45 to 55%, 2.2 GHz at most, 4.0 GHz at least | 48.1%, 46.9%, 49.1%; 2.2 to 4.0 GHz at every corner, -40 °C | div bench | met |
 | setup_slack, hold_slack, route_violations | 0 ns at least, 0 ns at least, 0 | none | OpenROAD flow, not built | pending |
 | core_area (reported) | | none | ring_core layout, not drawn | not reported |
+
+The model bench (benches/model.py) characterises every block at its corner
+on transistors through benches/characterise.py, writes the figures file that
+the model reads, and runs the model on it with nothing typed in. The ring runs
+with its four aux buffers, the aux_load dummies and the four spine drivers,
+each line stood in by its reduced input model (Section 3). The
+characterisation reads a scan of five bands at tail code 15, then the band
+nearest each channel with the frequency at codes 15 and 19, the Kvp step
+response 0.5 to 12 ns after a 0.1 V step of vp both ways, the drift 10 K away,
+the tail pole from a code step (the osc bench's own fit), Icp by code and Rp on
+the real bias, the ripple pole, the PFD reset pulse and the PFD and BBPD zeros
+with the trim code, the ISF from 20 charge kicks and 6 half kicks in one
+transient, and `.noise` of the ring node, the tail current, v(vp, vref) at
+full duty by source group, and the reference path. The model then trims each
+channel on the counts that the logic would read, takes the bandwidth and
+margin from the sampled loop (model/README.md, Section 3), and the jitter by
+source. Jitter and phase noise are estimates from simulated sensitivities and
+device noise. The figures below come from `signoff sim` of the model bench at
+each corner on the working tree of this commit (schematic, model).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band, N = 28 / 32 | 16 / 23 | 24 / 30 | 5 / 12 |
+| Kvp, N = 28 / 32, 12 ns after the step | 0.522 / 0.578 GHz/V | 0.553 / 0.667 GHz/V | 0.788 / 0.613 GHz/V |
+| share of that Kvp at 0.5, 1, 3, 5 ns | 0.21, 0.42, 0.83, 0.94 | 0.16, 0.39, 0.82, 0.93 | 0.26, 0.48, 0.87, 0.96 |
+| step per cell, N = 28 / 32 | 5.04 / 5.93 MHz | 5.15 / 6.13 MHz | 4.97 / 5.83 MHz |
+| tail pole (osc bench's row) | 1.465 MHz (1.46) | 1.177 MHz (1.18) | 1.822 MHz (1.82) |
+| Rp, ripple pole | 4.94 kΩ, 35.9 MHz | 5.54 kΩ, 29.3 MHz | 4.41 kΩ, 44.1 MHz |
+| trim code, N = 28 / 32 | 18 / 19 | 16 / 16 | 12 / 18 |
+| Ki chosen | 6 | 6 | 7 |
+| bandwidth, N = 28 / 32 | 3.79 / 3.86 MHz | 3.80 / 4.08 MHz | 3.71 / 3.63 MHz |
+| phase margin, N = 28 / 32 | 80.9 / 80.9° | 80.5 / 80.2° | 80.4 / 79.8° |
+| time to hold 50 ppm | 0.38 µs | 0.38 µs | 0.42 µs |
+| jitter, worse channel (N = 28) | 3.92 ps | 4.44 ps | 3.96 ps |
+| of which ring thermal, flicker, tail | 1.46, 0.10, 3.07 ps | 1.76, 0.06, 3.40 ps | 1.27, 0.04, 2.97 ps |
+| of which vp: pump, Vcm, Rp, other | 1.32, 0.48, 0.21, 0.09 ps | 1.56, 0.69, 0.27, 0.20 ps | 1.68, 0.56, 0.26, 0.07 ps |
+| of which BBPD, reference, EFM3 | 1.25, 0.09, 0.46 ps | 1.37, 0.14, 0.39 ps | 1.32, 0.07, 0.55 ps |
+| quantization jitter, worst fraction and channel | 0.47 ps | 0.40 ps | 0.57 ps |
+| ring ISF: Γrms, Γdc, qmax | 0.78, 0.09, 314 fC | 0.95, -0.05, 321 fC | 0.75, 0.04, 348 fC |
+| free-running ring at 1 MHz, figure of merit | -81.7 dBc/Hz, -134.7 dBc/Hz | -81.1, -134.6 | -82.1, -134.4 |
+| CPU time of the bench | 436 s | 437 s | 560 s |
+
+The tail's current noise is the largest term (3.0 to 3.4 ps against the
+plan's 2.5 ps line) and the noise at vp the next (1.5 to 1.8 ps against
+1.0 ps), so the total keeps 3.6 to 4.1 ps of margin to the 8 ps row while two
+budget lines are over (signoff/pending, ring_core-tail-noise and cp-vp-noise).
+The phase noise by source at tt is shown in
+doc/figures/phase_noise_by_source.png, drawn by the model bench's tt run.
+
+![phase noise by source](doc/figures/phase_noise_by_source.png)
 
 The loop bench runs the split form of the specification at every corner. It
 first characterises the ring with its IP loads on transistors at the band
@@ -220,59 +272,92 @@ added (failure note div78-floating-lsb-cold).
 
 The pump bench locks refbuf, the PFD, lvl_up and the pump at the code the trim
 would choose, with the BBPD trim code nearest the PFD's zero and the skew that
-remains, and reads the oscillator gain from one ring run at the bands of both
-channels at the same corner (Section 4). Its figures for the 3.2 GHz channel
-are listed below (`signoff sim` of the pump bench at each corner on the
-working tree of this commit, schematic).
+remains, and reads the oscillator gain from one short ring run at the bands of
+both channels, through the same characterisation functions as the model bench
+(Section 4). Its figures for the 3.2 GHz channel are listed below (`signoff
+sim` of the pump bench at each corner on the working tree of this commit,
+schematic).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| Kvp at the channel's band, read 12.5 ns after each step | 0.564 GHz/V | 0.672 GHz/V | 0.606 GHz/V |
-| Rp | 4.94 kΩ | 5.54 kΩ | 4.41 kΩ |
-| Icp at the trim's code 3, real bias | 50.2 µA | 45.8 µA | 55.3 µA |
-| pump code for N = 32, Icp there | 18, 236.9 µA | 15, 181.9 µA | 17, 247.2 µA |
-| BBPD trim code, offset left | 10, 3.3 ps | 10, -3.3 ps | 11, 0.2 ps |
-| vp ripple at 100 MHz | 2.08 mV | 1.95 mV | 1.49 mV |
-| reference spur | -44.7 dBc | -43.7 dBc | -46.9 dBc |
-| CPU time | 300 s | 305 s | 401 s |
+| pump code for N = 28 / 32 | 18 / 18 | 17 / 15 | 12 / 18 |
+| BBPD trim code, offset left | 10, 1.3 ps | 10, -2.4 ps | 11, 0.1 ps |
+| reference spur | -44.9 dBc | -43.5 dBc | -46.4 dBc |
+| CPU time | 207 s | 210 s | 263 s |
+
+The pump bench reads Kvp from one 20 ns step at each band and the model bench
+from the 12 ns step response of both directions. The two differ by about 1%
+(0.586 against 0.578 GHz/V at tt, N = 32), which moves a trim code by one
+between them (18 against 19 at tt, N = 32).
+
+The spine lines are stood in by a reduced model of their input in every ring
+run except the spine bench's. circuits/spine_line_reduced.spice, generated by
+benches/fit_line.py from an .ac of the full line, is a two-section RC ladder a
+wire whose input admittance lies within 1.4·10⁻⁵ of the full line's in
+magnitude and 8.3·10⁻⁵ degrees in phase from 10 MHz to 20 GHz. One spine_drv
+driving either gives the same near-end swing, edge and delay within 0.002 mV
+and 0.001 ps at tt, ss and ff. It saves little CPU (about 5.5 against 6 CPU s
+a simulated ns in the loop's ten cycles), because the drivers' transistors,
+not the lines' RC segments, take the time (doc/failures, line-reduced-cpu).
+`python3 benches/fit_line.py --check` fails when the committed model differs
+from a fresh fit.
+
+The crossings were run once, outside CI, with each block's own bench
+(`signoff sim` on the schematic of the previous commit, whose circuits this
+commit does not change). `--at` reaches temperature and supply, so slow and
+cold is the ss corner at -40 °C. The kit's resistor, capacitor and HBT corners
+are reached only through a corner of the configuration, so a scratch
+configuration added fast devices hot at low supply (MOS ff, HBT, R and C bcs,
+2.375 and 1.14 V, 125 °C), fast devices with slow passives (ff, R and C wcs,
+-40 °C) and slow devices with fast passives (ss, R and C bcs, 125 °C). The
+results are listed below (doc/failures, crossing-*).
+
+| bench | ss, -40 °C | fast, hot, low supply | fast devices, slow passives | slow devices, fast passives |
+|---|---|---|---|---|
+| osc | bench stops on its own window check; with wider windows range_high 3.197 GHz and overlap -130%, missed | stops, time step too small at the band steps | overlap 19.2% (bands 30 and 31), missed; the rest met | no operating point (HBT self-heating) |
+| cp | every budget met | met | met | met |
+| div | rows met | rows met (at 125 °C) | rows met | rows met (at 125 °C) |
+| pfdbbpd | reset 447 ps, offset 2.9 ps, met | met | met | met |
+| bias | start-up 0.43 µs, drift 0.77%, met | met | met | met |
+| spine | far-tap swing 325 mV, edge 44.0 ps, met | met, 26.7 mW a driver | met | met, 27.2 mW a driver |
+| vce | ring 2.27 V (pending everywhere), others 1.53 V | stops at 0.23 ns | no operating point | stops at 0.28 ns |
+
+At slow and cold the ring's tail node falls to 0.32 V on average, so its sinks
+leave saturation and the tail codes move the frequency by less than 1%. This
+needs more tail headroom in ring_core, and the case stays open with the others
+in signoff/pending (crossings).
 
 ## 4. Loop design
 
 The loop is designed from the oscillator gain measured at each corner, not
-from a hand value. The proportional loop gain is Icp·Rp·Kvp/(N·s), and the
-pump code is chosen so that Icp·Rp·Kvp = 2π·3.3 MHz·N. The pump bench reads
+from a hand value. The proportional loop gain is Icp·Rp·Kvp/(N·s). The loop
+is sampled: the pump's charge lands at the reference edge and reaches vp
+through the ripple pole within about one period, and the ring turns vp into
+frequency through its measured Kvp step response. The model's sampled loop
+places the closed loop's -3 dB point about 1.1 times above Icp·Rp·Kvp/(2π·N),
+so the trim aims at Icp·Rp·Kvp = 2π·3.48 MHz·N, which puts it at 4.0 MHz on
+the tt figures (model/README.md, Section 3). The pump and model benches read
 Kvp at the band each channel uses (the band nearest 2.8 or 3.2 GHz at tail
-code 15), forces the pump at the trim's code 3 on the real bias to read Icp,
-works out the divided-cycle counts that the trim would read over 2000
-reference cycles, and applies the logic's own integer division to them. The
-codes are the project's rows pump_code_28 and pump_code_32, 4 to 27. Its
-figures are listed below (pump bench, `signoff sim` at each corner on the
-working tree of this commit, schematic).
-
-| corner | band, N = 28 / 32 | ring, GHz | Kvp, GHz/V | pump code | Icp·Rp·Kvp against the target | Rp |
-|---|---|---|---|---|---|---|
-| tt | 16 / 22 | 2.810 / 3.146 | 0.522 / 0.564 | 17 / 18 | 0.998 / 0.995 | 4.94 kΩ |
-| ss | 24 / 30 | 2.791 / 3.216 | 0.557 / 0.672 | 16 / 15 | 1.028 / 1.021 | 5.54 kΩ |
-| ff | 5 / 13 | 2.802 / 3.234 | 0.791 / 0.606 | 11 / 17 | 0.993 / 0.995 | 4.41 kΩ |
-
-The gain is read 12.5 ns after each vp step, because the ring reaches 80 to
-85% of its frequency change 3 ns after it and the rest over tens of ns
-(doc/failures, ring_core-kvp-slow-settling).
+code 15), force the pump at the trim's code 3 on the real bias to read Icp,
+work out the divided-cycle counts that the trim would read over 2000 reference
+cycles, and apply the logic's own integer division to them. The codes are the
+project's rows pump_code_28 and pump_code_32, 4 to 27 (Section 3).
 
 The trim module (rtl/trim.sv) measures Icp·Rp·Kvp in the loop itself by
 forcing the pump on at code 3 in each direction and counting the shift over
 2000 reference cycles, so on silicon the code follows the ring's real gain.
-The bandwidth row needs the model bench, which is not in the configuration yet.
 
-The integral path runs at the tracking gain Ki = 2 LSB from closure on. The
-11 low bits of the accumulator drive the EFM3 with the word split 1-2-8 (most,
+The integral path runs at the tracking gain from closure on. The 11 low bits
+of the accumulator drive the EFM3 with the word split 1-2-8 (most,
 intermediate and least significant parts), chosen in the model by error
 masking over a bit-true sweep of the accumulator's fraction (model/README.md).
 The linear noise shapes alone keep 1-1-9 masked, but with a near-constant
 fraction its first-order stage makes an idle tone near 1.4 MHz that rises
 above the third-order error, so 1-2-8, the next split by hardware, is used.
-The model chose Ki = 3 at 10 MHz a cell. The ring's step is now about 6 MHz a
-cell, and the register keeps 2 until the model bench chooses Ki from it.
+On the measured step of about 6 MHz a cell the model chooses Ki = 6 at tt and
+ss and 7 at ff, the largest gain whose limit cycle stays within 50/3 ppm. The
+register still resets to 2, which the loop bench uses, until the logic takes
+the model's choice (signoff/pending, logic-ki-split).
 
 ## 5. Logic and model
 
@@ -303,10 +388,10 @@ The plant's figures at ss and ff are partly scaled from tt (signoff/pending,
 logic-plant-figures). The phase-domain model (model/, described in
 model/README.md) holds the linear loop with the trim on quantised counts, the
 cycle loop with the BBPD, accumulator and EFM3 bit-true, noise by source and
-the quantization sweep. It takes every block parameter from a characterisation
-file, and the model bench that measures that file at each corner is not in the
-configuration yet. Its jitter and phase noise are estimates from simulated
-sensitivities and device noise.
+the quantization sweep. It takes every block parameter from the
+characterisation file that the model bench measures at each corner (Section
+2). Its jitter and phase noise are estimates from simulated sensitivities and
+device noise.
 
 ## 6. Sign-off
 
@@ -325,6 +410,7 @@ The faults and what catches them are listed below.
 |---|---|---|
 | efm_sign | flips one feedback sign of the EFM3 | logic_failures (logic bench): 315087 failures, CI run |
 | open_band_switch | cuts the gate line of band bit 3, so none of its eight switches closes | band_overlap (osc bench): -377% at tt and -322% at the least, against 34.7% at the least, CI run |
+| short_rp | cuts Rp to a quarter (1.26 kΩ at tt), so the trim clamps at code 31 short of its target | bandwidth (model bench): 1.47 MHz at tt against 3.79 MHz, `signoff sim` on a patched copy |
 
 ## 7. Building and testing
 
@@ -335,7 +421,9 @@ kit under $PDK_ROOT. The targets are listed below.
 
 | command | what it does |
 |---|---|
-| `make` | builds the logic and runs the loop bench at tt (split form), writing doc/figures/lock_transient.png |
+| `make` | installs the pinned Python packages when one is missing, builds the logic and runs the model bench at tt, which prints the loop's datasheet figures (about 7 CPU minutes) |
+| `make loop` | the loop bench at tt (split form, about 26 CPU minutes), with its lock transient in build/plots/ |
+| `make figures` | the model and loop benches at tt, redrawing doc/figures/phase_noise_by_source.png and doc/figures/lock_transient.png |
 | `make loop-full` | the whole loop on transistors at tt for 850 ns (about 75 CPU minutes), outside CI |
 | `make test` | the project's tests: model, logic against the model in Icarus and ngspice, measurement code |
 | `make bench BENCH=osc CORNER=ss` | one bench at one corner |

@@ -15,13 +15,18 @@ corner), not measurements.
 
 `python3 -m arnica.report characterisation.json` prints every figure as a
 `name = value` line, and `arnica.report.model_figures(block)` returns the same
-list. It takes about 50 CPU seconds. A missing, garbled or incomplete file
-fails with a message and a non-zero exit. Given a second characterisation of
-the same process at the other temperature extreme, it also prints
-crossing_bw_mhz_28 and crossing_bw_mhz_32, the bandwidth with the pump code
-trimmed at one temperature and the figures of the other, in both orders.
+list. It takes about 35 CPU seconds on the example and prints its own CPU time
+as report_cpu_s. A missing, garbled or incomplete file fails with a message
+and a non-zero exit. Given a second characterisation of the same process at
+the other temperature extreme, it also prints crossing_bw_mhz_28 and
+crossing_bw_mhz_32, the bandwidth with the pump code trimmed at one
+temperature and the figures of the other, in both orders.
 
-The defaults of the integral path are listed below.
+The characterisation gives Kvp, the cell step and the band for each channel
+(looked up by `blocks.kvp`, `blocks.cell_step` and `blocks.channel_band`), the
+Kvp step response as shares of the settled change at a few times, and the
+noise of v(vp, vref) by source group. The defaults of the integral path are
+listed below.
 
 | parameter | value | source |
 |---|---|---|
@@ -33,83 +38,146 @@ The defaults of the integral path are listed below.
 ## 2. Figures
 
 The figures below come from the model run on the example characterisation
-(tests/cases/model_characterisation_example.json). That file is a test input
-near the first cut (Kvp 0.6 GHz/V, Rp 4.92 kΩ, ripple pole 38.7 MHz,
-Icp = (code+1)·12.5 µA, 10 MHz per cell, RC pole 1.5 MHz), not a
-measurement, so these are figures of the model and not of the chip. The model
-bench prints the same names at each corner from its own characterisation.
+(tests/cases/model_characterisation_example.json), about 35 CPU s. That file
+is a test input near the tt schematic (Kvp 0.62 and 0.60 GHz/V at N = 28 and
+32 with the step shares 0.48, 0.82, 0.88 and 1.0 at 1, 3, 5 and 20 ns,
+Rp 4.92 kΩ, ripple pole 38.7 MHz, Icp = (code+1)·12.5 µA, 9.5 and 10 MHz per
+cell, tail pole 1.5 MHz, 52 mW), not a measurement, so these are figures of
+the model and not of the chip. The model bench prints the same names at each
+corner from its own characterisation. The rows bw_mhz and pm_deg take the
+channel with the least margin to its limits (3 to 5 MHz, 55° at least), and
+the figures of both channels follow them.
 
 | figure | value | meaning |
 |---|---|---|
-| bw_mhz | 4.04, 3.96 | closed-loop -3 dB frequency at N = 28 and 32, after the trim |
-| pm_deg | 78.3, 78.4 | phase margin at N = 28 and 32, after the trim |
-| trim_code_28, trim_code_32 | 15, 17 | pump code set by the trim (count differences 211 and 185) |
+| bw_mhz | 3.97 | closed-loop -3 dB frequency of the sampled loop after the trim, channel of least margin |
+| pm_deg | 80.4 | phase margin of the sampled loop after the trim, channel of least margin |
+| bw_mhz_28, bw_mhz_32 | 3.97, 4.00 | the same at each channel |
+| pm_deg_28, pm_deg_32 | 80.5, 80.4 | |
+| trim_code_28, trim_code_32 | 15, 18 | pump code set by the trim (count differences 217 and 185) |
 | ki_lsb | 3 | tracking gain chosen from the measured cell step |
-| lock_us | 399 | time to hold 50 ppm (10-cycle mean) with the EFM3 bit-true, worst of both channels and five phase errors at closure |
-| lock_settle_us | 0.40 | the same with the DAC taking the accumulator word |
-| lock_noise_ppm | 63 | largest 10-cycle mean frequency error after phase lock |
-| lock_phase_us | 8.6 | time to phase lock (20-cycle mean within 25 ps, both BBPD decisions) |
-| jitter_ps | 5.68 | total over 10 kHz to 50 MHz, worse channel (N = 28), estimate |
-| qjitter_ps | 0.90 | EFM3 quantization alone, worst of 176 fractions and both channels |
+| lock_us | 6.3 | time to hold 50 ppm (10-cycle mean) with the EFM3 bit-true, worst of both channels and five phase errors at closure |
+| lock_settle_us | 0.37 | the same with the DAC taking the accumulator word |
+| lock_noise_ppm | 47 | largest 10-cycle mean frequency error after phase lock |
+| lock_phase_us | 9.1 | time to phase lock (20-cycle mean within 25 ps, both BBPD decisions) |
+| jitter_ps | 5.52 | total over 10 kHz to 50 MHz, worse channel (N = 28), estimate |
+| qjitter_ps | 0.85 | EFM3 quantization alone, worst of 176 fractions and both channels |
+| free_running_dbc_1mhz | -80.8 | free-running ring at 1 MHz from 3.2 GHz, ring and tail, no loop |
+| fom_dbc | -133.8 | L(1 MHz) + 10·log(P/1 mW) - 20·log(f0/1 MHz) |
 | ramp_held | 1 | phase lock kept through 60 K in 1 ms both ways, codes 12 to 17 |
-| cold_start_us | 317 | power-up to phase lock, with the bias wait of bias_settle_s |
+| cold_start_us | 318 | power-up to phase lock, with the bias wait of bias_settle_s |
+| report_cpu_s | 35 | CPU time of the report itself |
 
-Note that lock_us misses the 5 µs of the specification on this input. The
-loop settles into 50 ppm in 0.4 µs, but the EFM3's quantization alone moves
-the 10-cycle mean frequency by up to 63 ppm at 10 MHz per cell behind a
-1.5 MHz pole, so bursts past 50 ppm recur until the end of the 400 µs run.
-The burst height grows with the cell step.
+lock_us is the time after which every 10-cycle mean of the fractional
+frequency error stays within 50 ppm to the end of a 400 µs run, starting from
+the channel's own band at code 15 with the preset word and the pump code of
+the trim. The mean over 10 reference cycles is the measure that the lock_time
+row names, and it averages the single periods' cell-to-cell steps of the
+EFM3, which are no loss of lock. The window must hold to the end of the run,
+because a loop that enters it and leaves it again has not locked, and a first
+entry would hide the EFM3's bursts. The loop settles into 50 ppm in 0.4 µs (the
+DAC taking the word), and the EFM3's shaped error at 9.5 to 10 MHz a cell
+behind the tail pole holds the 10-cycle mean within 47 ppm after that, so
+lock_us sits near the phase lock. The margin is small, and a coarser cell
+step moves lock_us to the end of the run.
 
 ## 3. Loop
 
-The pump delivers Icp·e each reference period into Rp with its ripple pole,
-and the Gm turns vp into frequency with Kvp. The BBPD is linearised by its
-describing function Kbb = √(2/π)/σe for a Gaussian timing error of rms σe.
-The accumulator steps Ki LSB a cycle, 2^11 LSB make one cell, and the DAC acts
-one cycle later behind the RC pole. With e the divider edge minus the
-reference edge, the open-loop gain is
+The loop is modelled at the reference edges, where it is sampled. With e[n]
+the divider edge minus the reference edge at edge n and z = exp(j·2π·f·T):
 
 ```
-P(s) = Icp·Rp·Kvp·fref / (1 + s/ωr) · exp(-sT/2)
-I(s) = Ki/2^11 · Δf_cell · Kbb · fref / s / (1 + s/ωrc) · exp(-3sT/2)
-L(s) = (P + I) / (f0·s)
+P(z) = Icp·Rp·Kvp / f0 · Σ h_j·z^-j
+I(z) = Ki/2^11 · Δf_cell · Kbb · T/f0 · M(z) · z^-2 / (1 - z^-1)
+L(z) = (P + I) / (z - 1)
 ```
 
-The bandwidth is the highest -3 dB crossing of L/(1 + L) and the margin is
-taken at the highest unity crossing of L. σe is the rms timing error at the
-detector from every analog source through 1/(1 + L) up to 50 MHz, added as
-power to the cycle loop's own rms error in tracking. It sets Kbb, which moves
-the loop, so the two are iterated to agreement. On the example σe is 5.5 to 5.9 ps
-and the integral zero sits near 0.5 MHz.
+The pump's charge lands on vp at the reference edge and decays with the
+ripple pole. The ring follows vp through the measured Kvp step response g(t),
+taken piecewise linear through the measured shares from zero at the step and
+settled after the last time, so a first share below zero is a wrong-way
+start. h_j is the share of the kick's ring cycles in the j-th period after
+its edge,
+
+```
+c(t) = ∫ g'(v)·(1 - exp(-(t - v)/τr)) dv,   h_j = c((j+1)·T) - c(j·T)
+```
+
+and it falls by a = exp(-2π·f_ripple·T) a period once g has settled. The
+BBPD is linearised by its describing function Kbb = √(2/π)/σe for a Gaussian
+timing error of rms σe. Its decision at edge n moves the word at edge n + 1
+and the DAC at edge n + 2, which is the z^-2. The DAC holds each code for a
+period and the tail pole filters it, so a held code becomes the period's mean
+frequency through
+
+```
+M(z) = ((1 - c) + (c - b)·z^-1) / (1 - b·z^-1),   b = exp(-2π·f_rc·T),  c = (1 - b)/(2π·f_rc·T)
+```
+
+The bandwidth is the highest -3 dB crossing of L/(1 + L) below fref/2, and
+the margin is taken at the highest unity crossing of L. A continuous loop
+with a half-period delay and the full ripple pole counts the ripple's lag
+twice and reads about 0.25 MHz more bandwidth and 2° less margin on the tt
+figures, so it is not kept. σe is the rms timing error at the detector from
+every analog source through 1/(1 + L) up to 50 MHz, added as power to the
+cycle loop's own rms error in tracking. It sets Kbb, which moves the loop, so
+the two are iterated to agreement. On the example σe is 5.2 to 5.7 ps and the
+integral zero sits near 0.5 MHz.
+
+The trim sets Icp·Rp·Kvp = 2π·F·N with F = 3.48 MHz (trim.TARGET_HZ), which
+places the sampled loop's -3 dB point at 4.0 MHz at tt and N = 32 on the
+schematic figures listed below, with Ki = 5 from the model's own choice at
+5.9 MHz a cell and σe = 5.2 ps from the example's noise densities. The shared
+integer numerator is round(32·2π·F·2·2000/fref) = 27988.
+
+| figure | value |
+|---|---|
+| Kvp, settled | 0.56 GHz/V |
+| Kvp step shares at 1, 3, 5, 20 ns | 0.48, 0.82, 0.88, 1.0 |
+| Rp | 4.94 kΩ |
+| ripple pole | 39 MHz |
+| cell step | 5.9 MHz |
+| tail pole | 1.46 MHz |
+
+On these figures the sampled loop gives 4.00 MHz and 80.5°, the same loop
+with Kvp settled at once 3.83 MHz and 82.5°, and the continuous form
+4.25 MHz and 78.2°. F moves from 3.53 to 3.45 MHz as σe goes from 4 to 7 ps.
 
 The trim follows the logic. The pump is forced on at code 3 up and then down,
-so vp sits at Vcm ± Icp(3)·Rp, and the counts are floor(f/N·2000/fref). The
-shared integer formula turns their difference into the pump code, and the
-bandwidth is judged at the Icp measured at that code, linear between the
-measured codes. The band search counts divided cycles, so its target count is
-2000 at both channels.
+so vp sits at Vcm ± Icp(3)·Rp, and the counts are floor(f/N·2000/fref) with
+each channel's own Kvp. The shared integer formula turns their difference
+into the pump code, and the bandwidth is judged at the Icp measured at that
+code, linear between the measured codes. The band search counts divided
+cycles, so its target count is 2000 at both channels.
 
 ## 4. Cycle loop and its cases
 
-The cycle loop takes one step a reference period. The pump's charge reaches
-the ring through the ripple pole, so a share exp(-T/τr) of it lands in later
-periods. The BBPD decides against its own zero (the calibrated code with the
-smallest offset from the PFD's zero), and the logic acts on the decision one
-period later. The EFM3 runs bit for bit, and the RC pole filters the cell
-current. Its cases are listed below.
+The cycle loop takes one step a reference period and carries the same pieces
+as the sampled loop. The pump's kick of each edge is spread over the
+following periods by the shares h_j, the BBPD decides against its own zero
+(the calibrated code with the smallest offset from the PFD's zero), the logic
+acts on the decision one period later, the EFM3 runs bit for bit, and the
+tail pole filters each held code exactly. With the BBPD replaced by its
+describing-function gain and the DAC taking the word, a small sinusoidal
+phase modulation of the reference at 0.5, 2, 4 and 8 MHz gives the divider's
+transfer of the sampled loop to within 1e-9 (tests/test_linear_loop.py, with
+a 3% limit). Every measured figure of the cycle loop (LoopParameters) is
+given by its caller and none has a default. Its cases are listed below.
 
 | case | start | judged by |
 |---|---|---|
-| lock | band nearest the target at code 15, preset word, five phase errors from -0.45 to 0.45 of a period | 10-cycle mean within 50 ppm to the end of a 400 µs run; phase lock |
+| lock | the channel's own band at code 15, preset word, five phase errors from -0.45 to 0.45 of a period | 10-cycle mean within 50 ppm to the end of a 400 µs run; phase lock |
 | tracking gain | locked, word settling at fractions 0.37, 0.5 and 3 LSB | peak 20-cycle mean frequency error with the DAC taking the word |
 | temperature ramp | locked at code 15, ring drifting by drift_ppm_per_k over 60 K in 1 ms, both ways | every 20-cycle mean within 25 ps, word never at a limit |
 | trim at one extreme, judged at the other | two characterisations | bandwidth with the code trimmed at one and the figures of the other |
 | cold start | power-up, ring reference settling with one time constant to 0.1% at bias_settle_s | band and pump code equal to the settled ones, time to phase lock |
 
-The tracking gain is judged with the DAC taking the word, because the EFM3's
-quantization alone holds the 20-cycle mean near 22 to 25 ppm at 10 MHz per
-cell whatever Ki is. The bang-bang limit cycle alone grows by about 4.2 ppm a
-LSB at 10 MHz per cell, so Ki = 3 gives 14.2 ppm and Ki = 4 passes 50/3 ppm.
+Each channel runs with its own Kvp, cell step and band. The tracking gain is
+judged with the DAC taking the word, because with the EFM3 in, the 20-cycle
+mean reads 15 to 24 ppm at 10 MHz per cell for Ki = 1 to 3 at N = 32.
+The bang-bang limit cycle alone grows by about 4.4 ppm a LSB at 10 MHz per
+cell, so Ki = 3 gives 13.2 ppm and Ki = 4 passes 50/3 ppm. At 5.9 MHz a cell
+Ki = 5 holds 15.2 ppm.
 
 The ramp is far faster than a die heats, so that the integral path's slew is
 tested. The crossing case needs characterisations at both temperature
@@ -154,26 +222,44 @@ case.
 
 ## 6. Noise by source
 
-Each source is taken to output phase through its own transfer. The one-sided
-densities of the characterisation are interpolated log-log on its grid and
-held flat past its ends. The sources are listed below.
+Each source is taken to output phase through its own transfer, with L of the
+sampled loop. The one-sided densities of the characterisation are
+interpolated log-log on its grid and held flat past its ends. The sources are
+listed below.
 
 | source | free-running phase density | to the output |
 |---|---|---|
 | ring, thermal | 8·Γrms²·S_white / (qmax²·ω²), S_white the node density at the top of the grid | 1/(1 + L) |
 | ring, flicker | 8·Γdc²·(S_i - S_white) / (qmax²·ω²) | 1/(1 + L) |
 | tail reference, DAC, Gm, mirrors | f0²·(i_n/I)² / f² | 1/(1 + L) |
-| pump | (pfd_reset_s + BBPD offset)·fref·S_cp·(Kvp·Rp)²·\|Hr\|² / f² | 1/(1 + L) |
-| Rp | 4kT/Rp·(Kvp·Rp)²·\|Hr\|² / f² | 1/(1 + L) |
+| each source group at vp (vp_pump, vp_rp, vp_vcm, vp_vref, vp_gm on the example) | Kvp²·\|K(f)\|²·S_v / f², S_v of v(vp, vref) at full duty | 1/(1 + L) |
 | reference, refbuf, PFD | (2π·f0)²·S_t | L/(1 + L) |
-| BBPD decisions | white error of 1 - 2/π a decision, through the accumulator, DAC and RC pole | 1/(1 + L), plus the cycle loop's own limit cycle as power |
+| BBPD decisions | white error of 1 - 2/π a decision, through the accumulator, DAC and tail pole | 1/(1 + L), plus the cycle loop's own limit cycle as power |
 | EFM3 quantization | bit-true, section 5 | 1/(1 + L) |
 
+The ring terms are Hajimiri and Lee's result for a ring whose eight nodes
+(four differential stages) each carry the measured current noise S_i of one
+node, with Γ the ISF of that node per unit of qmax, its charge swing:
+
+```
+S_φ(f) = 8·Γrms²·S_white / (qmax²·(2π·f)²) + 8·Γdc²·(S_i(f) - S_white) / (qmax²·(2π·f)²)
+L(f)   = S_φ(f) / 2
+```
+
+A test checks the thermal term against a random walk of charge kicks at every
+node through an ISF of known rms. K(f) is the frequency response of the Kvp
+step response, one at low frequency. The vp densities already hold the
+ripple pole, because they are of the node itself, and Rp's own noise is one
+of the groups. free_running_dbc_1mhz is L(1 MHz) of the ring and tail terms
+at 3.2 GHz without the loop, and fom_dbc adds 10·log(ring_power_w/1 mW) and
+takes 20·log(f0/1 MHz).
+
 The jitter of each source is √(∫S df)/(2π·f0) over 10 kHz to 50 MHz, and the
-total adds them as powers. On the example the ring's thermal noise gives
-4.55 ps, the tail 2.94 ps, the BBPD 1.26 ps, the EFM3 0.90 ps, the reference
-0.64 ps, Rp 0.24 ps, the ring's flicker 0.21 ps and the pump 0.18 ps, at
-N = 28. The figure doc/figures/phase_noise_by_source.png is drawn from the
+total adds them as powers. Each is printed as jitter_<source>_ps. On the
+example at N = 28 the ring's thermal noise gives 4.40 ps, the tail 2.84 ps,
+the BBPD 1.18 ps, the EFM3 0.85 ps, the reference 0.64 ps, the pump 0.53 ps,
+Vcm and vref 0.26 ps each, Rp 0.24 ps, the Gm 0.21 ps and the ring's flicker
+0.21 ps. The figure doc/figures/phase_noise_by_source.png is drawn from the
 example by `python3 -m arnica.plots FILE.json OUT.png` (model/arnica/plots.py),
 and the same command draws it from a bench characterisation.
 
@@ -223,16 +309,16 @@ model/tests/make_model_case.py.
 
 | file | checks |
 |---|---|
-| test_blocks.py | characterisation loading, look-ups, missing, garbled and misshapen files |
-| test_trim.py | shared integer formula, quantised counts, gain target, a doubled Kvp |
-| test_linear_loop.py | bandwidth and margin known answers, sampling delay, ripple pole, integral zero |
-| test_noise.py | each source by hand, loop transfers, integration |
+| test_blocks.py | characterisation loading, channel look-ups, missing, garbled, non-finite and misshapen fields |
+| test_trim.py | shared integer formula, its numerator in rtl/trim.sv, quantised counts, gain target, a doubled Kvp |
+| test_linear_loop.py | sampled-loop known answers, kick shares, Kvp step response, tail pole, integral zero, the cycle loop's own transfer within 3% |
+| test_noise.py | each source by hand, vp groups, the ISF formula against a random walk, free-running figures, loop transfers |
 | test_quantization.py | white-sequence known answer, fraction sweep, worst pick, idle tones of 1-1-9 |
 | test_cases.py | Ki choice, lock, temperature ramp, trim crossing, cold start |
-| test_report.py | figure order, rows on the example, crossing both ways, CPU time, the command's failures |
+| test_report.py | figure order, rows on the example, channel of least margin, crossing both ways, CPU time, the command's failures |
 | test_efm_bit_true.py | rtl/efm.sv against the model on recorded Icarus sequences, five splits |
 | test_integral_path.py | loop_cosim lines against the model in Icarus and under ngspice d_cosim, saturation |
 | test_design_equations.py | splits 7-7-6 and 11-9, ENOB losses 0.39 and 0.27, hardware estimates |
 | test_spectra.py | periodogram known answers, PSDs against the linear shapes, the first-order deficit |
 | test_masking.py | linear-shape masking of the word split |
-| test_cycle_loop.py | cycle loop known answers, ripple pole, lock and phase-lock measures |
+| test_cycle_loop.py | cycle loop known answers, ripple pole, slow Kvp, required parameters, lock and phase-lock measures |

@@ -22,7 +22,7 @@ The steps of the sequence are listed below.
 |---|---|---|---|
 | bias wait | 0 | pump off (both forces high), tail at the preset code | 16,000 cycles |
 | band search | 1 | binary search of 32 bands at the preset tail code, then the two last candidates compared and the nearer kept | six windows, or a timeout (status 2) |
-| trim | 2 | pump forced up, then down, at code 3 with the integral path frozen; code + 1 = (26540·4 + 16·dc)/(32·dc) | two windows; dc ≤ 0 gives status 3 |
+| trim | 2 | pump forced up, then down, at code 3 with the integral path frozen; code + 1 = (27988·4 + 16·dc)/(32·dc), for Icp·Rp·Kvp = 2π·3.48 MHz·N | two windows; dc ≤ 0 gives status 3 |
 | closure | 3 | loop closed at Ki | the count within tolerance for the set number of windows and the word moved by less than half a cell in the last window |
 | calibration | 4 | pump code alternated between the trim code and half of it, BBPD code stepped until the word's mean stops moving | the shift changes sign (the smaller one is kept), or the code range ends (status 9) |
 | lock | 5 | lock raised, loss of lock watched | loss (statuses 6 to 8, then a new search) |

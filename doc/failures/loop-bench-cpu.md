@@ -1,0 +1,21 @@
+# loop bench: both channels and the ten cycles do not fit 22 CPU minutes
+
+**Symptom.** At tt the loop bench took 1553 CPU s (scratch run tt4) with the settling run cut to 800 ns, against 1320 s. By run, as the wall time of each single-threaded ngspice run: characterisation 357 s (of which the ring's tuning and Kvp run 177 s and the band scan 55 s), the two settling runs 167 and 164 s, the pump's two lock runs 36 s, the start run 66 s and the ten cycles 755 s with the step after the third reference edge. The step had to go back after the fifth edge (the phase still moved 8 ps a cycle from the ring's start after the third), which adds about 20 ns, near 110 CPU s. At the 1200 ns that the decisions row needs, the settling runs add about 170 s more.
+
+**Cause.** The ten cycles cost about 5.5 CPU s a simulated nanosecond with the four spine drivers on the reduced lines, against about 6 with the full lines, because the devices and not the wires set the time step and the matrix. The settling run costs about 0.2 CPU s a nanosecond at a 50 ps step, and the second channel doubles it.
+
+**Fix, partial.** The start run stops at 12 ns instead of 16, every transient saves only the nodes it reads, and the characterisation runs once for both channels. A coarser step in the settling runs and a shorter start run (stopped at the first full divider count) are the levers left; the ten cycles alone take more than half the budget.
+
+With the settling runs at 1200 ns and the step after the fifth edge, the whole bench took 1826 CPU s at tt, 1657 s at ss and 2176 s at ff. The following table gives the larger runs (CPU s).
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| characterisation | 295 | 292 | 383 |
+| lock and align, both channels | 47 | 48 | 48 |
+| settle_28 + settle_32 | 475 | 469 | 493 |
+| start | 59 | 66 | 91 |
+| ten_cycles | 944 | 773 | 1155 |
+
+The ten cycles at ff cost about 7 CPU s a simulated nanosecond. The settling runs cannot be shortened while their last 20 decisions still fall on one side, and the pre-step edges cannot go while the ring drifts before the step.
+
+**Run.** Loop bench at tt (`signoff sim`, scratch run tt4), 25 min 54 s user time for the whole signoff sim, and scratch runs loop2/tt, ss and ff.
