@@ -45,7 +45,9 @@ covering run does not exist yet says so.
      - Ring tails and DAC take a temperature-compensated reference, the bank has
        5 bits, and drift at a fixed code is budgeted at 300 ppm/K.
      - The osc bench prints the drift at a fixed code from -40 to 125 °C
-       (osc.drift_ppm_per_k). The 60 K ramp case of the model is not built yet.
+       (osc.drift_ppm_per_k). The model bench's 60 K ramp case, on the drift it
+       measures at the corner, holds phase lock both ways at tt, ss and ff
+       with codes 3 to 26.
    * - 4
      - A binary band search ending one band low needs up to +19 codes from code
        16, past 27, so the loop pins and the search repeats.
@@ -335,9 +337,11 @@ on the schematic. No limit was eased.
        loop is closed at N = 32 only.
      - medium
      - The osc bench holds vp at vdd/2 and steps it 0.1 V up from there.
-     - range_low, range_high and band_overlap on the osc bench. Closing both
-       channels is left to the model and loop bench work (pending, lock at
-       N = 28).
+     - range_low, range_high and band_overlap on the osc bench. The loop
+       bench now closes N = 28 and N = 32 at every corner, each at its own
+       band, Kvp, cell step and pump code, and the rows lock and
+       loop_phase_lock read the worse channel: 7.5, 10.8 and 5.4 ppm and 7.5,
+       8.7 and 4.6 ps at tt, ss and ff.
    * - 27
      - The ring's Kvp settles slowly (0.39 GHz/V 3 ns after a step against
        0.55 settled at tt) and its first response may start the wrong way.
@@ -350,6 +354,10 @@ on the schematic. No limit was eased.
      - The osc bench prints Kvp 1, 3, 5 and 20 ns after its step: 80 to 85%
        of the settled gain at 3 ns at every corner, against the 90% aimed at,
        and no wrong-way start in ±50 mV steps (pending, ring_core-kvp-lag).
+       The model bench reads the step response 0.5 to 12 ns after a step both
+       ways at every corner, the model's sampled loop and cycle loop carry it,
+       and the loop bench's fitted ring holds it as a direct share and two
+       lags. model_agreement is still missed (22.6, 66.1 and 70.3%, pending).
    * - 28
      - The divider chain's bench fails its operating point at -40 °C.
      - medium
@@ -363,10 +371,14 @@ on the schematic. No limit was eased.
        budget before the model joins it.
      - high
      - One characterisation module and shorter benches.
-     - The osc bench now takes 285, 261 and 353 CPU s (was 822 to 1223) and
-       the pump bench 300, 305 and 401 CPU s (was 393 to 602). One
-       characterisation module and the loop bench's share are still to come
-       (pending, bench-loop-cpu and bench-pump-cpu).
+     - benches/characterise.py is the one characterisation module, called by
+       the model and loop benches, and its ring and pump functions by the pump
+       bench; no bench module imports one that imports it back (a test). The
+       osc bench takes 285, 261 and 353 CPU s, the pump bench 207, 210 and
+       263, the model bench 436, 437 and 560 and the loop bench 1961, 1722
+       and 2262 at tt, ss and ff, so the pump, model and loop benches are
+       still over their budgets (pending, bench-pump-cpu, bench-model-cpu and
+       bench-loop-cpu). The whole CI run's CPU time is in the README.
    * - 30
      - The linear model counts the ripple pole's lag twice, so the trim
        target lands the loop about 12% under 4 MHz.

@@ -71,14 +71,14 @@ of an earlier commit (the logic has not changed since).
 | quantization_jitter | 2 ps at most | 0.47 ps (tt), 0.40 ps (ss), 0.57 ps (ff) | model bench, bit-true EFM3 | met |
 | reference_spur | -35 dBc at most | -44.9 dBc (tt), -43.5 dBc (ss), -46.4 dBc (ff) | pump bench | met |
 | phase_spacing | 4° at 3σ | none | spread bench, not built | pending |
-| lock_typical | 50 ppm at most, tt | 3.4 ppm | loop bench, settling run | met |
-| lock | 50 ppm at most, every corner | 3.4 ppm (tt), 6.5 ppm (ss), 1.3 ppm (ff) | loop bench, settling run | met |
+| lock_typical | 50 ppm at most, tt | 7.5 ppm, worse channel | loop bench, settling runs | met |
+| lock | 50 ppm at most, every corner | 7.5 ppm (tt), 10.8 ppm (ss), 5.4 ppm (ff), worse channel | loop bench, settling runs at N = 28 and 32 | met |
 | lock_count | 0 | 0 at every corner | loop bench, ten cycles on transistors | met |
-| lock_correction | 50% at most | 61.9% (tt), 82.9% (ss), 81.4% (ff) | loop bench, ten cycles on transistors | pending |
-| model_agreement | 20% at most | 52.0% (tt), 74.5% (ss), 72.0% (ff) | loop bench against the cycle model | pending |
-| power | 200 mW at most, tt | 176.4 mW | loop bench, ten cycles with the full spine | met |
-| loop_phase_lock (the project's) | 25 ps at most | 4.3 ps (tt), 8.6 ps (ss), 3.5 ps (ff) | loop bench, settling run | met |
-| loop_decisions (the project's) | 1 at least | 0 (tt), 0 (ss), 8 (ff) | loop bench, settling run | pending |
+| lock_correction | 50% at most | 34.0% (tt), 44.0% (ss), 57.6% (ff) | loop bench, ten cycles on transistors | pending (ff) |
+| model_agreement | 20% at most | 22.6% (tt), 66.1% (ss), 70.3% (ff) | loop bench against the cycle model | pending |
+| power | 200 mW at most, tt | 176.5 mW | loop bench, ten cycles with four spine drivers on reduced lines | met |
+| loop_phase_lock (the project's) | 25 ps at most | 7.5 ps (tt), 8.7 ps (ss), 4.6 ps (ff), worse channel | loop bench, settling runs | met |
+| loop_decisions (the project's) | 1 at least | 0 at every corner, worse channel | loop bench, settling runs | pending |
 | pump_code_28, pump_code_32 (the project's) | 4 to 27 | 18 and 18 (tt), 17 and 15 (ss), 12 and 18 (ff) | pump bench | met |
 | logic_failures, logic_cases, logic_reset | 0, 4 at least, 0 | 0, 13, 0 | logic bench (Icarus with the model's plant), CI run | met |
 | ring_startup (the project's) | 50 ns at most | 6.5 ns (tt), 6.9 ns (ss), 6.0 ns (ff) | osc bench | met |
@@ -140,57 +140,53 @@ doc/figures/phase_noise_by_source.png, drawn by the model bench's tt run.
 ![phase noise by source](doc/figures/phase_noise_by_source.png)
 
 The loop bench runs the split form of the specification at every corner. It
-first characterises the ring with its IP loads on transistors at the band
-nearest 3.2 GHz at tail code 15 (band scan, Kvp read 12.5 ns after each vp
-step, the step per DAC cell and the tail pole from two runs that differ only in
-the code), then the pump (Rp, Icp up and down at the chosen code, the ripple
-pole, vp at rest) and the BBPD trim. The settling run closes the loop for
-1.2 µs with ring_core and the dividers stood in by a model fitted to that
-characterisation (benches/ring_div_fit.spice), every other block on
-transistors, the integral path in Icarus through d_cosim, the accumulator
-preset from the characterisation and a 100 ps phase error. The ten-cycle run
-then starts every block on transistors, with the full spine, from the
-settling run's band, word and phase, steps the reference 50 ps late after the
-fifth edge and runs ten more cycles. The figures are from `signoff sim` of the
-loop bench at each corner on the working tree of this commit (schematic
-throughout).
+first characterises the blocks through the same module as the model bench,
+without the noise runs, at the band nearest each channel. The settling runs
+then close the loop at N = 28 and N = 32 for 1.2 µs each, with ring_core and
+the dividers stood in by a model fitted to that characterisation
+(benches/ring_div_fit.spice, which carries the measured Kvp step response as
+a direct share and two lags), every other block on transistors, the integral
+path in Icarus through d_cosim, the accumulator preset from the
+characterisation and a 100 ps phase error. The row figures read the worse
+channel. The ten-cycle run then starts every block on transistors at N = 32,
+with the four spine drivers each loading its reduced line model, from the
+settling run's band, word and vp, with the tail filter node at the DAC's
+filtered current for the word's mean code. It steps the reference 50 ps late
+and runs ten more cycles, and the cycle model is run from the same figures for
+the comparison. The figures are from `signoff sim` of the loop bench at each
+corner on the working tree of this commit (schematic throughout).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, ring at code 15 | 23, 3.210 GHz | 30, 3.214 GHz | 13, 3.233 GHz |
-| Kvp, step per cell, tail pole | 0.585 GHz/V, 5.91 MHz, 1.48 MHz | 0.675 GHz/V, 6.08 MHz, 1.08 MHz | 0.608 GHz/V, 5.92 MHz, 1.88 MHz |
-| pump code, Icp, Rp, ripple pole | 17, 224.5 µA, 4.94 kΩ, 39.2 MHz | 15, 181.9 µA, 5.54 kΩ, 31.8 MHz | 17, 247.2 µA, 4.41 kΩ, 48.3 MHz |
-| BBPD trim code | 10 | 10 | 11 |
-| preset tail code (word / 2048) | 13.45 | 12.79 | 9.51 |
-| lock: mean frequency error, last 20 cycles | 3.4 ppm | 6.5 ppm | 1.3 ppm |
-| mean phase error, last 20 cycles | -4.3 ps | -8.6 ps | -3.5 ps |
-| BBPD decisions early, last 20 cycles | 20 of 20 | 20 of 20 | 12 of 20 |
-| settling time to 5 ps of the final phase error | 100 ns | 410 ns | 120 ns |
+| band, N = 28 / 32 | 16 / 23 | 24 / 30 | 5 / 12 |
+| lock: mean frequency error, N = 28 / 32 | 7.5 / 1.0 ppm | 10.8 / 9.6 ppm | 2.7 / 5.4 ppm |
+| mean phase error, N = 28 / 32 | 6.6 / 7.5 ps | 7.1 / 8.7 ps | 3.1 / 4.6 ps |
+| rarer BBPD decision, last 20 cycles, N = 28 / 32 | 0 / 0 | 7 / 0 | 0 / 0 |
 | ten cycles: miscounts | 0 | 0 | 0 |
-| ten cycles: residual of the 50 ps step | 61.9% | 82.9% | 81.4% |
-| ten cycles: largest difference from the model | 52.0% | 74.5% | 72.0% |
-| power, both supplies, full spine | 176.4 mW | 172.4 mW | 194.7 mW |
-| CPU time of the bench | 2064 s | 1626 s | 2215 s |
+| ten cycles: residual of the 50 ps step | 34.0% | 44.0% | 57.6% |
+| ten cycles: largest difference from the model | 22.6% | 66.1% | 70.3% |
+| power, both supplies, four spine drivers | 176.5 mW | 172.5 mW | 196.3 mW |
+| CPU time of the bench | 1961 s | 1722 s | 2262 s |
 
-Every corner holds its frequency within 7 ppm and its phase within 9 ps of
-the PFD zero, so the rows lock, lock_typical and loop_phase_lock are met. The
-integral path steps 2 LSB a cycle, about 6 kHz at the new cell step, and at tt
-and ss every decision of the last 20 cycles is still early at 1.2 µs (the
-project's row loop_decisions, pending). The ten cycles on transistors count
-exactly 32 ring cycles in every divider period and draw 176 mW at tt, so
-lock_count and power are met. The step response is not yet clean: the
-transistor ring starts from a kick, and its tail filter starts at the preset
-word's whole code while the modulator averages the fraction, so the phase
-drifts by 20 to 40 ps over the ten cycles after the step (doc/failures,
-loop-ten-cycle-start). lock_correction and model_agreement are missed at every
-corner (pending). The loop bench's own tail-pole fit reads the frequency over
-the first 22 ns after a code step and lies within 8% of the osc bench's, which
-fits the filter resistor's current over 30 to 90 ns. The whole transistor loop
-of earlier runs stays a make target (`make loop-full`, 850 ns at tt, 4455 CPU
+Both channels lock at every corner within 11 ppm and 9 ps of the PFD zero,
+so the rows lock, lock_typical and loop_phase_lock are met. The integral path
+steps 2 LSB a cycle at the register's reset Ki, and the rarer decision is
+still absent in the last 20 cycles at five of six channel runs (the project's
+row loop_decisions, pending). The ten cycles count exactly 32 ring cycles in
+every divider period and draw 176.5 mW at tt, so lock_count and power are met.
+The step residual meets lock_correction at tt and ss and misses it at ff, and
+the comparison with the cycle model misses model_agreement at every corner
+(both pending). With the proportional path's correction taken out, the
+transistor ring runs about 600 to 800 ppm fast at ss and 1400 ppm at ff
+against the fitted ring that set the word, likely because the
+characterisation loads the ring with an aux_load dummy in place of the
+divider's first stage (doc/failures, loop-ten-cycle-ring-offset). The whole transistor loop of
+earlier runs stays a make target (`make loop-full`, 850 ns at tt, 4455 CPU
 s); its last result, on the one-tap pll_top with band 22 and pump code 27, was
 6.06 ppm with a static error of -1067 ps.
 
-The settling transient at tt is shown in doc/figures/lock_transient.png.
+The settling transient at tt and N = 32 is shown in
+doc/figures/lock_transient.png, drawn from the loop bench's tt run above.
 
 ![lock transient](doc/figures/lock_transient.png)
 
@@ -410,7 +406,7 @@ The faults and what catches them are listed below.
 |---|---|---|
 | efm_sign | flips one feedback sign of the EFM3 | logic_failures (logic bench): 315087 failures, CI run |
 | open_band_switch | cuts the gate line of band bit 3, so none of its eight switches closes | band_overlap (osc bench): -377% at tt and -322% at the least, against 34.7% at the least, CI run |
-| short_rp | cuts Rp to a quarter (1.26 kΩ at tt), so the trim clamps at code 31 short of its target | bandwidth (model bench): 1.47 MHz at tt against 3.79 MHz, `signoff sim` on a patched copy |
+| short_rp | cuts Rp to a quarter (1.26 kΩ at tt), so the trim clamps at code 31 short of its target | bandwidth (model bench): 1.47 MHz at tt against 3.79 MHz on a patched copy; caught in the CI run |
 
 ## 7. Building and testing
 
@@ -431,29 +427,34 @@ kit under $PDK_ROOT. The targets are listed below.
 | `bash .ci/run` | installs the packages, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 The last whole run of `.ci/run` was made on a clean clone of the commit that
-repaired the ring and bias (b1e4ce3), with a copy of the shared folder beside
-it, an empty HOME and CI=true, and measured with GNU time. It exited 0 in 53.8
-minutes on 8 cores and used 10248 CPU s (10195 user, 53 system), within the
-11400 CPU s that let 2 cores finish inside CI's 120 minutes and within the
-plan's 181 CPU minutes (about 85 minutes on 2 cores). `make test` passed
-320 tests, lock passed, the spec check ended OPEN with 22 of 35 items passed
-and every failure on the pending list (2787 s of wall time), and both faults
-were caught (379 s). Its figures equal those of Sections 2 to 4. The commit
-after it changes only this paragraph and the fault table.
+brought in the model bench (0262905), with a copy of the shared folder beside
+it, an empty HOME and CI=true, and measured with GNU time. It exited 0 in 58.3
+minutes on 8 cores and used 11805 CPU s (11744 user, 61 system). That is over
+the plan's 181 CPU minutes (10860 s) and just within the 12000 CPU s of 100
+minutes on 2 cores (pending, bench-model-cpu, bench-pump-cpu and
+bench-loop-cpu). `make test` passed 456 tests, lock passed, the spec check
+ended OPEN with 27 of 35 items passed and every failure on the pending list
+(2442 s of wall time), and all three faults were caught (990 s). Its figures
+equal those of Sections 2 to 4, except the loop bench's CPU time (1877, 1669
+and 2148 s at tt, ss and ff). The commit after it changes only documents.
 
-The CPU time of each bench, from `signoff sim` at each corner on the working
-tree of this commit, is listed below (one thread a run, user time).
+The CPU time of each bench, from `signoff sim` at each corner, is listed
+below with the plan's budget (one thread a run, user time). The model, pump and
+loop figures come from the working tree of this commit, and the others from
+the previous release of this table, because their benches and blocks did not
+change.
 
-| bench | tt | ss | ff | runs in `signoff run` |
-|---|---|---|---|---|
-| osc | 285 s | 261 s | 353 s | every corner, and again for the open_band_switch fault |
-| pump | 300 s | 305 s | 401 s | every corner |
-| loop (split form) | 2064 s | 1626 s | 2215 s | every corner |
-| loop, of which ten cycles on transistors | 974 s | 856 s | 1207 s | |
-| vce | 27 s | 29 s | 40 s | every corner |
-| div, at -40 °C | 148 s | 173 s | 136 s | every corner at -40 °C |
-| cp | 132 s | 138 s | 140 s | no row reads it |
-| bias, tailnoise | 10, 2 s | 9, 2 s | 10, 1 s | no row reads them |
-| logic | 67 s (no corner) | | | once, and again for the efm_sign fault |
-| make test | 80 s | | | once |
+| bench | tt | ss | ff | budget | runs in `signoff run` |
+|---|---|---|---|---|---|
+| osc | 285 s | 261 s | 353 s | 360 s | every corner, and again for the open_band_switch fault |
+| pump | 207 s | 210 s | 263 s | 180 s | every corner |
+| model | 436 s | 437 s | 560 s | 360 s | every corner, and again for the short_rp fault |
+| loop (split form) | 1961 s | 1722 s | 2262 s | 1320 s | every corner |
+| loop, of which ten cycles on transistors | 960 s | 800 s | 1180 s | | |
+| vce | 27 s | 29 s | 40 s | | every corner |
+| div, at -40 °C | 148 s | 173 s | 136 s | | every corner at -40 °C |
+| cp | 132 s | 138 s | 140 s | | no row reads it |
+| bias, tailnoise | 10, 2 s | 9, 2 s | 10, 1 s | | no row reads them |
+| logic | 67 s (no corner) | | | 120 s | once, and again for the efm_sign fault |
+| make test | about 70 s | | | 180 s | once |
 | loop_full (850 ns on transistors, make target) | 4455 s | | | no |
