@@ -602,7 +602,9 @@ def icp_control(vcm, vddl, codes, rp=False):
     def code_lines(code):
         return [f"alter vt{k} dc = {vddl * bit}" for k, bit in enumerate(bits(code, 5))]
 
-    lines = []
+    # Every operating point fails its first Newton run and goes on to gmin
+    # stepping, so the first run is skipped.
+    lines = ["option noopiter"]
     if rp:
         lines += code_lines(RP_CODE)
         for name, volts in (("rp_low", vcm - RP_SWING_V), ("rp_high", vcm + RP_SWING_V)):

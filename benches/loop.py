@@ -14,6 +14,7 @@ tail filter at the word's mean, and steps the reference phase by 50 ps.
 """
 
 import json
+import re
 import resource
 import subprocess
 import sys
@@ -31,6 +32,21 @@ import pump  # noqa: E402
 import spice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+REGISTERS = ROOT / "rtl" / "regs.sv"
+
+
+def register_reset(name, source=REGISTERS):
+    """Reset value of a register field, read from the logic's own reset
+    branch, so that the bench runs what the logic resets to."""
+    try:
+        text = Path(source).read_text()
+    except OSError as error:
+        raise SystemExit(f"loop: {error}") from None
+    found = re.findall(rf"^\s*{re.escape(name)}\s*<=\s*\d+'d(\d+)\s*;", text, re.M)
+    if len(found) != 1:
+        raise SystemExit(f"loop: {len(found)} reset values of {name} in {source}, need one")
+    return int(found[0])
+
 
 # ------------------------------------------------------------------------------
 # Run plan
@@ -54,7 +70,7 @@ LOCK_LIMIT = 25e-12
 DECISION_LEAD = 0.2e-9
 ICARUS_TIMEOUT_S = 120
 REF_SHARPNESS = 40
-KI = 2
+KI = register_reset("ki")
 SPLIT = efm.Split(1, 2, 8)
 DITHER_MODE = efm.DITHER_ZEROTH
 

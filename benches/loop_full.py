@@ -19,8 +19,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-import pump  # noqa: E402
 from loop import fail  # noqa: E402
+import spice_run  # noqa: E402
 from spice_run import environment  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -59,7 +59,7 @@ def deck_body(tref0, trst, presets):
 
 
 def ngspice(folder, name, header, netlist, body, control):
-    return pump.run(folder, name, header, netlist, body, control, title="loop_full")
+    return spice_run.run(folder, name, header, netlist, body, control, title="loop_full")
 
 
 # ------------------------------------------------------------------------------
@@ -67,14 +67,14 @@ def ngspice(folder, name, header, netlist, body, control):
 # ------------------------------------------------------------------------------
 
 def main():
-    corner, folder, header, netlist = pump.bench_inputs(fail)
+    corner, folder, header, netlist = spice_run.bench_inputs(fail)
     if corner not in PRESETS:
         fail(f"no presets for corner {corner}: the closed loop is set up at "
              f"{', '.join(PRESETS)} only")
     presets = PRESETS[corner]
     vddl = float(environment("SIGNOFF_VDDL"))
     threshold = vddl / 2
-    pump.spiceinit(folder)
+    spice_run.spiceinit(folder)
     shutil.copy(ROOT / "build" / "logic" / "loop_cosim.vvp", folder / "loop_cosim.vvp")
 
     # first divider edge with the reference held off; the reference must precede
@@ -84,7 +84,7 @@ def main():
         f"tran 5p 20n 0 5p\n"
         f"meas tran tdiv when v(div)={threshold} rise=1 td=1n\n"
         ""))
-    tdiv = pump.value(output, "tdiv")
+    tdiv = spice_run.value(output, "tdiv")
 
     # reference edge placed against it, buffer delay measured and taken out
     tref = tdiv - PHASE_ERROR - 70e-12
@@ -92,7 +92,7 @@ def main():
         f"tran 5p {tdiv + 2e-9:.6e} 0 5p\n"
         f"meas tran tclk when v(clk_logic)={threshold} rise=1\n"
         ""))
-    tref -= PHASE_ERROR - (tdiv - pump.value(output, "tclk"))
+    tref -= PHASE_ERROR - (tdiv - spice_run.value(output, "tclk"))
 
     # closed loop, logic out of reset just after the first edges
     trst = tdiv + 1e-9

@@ -12,15 +12,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
-# measures and helpers that the loop bench and the tests reach through this module
-from characterise import (  # noqa: E402,F401
-    bbpd_trim, bbpd_zero, check_table, clock_points, crossings, detector_deck, icp_control,
-    icp_deck, icp_table, landed_gain, nearest_code, pfd_zero, pulse_widths, pump_code,
-    pump_table, rp_figure, table_figures, trim_counts, trim_numerator)
+from characterise import (  # noqa: E402
+    bbpd_trim, check_table, clock_points, landed_gain, pump_code, pump_table)
 from measure import MeasureError  # noqa: E402
-from spice_run import (  # noqa: E402,F401
-    BIAS, KIT, ROOT, STDCELLS, bench_inputs, bias_diodes, bits, environment, fail, failed,
-    figure, gm_load, pwl, read_wrdata, register_bits, run, spiceinit, value)
+from spice_run import (  # noqa: E402
+    BIAS, bench_inputs, bits, environment, fail, gm_load, pwl, read_wrdata, run, spiceinit)
 
 from arnica import trim as trim_model  # noqa: E402
 

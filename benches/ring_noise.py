@@ -74,10 +74,11 @@ POINTS_PER_DECADE = 10
 # half kick's own shift. The period still grows by about 0.5% after the probe
 # (the tail nodes settle from the start), which over the kicks' 150 periods
 # would bunch their phases, so the probe reads three windows and extrapolates
-# their geometric approach.
+# their geometric approach. Its tenth edge after PROBE_FROM comes by about
+# 5.5 ns at the 3.2 GHz band, so the probe stops at 6 ns.
 PROBE_FROM = 2e-9
 PROBE_PERIODS = 3
-PROBE_STOP = 6.5e-9
+PROBE_STOP = 6e-9
 SETTLE_RATIO = 0.8
 STARTUP = 6.5e-9
 KICK_COUNT = 20

@@ -23,7 +23,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
-import spice_run as pump  # noqa: E402
+import spice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP_FILES = [ROOT / "circuits" / "pll_top.spice", ROOT / "circuits" / "spine_line.spice"]
@@ -275,9 +275,9 @@ Xtop {" ".join(TOP_NETS[:3])}
 
 * static registers, N = 32
 {tail}
-{pump.register_bits("band", BAND, 5, "b")}
-{pump.register_bits("icp", PUMP_CODE, 5, "t")}
-{pump.register_bits("trim", TRIM, 4, "d")}
+{spice_run.register_bits("band", BAND, 5, "b")}
+{spice_run.register_bits("icp", PUMP_CODE, 5, "t")}
+{spice_run.register_bits("trim", TRIM, 4, "d")}
 Vsel sel_src 0 {{vddl}}
 XRsel n_sel sel_src vddl 0 sg13g2_buf_1
 
@@ -306,7 +306,7 @@ def run(folder, header, netlist, body, control):
     deck = folder / "vce.sp"
     cells = Path(netlist).read_text()
     missing = ".subckt sg13g2_buf_1 " not in cells
-    kit_cells = f".include {pump.STDCELLS}\n" if missing else ""
+    kit_cells = f".include {spice_run.STDCELLS}\n" if missing else ""
     deck.write_text(f"vce: every HBT of the IP\n.include {header}\n.include {netlist}\n"
                     f"{kit_cells}{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
     log = folder / "vce.log"
@@ -317,7 +317,7 @@ def run(folder, header, netlist, body, control):
         except subprocess.TimeoutExpired:
             fail(f"ngspice ran past {TIMEOUT_S} s")
     output = log.read_text(errors="replace")
-    if pump.failed(result.returncode, output):
+    if spice_run.failed(result.returncode, output):
         fail(f"ngspice failed, see {log}")
     return output
 
@@ -327,9 +327,9 @@ def run(folder, header, netlist, body, control):
 # ------------------------------------------------------------------------------
 
 def main():
-    _, folder, header, netlist = pump.bench_inputs(fail)
-    vdd = float(pump.environment("SIGNOFF_VDD", fail))
-    pump.spiceinit(folder)
+    _, folder, header, netlist = spice_run.bench_inputs(fail)
+    vdd = float(spice_run.environment("SIGNOFF_VDD", fail))
+    spice_run.spiceinit(folder)
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         texts = [Path(netlist).read_text()] + [path.read_text() for path in TOP_FILES]

@@ -109,9 +109,11 @@ covering run does not exist yet says so.
      - A large acquisition gain (16 LSB or more) gives a 60 to 230 ppm
        bang-bang limit cycle, so lock within 50 ppm waits for a gear shift.
      - medium
-     - The loop runs at the tracking gain (Ki = 2 LSB) from closure on.
-     - The loop bench runs at Ki = 2 from closure on; the model's cycle loop
-       test gives the limit cycle against Ki.
+     - The loop runs at the tracking gain (Ki = 6 LSB, the register's reset)
+       from closure on.
+     - The loop bench runs at the register's reset Ki from closure on; the
+       model bench runs at it and prints the largest Ki whose limit cycle
+       stays within 50/3 ppm (ki_limit_lsb).
 
 2. Cases found after the plan
 =============================

@@ -98,7 +98,7 @@ module regs (
       icp_from_override <= 1'b0;
       band_preset       <= 5'd16;
       tail_preset       <= 5'd15;
-      ki                <= 8'd2;
+      ki                <= 8'd6;
       gear_shift        <= 3'd3;
       icp_override      <= 5'd15;
       lock_windows      <= 4'd3;

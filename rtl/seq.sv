@@ -113,6 +113,8 @@ module seq #(
   logic        settled;
   logic        calibrated;
   logic [8:0]  geared;
+  logic        recentre_due;
+  logic        range_due;
 
   // ---------------------------------------------------------------------------
   // Controls from the state
@@ -128,7 +130,12 @@ module seq #(
   // less than half a cell.
   assign settled = (word > word_mark) ? (word - word_mark < 16'd1024)
                                       : (word_mark - word < 16'd1024);
-  assign cal_abort       = (state == CALIBRATE) && (lockdet_loss || recentre_request);
+  // A band step is taken only at the end of a window whose count arrived. A
+  // stopped divider lets the accumulator run off at Ki a cycle, and must read
+  // as loss of lock rather than as a tail code out of its window.
+  assign recentre_due    = recentre_request && lockdet_window_done && !count_timeout;
+  assign range_due       = recentre_blocked && lockdet_window_done && !count_timeout;
+  assign cal_abort       = (state == CALIBRATE) && (lockdet_loss || recentre_due);
 
   always_comb
     case (state)
@@ -242,9 +249,9 @@ module seq #(
 
           // closed loop until the count holds
           CLOSE:
-            if (recentre_blocked)
+            if (range_due)
               fail(STATUS_RANGE);
-            else if (recentre_request) begin
+            else if (recentre_due) begin
               band_held <= recentre_up ? band_held + 5'd1 : band_held - 5'd1;
               acc_load  <= 1'b1;
               timer     <= '0;
@@ -268,9 +275,9 @@ module seq #(
           CALIBRATE:
             if (lockdet_loss)
               lost(lockdet_cause);
-            else if (recentre_blocked)
+            else if (range_due)
               fail(STATUS_RANGE);
-            else if (recentre_request) begin
+            else if (recentre_due) begin
               band_held <= recentre_up ? band_held + 5'd1 : band_held - 5'd1;
               acc_load  <= 1'b1;
               timer     <= '0;
@@ -287,9 +294,9 @@ module seq #(
           LOCKED:
             if (lockdet_loss)
               lost(lockdet_cause);
-            else if (recentre_blocked)
+            else if (range_due)
               fail(STATUS_RANGE);
-            else if (recentre_request) begin
+            else if (recentre_due) begin
               band_held <= recentre_up ? band_held + 5'd1 : band_held - 5'd1;
               acc_load  <= 1'b1;
               timer     <= '0;

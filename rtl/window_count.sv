@@ -5,7 +5,7 @@
 
 module window_count #(
   parameter int WINDOW  = 2000,
-  parameter int TIMEOUT = 2 * WINDOW
+  parameter int TIMEOUT = WINDOW + 64
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -21,6 +21,10 @@ module window_count #(
   // ---------------------------------------------------------------------------
   // Reference domain: gate, wait for the acknowledge, time out
   // ---------------------------------------------------------------------------
+  // The acknowledge follows the gate's end by a few divider cycles even at the
+  // lowest band, so the wait ends 64 cycles after the gate. A stopped divider
+  // must be seen before the accumulator, running off at Ki a cycle, reaches
+  // its limit.
   typedef enum logic [1:0] {IDLE, GATE, WAIT} phase_t;
 
   phase_t      phase;

@@ -297,3 +297,15 @@ def test_slew_of_a_ramp():
     assert ring_noise.slew_at_half(time, value, 1.2) == pytest.approx(2e10, rel=1e-6)
     with pytest.raises(MeasureError, match="too few"):
         ring_noise.slew_at_half(time, np.zeros(101), 1.2)
+
+
+
+def test_probe_run_holds_its_last_edge_at_the_slowest_channel_band():
+    # the last edge measured is rise 1 + 3 windows of PROBE_PERIODS after PROBE_FROM
+    last = 1 + 3 * ring_noise.PROBE_PERIODS
+    assert f"rise={last}" in ring_noise.probe_control()
+    assert f"rise={last + 1}" not in ring_noise.probe_control()
+    # a band nearest 3.2 GHz runs no slower than 3 GHz; one period to spare
+    period = 1 / 3.0e9
+    assert ring_noise.PROBE_FROM + (last + 1) * period < ring_noise.PROBE_STOP
+    assert ring_noise.PROBE_STOP <= ring_noise.STARTUP

@@ -22,6 +22,7 @@ LOCK_PPM        = 50.0
 PHASE_LOCK_S    = 25e-12
 TRACKING_PPM    = LOCK_PPM / 3
 KI_CANDIDATES   = range(1, 17)
+KI_RESET        = 6                 # the logic's reset Ki, rtl/regs.sv
 TRACK_SETTLE    = 3000
 TRACK_MEASURE   = 6000
 TRACK_FRACTIONS = (0.37, 0.5, 3 / 2**FRACTION_BITS)

@@ -62,9 +62,16 @@ class Evaluation:
 
 
 def evaluate(block: BlockFigures):
-    """Trimmed loops, Ki, noise by source and the quantization sweep."""
+    """Trimmed loops, Ki, noise by source and the quantization sweep.
+
+    The loop runs at the logic's reset Ki. The largest Ki whose limit cycle
+    stays within its bound is found as well, to show the reset's margin.
+    """
     ki, limits = cases.choose_ki(block)
-    run_ki = max(ki, 1)
+    run_ki = cases.KI_RESET
+    if run_ki not in limits:
+        limits[run_ki] = max(cases.tracking_limit_ppm(cases.loop_parameters(block, divide),
+                                                      run_ki) for divide in CHANNELS)
 
     # trim, linear loop and analog noise, each channel
     channels = {}
@@ -111,7 +118,7 @@ def model_figures(block: BlockFigures, other: BlockFigures = None) -> list[tuple
     start = time.process_time()
     evaluation = evaluate(block)
     ki, limits = evaluation.ki, evaluation.limits
-    run_ki = max(ki, 1)
+    run_ki = cases.KI_RESET
     channels, split, runs = evaluation.channels, evaluation.split, evaluation.runs
     totals = evaluation.totals
     worst = worst_channel(totals)
@@ -137,7 +144,7 @@ def model_figures(block: BlockFigures, other: BlockFigures = None) -> list[tuple
         ("qjitter_ps", 1e12 * channels[qworst].jitter_s["efm"]),
         ("trim_code_28", channels[28].trim.code),
         ("trim_code_32", channels[32].trim.code),
-        ("ki_lsb", ki),
+        ("ki_lsb", run_ki),
     ]
     figures += [(f"bw_mhz_{d}", bandwidths[d]) for d in CHANNELS]
     figures += [(f"pm_deg_{d}", margins[d]) for d in CHANNELS]
@@ -152,6 +159,7 @@ def model_figures(block: BlockFigures, other: BlockFigures = None) -> list[tuple
         ("lock_settle_us", 1e6 * max(lock.settle_s for lock in locks)),
         ("lock_noise_ppm", max(lock.noise_ppm for lock in locks)),
         ("tracking_ppm", limits[run_ki]),
+        ("ki_limit_lsb", ki),
         ("jitter_channel", worst),
     ]
     figures += [(f"jitter_{name}_ps", 1e12 * value)

@@ -112,3 +112,8 @@ def test_cold_start_with_the_bias_wait(divide):
 def test_cold_start_without_the_wait_lands_on_a_wrong_band():
     start = cases.cold_start(EXAMPLE, 32, KI, wait_s=0.0)
     assert start.band > start.settled_band and not start.ready
+
+
+def test_reset_ki_is_the_logics():
+    text = (Path(__file__).resolve().parents[2] / "rtl" / "regs.sv").read_text()
+    assert f"ki                <= 8'd{cases.KI_RESET};" in text

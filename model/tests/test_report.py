@@ -57,7 +57,7 @@ def test_example_meets_the_model_rows(figures):
     assert all(values[f"pm_deg_{d}"][0] >= 55 for d in (28, 32))
     assert values["jitter_ps"][0] <= 8 and values["qjitter_ps"][0] <= 2
     assert values["trim_code_28"] == [15.0] and values["trim_code_32"] == [18.0]
-    assert values["ki_lsb"] == [3.0]
+    assert values["ki_lsb"] == [6.0] and values["ki_limit_lsb"] == [3.0]
 
 
 def test_leading_rows_take_the_channel_of_least_margin(figures):

@@ -350,10 +350,13 @@ masking over a bit-true sweep of the accumulator's fraction (model/README.md).
 The linear noise shapes alone keep 1-1-9 masked, but with a near-constant
 fraction its first-order stage makes an idle tone near 1.4 MHz that rises
 above the third-order error, so 1-2-8, the next split by hardware, is used.
-On the measured step of about 6 MHz a cell the model chooses Ki = 6 at tt and
-ss and 7 at ff, the largest gain whose limit cycle stays within 50/3 ppm. The
-register still resets to 2, which the loop bench uses, until the logic takes
-the model's choice (signoff/pending, logic-ki-split).
+On the measured step of about 6 MHz a cell the largest gain whose limit cycle
+stays within 50/3 ppm is 6 at tt and ss and 7 at ff (model bench,
+ki_limit_lsb), so the register resets Ki to 6, and the model and loop benches
+run at that reset value. At Ki = 6 a stopped divider first read as a tail code
+out of its window, so a re-centring is now taken only at the end of a window
+whose count arrived, and the count's handshake times out 64 cycles after the
+window (doc/failures, logic-stopped-divider-recentre).
 
 ## 5. Logic and model
 

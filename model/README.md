@@ -31,7 +31,7 @@ listed below.
 | parameter | value | source |
 |---|---|---|
 | word split (MSB-ISB-LSB) | 1-2-8 | least hardware masked at the worst fraction (section 5) |
-| Ki | 3 LSB | largest gain whose bang-bang limit cycle stays within 50/3 ppm (section 4) |
+| Ki | 6 LSB | the logic's reset (cases.KI_RESET); the largest gain whose bang-bang limit cycle stays within 50/3 ppm is printed as ki_limit_lsb (section 4) |
 | preset word | code 15, fraction 0 | middle of 3 to 27 |
 | dither | zeroth order, 23-bit LFSR x^23 + x^18 + 1 | |
 

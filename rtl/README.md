@@ -13,8 +13,10 @@ in the div domain and brings the held count to the reference domain by a
 request and acknowledge through two-flop synchronisers. The divided clock runs
 at the reference frequency in lock, so the target count is 2000 at both
 channels (N·2000 ring cycles) and one count is N·50 kHz of ring frequency. A
-count that is not acknowledged within two windows of its start reads as zero
-and flags a timeout.
+count that is not acknowledged within 64 reference cycles of the window's end
+reads as zero and flags a timeout. The acknowledge takes a few divider cycles
+at the lowest band, and a wait of a second window let the accumulator reach
+a tail limit first at Ki = 6 when the divider stopped.
 
 The steps of the sequence are listed below.
 
@@ -38,6 +40,9 @@ BBPD's zero sits on the PFD's. A higher BBPD code moves its zero earlier.
 
 A restart command during the bias wait is ignored. Re-centring is watched from closure on. A tail code above 22 moves one band up,
 a code below 8 one band down, and a move past band 0 or 31 fails with status 4.
+The code is judged only at the end of a window whose count arrived, because a
+stopped divider runs the accumulator off at Ki a cycle and must read as loss of
+lock.
 Loss of lock is raised when the word stays at a limit for 256 cycles, the count
 leaves its tolerance, or a count times out.
 
@@ -74,7 +79,7 @@ synchroniser.
 | 0 | control | [0] sel8, [2:1] dither mode (0 off, 1 zeroth, 2 first order), [3] band from preset, [4] Icp from override | 0x02 | bits 7:5 zero, dither mode 0 to 2 |
 | 1 | band preset | [4:0] | 16 | 0 to 31 |
 | 2 | tail preset | [4:0] | 15 | 8 to 22 |
-| 3 | Ki | [7:0] | 2 | 1 to 32 |
+| 3 | Ki | [7:0] | 6 | 1 to 32 |
 | 4 | gear shift | [2:0], re-centring gain Ki·2^shift | 3 | 0 to 4 |
 | 5 | Icp override | [4:0] | 15 | 0 to 31 |
 | 6 | lock windows | [3:0] | 3 | 1 to 15 |
@@ -113,26 +118,26 @@ with the model. The plant figures of each corner are in
 tests/cases/logic_plant_<corner>.json, with the run behind each figure.
 
 The cases and their results are listed below, from the run of `signoff sim
-signoff/arnica.toml logic` (all passed, 704,780 reference cycles, 78 CPU
-seconds).
+signoff/arnica.toml logic` at the reset Ki of 6 (all passed, 685,471 reference
+cycles, 60 CPU seconds).
 
 | case | plant | result |
 |---|---|---|
 | reset | tt | no unknown output bit after reset, at power-up and after an asynchronous reset mid-run |
-| lock_tt_28, lock_tt_32 | tt | lock at bands 14 and 23, trim codes 24 and 28, BBPD code 10 (1.5 ps) |
-| lock_ss_28 | ss | lock at band 25, trim code 25 |
+| lock_tt_28, lock_tt_32 | tt | lock at bands 14 and 23, trim codes 26 and 29, BBPD code 10 (1.5 ps) |
+| lock_ss_28 | ss | lock at band 25, trim code 27 |
 | lock_ss_32 | ss | channel above the top band (3.17 GHz): status 4 and lol, as expected |
 | lock_ff_28 | ff | channel below the lowest band (2.86 GHz): status 4 and lol, as expected |
-| lock_ff_32 | ff | lock at band 8, trim code 26 |
+| lock_ff_32 | ff | lock at band 8, trim code 27 |
 | recentre | tt, N = 32 | preset two bands below the nearest, one re-centring, lock at band 22 |
-| drift | tt, N = 32 | ring slowed by 3 kHz a cycle in lock, one re-centring at -56 MHz, lock at band 24 without lol |
+| drift | tt, N = 32 | ring slowed by 3 kHz a cycle in lock, one re-centring at -59 MHz, lock at band 24 without lol |
 | bbpd_early | tt, N = 28, BBPD zero 30 ps earlier | calibration steps down from code 8 to 6 (0.3 ps) |
 | slow_ring | tt at 0.8 of its frequency, N = 32 | status 4 and lol |
 | no_divider | tt | status 2 and lol after the first window's timeout |
-| divider_stops | tt, N = 28 | lol and status 8 3750 cycles after the stop, status 2 on the new search, lock again after a restart |
+| divider_stops | tt, N = 28 | lol and status 8 1814 cycles after the stop, status 2 on the new search, lock again after a restart |
 | garbled_writes | tt, N = 32 | five refused writes read back unchanged, refused bit set and cleared, lock held |
 
-The trim codes lie one below the code nearest the Icp·Rp·Kvp target at every
-corner, giving 0.95 to 0.97 of the target, because the formula takes Icp as
+The trim codes lie one or two below the code nearest the Icp·Rp·Kvp target at
+every corner, giving 0.95 to 0.98 of the target, because the formula takes Icp as
 proportional to code + 1 from code 3 while the pump's measured current bends
 below that line at high codes.

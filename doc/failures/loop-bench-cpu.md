@@ -19,3 +19,18 @@ With the settling runs at 1200 ns and the step after the fifth edge, the whole b
 The ten cycles at ff cost about 7 CPU s a simulated nanosecond. The settling runs cannot be shortened while their last 20 decisions still fall on one side, and the pre-step edges cannot go while the ring drifts before the step.
 
 **Run.** Loop bench at tt (`signoff sim`, scratch run tt4), 25 min 54 s user time for the whole signoff sim, and scratch runs loop2/tt, ss and ff.
+
+**Simulator options for the ten cycles.** The ten-cycle deck of a tt run (Ki =
+6, 1274 CPU s alone under load) was rerun with options and compared edge by
+edge. A 10 ps step cap ran slower (1356 s) and moved the phase errors by up to
+5.3 ps; reltol = 2e-3 saved 25% but moved the ring's start after its kick, and
+with the start run made consistent the first edge moved by 59 ps; gear
+integration ran past 1829 s unfinished; `.option interp` did the same work (the
+same 36683 accepted points) and gave no saving. The run is set by its
+truncation error, not by the 5 ps cap: it accepts a mean step of 4.3 ps,
+rejects 22% of its steps, and spends 85% of its time loading devices. No option
+was taken. The 5 to 10 ps comparison also shows that the step response itself
+moves by up to 3.4 ps with the step cap (step residual 28.6% against 22.5%).
+
+**Run, options.** The tt ten-cycle deck of scratch run ki6_tt and the ff deck
+of run offset/ff, rerun alone with `ngspice -b` under GNU time.

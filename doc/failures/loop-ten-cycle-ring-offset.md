@@ -7,3 +7,21 @@
 **Fix, partial.** The model now starts at the first edge that the logic takes, from the transistors' error there, and both sides are read less their mean over the two edges before the step. The old figure, from a locked start, is still printed as step_error_from_lock_pct. The ten cycles record the tail filter node, and ten_filter_drift_mv gives its move over the run. The offset itself is still open.
 
 **Run.** Loop bench at ss and ff (`signoff sim`, scratch runs loop2/ss, loop2/ff, loop2/ss2 and loop2/tt2), ten_cycles.dat, and the cycle model rerun from those states (build/scratch/loop2/model_cmp.py).
+
+**Later run, Ki = 6.** With the register's reset Ki raised to 6, the ten cycles
+at tt left 28.6% of the step and differed from the model by 23.2%. The
+transistor response followed the model for five edges (-50.9, -43.0, -33.4,
+-25.9, -20.8 ps against -49.9, -40.7, -31.4, -23.9, -18.1 ps) and then stalled
+near -14 ps while the model went on to -2.7 ps. The pump's return path was
+checked as a cause. Rp returns the charge to vdum, the Vcm buffer's output,
+whose impedance in an AC run of the characterisation's own pump deck rises as
+about 10 µH to a peak of 685 Ω at 18 MHz (14% of Rp). Taken into the time
+domain, it changes a kick's shares of vp in the periods after its edge from
+0.871, 0.091, 0.010, 0.001 (the ripple pole alone) to 0.916, 0.124, -0.022,
+-0.026, -0.012, a few percent of the kick, which is too little to explain the
+stall. A larger vdum capacitor only moves the peak lower and higher (765 Ω at
+15 MHz for four times the area), so it was left as it is.
+
+**Run, later.** Loop bench at tt (`signoff sim`, scratch run ki6_tt), its
+pump_rest deck rerun with v(vp) and v(xcp1.vdum) written out over the AC sweep,
+and cp variants in a scratch copy of its cells.
