@@ -105,8 +105,8 @@ full duty by source group, and the reference path. The model then trims each
 channel on the counts that the logic would read, takes the bandwidth and
 margin from the sampled loop (model/README.md, Section 3), and the jitter by
 source. Jitter and phase noise are estimates from simulated sensitivities and
-device noise. The figures below come from `signoff sim` of the model bench at
-each corner on the working tree of this commit (schematic, model).
+device noise. The figures below come from the model bench at each corner in the
+clean-clone CI run of this commit (schematic, model).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -117,22 +117,22 @@ each corner on the working tree of this commit (schematic, model).
 | tail pole (osc bench's row) | 1.465 MHz (1.46) | 1.177 MHz (1.18) | 1.822 MHz (1.82) |
 | Rp, ripple pole | 4.94 kΩ, 35.9 MHz | 5.54 kΩ, 29.3 MHz | 4.41 kΩ, 44.1 MHz |
 | trim code, N = 28 / 32 | 18 / 19 | 16 / 16 | 12 / 18 |
-| Ki chosen | 6 | 6 | 7 |
-| bandwidth, N = 28 / 32 | 3.79 / 3.86 MHz | 3.80 / 4.08 MHz | 3.71 / 3.63 MHz |
-| phase margin, N = 28 / 32 | 80.9 / 80.9° | 80.5 / 80.2° | 80.4 / 79.8° |
-| time to hold 50 ppm | 0.38 µs | 0.38 µs | 0.42 µs |
-| jitter, worse channel (N = 28) | 3.92 ps | 4.44 ps | 3.96 ps |
-| of which ring thermal, flicker, tail | 1.46, 0.10, 3.07 ps | 1.76, 0.06, 3.40 ps | 1.27, 0.04, 2.97 ps |
-| of which vp: pump, Vcm, Rp, other | 1.32, 0.48, 0.21, 0.09 ps | 1.56, 0.69, 0.27, 0.20 ps | 1.68, 0.56, 0.26, 0.07 ps |
-| of which BBPD, reference, EFM3 | 1.25, 0.09, 0.46 ps | 1.37, 0.14, 0.39 ps | 1.32, 0.07, 0.55 ps |
-| quantization jitter, worst fraction and channel | 0.47 ps | 0.40 ps | 0.57 ps |
+| Ki (the register's reset) / largest within 50/3 ppm | 6 / 6 | 6 / 6 | 6 / 7 |
+| bandwidth, N = 28 / 32 | 3.79 / 3.86 MHz | 3.80 / 4.08 MHz | 3.77 / 3.69 MHz |
+| phase margin, N = 28 / 32 | 80.9 / 80.9° | 80.5 / 80.2° | 80.9 / 80.5° |
+| time to hold 50 ppm | 0.38 µs | 0.38 µs | 0.38 µs |
+| jitter, worse channel (N = 28) | 3.92 ps | 4.44 ps | 3.85 ps |
+| of which ring thermal, flicker, tail | 1.46, 0.10, 3.07 ps | 1.76, 0.06, 3.40 ps | 1.25, 0.04, 2.92 ps |
+| of which vp: pump, Vcm, Rp, other | 1.32, 0.48, 0.21, 0.09 ps | 1.56, 0.69, 0.27, 0.20 ps | 1.65, 0.55, 0.25, 0.07 ps |
+| of which BBPD, reference, EFM3 | 1.25, 0.09, 0.46 ps | 1.37, 0.14, 0.39 ps | 1.14, 0.07, 0.54 ps |
+| quantization jitter, worst fraction and channel | 0.47 ps | 0.40 ps | 0.56 ps |
 | ring ISF: Γrms, Γdc, qmax | 0.78, 0.09, 314 fC | 0.95, -0.05, 321 fC | 0.75, 0.04, 348 fC |
 | free-running ring at 1 MHz, figure of merit | -81.7 dBc/Hz, -134.7 dBc/Hz | -81.1, -134.6 | -82.1, -134.4 |
-| CPU time of the bench | 436 s | 437 s | 560 s |
+| CPU time of the bench (CI, benches sharing the machine) | 526 s | 540 s | 704 s |
 
 The tail's current noise is the largest term (3.0 to 3.4 ps against the
 plan's 2.5 ps line) and the noise at vp the next (1.5 to 1.8 ps against
-1.0 ps), so the total keeps 3.6 to 4.1 ps of margin to the 8 ps row while two
+1.0 ps), so the total keeps 3.6 to 4.2 ps of margin to the 8 ps row while two
 budget lines are over (signoff/pending, ring_core-tail-noise and cp-vp-noise).
 The phase noise by source at tt is shown in
 doc/figures/phase_noise_by_source.png, drawn by the model bench's tt run.
@@ -153,34 +153,41 @@ with the four spine drivers each loading its reduced line model, from the
 settling run's band, word and vp, with the tail filter node at the DAC's
 filtered current for the word's mean code. It steps the reference 50 ps late
 and runs ten more cycles, and the cycle model is run from the same figures for
-the comparison. The figures are from `signoff sim` of the loop bench at each
-corner on the working tree of this commit (schematic throughout).
+the comparison. The figures are from the loop bench at each corner in the
+clean-clone CI run of this commit, at the register's reset Ki of 6 (schematic
+throughout).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | band, N = 28 / 32 | 16 / 23 | 24 / 30 | 5 / 12 |
-| lock: mean frequency error, N = 28 / 32 | 7.5 / 1.0 ppm | 10.8 / 9.6 ppm | 2.7 / 5.4 ppm |
-| mean phase error, N = 28 / 32 | 6.6 / 7.5 ps | 7.1 / 8.7 ps | 3.1 / 4.6 ps |
-| rarer BBPD decision, last 20 cycles, N = 28 / 32 | 0 / 0 | 7 / 0 | 0 / 0 |
+| lock: mean frequency error, N = 28 / 32 | 12.7 / 5.7 ppm | 10.1 / 1.1 ppm | 10.5 / 21.8 ppm |
+| mean phase error, N = 28 / 32 | 2.4 / 1.2 ps | 5.0 / 5.0 ps | 1.5 / 5.0 ps |
+| rarer BBPD decision, last 20 cycles, N = 28 / 32 | 0 / 0 | 0 / 0 | 0 / 2 |
 | ten cycles: miscounts | 0 | 0 | 0 |
-| ten cycles: residual of the 50 ps step | 34.0% | 44.0% | 57.6% |
-| ten cycles: largest difference from the model | 22.6% | 66.1% | 70.3% |
+| ten cycles: residual of the 50 ps step | 28.6% | 44.4% | 61.3% |
+| ten cycles: largest difference from the model | 23.2% | 67.0% | 73.3% |
 | power, both supplies, four spine drivers | 176.5 mW | 172.5 mW | 196.3 mW |
-| CPU time of the bench | 1961 s | 1722 s | 2262 s |
+| CPU time of the bench (CI, benches sharing the machine) | 2427 s | 2223 s | 3028 s |
 
-Both channels lock at every corner within 11 ppm and 9 ps of the PFD zero,
-so the rows lock, lock_typical and loop_phase_lock are met. The integral path
-steps 2 LSB a cycle at the register's reset Ki, and the rarer decision is
-still absent in the last 20 cycles at five of six channel runs (the project's
-row loop_decisions, pending). The ten cycles count exactly 32 ring cycles in
+Both channels lock at every corner within 22 ppm and 5 ps of the PFD zero,
+so the rows lock, lock_typical and loop_phase_lock are met. At Ki = 6 the
+settling runs pass the BBPD's zero after 33 to 36 cycles and swing past it for
+55 to 60 cycles (tt), so the rarer decision is still absent in the last 20
+cycles at five of six channel runs (the project's row loop_decisions,
+pending). In the cycle model a 20-cycle window in steady state misses it 16 to
+26% of the time at Ki = 6 and 0 to 3% at Ki = 2 and 3, whose pull-in is longer
+than the 1.2 µs run. The ten cycles count exactly 32 ring cycles in
 every divider period and draw 176.5 mW at tt, so lock_count and power are met.
 The step residual meets lock_correction at tt and ss and misses it at ff, and
 the comparison with the cycle model misses model_agreement at every corner
 (both pending). With the proportional path's correction taken out, the
-transistor ring runs about 600 to 800 ppm fast at ss and 1400 ppm at ff
-against the fitted ring that set the word, likely because the
-characterisation loads the ring with an aux_load dummy in place of the
-divider's first stage (doc/failures, loop-ten-cycle-ring-offset). The whole transistor loop of
+transistor ring runs about 1400 ppm fast at ff against the fitted ring that
+set the word. Short decks at ff put about 1000 ppm of it on the
+characterisation's 5 ps time step, at which the ring reads slow while the
+ten-cycle deck takes shorter steps near its edges, and 450 to 685 ppm on the
+band bank's off switch nodes, which float and drift the ring fast after a band
+change. The divider's dummy load, the EFM3's codes and the pump move it by
+less than 100 ppm each (doc/failures, loop-ring-time-step). The whole transistor loop of
 earlier runs stays a make target (`make loop-full`, 850 ns at tt, 4455 CPU
 s); its last result, on the one-tap pll_top with band 22 and pump code 27, was
 6.06 ppm with a static error of -1067 ps.
@@ -430,31 +437,35 @@ kit under $PDK_ROOT. The targets are listed below.
 | `bash .ci/run` | installs the packages, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 The last whole run of `.ci/run` was made on a clean clone of the commit that
-brought in the model bench (0262905), with a copy of the shared folder beside
-it, an empty HOME and CI=true, and measured with GNU time. It exited 0 in 58.3
-minutes on 8 cores and used 11805 CPU s (11744 user, 61 system). That is over
-the plan's 181 CPU minutes (10860 s) and just within the 12000 CPU s of 100
-minutes on 2 cores (pending, bench-model-cpu, bench-pump-cpu and
-bench-loop-cpu). `make test` passed 456 tests, lock passed, the spec check
-ended OPEN with 27 of 35 items passed and every failure on the pending list
-(2442 s of wall time), and all three faults were caught (990 s). Its figures
-equal those of Sections 2 to 4, except the loop bench's CPU time (1877, 1669
-and 2148 s at tt, ss and ff). The commit after it changes only documents.
+resets Ki to 6 (4d2eaac), with a copy of the shared folder beside it, an empty
+HOME and CI=true, and measured with GNU time. It exited 0 in 80.2 minutes on 8
+cores and used 15474 CPU s (15389 user, 85 system). That is over the plan's
+181 CPU minutes (10860 s) and over the 14400 CPU s of 120 minutes on 2 cores
+(pending, ci-cpu and the bench CPU rows). The previous release's run of nearly
+the same benches took 11805 CPU s; in this run the same decks took 20 to 60%
+more CPU, as short decks rerun alone on the same day also showed, so part of
+the rise is the machine's speed, but the run does not fit a 2-core machine
+either way. `make test` passed 464 tests, lock passed, the spec check ended
+OPEN with 27 of 35 items passed and every failure on the pending list (3376 s
+of wall time), and all three faults were caught (1358 s). Its figures are those
+of Sections 2 to 4. The commit after it changes only documents.
 
-The CPU time of each bench, from `signoff sim` at each corner, is listed
-below with the plan's budget (one thread a run, user time). The model, pump and
-loop figures come from the working tree of this commit, and the others from
-the previous release of this table, because their benches and blocks did not
+The CPU time of each bench is listed below with the plan's budget (one thread
+a run, user time). The model, pump, loop and vce figures come from the
+clean-clone CI run of this commit, in which the benches shared the machine.
+Alone, the same decks took 20 to 60% less (the ten cycles at tt took 944 s
+alone in an earlier run against 1245 s here). The others come from the
+previous release of this table, because their benches and blocks did not
 change.
 
 | bench | tt | ss | ff | budget | runs in `signoff run` |
 |---|---|---|---|---|---|
 | osc | 285 s | 261 s | 353 s | 360 s | every corner, and again for the open_band_switch fault |
-| pump | 207 s | 210 s | 263 s | 180 s | every corner |
-| model | 436 s | 437 s | 560 s | 360 s | every corner, and again for the short_rp fault |
-| loop (split form) | 1961 s | 1722 s | 2262 s | 1320 s | every corner |
-| loop, of which ten cycles on transistors | 960 s | 800 s | 1180 s | | |
-| vce | 27 s | 29 s | 40 s | | every corner |
+| pump | 238 s | 234 s | 331 s | 180 s | every corner |
+| model | 526 s | 540 s | 704 s | 360 s | every corner, and again for the short_rp fault |
+| loop (split form) | 2427 s | 2223 s | 3028 s | 1320 s | every corner |
+| loop, of which ten cycles on transistors | 1245 s | 1059 s | 1652 s | | |
+| vce | 36 s | 33 s | 47 s | | every corner |
 | div, at -40 °C | 148 s | 173 s | 136 s | | every corner at -40 °C |
 | cp | 132 s | 138 s | 140 s | | no row reads it |
 | bias, tailnoise | 10, 2 s | 9, 2 s | 10, 1 s | | no row reads them |
