@@ -14,7 +14,6 @@ tail filter at the word's mean, and steps the reference phase by 50 ps.
 """
 
 import json
-import re
 import resource
 import subprocess
 import sys
@@ -24,7 +23,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-from arnica import cycle_loop, efm  # noqa: E402
+from arnica import cases, cycle_loop, efm  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 import characterise  # noqa: E402
@@ -32,20 +31,6 @@ import pump  # noqa: E402
 import spice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-REGISTERS = ROOT / "rtl" / "regs.sv"
-
-
-def register_reset(name, source=REGISTERS):
-    """Reset value of a register field, read from the logic's own reset
-    branch, so that the bench runs what the logic resets to."""
-    try:
-        text = Path(source).read_text()
-    except OSError as error:
-        raise SystemExit(f"loop: {error}") from None
-    found = re.findall(rf"^\s*{re.escape(name)}\s*<=\s*\d+'d(\d+)\s*;", text, re.M)
-    if len(found) != 1:
-        raise SystemExit(f"loop: {len(found)} reset values of {name} in {source}, need one")
-    return int(found[0])
 
 
 # ------------------------------------------------------------------------------
@@ -70,7 +55,7 @@ LOCK_LIMIT = 25e-12
 DECISION_LEAD = 0.2e-9
 ICARUS_TIMEOUT_S = 120
 REF_SHARPNESS = 40
-KI = register_reset("ki")
+KI = cases.KI_RESET
 SPLIT = efm.Split(1, 2, 8)
 DITHER_MODE = efm.DITHER_ZEROTH
 

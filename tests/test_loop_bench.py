@@ -330,31 +330,6 @@ def test_a_logic_image_that_does_not_load_fails():
     assert spice_run.failed(1, "No. of Data Rows : 2032\n")
 
 
-# ------------------------------------------------------------------------------
-# Register reset read from the logic
-# ------------------------------------------------------------------------------
-def test_register_reset_reads_the_reset_branch(tmp_path):
-    source = tmp_path / "regs.sv"
-    source.write_text("    if (!rst_n) begin\n      ki <= 8'd6;\n      gear <= 3'd3;\n"
-                      "    end else\n      ki <= reg_wdata;\n")
-    assert loop.register_reset("ki", source) == 6
-    assert loop.register_reset("gear", source) == 3
-
-
-def test_register_reset_of_the_logic_is_the_bench_gain():
-    assert loop.KI == loop.register_reset("ki")
-
-
-@pytest.mark.parametrize("text", ["      ki <= reg_wdata;\n",
-                                  "      ki <= 8'd6;\n      ki <= 8'd2;\n",
-                                  "      ki <= 8'dx6;\n"])
-def test_register_reset_refuses_none_or_two(tmp_path, text):
-    source = tmp_path / "regs.sv"
-    source.write_text(text)
-    with pytest.raises(SystemExit):
-        loop.register_reset("ki", source)
-
-
-def test_register_reset_refuses_a_missing_file(tmp_path):
-    with pytest.raises(SystemExit):
-        loop.register_reset("ki", tmp_path / "none.sv")
+def test_the_bench_runs_at_the_logics_reset_ki():
+    text = (ROOT / "rtl" / "regs.sv").read_text()
+    assert f"ki                <= 8'd{loop.KI};" in text

@@ -76,6 +76,11 @@ def tracking_limit_ppm(parameters, ki, quantised=False):
         for fraction in TRACK_FRACTIONS)
 
 
+def worst_tracking_ppm(parameters, ki):
+    """tracking_limit_ppm at the worse of the channels' loop parameters."""
+    return max(tracking_limit_ppm(p, ki) for p in parameters)
+
+
 def choose_ki(block, channels=CHANNELS):
     """Largest Ki whose bang-bang limit cycle, and every smaller Ki's, stays
     within a third of the lock window at every channel.
@@ -86,7 +91,7 @@ def choose_ki(block, channels=CHANNELS):
     limits = {}
     chosen = 0
     for ki in KI_CANDIDATES:
-        limits[ki] = max(tracking_limit_ppm(p, ki) for p in parameters)
+        limits[ki] = worst_tracking_ppm(parameters, ki)
         if limits[ki] > TRACKING_PPM:
             break
         chosen = ki

@@ -70,8 +70,8 @@ def evaluate(block: BlockFigures):
     ki, limits = cases.choose_ki(block)
     run_ki = cases.KI_RESET
     if run_ki not in limits:
-        limits[run_ki] = max(cases.tracking_limit_ppm(cases.loop_parameters(block, divide),
-                                                      run_ki) for divide in CHANNELS)
+        limits[run_ki] = cases.worst_tracking_ppm(
+            [cases.loop_parameters(block, divide) for divide in CHANNELS], run_ki)
 
     # trim, linear loop and analog noise, each channel
     channels = {}
