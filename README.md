@@ -52,9 +52,8 @@ model or an extracted layout. No layout is drawn yet, so no figure is
 extracted. A row marked pending is listed with its reason in signoff/pending.
 
 The rows and their state are listed below (schematic throughout). Every
-figure comes from `signoff sim` of the named bench at each corner on the
-working tree of this commit, except the logic rows, which come from the CI run
-of an earlier commit (the logic has not changed since).
+figure comes from the named bench at each corner in the clean-clone CI run of
+commit 4d2eaac, which resets Ki to 6.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
@@ -62,22 +61,22 @@ of an earlier commit (the logic has not changed since).
 | range_high | 3.3 GHz at least | 3.99 GHz (tt), 3.37 GHz (ss), 4.82 GHz (ff) | osc bench | met |
 | band_overlap | 20% at least | 34.9% (tt), 39.3% (ss), 34.7% (ff) | osc bench | met |
 | tail_pole | 1 to 2 MHz | 1.46 MHz (tt), 1.18 MHz (ss), 1.82 MHz (ff) | osc bench, code step 15 to 19 | met |
-| bandwidth | 3 to 5 MHz | 3.79 MHz (tt), 3.80 MHz (ss), 3.63 MHz (ff), worse channel | model bench | met |
+| bandwidth | 3 to 5 MHz | 3.79 MHz (tt), 3.80 MHz (ss), 3.69 MHz (ff), worse channel | model bench | met |
 | bandwidth_stretch | 3.4 to 4.6 MHz | as bandwidth | model bench | met |
-| phase_margin | 55° at least | 80.9° (tt), 80.2° (ss), 79.8° (ff), worse channel | model bench | met |
-| lock_time | 5 µs at most | 0.38 µs (tt), 0.38 µs (ss), 0.42 µs (ff) | model bench, cycle loop | met |
-| jitter | 8 ps at most | 3.92 ps (tt), 4.44 ps (ss), 3.96 ps (ff), estimate | model bench | met |
+| phase_margin | 55° at least | 80.9° (tt), 80.2° (ss), 80.5° (ff), worse channel | model bench | met |
+| lock_time | 5 µs at most | 0.38 µs (tt), 0.38 µs (ss), 0.38 µs (ff) | model bench, cycle loop | met |
+| jitter | 8 ps at most | 3.92 ps (tt), 4.44 ps (ss), 3.85 ps (ff), estimate | model bench | met |
 | jitter_stretch | 6 ps at most | as jitter | model bench | met |
-| quantization_jitter | 2 ps at most | 0.47 ps (tt), 0.40 ps (ss), 0.57 ps (ff) | model bench, bit-true EFM3 | met |
+| quantization_jitter | 2 ps at most | 0.47 ps (tt), 0.40 ps (ss), 0.56 ps (ff) | model bench, bit-true EFM3 | met |
 | reference_spur | -35 dBc at most | -44.9 dBc (tt), -43.5 dBc (ss), -46.4 dBc (ff) | pump bench | met |
 | phase_spacing | 4° at 3σ | none | spread bench, not built | pending |
-| lock_typical | 50 ppm at most, tt | 7.5 ppm, worse channel | loop bench, settling runs | met |
-| lock | 50 ppm at most, every corner | 7.5 ppm (tt), 10.8 ppm (ss), 5.4 ppm (ff), worse channel | loop bench, settling runs at N = 28 and 32 | met |
+| lock_typical | 50 ppm at most, tt | 12.7 ppm, worse channel | loop bench, settling runs | met |
+| lock | 50 ppm at most, every corner | 12.7 ppm (tt), 10.1 ppm (ss), 21.8 ppm (ff), worse channel | loop bench, settling runs at N = 28 and 32 | met |
 | lock_count | 0 | 0 at every corner | loop bench, ten cycles on transistors | met |
-| lock_correction | 50% at most | 34.0% (tt), 44.0% (ss), 57.6% (ff) | loop bench, ten cycles on transistors | pending (ff) |
-| model_agreement | 20% at most | 22.6% (tt), 66.1% (ss), 70.3% (ff) | loop bench against the cycle model | pending |
+| lock_correction | 50% at most | 28.6% (tt), 44.4% (ss), 61.3% (ff) | loop bench, ten cycles on transistors | pending (ff) |
+| model_agreement | 20% at most | 23.2% (tt), 67.0% (ss), 73.3% (ff) | loop bench against the cycle model | pending |
 | power | 200 mW at most, tt | 176.5 mW | loop bench, ten cycles with four spine drivers on reduced lines | met |
-| loop_phase_lock (the project's) | 25 ps at most | 7.5 ps (tt), 8.7 ps (ss), 4.6 ps (ff), worse channel | loop bench, settling runs | met |
+| loop_phase_lock (the project's) | 25 ps at most | 2.4 ps (tt), 5.0 ps (ss), 5.0 ps (ff), worse channel | loop bench, settling runs | met |
 | loop_decisions (the project's) | 1 at least | 0 at every corner, worse channel | loop bench, settling runs | pending |
 | pump_code_28, pump_code_32 (the project's) | 4 to 27 | 18 and 18 (tt), 17 and 15 (ss), 12 and 18 (ff) | pump bench | met |
 | logic_failures, logic_cases, logic_reset | 0, 4 at least, 0 | 0, 13, 0 | logic bench (Icarus with the model's plant), CI run | met |
@@ -277,16 +276,16 @@ The pump bench locks refbuf, the PFD, lvl_up and the pump at the code the trim
 would choose, with the BBPD trim code nearest the PFD's zero and the skew that
 remains, and reads the oscillator gain from one short ring run at the bands of
 both channels, through the same characterisation functions as the model bench
-(Section 4). Its figures for the 3.2 GHz channel are listed below (`signoff
-sim` of the pump bench at each corner on the working tree of this commit,
-schematic).
+(Section 4). Its figures for the 3.2 GHz channel are listed below, from the
+pump bench at each corner in the clean-clone CI run of commit 4d2eaac
+(schematic).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | pump code for N = 28 / 32 | 18 / 18 | 17 / 15 | 12 / 18 |
 | BBPD trim code, offset left | 10, 1.3 ps | 10, -2.4 ps | 11, 0.1 ps |
 | reference spur | -44.9 dBc | -43.5 dBc | -46.4 dBc |
-| CPU time | 207 s | 210 s | 263 s |
+| CPU time (CI, benches sharing the machine) | 238 s | 234 s | 331 s |
 
 The pump bench reads Kvp from one 20 ns step at each band and the model bench
 from the 12 ns step response of both directions. The two differ by about 1%
