@@ -447,7 +447,11 @@ the rise is the machine's speed, but the run does not fit a 2-core machine
 either way. `make test` passed 464 tests, lock passed, the spec check ended
 OPEN with 27 of 35 items passed and every failure on the pending list (3376 s
 of wall time), and all three faults were caught (1358 s). Its figures are those
-of Sections 2 to 4. The commit after it changes only documents.
+of Sections 2 to 4. The commits after it change documents and, in a3c16cf,
+take the loop bench's Ki from the model's reset constant (the same value) and
+share one tracking helper in the model. On a3c16cf the tests (459 passed) and
+the model bench at tt (figures equal to the CI run's) were run, not the whole
+of `.ci/run`.
 
 The CPU time of each bench is listed below with the plan's budget (one thread
 a run, user time). The model, pump, loop and vce figures come from the
