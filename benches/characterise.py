@@ -414,17 +414,19 @@ def scan(folder, header, netlist, vcm):
 def tuning(folder, header, netlist, band_32, band_28, vcm, vdd, vddl, cpu):
     """Frequency, cell step, Kvp step response and ring power at both bands."""
     plan = tuning_plan(band_32, band_28, vcm)
-    body = ring_body(plan["bands"], [(0.0, BASE_CODE)], plan["vp"])
     name = f"ring_tune_{band_32}_{band_28}"
-    time, ring, i_ring, i_ringl, cpu[name] = ring_run(folder, header, netlist, name, body,
-                                                      plan["stop"])
+    held = f"ring_code_{band_32}_{band_28}"
+    tuned, held_run = spice_run.side_by_side(
+        lambda: ring_run(folder, header, netlist, name,
+                         ring_body(plan["bands"], [(0.0, BASE_CODE)], plan["vp"]),
+                         plan["stop"]),
+        lambda: ring_run(folder, header, netlist, held,
+                         ring_body(plan["bands"][:2], [(0.0, STEP_CODE)], plan["vp"][:1]),
+                         plan["held_stop"]))
+    time, ring, i_ring, i_ringl, cpu[name] = tuned
+    time_h, ring_h, _, _, cpu[held] = held_run
     edges = measure.rising_edges(time, ring, 0.0)
     dates, freqs = period_frequencies(time, ring)
-
-    held = f"ring_code_{band_32}_{band_28}"
-    body = ring_body(plan["bands"][:2], [(0.0, STEP_CODE)], plan["vp"][:1])
-    time_h, ring_h, _, _, cpu[held] = ring_run(folder, header, netlist, held, body,
-                                               plan["held_stop"])
     edges_h = measure.rising_edges(time_h, ring_h, 0.0)
 
     figures = {}
@@ -923,23 +925,33 @@ XMDR lr lr 0 0 sg13_hv_nmos {spice_run.DIODES["ibring"]}
 # Whole characterisation
 # ------------------------------------------------------------------------------
 
-def noise_figures(folder, header, netlist, band, icp_code, vcm, cpu):
-    """The noise runs at the 3.2 GHz channel's band, code 15."""
+NOISE_RUNS = ("isf", "node_noise", "tail_noise", "vp_noise", "ref_jitter")
+
+
+def noise_tasks(folder, header, netlist, band, icp_code, vcm):
+    """The noise runs at the 3.2 GHz channel's band, code 15, in the order of
+    NOISE_RUNS, as tasks for side_by_side."""
     try:
         import ring_noise
     except ImportError as error:
         raise MeasureError(f"the noise runs are missing: {error}") from None
     grid = list(NOISE_GRID)
-    isf = ring_noise.isf(folder, header, netlist, band, BASE_CODE, vcm)
-    node = ring_noise.ring_node_noise(folder, header, netlist, band, BASE_CODE, vcm, grid)
-    tail = ring_noise.tail_noise(folder, header, netlist, BASE_CODE, grid)
-    vp = ring_noise.vp_noise(folder, header, netlist, icp_code, grid)
-    ref = ring_noise.ref_jitter(folder, header, netlist, grid)
-    for name, result in (("isf", isf), ("node_noise", node), ("tail_noise", tail),
-                         ("vp_noise", vp), ("ref_jitter", ref)):
+    return [
+        lambda: ring_noise.isf(folder, header, netlist, band, BASE_CODE, vcm),
+        lambda: ring_noise.ring_node_noise(folder, header, netlist, band, BASE_CODE, vcm, grid),
+        lambda: ring_noise.tail_noise(folder, header, netlist, BASE_CODE, grid),
+        lambda: ring_noise.vp_noise(folder, header, netlist, icp_code, grid),
+        lambda: ring_noise.ref_jitter(folder, header, netlist, grid),
+    ]
+
+
+def noise_blocks(results, cpu):
+    """The model's noise figures from the results of noise_tasks."""
+    for name, result in zip(NOISE_RUNS, results, strict=True):
         cpu[name] = result["cpu"]
+    isf, node, tail, vp, ref = results
     return {
-        "noise_hz": grid,
+        "noise_hz": list(NOISE_GRID),
         "ring_isf_rms": float(isf["isf_rms"]),
         "ring_isf_dc": float(isf["isf_dc"]),
         "ring_qmax_c": float(isf["qmax_c"]),
@@ -958,19 +970,25 @@ def characterise(folder, header, netlist, vdd, vddl, corner, temperature_c, log=
     vcm = vdd / 2
     cpu = {}
 
-    # ring: bands, tuning, Kvp step response, power, drift and tail pole
-    ring = ring_figures(folder, header, netlist, vcm, vdd, vddl, cpu, log)
+    # The ring's runs set the time, so every run that needs none of their
+    # figures goes beside them: tail pole, pump table, detectors and bias.
+    def blocks_beside_ring():
+        pole = tail_pole(folder, header, netlist, vcm, cpu)
+        rp, table, cpu["icp"] = pump_table(folder, header, netlist, vcm, vddl, TABLE_CODES)
+        detectors = bbpd_trim(folder, header, netlist, vddl / 2, cpu)
+        return pole, rp, table, detectors, bias_settle(folder, header, netlist, cpu)
+
+    # ring: bands, tuning, Kvp step response and power
+    ring, (pole_hz, rp, table, detectors, settle_s) = spice_run.side_by_side(
+        lambda: ring_figures(folder, header, netlist, vcm, vdd, vddl, cpu, log),
+        blocks_beside_ring)
     band_32 = ring[32]["band"]
-    drift = drift_at(folder, header, netlist, band_32, vcm, temperature_c,
-                     ring["f_rest_32"], cpu)
-    pole_hz = tail_pole(folder, header, netlist, vcm, cpu)
     table_rows = band_table(ring["every"], [ring[n]["band"] for n in CHANNELS],
                             [ring[n]["df_cell_hz"] for n in CHANNELS])
     log("characterise: band_hz is the scan's fit in 1/f at code 15, spread over the "
         "tuning codes by the cell steps measured at the channels' bands")
 
-    # pump: Rp, Icp by code, the trim's codes, vp at rest and the ripple pole
-    rp, table, cpu["icp"] = pump_table(folder, header, netlist, vcm, vddl, TABLE_CODES)
+    # pump: the trim's codes from Rp and Icp by code
     channels = {}
     for n in CHANNELS:
         code, raw, counts = pump_code(table, rp, ring[n]["kvp_hz_per_v"], n)
@@ -986,14 +1004,19 @@ def characterise(folder, header, netlist, vdd, vddl, corner, temperature_c, log=
     for n in CHANNELS:
         channels[n]["icp_a"], channels[n]["trim_gain"] = landed_gain(
             table, channels[n]["icp_code"], rp, channels[n]["kvp_hz_per_v"], n)
-    rests, ripple_hz = rest_and_ripple(folder, header, netlist,
-                                       [channels[n]["icp_code"] for n in CHANNELS], vdd, cpu)
+
+    # drift 10 K away, vp at rest with the ripple pole, and the noise runs
+    tasks = [
+        lambda: drift_at(folder, header, netlist, band_32, vcm, temperature_c,
+                         ring["f_rest_32"], cpu),
+        lambda: rest_and_ripple(folder, header, netlist,
+                                [channels[n]["icp_code"] for n in CHANNELS], vdd, cpu),
+    ]
+    if noise:
+        tasks += noise_tasks(folder, header, netlist, band_32, channels[32]["icp_code"], vcm)
+    drift, (rests, ripple_hz), *noise_results = spice_run.side_by_side(*tasks)
     for n, rest in zip(CHANNELS, rests):
         channels[n]["vp_rest_v"] = rest
-
-    # detectors and bias
-    detectors = bbpd_trim(folder, header, netlist, vddl / 2, cpu)
-    settle_s = bias_settle(folder, header, netlist, cpu)
 
     times, shares = kvp_shares(ring[32]["kvp_reads"])
     codes = sorted(table)
@@ -1025,8 +1048,7 @@ def characterise(folder, header, netlist, vdd, vddl, corner, temperature_c, log=
                  "at the channels' bands",
     }
     if noise:
-        blocks.update(noise_figures(folder, header, netlist, band_32,
-                                    channels[32]["icp_code"], vcm, cpu))
+        blocks.update(noise_blocks(noise_results, cpu))
     return {
         "blocks": blocks,
         "channels": channels,

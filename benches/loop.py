@@ -619,9 +619,12 @@ def main():
         ten = channels[TEN_CHANNEL]
         from_lock_run = model_step(ten, chars, REFERENCE_STEP, TEN_CYCLES)
 
-        # settling run at each channel
-        settled = {n: settle(folder, header, netlist, chars, channels[n], threshold,
-                             step_fit, cpu) for n in CHANNELS}
+        # settling runs of both channels side by side
+        runs = spice_run.side_by_side(*(
+            lambda n=n: settle(folder, header, netlist, chars, channels[n], threshold,
+                               step_fit, cpu)
+            for n in CHANNELS))
+        settled = dict(zip(CHANNELS, runs))
 
         # ten cycles on transistors from the 3.2 GHz channel's lock
         final = settled[TEN_CHANNEL]

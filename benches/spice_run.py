@@ -6,9 +6,10 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -94,18 +95,49 @@ def run(folder, name, header, netlist, body, control, title="bench"):
     deck.write_text(f"{title} {name}\n.include {header}\n.include {netlist}\n{kit_cells}{body}\n"
                     f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
     log = Path(folder) / f"{name}.log"
-    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(log, "w") as out:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"{name}: ngspice ran past {TIMEOUT_S} s") from None
+        returncode, cpu = child(["ngspice", "-b", deck.name], folder, out, name)
     output = log.read_text(errors="replace")
-    if failed(result.returncode, output):
+    if failed(returncode, output):
         raise MeasureError(f"{name}: ngspice failed, see {log}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
     return output, cpu
+
+
+def child(command, folder, out, name, timeout_s=TIMEOUT_S):
+    """Exit code and user CPU seconds of one command.
+
+    Runs can overlap in one bench, so the CPU time is that child's own, read
+    from wait4, and not the change in the process's total over the call.
+    """
+    process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    expired = threading.Event()
+
+    def stop():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(timeout_s, stop)
+    timer.start()
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise MeasureError(f"{name}: {command[0]} ran past {timeout_s} s")
+    return process.returncode, usage.ru_utime
+
+
+def side_by_side(*tasks):
+    """Results of independent tasks, each in a thread of its own.
+
+    Each task runs its ngspice decks one after another, so the runs of two
+    tasks overlap. The first failure is raised once every task has ended.
+    """
+    with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        wait(futures)
+    return [future.result() for future in futures]
 
 
 def failed(returncode, output):
