@@ -42,18 +42,27 @@ build/logic/loop_cosim.vvp: $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s loop_cosim -o $@ $(RTL)
 
+# The lock transient is drawn from this run's settling wave even where a row
+# is missed (signoff then exits 1); make still ends with signoff's status. The
+# old wave is removed first, so a run that wrote none draws nothing.
 loop: requirements logic
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	rm -f $(RUN)/settle_32.dat
 	mkdir -p $(PLOTS)
-	$(PYTHON) benches/plot_lock.py $(RUN)/settle_32.dat $(PLOTS)/lock_transient.png
+	status=0; signoff sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
+	$(PYTHON) benches/plot_lock.py $(RUN)/settle_32.dat $(PLOTS)/lock_transient.png \
+	    "settling run at N = 32, split form (schematic blocks, fitted ring), loop bench at $(CORNER)" \
+	    && exit $$status
 
 # committed plots, from runs at tt
 figures: requirements logic
 	signoff sim $(CONFIG) model --corner tt
 	cp build/signoff/arnica.sim.model/spec/model/tt/phase_noise_by_source.png doc/figures/
-	signoff sim $(CONFIG) loop --corner tt
+	rm -f build/signoff/arnica.sim.loop/spec/loop/tt/settle_32.dat
+	status=0; signoff sim $(CONFIG) loop --corner tt || status=$$?; \
 	$(PYTHON) benches/plot_lock.py build/signoff/arnica.sim.loop/spec/loop/tt/settle_32.dat \
-	    doc/figures/lock_transient.png
+	    doc/figures/lock_transient.png \
+	    "settling run at N = 32, split form (schematic blocks, fitted ring), loop bench at tt" \
+	    && exit $$status
 
 # whole loop on transistors at tt, about 75 CPU minutes; results go to the README
 loop-full: requirements logic

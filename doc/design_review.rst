@@ -193,10 +193,11 @@ with its state. No limit was eased.
        both decisions present in the last 20 cycles.
      - The loop bench's settling run (split form) presets the word from the
        ring characterisation at the pump's resting vp and prints both figures,
-       the project's rows loop_phase_lock (met: 5.6, 9.5 and 3.1 ps at tt, ss
-       and ff after 1.2 µs) and loop_decisions (ff only: at tt and ss every
-       decision of the last 20 cycles is still early, because the integral path
-       walks 8 kHz a cycle; pending).
+       the project's rows loop_phase_lock (met: 2.4, 5.0 and 5.0 ps at tt, ss
+       and ff, worse channel, after 1.2 µs at Ki = 6) and loop_decisions
+       (missed: five of the six channel runs hold one decision in their last
+       20 cycles, because one swing of the integral path outlasts the window;
+       pending after three recorded attempts).
    * - 16
      - The osc bench measures inside the ring's start-up transient, which
        decays with a time constant near 125 ns, and reads Kvp 1.2 ns after a
@@ -237,11 +238,10 @@ with its state. No limit was eased.
      - Every model parameter comes from the block characterisation at the same
        corner (model/arnica/blocks.py), and Ki is chosen from the measured
        cell step.
-     - The model's tests. The loop bench measures the ring's Kvp, step per
-       cell and tail pole and the pump's Icp, Rp and ripple pole at its corner
-       and feeds them to the cycle model for the ten-cycle comparison. The
-       model bench that feeds every model row is still to come (pending,
-       model rows).
+     - The model's tests, and the model bench, which characterises every
+       block at its corner and feeds every model row. Ki is the register's
+       reset of 6, the largest gain whose limit cycle stays within 50/3 ppm
+       at tt and ss (7 at ff, model bench's ki_limit_lsb).
    * - 20
      - The pump code that meets the trim target is 28 at tt and N = 32, and
        beyond 31 at ff.
@@ -342,8 +342,8 @@ on the schematic. No limit was eased.
      - range_low, range_high and band_overlap on the osc bench. The loop
        bench now closes N = 28 and N = 32 at every corner, each at its own
        band, Kvp, cell step and pump code, and the rows lock and
-       loop_phase_lock read the worse channel: 7.5, 10.8 and 5.4 ppm and 7.5,
-       8.7 and 4.6 ps at tt, ss and ff.
+       loop_phase_lock read the worse channel: 12.7, 10.1 and 21.8 ppm and
+       2.4, 5.0 and 5.0 ps at tt, ss and ff at Ki = 6.
    * - 27
      - The ring's Kvp settles slowly (0.39 GHz/V 3 ns after a step against
        0.55 settled at tt) and its first response may start the wrong way.
@@ -359,7 +359,8 @@ on the schematic. No limit was eased.
        The model bench reads the step response 0.5 to 12 ns after a step both
        ways at every corner, the model's sampled loop and cycle loop carry it,
        and the loop bench's fitted ring holds it as a direct share and two
-       lags. model_agreement is still missed (22.6, 66.1 and 70.3%, pending).
+       lags. model_agreement is still missed (23.2, 67.0 and 73.3% at Ki = 6,
+       pending after three recorded attempts).
    * - 28
      - The divider chain's bench fails its operating point at -40 °C.
      - medium
@@ -392,6 +393,6 @@ on the schematic. No limit was eased.
        shows the cycle loop's own transfer under a small sinusoidal phase
        modulation of the reference agreeing with it within 3% at 0.5, 2, 4
        and 8 MHz. The trim target is 2π·3.48 MHz·N (rtl/trim.sv, numerator
-       27988). The model bench gives 3.79, 3.80 and 3.63 MHz and 80.9°,
-       80.2° and 79.8° at tt, ss and ff, worse channel (rows bandwidth and
-       phase_margin met).
+       27988). The model bench gives 3.79, 3.80 and 3.69 MHz and 80.9°,
+       80.2° and 80.5° at tt, ss and ff, worse channel, at Ki = 6 (rows
+       bandwidth and phase_margin met).

@@ -53,7 +53,7 @@ extracted. A row marked pending is listed with its reason in signoff/pending.
 
 The rows and their state are listed below (schematic throughout). Every
 figure comes from the named bench at each corner in the clean-clone CI run of
-commit 4d2eaac, which resets Ki to 6.
+commit 98812ca, with the register's reset Ki of 6.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
@@ -73,11 +73,11 @@ commit 4d2eaac, which resets Ki to 6.
 | lock_typical | 50 ppm at most, tt | 12.7 ppm, worse channel | loop bench, settling runs | met |
 | lock | 50 ppm at most, every corner | 12.7 ppm (tt), 10.1 ppm (ss), 21.8 ppm (ff), worse channel | loop bench, settling runs at N = 28 and 32 | met |
 | lock_count | 0 | 0 at every corner | loop bench, ten cycles on transistors | met |
-| lock_correction | 50% at most | 28.6% (tt), 44.4% (ss), 61.3% (ff) | loop bench, ten cycles on transistors | pending (ff) |
-| model_agreement | 20% at most | 23.2% (tt), 67.0% (ss), 73.3% (ff) | loop bench against the cycle model | pending |
+| lock_correction | 50% at most | 28.6% (tt), 44.4% (ss), 61.3% (ff) | loop bench, ten cycles on transistors | missed at ff after three recorded attempts, pending |
+| model_agreement | 20% at most | 23.2% (tt), 67.0% (ss), 73.3% (ff) | loop bench against the cycle model | missed after three recorded attempts, pending |
 | power | 200 mW at most, tt | 176.5 mW | loop bench, ten cycles with four spine drivers on reduced lines | met |
 | loop_phase_lock (the project's) | 25 ps at most | 2.4 ps (tt), 5.0 ps (ss), 5.0 ps (ff), worse channel | loop bench, settling runs | met |
-| loop_decisions (the project's) | 1 at least | 0 at every corner, worse channel | loop bench, settling runs | pending |
+| loop_decisions (the project's) | 1 at least | 0 at every corner, worse channel | loop bench, settling runs | missed after three recorded attempts, pending |
 | pump_code_28, pump_code_32 (the project's) | 4 to 27 | 18 and 18 (tt), 17 and 15 (ss), 12 and 18 (ff) | pump bench | met |
 | logic_failures, logic_cases, logic_reset | 0, 4 at least, 0 | 0, 13, 0 | logic bench (Icarus with the model's plant), CI run | met |
 | ring_startup (the project's) | 50 ns at most | 6.5 ns (tt), 6.9 ns (ss), 6.0 ns (ff) | osc bench | met |
@@ -104,8 +104,9 @@ full duty by source group, and the reference path. The model then trims each
 channel on the counts that the logic would read, takes the bandwidth and
 margin from the sampled loop (model/README.md, Section 3), and the jitter by
 source. Jitter and phase noise are estimates from simulated sensitivities and
-device noise. The figures below come from the model bench at each corner in the
-clean-clone CI run of this commit (schematic, model).
+device noise. The runs that do not feed each other run side by side, each
+ngspice run on one thread. The figures below come from the model bench at each
+corner in the clean-clone CI run of commit 98812ca (schematic, model).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -127,7 +128,7 @@ clean-clone CI run of this commit (schematic, model).
 | quantization jitter, worst fraction and channel | 0.47 ps | 0.40 ps | 0.56 ps |
 | ring ISF: Γrms, Γdc, qmax | 0.78, 0.09, 314 fC | 0.95, -0.05, 321 fC | 0.75, 0.04, 348 fC |
 | free-running ring at 1 MHz, figure of merit | -81.7 dBc/Hz, -134.7 dBc/Hz | -81.1, -134.6 | -82.1, -134.4 |
-| CPU time of the bench (CI, benches sharing the machine) | 526 s | 540 s | 704 s |
+| CPU time of the bench (CI, benches sharing the machine) | 627 s | 649 s | 816 s |
 
 The tail's current noise is the largest term (3.0 to 3.4 ps against the
 plan's 2.5 ps line) and the noise at vp the next (1.5 to 1.8 ps against
@@ -152,9 +153,9 @@ with the four spine drivers each loading its reduced line model, from the
 settling run's band, word and vp, with the tail filter node at the DAC's
 filtered current for the word's mean code. It steps the reference 50 ps late
 and runs ten more cycles, and the cycle model is run from the same figures for
-the comparison. The figures are from the loop bench at each corner in the
-clean-clone CI run of this commit, at the register's reset Ki of 6 (schematic
-throughout).
+the comparison. The two settling runs run side by side. The figures are from
+the loop bench at each corner in the clean-clone CI run of commit 98812ca, at
+the register's reset Ki of 6 (schematic throughout).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -166,7 +167,7 @@ throughout).
 | ten cycles: residual of the 50 ps step | 28.6% | 44.4% | 61.3% |
 | ten cycles: largest difference from the model | 23.2% | 67.0% | 73.3% |
 | power, both supplies, four spine drivers | 176.5 mW | 172.5 mW | 196.3 mW |
-| CPU time of the bench (CI, benches sharing the machine) | 2427 s | 2223 s | 3028 s |
+| CPU time of the bench (CI, benches sharing the machine) | 2404 s | 2290 s | 2949 s |
 
 Both channels lock at every corner within 22 ppm and 5 ps of the PFD zero,
 so the rows lock, lock_typical and loop_phase_lock are met. At Ki = 6 the
@@ -175,13 +176,17 @@ settling runs pass the BBPD's zero after 33 to 36 cycles and swing past it for
 cycles at five of six channel runs (the project's row loop_decisions,
 pending). In the cycle model a 20-cycle window in steady state misses it 16 to
 26% of the time at Ki = 6 and 0 to 3% at Ki = 2 and 3, whose pull-in is longer
-than the 1.2 µs run. The ten cycles count exactly 32 ring cycles in
+than the 1.2 µs run. The row stays missed after three recorded attempts (the
+preset at the pump's BBPD zero, a fitted divider through refbuf, and Ki = 6),
+and a lower tracking gain after a faster acquisition, or a longer run, is the
+lever left. The ten cycles count exactly 32 ring cycles in
 every divider period and draw 176.5 mW at tt, so lock_count and power are met.
 The step residual meets lock_correction at tt and ss and misses it at ff, and
 the comparison with the cycle model misses model_agreement at every corner
-(both pending). With the proportional path's correction taken out, the
-transistor ring runs about 1400 ppm fast at ff against the fitted ring that
-set the word. Short decks at ff put about 1000 ppm of it on the
+(both pending after three recorded attempts each: a start at lock, the tail
+filter at the word's mean and Ki = 6). With the proportional path's
+correction taken out, the transistor ring runs about 1400 ppm fast at ff
+against the fitted ring that set the word. Short decks at ff put about 1000 ppm of it on the
 characterisation's 5 ps time step, at which the ring reads slow while the
 ten-cycle deck takes shorter steps near its edges, and 450 to 685 ppm on the
 band bank's off switch nodes, which float and drift the ring fast after a band
@@ -192,7 +197,12 @@ s); its last result, on the one-tap pll_top with band 22 and pump code 27, was
 6.06 ppm with a static error of -1067 ps.
 
 The settling transient at tt and N = 32 is shown in
-doc/figures/lock_transient.png, drawn from the loop bench's tt run above.
+doc/figures/lock_transient.png (schematic), drawn by `make figures`'s plot
+command from a loop bench run at tt at the reset Ki of 6 on the working tree
+of the commit that adds it, whose rows printed the same figures as the CI run
+above. The proportional path takes the 102 ps start to within 4 ps in 80 ns; the
+integral path then swings the error to about -10 ps at 500 ns and back to
+within 3 ps over the last 20 cycles of the 1.2 µs run.
 
 ![lock transient](doc/figures/lock_transient.png)
 
@@ -202,7 +212,9 @@ doc/figures/lock_transient.png, drawn from the loop bench's tt run above.
 Each block was designed on its own bench, run with
 `make bench BENCH=name CORNER=tt`. The ring, pump, cp, vce and div figures
 below come from `signoff sim` of those benches at tt, ss and ff on the working
-tree of this commit (schematic, with wire loads estimated from a floorplan).
+tree of commit b1e4ce3 (schematic, with wire loads estimated from a floorplan).
+No block circuit has changed since then; only the reduced spine line model was
+added.
 The other figures are from the runs named in earlier releases of this table and
 did not change, because their blocks did not change.
 
@@ -277,7 +289,7 @@ would choose, with the BBPD trim code nearest the PFD's zero and the skew that
 remains, and reads the oscillator gain from one short ring run at the bands of
 both channels, through the same characterisation functions as the model bench
 (Section 4). Its figures for the 3.2 GHz channel are listed below, from the
-pump bench at each corner in the clean-clone CI run of commit 4d2eaac
+pump bench at each corner in the clean-clone CI run of commit 98812ca
 (schematic).
 
 | figure | tt | ss | ff |
@@ -285,7 +297,7 @@ pump bench at each corner in the clean-clone CI run of commit 4d2eaac
 | pump code for N = 28 / 32 | 18 / 18 | 17 / 15 | 12 / 18 |
 | BBPD trim code, offset left | 10, 1.3 ps | 10, -2.4 ps | 11, 0.1 ps |
 | reference spur | -44.9 dBc | -43.5 dBc | -46.4 dBc |
-| CPU time (CI, benches sharing the machine) | 238 s | 234 s | 331 s |
+| CPU time (CI, benches sharing the machine) | 308 s | 309 s | 361 s |
 
 The pump bench reads Kvp from one 20 ns step at each band and the model bench
 from the 12 ns step response of both directions. The two differ by about 1%
@@ -413,9 +425,9 @@ The faults and what catches them are listed below.
 
 | fault | patch | caught by |
 |---|---|---|
-| efm_sign | flips one feedback sign of the EFM3 | logic_failures (logic bench): 315087 failures, CI run |
-| open_band_switch | cuts the gate line of band bit 3, so none of its eight switches closes | band_overlap (osc bench): -377% at tt and -322% at the least, against 34.7% at the least, CI run |
-| short_rp | cuts Rp to a quarter (1.26 kΩ at tt), so the trim clamps at code 31 short of its target | bandwidth (model bench): 1.47 MHz at tt against 3.79 MHz on a patched copy; caught in the CI run |
+| efm_sign | flips one feedback sign of the EFM3 | logic_failures (logic bench): 309378 failures, CI run of 98812ca |
+| open_band_switch | cuts the gate line of band bit 3, so none of its eight switches closes | band_overlap (osc bench): -377% at tt and -322% at the least, against 34.7% at the least, CI run of 98812ca |
+| short_rp | cuts Rp to a quarter (1.26 kΩ at tt), so the trim clamps at code 31 short of its target | bandwidth (model bench): 1.50, 1.52 and 1.64 MHz at tt, ss and ff against 3.79, 3.80 and 3.69 MHz, CI run of 98812ca |
 
 ## 7. Building and testing
 
@@ -426,8 +438,8 @@ kit under $PDK_ROOT. The targets are listed below.
 
 | command | what it does |
 |---|---|
-| `make` | installs the pinned Python packages when one is missing, builds the logic and runs the model bench at tt, which prints the loop's datasheet figures (about 7 CPU minutes) |
-| `make loop` | the loop bench at tt (split form, about 26 CPU minutes), with its lock transient in build/plots/ |
+| `make` | installs the pinned Python packages when one is missing, builds the logic and runs the model bench at tt, which prints the loop's datasheet figures (about 10 CPU minutes) |
+| `make loop` | the loop bench at tt (split form, about 45 CPU minutes and 36 minutes wall on 8 cores), with its lock transient in build/plots/, drawn also where a row is missed |
 | `make figures` | the model and loop benches at tt, redrawing doc/figures/phase_noise_by_source.png and doc/figures/lock_transient.png |
 | `make loop-full` | the whole loop on transistors at tt for 850 ns (about 75 CPU minutes), outside CI |
 | `make test` | the project's tests: model, logic against the model in Icarus and ngspice, measurement code |
@@ -435,43 +447,45 @@ kit under $PDK_ROOT. The targets are listed below.
 | `make signoff` | `signoff run signoff/arnica.toml` |
 | `bash .ci/run` | installs the packages, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-The last whole run of `.ci/run` was made on a clean clone of the commit that
-resets Ki to 6 (4d2eaac), with a copy of the shared folder beside it, an empty
-HOME and CI=true, and measured with GNU time. It exited 0 in 80.2 minutes on 8
-cores and used 15474 CPU s (15389 user, 85 system). That is over the plan's
-181 CPU minutes (10860 s) and over the 14400 CPU s of 120 minutes on 2 cores
-(pending, ci-cpu and the bench CPU rows). The previous release's run of nearly
-the same benches took 11805 CPU s; in this run the same decks took 20 to 60%
-more CPU, as short decks rerun alone on the same day also showed, so part of
-the rise is the machine's speed, but the run does not fit a 2-core machine
-either way. `make test` passed 464 tests, lock passed, the spec check ended
-OPEN with 27 of 35 items passed and every failure on the pending list (3376 s
-of wall time), and all three faults were caught (1358 s). Its figures are those
-of Sections 2 to 4. The commits after it change documents and, in a3c16cf,
-take the loop bench's Ki from the model's reset constant (the same value) and
-share one tracking helper in the model. On a3c16cf the tests (459 passed) and
-the model bench at tt (figures equal to the CI run's) were run, not the whole
-of `.ci/run`.
+The last whole run of `.ci/run` was made on a clean clone of commit 98812ca,
+with a copy of the shared folder beside it, an empty HOME and CI=true, and
+measured with GNU time. It exited 0 in 69.4 minutes on 8 cores and used
+16388 CPU s (16301 user, 86 system). That is over the plan's 181 CPU minutes
+(10860 s) and over the 14400 CPU s of 120 minutes on 2 cores (pending, ci-cpu
+and the bench CPU rows). The run before it, of commit 4d2eaac, took 80.2
+minutes and 15474 CPU s: since then the loop bench's two settling runs and
+the characterisation's runs that do not feed each other run side by side,
+which cut the wall time and raised the CPU time, because a run's CPU time
+grows with the number of runs that share the machine with it (the model
+bench's ring scan deck took 70 CPU s alone and 81 to 92 s with seven copies
+at once; doc/failures, loop-bench-cpu). `make test` passed 467 tests, lock
+passed, the spec check ended OPEN with 27 of 35 items passed and every
+failure on the pending list (3026 s of wall time), and all three faults were
+caught (1041 s). Its figures are those of Sections 2 to 4. The commit after
+it changes documents only. No run of `.ci/run` on a 2-core machine has been
+made.
 
 The CPU time of each bench is listed below with the plan's budget (one thread
-a run, user time). The model, pump, loop and vce figures come from the
-clean-clone CI run of this commit, in which the benches shared the machine.
-Alone, the same decks took 20 to 60% less (the ten cycles at tt took 944 s
-alone in an earlier run against 1245 s here). The others come from the
-previous release of this table, because their benches and blocks did not
-change.
+a run, user time). The model, pump, loop, vce and logic figures come from the
+clean-clone CI run of commit 98812ca, in which the benches shared the machine.
+Alone, the model bench took about 11% less (556 s at tt and 723 s at ff,
+scratch runs model_tt and model_ff), and the loop bench at ff about as much
+(3016 s, scratch run loop_ff). The others come from earlier
+releases of this table, because their benches and blocks did not change; the
+osc bench's CPU time is not printed by the CI run (its ngspice runs took 508,
+456 and 628 s of wall time there).
 
 | bench | tt | ss | ff | budget | runs in `signoff run` |
 |---|---|---|---|---|---|
 | osc | 285 s | 261 s | 353 s | 360 s | every corner, and again for the open_band_switch fault |
-| pump | 238 s | 234 s | 331 s | 180 s | every corner |
-| model | 526 s | 540 s | 704 s | 360 s | every corner, and again for the short_rp fault |
-| loop (split form) | 2427 s | 2223 s | 3028 s | 1320 s | every corner |
-| loop, of which ten cycles on transistors | 1245 s | 1059 s | 1652 s | | |
-| vce | 36 s | 33 s | 47 s | | every corner |
+| pump | 308 s | 309 s | 361 s | 180 s | every corner |
+| model | 627 s | 649 s | 816 s | 360 s | every corner, and again for the short_rp fault |
+| loop (split form) | 2404 s | 2290 s | 2949 s | 1320 s | every corner |
+| loop, of which ten cycles on transistors | 1217 s | 1104 s | 1603 s | | |
+| vce | 37 s | 35 s | 45 s | | every corner |
 | div, at -40 °C | 148 s | 173 s | 136 s | | every corner at -40 °C |
 | cp | 132 s | 138 s | 140 s | | no row reads it |
 | bias, tailnoise | 10, 2 s | 9, 2 s | 10, 1 s | | no row reads them |
-| logic | 67 s (no corner) | | | 120 s | once, and again for the efm_sign fault |
+| logic | 74 s (no corner) | | | 120 s | once, and again for the efm_sign fault |
 | make test | about 70 s | | | 180 s | once |
 | loop_full (850 ns on transistors, make target) | 4455 s | | | no |

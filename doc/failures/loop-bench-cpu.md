@@ -34,3 +34,22 @@ moves by up to 3.4 ps with the step cap (step residual 28.6% against 22.5%).
 
 **Run, options.** The tt ten-cycle deck of scratch run ki6_tt and the ff deck
 of run offset/ff, rerun alone with `ngspice -b` under GNU time.
+
+**Runs side by side.** The two settling runs now run side by side, and so do
+the characterisation's runs that do not feed each other: the tuning and
+held-code ring runs, the tail pole, pump table, detectors and bias beside the
+ring's runs, then the drift, the pump's rest run and the noise runs. Each
+ngspice run keeps one thread, and its CPU time is read from its own process.
+The figures are unchanged (model bench at tt and ff and loop bench at ff,
+against the CI run of commit 4d2eaac). Alone at ff, the loop bench took
+43.0 minutes wall for 3016 CPU s, of which the ten cycles took 1670 s, where
+its runs one after another take about 50 minutes (scratch run loop_ff, before
+the tuning and held-code runs were put side by side). The model bench took
+9.0 minutes wall for 723 CPU s at ff (scratch run model_ff). In the CI run of
+commit 98812ca on 8 cores the wall time fell from 80.2 to 69.4 minutes, while
+the CPU time rose from 15474 to 16388 s, because a run's CPU time grows with
+the number of runs that share the machine with it. The model bench's ring scan
+deck at tt took 70 CPU s alone, 69 s with two copies at once, 73 to 77 s with
+four and 81 to 92 s with seven, so the CPU time that an 8-core run reports
+overstates that of a 2-core machine, where no more than two runs execute at
+once.
