@@ -461,9 +461,12 @@ bench's ring scan deck took 70 CPU s alone and 81 to 92 s with seven copies
 at once; doc/failures, loop-bench-cpu). `make test` passed 467 tests, lock
 passed, the spec check ended OPEN with 27 of 35 items passed and every
 failure on the pending list (3026 s of wall time), and all three faults were
-caught (1041 s). Its figures are those of Sections 2 to 4. The commit after
-it changes documents only. No run of `.ci/run` on a 2-core machine has been
-made.
+caught (1041 s). Its figures are those of Sections 2 to 4. A second clean-clone
+run, of commit 19da560 (these documents, the redrawn lock transient and the
+Makefile's plot targets), exited 0 in 67.0 minutes on 8 cores for 15986 CPU s
+(15901 user, 85 system), with every row's figure as before, the spec check in
+3078 s and the faults in 837 s. No run of `.ci/run` on a 2-core machine has
+been made.
 
 The CPU time of each bench is listed below with the plan's budget (one thread
 a run, user time). The model, pump, loop, vce and logic figures come from the
