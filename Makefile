@@ -57,12 +57,7 @@ loop: requirements logic
 figures: requirements logic
 	signoff sim $(CONFIG) model --corner tt
 	cp build/signoff/arnica.sim.model/spec/model/tt/phase_noise_by_source.png doc/figures/
-	rm -f build/signoff/arnica.sim.loop/spec/loop/tt/settle_32.dat
-	status=0; signoff sim $(CONFIG) loop --corner tt || status=$$?; \
-	$(PYTHON) benches/plot_lock.py build/signoff/arnica.sim.loop/spec/loop/tt/settle_32.dat \
-	    doc/figures/lock_transient.png \
-	    "settling run at N = 32, split form (schematic blocks, fitted ring), loop bench at tt" \
-	    && exit $$status
+	$(MAKE) loop CORNER=tt PLOTS=doc/figures
 
 # whole loop on transistors at tt, about 75 CPU minutes; results go to the README
 loop-full: requirements logic
