@@ -17,7 +17,7 @@ export TMPDIR   ?= /tmp
 
 RTL = $(wildcard rtl/*.sv)
 
-.PHONY: all requirements model logic loop loop-full figures bench test signoff clean
+.PHONY: all requirements model logic loop loop-full band-settle figures bench test signoff clean
 
 # ------------------------------------------------------------------------------
 # Main job: the model bench at typical
@@ -65,6 +65,10 @@ loop-full: requirements logic
 	mkdir -p $(PLOTS)
 	$(PYTHON) benches/plot_lock.py $(FULL)/loop_wave.dat $(PLOTS)/lock_transient_full.png \
 	    "closed loop on transistors (schematic), loop_full bench at tt"
+
+# ring drift after a band change, at ff where the bank nodes drift most
+band-settle: requirements
+	signoff sim signoff/make/band_settle.toml band_settle --corner ff
 
 # ------------------------------------------------------------------------------
 # One bench at one corner while designing: make bench BENCH=osc CORNER=ss

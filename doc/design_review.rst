@@ -396,3 +396,72 @@ on the schematic. No limit was eased.
        27988). The model bench gives 3.79, 3.80 and 3.69 MHz and 80.9°,
        80.2° and 80.5° at tt, ss and ff, worse channel, at Ki = 6 (rows
        bandwidth and phase_margin met).
+
+5. Review of the model bench and the split-form loop
+====================================================
+
+A later review read the landed design against the specification and the plan,
+and two more cases came from a crossing and from the loop bench's own
+diagnosis. The first three are taken with the logic and model repairs, and
+their covering runs do not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The lock-time row is met by the proportional path alone, while phase
+       lock takes 4.7 to 12.8 µs at the corners' offsets and 20.4 µs at half
+       a band step.
+     - high
+     - Not made yet. The accumulator is to start from the band search's last
+       count and the measured step per cell, held by a phase-lock row.
+     - Not yet built.
+   * - 32
+     - Re-centring can step between two bands forever, because the logic's
+       code window (15 cells) is narrower than the band step the overlap row
+       allows (19.2 cells).
+     - medium
+     - Not made yet. A band move is to load the code it predicts, the window
+       to hold a 19.2-cell step, and a count of moves to end in a failure
+       status.
+     - Not yet built.
+   * - 33
+     - The noise model weights the tail and ring sources with sensitivities
+       the ring does not have, and counts each ring stage twice.
+     - medium
+     - Not made yet. Each group's sensitivity is to be measured at its
+       corner.
+     - Not yet built.
+   * - 34
+     - The ring misses its range at slow devices and -40 °C, because its tail
+       node falls to 0.32 V and the tail sinks leave saturation.
+     - high
+     - Two rings were tried and neither is adopted. The ring without followers
+       met the range at every corner and at -40 °C with every HBT under
+       1.01 V, but missed jitter at ss and lock time at tt and ff
+       (doc/failures, ring_core-vce-second-attempt). Followers from a tap on
+       the load met the range but raised aux_buf to 1.76 V and spine_drv to
+       1.65 V at ff (ring_core-headroom-taps). The present ring stays, and
+       hbt_vce stays pending with both attempts.
+     - The project's rows range_low_cold, range_high_cold and
+       band_overlap_cold on the range bench at each corner's process and
+       supply at -40 °C: met at tt (1.959 to 3.919 GHz, 33.6%) and ff (2.487
+       to 4.826 GHz, 55.4%), missed at ss (3.197 GHz and -100%), pending.
+   * - 35
+     - The band bank's off switch nodes float, and the ring's swing pumps them
+       up after a band change, so the ring drifts by 450 to 685 ppm at ff.
+     - medium
+     - Found and held back. An rhigh resistor from every switch node to vss
+       (30 kohm on bits 0 to 2, 15 kohm on bits 3 and 4) cut the bank's share
+       to 24 and 5 ppm at 5 ns, but with it the model bench's ISF run lost
+       its phase coverage at tt and ff (doc/failures,
+       ring_core-bank-node-dc-path and noise-isf-kick-gap-ff), so the ring
+       is drawn without it only once the ISF run holds the moving period.
+     - The band_settle bench at ff (make band-settle), recorded in the
+       README; ring_core-bank-drift and model_agreement stay pending.

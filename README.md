@@ -336,10 +336,57 @@ results are listed below (doc/failures, crossing-*).
 | spine | far-tap swing 325 mV, edge 44.0 ps, met | met, 26.7 mW a driver | met | met, 27.2 mW a driver |
 | vce | ring 2.27 V (pending everywhere), others 1.53 V | stops at 0.23 ns | no operating point | stops at 0.28 ns |
 
+The osc and vce benches were run again at the three kit crossings on a ring
+with resistors on the band bank's switch nodes, which this release holds back
+(below). They stopped as before at 125 °C (time step too small at a 5 ps cap,
+the VBIC HBTs' step control, at 0.43 ns in osc and 0.36 and 0.42 ns in vce;
+with a 3 ps cap the vce bench runs through, 1.92 and 1.93 V in the ring and
+1.45 and 1.54 V outside it), found no operating point in the same two cold
+solves (HBT self-heating), and read band_overlap 19.1% with fast devices and
+slow passives (482 CPU s). The osc bench with a 3 ps cap at fast, hot and low
+supply stops at 27.04 ns on the breakpoint at the end of a band bit's edge, so
+both stops lie in the benches' time stepping and start, not in the circuit
+(doc/failures, crossing-osc-fast-hot).
+
 At slow and cold the ring's tail node falls to 0.32 V on average, so its sinks
 leave saturation and the tail codes move the frequency by less than 1%. This
 needs more tail headroom in ring_core, and the case stays open with the others
 in signoff/pending (crossings).
+
+The range at -40 °C is held by three rows of the project's configuration on
+the range bench (benches/ring_range.py), which runs at every corner's process
+and supply at -40 °C. It reads band 0 at code 3 and band 31 at code 27 from
+the kick, and the band pairs 7 and 8, 15 and 16, and 23 and 24 around the
+carries of the three highest band bits, in two ring runs side by side. The
+figures below come from `signoff sim` of the range bench on the working tree
+of this release (schematic), three corners side by side with other benches.
+
+| corner, at -40 °C | band 0, code 3 | band 31, code 27 | least overlap | state | CPU time |
+|---|---|---|---|---|---|
+| tt | 1.959 GHz | 3.919 GHz | 33.6% | met | 469 s |
+| ss | 1.546 GHz | 3.197 GHz | -100% | range_high_cold and band_overlap_cold missed | 442 s |
+| ff | 2.487 GHz | 4.826 GHz | 55.4% | met | 501 s |
+
+Two rings were tried for the slow and cold case and for the pairs' Vce, and
+neither is adopted. The ring without followers met the range everywhere with
+every ring HBT under 1.01 V, but its 0.15 to 0.23 V swing missed the jitter
+row at ss and its tuning moved lock_time out at tt and ff (doc/failures,
+ring_core-vce-second-attempt). Followers driven from a tap on their load met
+the range but took aux_buf and spine_drv past 1.6 V (ring_core-headroom-taps).
+
+The node between an off band-bank capacitor and its switch has no DC path, so
+the ring's swing pumps it up after a band change and the ring drifts for over
+100 ns (doc/failures, ring_core-bank-node-dc-path). `make band-settle` runs
+the ring at ff from band 15 to 16 and back at code 15, and reads its frequency
+every 5 ns from 5 to 150 ns after each change against the read at 150 ns.
+A scratch deck that reads the same way gave 264 ppm at 5 ns after the change
+from 15 to 16 and 227 ppm after the change back, against 50 ppm aimed at. An
+rhigh resistor from every switch node to vss (30 kΩ on bits 0 to 2, 15 kΩ on
+bits 3 and 4) brings the bench to 81.7 and 26.6 ppm (1381 CPU s, scratch
+copy), of which the bank's share is 24 and 5 ppm and the rest the HBTs' self
+heating after the frequency step, but with it the model bench's ISF
+run lost its phase coverage at tt and ff (noise-isf-kick-gap-ff), so this
+release holds it back and the drift stays pending (ring_core-bank-drift).
 
 ## 4. Loop design
 
@@ -442,6 +489,7 @@ kit under $PDK_ROOT. The targets are listed below.
 | `make loop` | the loop bench at tt (split form, about 45 CPU minutes and 36 minutes wall on 8 cores), with its lock transient in build/plots/, drawn also where a row is missed |
 | `make figures` | the model and loop benches at tt, redrawing doc/figures/phase_noise_by_source.png and doc/figures/lock_transient.png |
 | `make loop-full` | the whole loop on transistors at tt for 850 ns (about 75 CPU minutes), outside CI |
+| `make band-settle` | the ring's frequency from 5 to 150 ns after a change between bands 15 and 16 at ff (about 20 CPU minutes), outside CI |
 | `make test` | the project's tests: model, logic against the model in Icarus and ngspice, measurement code |
 | `make bench BENCH=osc CORNER=ss` | one bench at one corner |
 | `make signoff` | `signoff run signoff/arnica.toml` |
