@@ -52,14 +52,18 @@ model or an extracted layout. No layout is drawn yet, so no figure is
 extracted. A row marked pending is listed with its reason in signoff/pending.
 
 The rows and their state are listed below (schematic throughout). Every
-figure comes from the named bench at each corner in the clean-clone CI run of
-commit 98812ca, with the register's reset Ki of 6.
+figure comes from the named bench at each corner in the clean-clone CI runs of
+commits 98812ca and 879d5af, which gave the same figures, with the register's
+reset Ki of 6. The rows at -40 °C come from the second run.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
 | range_low | 2.7 GHz at most | 2.02 GHz (tt), 1.72 GHz (ss), 2.48 GHz (ff) | osc bench | met |
 | range_high | 3.3 GHz at least | 3.99 GHz (tt), 3.37 GHz (ss), 4.82 GHz (ff) | osc bench | met |
 | band_overlap | 20% at least | 34.9% (tt), 39.3% (ss), 34.7% (ff) | osc bench | met |
+| range_low_cold (the project's) | 2.7 GHz at most, -40 °C | 1.96 GHz (tt), 1.55 GHz (ss), 2.49 GHz (ff) | range bench | met |
+| range_high_cold (the project's) | 3.3 GHz at least, -40 °C | 3.92 GHz (tt), 3.20 GHz (ss), 4.83 GHz (ff) | range bench | missed at ss, pending |
+| band_overlap_cold (the project's) | 20% at least, -40 °C | 33.6% (tt), -100% (ss), 55.4% (ff) | range bench | missed at ss, pending |
 | tail_pole | 1 to 2 MHz | 1.46 MHz (tt), 1.18 MHz (ss), 1.82 MHz (ff) | osc bench, code step 15 to 19 | met |
 | bandwidth | 3 to 5 MHz | 3.79 MHz (tt), 3.80 MHz (ss), 3.69 MHz (ff), worse channel | model bench | met |
 | bandwidth_stretch | 3.4 to 4.6 MHz | as bandwidth | model bench | met |
@@ -379,8 +383,9 @@ the ring's swing pumps it up after a band change and the ring drifts for over
 100 ns (doc/failures, ring_core-bank-node-dc-path). `make band-settle` runs
 the ring at ff from band 15 to 16 and back at code 15, and reads its frequency
 every 5 ns from 5 to 150 ns after each change against the read at 150 ns.
-A scratch deck that reads the same way gave 264 ppm at 5 ns after the change
-from 15 to 16 and 227 ppm after the change back, against 50 ppm aimed at. An
+On this release's ring it reads 267.1 ppm as the largest deviation after the
+change from 15 to 16 and 219.2 ppm after the change back, against 50 ppm
+aimed at (1396 CPU s, run band_settle_landed, schematic). An
 rhigh resistor from every switch node to vss (30 kΩ on bits 0 to 2, 15 kΩ on
 bits 3 and 4) brings the bench to 81.7 and 26.6 ppm (1381 CPU s, scratch
 copy), of which the bank's share is 24 and 5 ppm and the rest the HBTs' self
@@ -513,30 +518,36 @@ caught (1041 s). Its figures are those of Sections 2 to 4. A second clean-clone
 run, of commit 19da560 (these documents, the redrawn lock transient and the
 Makefile's plot targets), exited 0 in 67.0 minutes on 8 cores for 15986 CPU s
 (15901 user, 85 system), with every row's figure as before, the spec check in
-3078 s and the faults in 837 s. No run of `.ci/run` on a 2-core machine has
-been made.
+3078 s and the faults in 837 s. The clean-clone run of commit 879d5af, which
+adds the range bench at -40 °C, exited 0 in 77.2 minutes on 8 cores for
+18819 CPU s (18726 user, 93 system), with the spec check OPEN at 28 of 38
+items in 3530 s and all three faults caught in 997 s. For its first 20
+minutes one more ngspice run (the band_settle bench) shared the machine. Its
+rows read as in the earlier runs, and the three rows at -40 °C as in
+Section 2. No run of `.ci/run` on a 2-core machine has been made.
 
 The CPU time of each bench is listed below with the plan's budget (one thread
-a run, user time). The model, pump, loop, vce and logic figures come from the
-clean-clone CI run of commit 98812ca, in which the benches shared the machine.
-Alone, the model bench took about 11% less (556 s at tt and 723 s at ff,
-scratch runs model_tt and model_ff), and the loop bench at ff about as much
-(3016 s, scratch run loop_ff). The others come from earlier
-releases of this table, because their benches and blocks did not change; the
-osc bench's CPU time is not printed by the CI run (its ngspice runs took 508,
-456 and 628 s of wall time there).
+a run, user time). The model, pump, loop, vce, range and logic figures come
+from the clean-clone CI run of commit 879d5af, in which the benches shared the
+machine. Alone, the model bench took about 11% less (556 s at tt and 723 s at
+ff, scratch runs model_tt and model_ff), and the loop bench at ff about 12%
+less (3016 s, scratch run loop_ff). The others come from earlier releases of
+this table, because their benches and blocks did not change. The osc and div
+benches' CPU time is not printed by the CI run.
 
 | bench | tt | ss | ff | budget | runs in `signoff run` |
 |---|---|---|---|---|---|
 | osc | 285 s | 261 s | 353 s | 360 s | every corner, and again for the open_band_switch fault |
-| pump | 308 s | 309 s | 361 s | 180 s | every corner |
-| model | 627 s | 649 s | 816 s | 360 s | every corner, and again for the short_rp fault |
-| loop (split form) | 2404 s | 2290 s | 2949 s | 1320 s | every corner |
-| loop, of which ten cycles on transistors | 1217 s | 1104 s | 1603 s | | |
-| vce | 37 s | 35 s | 45 s | | every corner |
+| range, at -40 °C | 428 s | 386 s | 440 s | | every corner at -40 °C |
+| pump | 292 s | 307 s | 398 s | 180 s | every corner |
+| model | 644 s | 635 s | 821 s | 360 s | every corner, and again for the short_rp fault |
+| loop (split form) | 2803 s | 2691 s | 3441 s | 1320 s | every corner |
+| loop, of which ten cycles on transistors | 1349 s | 1174 s | 1681 s | | |
+| vce | 34 s | 32 s | 52 s | | every corner |
 | div, at -40 °C | 148 s | 173 s | 136 s | | every corner at -40 °C |
 | cp | 132 s | 138 s | 140 s | | no row reads it |
 | bias, tailnoise | 10, 2 s | 9, 2 s | 10, 1 s | | no row reads them |
-| logic | 74 s (no corner) | | | 120 s | once, and again for the efm_sign fault |
-| make test | about 70 s | | | 180 s | once |
+| logic | 85 s (no corner) | | | 120 s | once, and again for the efm_sign fault |
+| make test | about 100 s | | | 180 s | once |
 | loop_full (850 ns on transistors, make target) | 4455 s | | | no |
+| band_settle (make target, at ff) | | | 1396 s | | no |
