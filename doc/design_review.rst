@@ -461,7 +461,8 @@ their covering runs do not exist yet.
        (30 kohm on bits 0 to 2, 15 kohm on bits 3 and 4) cut the bank's share
        to 24 and 5 ppm at 5 ns, but with it the model bench's ISF run lost
        its phase coverage at tt and ff (doc/failures,
-       ring_core-bank-node-dc-path and noise-isf-kick-gap-ff), so the ring
-       is drawn without it only once the ISF run holds the moving period.
+       ring_core-bank-node-dc-path and noise-isf-kick-gap-ff), so the
+       resistors go into the ring only once the ISF run holds the moving
+       period.
      - The band_settle bench at ff (make band-settle), recorded in the
        README; ring_core-bank-drift and model_agreement stay pending.

@@ -342,15 +342,16 @@ results are listed below (doc/failures, crossing-*).
 
 The osc and vce benches were run again at the three kit crossings on a ring
 with resistors on the band bank's switch nodes, which this release holds back
-(below). They stopped as before at 125 °C (time step too small at a 5 ps cap,
+(below), in scratch runs on the schematic. They stopped as before at 125 °C (time step too small at a 5 ps cap,
 the VBIC HBTs' step control, at 0.43 ns in osc and 0.36 and 0.42 ns in vce;
 with a 3 ps cap the vce bench runs through, 1.92 and 1.93 V in the ring and
 1.45 and 1.54 V outside it), found no operating point in the same two cold
 solves (HBT self-heating), and read band_overlap 19.1% with fast devices and
 slow passives (482 CPU s). The osc bench with a 3 ps cap at fast, hot and low
 supply stops at 27.04 ns on the breakpoint at the end of a band bit's edge, so
-both stops lie in the benches' time stepping and start, not in the circuit
-(doc/failures, crossing-osc-fast-hot).
+the stops at 125 °C lie in the benches' time stepping (doc/failures,
+crossing-osc-fast-hot). The cause of the two failed operating points is not
+found in full (crossing-osc-fast-passives, crossing-vce-passives).
 
 At slow and cold the ring's tail node falls to 0.32 V on average, so its sinks
 leave saturation and the tail codes move the frequency by less than 1%. This
@@ -388,7 +389,7 @@ change from 15 to 16 and 219.2 ppm after the change back, against 50 ppm
 aimed at (1396 CPU s, run band_settle_landed, schematic). An
 rhigh resistor from every switch node to vss (30 kΩ on bits 0 to 2, 15 kΩ on
 bits 3 and 4) brings the bench to 81.7 and 26.6 ppm (1381 CPU s, scratch
-copy), of which the bank's share is 24 and 5 ppm and the rest the HBTs' self
+copy, schematic), of which the bank's share is 24 and 5 ppm and the rest the HBTs' self
 heating after the frequency step, but with it the model bench's ISF
 run lost its phase coverage at tt and ff (noise-isf-kick-gap-ff), so this
 release holds it back and the drift stays pending (ring_core-bank-drift).
