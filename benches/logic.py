@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = ROOT / "rtl_tb" / "logic_bench_top.sv"
-CASE_COUNT = 13
+CASE_COUNT = 18
 
 
 def fail(message):

@@ -15,11 +15,13 @@ import sys
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.triggers import FallingEdge, Timer
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
+from arnica import cycle_loop, preset  # noqa: E402
 from arnica import plant as plant_model  # noqa: E402
 from arnica.plant import IntegralPathModel, Plant, next_word  # noqa: E402
 
@@ -33,14 +35,18 @@ ICP_OVERRIDE, LOCK_WINDOWS, LOCK_TOLERANCE, BBPD_START, COMMAND = 5, 6, 7, 8, 9
 BAND, ICP_CODE, BBPD_CODE, STATE, STATUS = 10, 11, 12, 13, 14
 REFUSED_BIT = 0x10
 
-BIAS, SEARCH, TRIM, CLOSE, CALIBRATE, LOCKED, RECENTRE, FAILED = range(8)
+BIAS, SEARCH, TRIM, CLOSE, CALIBRATE, LOCKED, RECENTRE, FAILED, PREDICT = range(9)
 STATUS_LOCKED, STATUS_NO_COUNT, STATUS_RANGE, STATUS_LOST_COUNT = 1, 2, 4, 8
+STATUS_TAIL_STEP, STATUS_RECENTRE = 10, 11
 
 DITHER_ZEROTH = 1
 TAIL_PRESET_DEFAULT = 15
 BIAS_WAIT = 16000
 WINDOW = 2000
 MAX_MESSAGES = 8
+PHASE_LOCK_CYCLES = 500            # the project's 5 us from closure to phase lock
+CLOSURE_TRACE = 3000
+CODE_TOLERANCE = 0.75              # cells, predicted against needed closure code
 
 
 def fields(raw):
@@ -64,6 +70,14 @@ def fields(raw):
         "ref_rst_n": (raw >> 86) & 1,
         "count_up": (raw >> 87) & 0xFFFF,
         "count_down": (raw >> 103) & 0xFFFF,
+        "load_word": (raw >> 119) & 0xFFFF,
+        "base_count": (raw >> 135) & 0xFFFF,
+        "next_count": (raw >> 151) & 0xFFFF,
+        "probe_count": (raw >> 167) & 0xFFFF,
+        "next_above": (raw >> 183) & 1,
+        "band_step": (raw >> 184) & 0xFFFF,
+        "moves": (raw >> 200) & 3,
+        "tail_preset": (raw >> 202) & 0x1F,
     }
 
 
@@ -118,6 +132,11 @@ class Bench:
         self.trims = []
         self.searches = []
         self.recentres = 0
+        self.closure = None
+        self.closure_trace = []
+        self.lock_delay = None
+        self.predictions = []
+        self.moves = []
         self.states_seen = set()
         self.statuses_seen = set()
         dut = self.dut
@@ -157,6 +176,8 @@ class Bench:
                             now["force_up"], now["force_dn"])
         dut.div_half_fs.value = 0 if period is None else round(period * 5e14)
         self.history.append((plant.frequency, plant.error, now["bbpd"]))
+        if self.closure is not None and len(self.closure_trace) < CLOSURE_TRACE:
+            self.closure_trace.append((plant.error, early))
         if len(self.history) > 4096:
             del self.history[:2048]
         if now["force_up"] != now["force_dn"]:
@@ -179,7 +200,7 @@ class Bench:
                    f"cycle {self.cycle_in_case}: lines {now['lines']:031b} "
                    f"expected {expected:031b} from word {previous['word']}")
         if previous["load"]:
-            word = self.tail_preset << 11
+            word = previous["load_word"]
         elif previous["enable"]:
             word = next_word(previous["word"], self.early_sent, previous["ki"])
         else:
@@ -195,15 +216,22 @@ class Bench:
             return
         if previous["state"] == TRIM and now["state"] == CLOSE:
             self.pending_trim = 2
+            if self.closure is None:
+                self.closure = self.cycle_in_case
+        if self.closure is not None and self.lock_delay is None and now["lock"]:
+            self.lock_delay = self.cycle_in_case - self.closure
+        if previous["state"] == PREDICT and now["state"] == TRIM:
+            self.check_prediction(now)
         if self.pending_trim is not None:
             self.pending_trim -= 1
             if self.pending_trim == 0:
                 self.pending_trim = None
                 self.check_trim(now)
-        if previous["state"] == SEARCH and now["state"] == TRIM and not self.band_preset:
+        if previous["state"] == SEARCH and now["state"] == PREDICT and not self.band_preset:
             self.check_search(now)
         if previous["state"] != RECENTRE and now["state"] == RECENTRE:
             self.recentres += 1
+            self.check_move(previous, now)
 
     # trim against the shared formula and the plant's loop gain --------------
     def check_trim(self, now):
@@ -229,6 +257,61 @@ class Bench:
                    f"trim code {now['icp']} gives {ratio:.3f} of the Icp Rp Kvp target "
                    f"(nearest code {ideal})")
         self.forced = {"up": [], "down": []}
+
+    def needed_code(self, band):
+        """Tail code at which the plant's ring meets the channel, vp at Vcm."""
+        plant = self.plant
+        target = plant.target_hz() - plant.offset_hz
+        low, high = 0.0, 31.0
+        for _ in range(40):
+            middle = (low + high) / 2
+            low, high = (middle, high) if plant.ring_hz(band, middle) < target else (low, middle)
+        return (low + high) / 2
+
+    # closure word and band step against the model's arithmetic and the plant
+    def check_prediction(self, now):
+        plant = self.plant
+        try:
+            expected = preset.predict(now["tail_preset"], WINDOW, now["base_count"],
+                                      now["next_count"], bool(now["next_above"]),
+                                      now["probe_count"])
+        except preset.PresetError as error:
+            self.check(False, f"prediction from counts that the model refuses: {error}")
+            return
+        band = now["band"]
+        self.check(now["load_word"] == expected.word and now["band_step"] == expected.band_step,
+                   f"closure word {now['load_word']} and band step {now['band_step']}, "
+                   f"the model gives {expected.word} and {expected.band_step}")
+        needed = self.needed_code(band)
+        code = now["load_word"] / 2**11
+        self.check(abs(code - needed) <= CODE_TOLERANCE or not 3 < needed < 27,
+                   f"closure code {code:.2f} at band {band}, the plant needs {needed:.2f}")
+        neighbour = band + 1 if now["next_above"] else band - 1
+        step = abs(self.needed_code(neighbour) - needed) if 0 <= neighbour < 32 else None
+        cells = now["band_step"] / 2**11
+        if step is not None and 3 < needed < 27 and 3 < needed + (step if now["next_above"] else -step) < 27:
+            self.check(abs(cells - step) <= 0.1 * step + CODE_TOLERANCE,
+                       f"band step {cells:.2f} cells at band {band}, the plant's is {step:.2f}")
+        self.predictions.append({"band": band, "code": round(code, 2), "needed": round(needed, 2),
+                                 "band_step": round(cells, 2)})
+
+    def check_move(self, previous, now):
+        up = (previous["word"] >> 11) > preset.WINDOW_HIGH
+        expected = preset.moved_word(previous["word"], now["band_step"], up)
+        self.check(now["load_word"] == expected,
+                   f"word {now['load_word']} loaded after a move {'up' if up else 'down'}, "
+                   f"expected {expected} from word {previous['word']}")
+        self.moves.append({"up": up, "code": round(now["load_word"] / 2**11, 2)})
+
+    def phase_lock_cycles(self):
+        """Cycles from closure to phase lock, as the model times it."""
+        if self.closure is None or len(self.closure_trace) < 40:
+            return None
+        errors = np.array([error for error, _ in self.closure_trace])
+        early = np.array([bool(decision) for _, decision in self.closure_trace])
+        run = cycle_loop.LoopRun(errors, errors, errors, errors, early)
+        locked = cycle_loop.phase_lock_time(run, 1.0)
+        return None if locked == float("inf") else int(locked)
 
     def check_search(self, now):
         plant = self.plant
@@ -286,7 +369,9 @@ class Bench:
         self.check(abs(zero) <= 15e-12 and abs(now["bbpd"] - best) <= 1,
                    f"{label}: BBPD code {now['bbpd']} leaves {zero * 1e12:.1f} ps, best {best}")
         code = now["word"] >> 11
-        self.check(8 <= code <= 22, f"{label}: tail code {code} outside 8 to 22")
+        self.check(preset.WINDOW_LOW <= code <= preset.WINDOW_HIGH,
+                   f"{label}: tail code {code} outside {preset.WINDOW_LOW} to "
+                   f"{preset.WINDOW_HIGH}")
         return {"ppm": round(ppm, 1), "phase_ps": round(phase * 1e12, 1),
                 "bbpd_code": now["bbpd"], "bbpd_zero_ps": round(zero * 1e12, 1),
                 "band": now["band"], "tail_code": code}
@@ -323,13 +408,25 @@ async def settle(bench, limit=40 * WINDOW):
     return await bench.run(2)
 
 
+def check_phase_lock(bench, label):
+    """Phase lock from closure within the project's 5 us, and the lock flag's delay."""
+    cycles = bench.phase_lock_cycles()
+    bench.check(cycles is not None and cycles <= PHASE_LOCK_CYCLES,
+                f"{label}: phase lock {cycles} cycles after closure, "
+                f"limit {PHASE_LOCK_CYCLES}")
+    return {"phase_lock_cycles": cycles, "lock_flag_cycles": bench.lock_delay,
+            "predictions": bench.predictions}
+
+
 def lock_case(corner, divide):
     async def case(bench):
         now = await cold_start(bench, corner, divide)
         if bench.plant.reachable():
             now = await settle(bench)
             now = await bench.run(WINDOW)
-            return bench.check_locked(now, f"{corner} N = {divide}")
+            result = bench.check_locked(now, f"{corner} N = {divide}")
+            result.update(check_phase_lock(bench, f"{corner} N = {divide}"))
+            return result
         # the channel lies outside this corner's bands, so the logic must say so
         now = await settle(bench)
         bench.check_failed(now, STATUS_RANGE, f"{corner} N = {divide} (out of the bands)")
@@ -348,6 +445,82 @@ async def case_recentre(bench):
     result = bench.check_locked(now, "re-centred")
     result.update({"preset_band": best - 2, "recentres": bench.recentres})
     return result
+
+
+def landing_case(corner, divide, side):
+    """The band search keeps a band whose ring at the preset code lies just
+    under half a band step from the channel, slow (side +1) or fast (-1)."""
+    async def case(bench):
+        plant = Plant(figures(corner), divide)
+        target = plant.target_hz()
+        band = min(range(1, 31), key=lambda b: abs(plant.ring_hz(b, 15) - target))
+        neighbour = band + side
+        half = abs(plant.ring_hz(neighbour, 15) - plant.ring_hz(band, 15)) / 2
+        offset = target - plant.ring_hz(band, 15) - side * 0.98 * half
+        await bench.start(figures(corner), divide)
+        bench.plant.offset_hz = offset
+        await bench.write(CONTROL, (1 if divide == 32 else 0) | (DITHER_ZEROTH << 1))
+        await bench.run_until(lambda n: n["state"] not in (BIAS, SEARCH),
+                              BIAS_WAIT + 20 * WINDOW, "end of the band search")
+        now = await settle(bench)
+        now = await bench.run(WINDOW)
+        label = f"landing {corner} N = {divide}"
+        result = bench.check_locked(now, label)
+        result.update(check_phase_lock(bench, label))
+        kept = bench.predictions[0]["band"] if bench.predictions else None
+        bench.check(kept == band, f"{label}: band search kept {kept}, the landing is at {band}")
+        result.update({"landing_band": band, "offset_cells": round(
+            (target - offset - plant.ring_hz(band, 15)) / (plant.ring_hz(band, 16) - plant.ring_hz(band, 15)), 2),
+            "recentres": bench.recentres})
+        bench.check(bench.recentres == 0, f"{label}: {bench.recentres} band moves after closure")
+        return result
+    return case
+
+
+def open_gap(plant, band, code_below, code_above):
+    """Shift every band above `band` so that the ring at code_above of the
+    next band runs as fast as at code_below of this one."""
+    gap = plant.ring_hz(band, code_below) - plant.ring_hz(band + 1, code_above)
+    for upper in range(band + 1, 32):
+        plant.table[upper] = [value + gap for value in plant.table[upper]]
+
+
+def gap_case(code_below, code_above, lock_expected):
+    """Two bands far apart with the channel between them, tt, N = 32. The
+    band preset is the lower band, where the channel needs code_below."""
+    async def case(bench):
+        plant = Plant(figures("tt"), 32)
+        target = plant.target_hz()
+        band = min(range(1, 30), key=lambda b: abs(plant.ring_hz(b, 15) - target))
+        await bench.start(figures("tt"), 32)
+        open_gap(bench.plant, band, code_below, code_above)
+        bench.plant.offset_hz = target - bench.plant.ring_hz(band, code_below)
+        bench.band_preset = True
+        await bench.write(CONTROL, 1 | (DITHER_ZEROTH << 1) | 0x08)
+        await bench.write(BAND_PRESET, band)
+        await bench.run_until(lambda n: n["state"] not in (BIAS, SEARCH),
+                              BIAS_WAIT + 20 * WINDOW, "end of the band preset")
+        now = await settle(bench)
+        label = f"bands {code_below - code_above:.1f} cells apart"
+        result = {"band": band, "gap_cells": round(code_below - code_above, 1),
+                  "recentres": bench.recentres, "moves": bench.moves,
+                  "predictions": bench.predictions}
+        if lock_expected:
+            now = await bench.run(WINDOW)
+            result.update(bench.check_locked(now, label))
+            bench.check(bench.recentres == 1 and now["band"] == band + 1,
+                        f"{label}: {bench.recentres} moves, band {now['band']}; "
+                        f"one move up to {band + 1} expected")
+            for move in bench.moves:
+                bench.check(abs(move["code"] - code_above) <= CODE_TOLERANCE,
+                            f"{label}: code {move['code']} after the move, the ring "
+                            f"needs {code_above}")
+        else:
+            bench.check_failed(now, STATUS_RECENTRE, label)
+            bench.check(bench.recentres == 3, f"{label}: {bench.recentres} moves before "
+                        "the failure, 3 expected")
+        return result
+    return case
 
 
 async def case_bbpd_early(bench):
@@ -384,6 +557,19 @@ async def case_drift(bench):
     result.update({"offset_mhz": round(bench.plant.offset_hz / 1e6, 1),
                    "recentres": bench.recentres})
     return result
+
+
+async def case_dead_tail(bench):
+    """A tail DAC that moves no frequency: the prediction must fail."""
+    await bench.start(figures("tt"), 32)
+    bench.plant.table = [[row[1]] * len(row) for row in bench.plant.table]
+    await bench.write(CONTROL, 1 | (DITHER_ZEROTH << 1))
+    now = await bench.run_until(lambda n: n["state"] == FAILED, BIAS_WAIT + 12 * WINDOW,
+                                "failure with a dead tail DAC")
+    now = await bench.run(2)
+    bench.check_failed(now, STATUS_TAIL_STEP, "tail DAC without effect")
+    return {"status": now["status"], "base_count": now["base_count"],
+            "probe_count": now["probe_count"]}
 
 
 async def case_slow_ring(bench):
@@ -516,10 +702,15 @@ CASES_RUN = [
     ("lock_ss_32", lock_case("ss", 32)),
     ("lock_ff_28", lock_case("ff", 28)),
     ("lock_ff_32", lock_case("ff", 32)),
+    ("landing_tt_32", landing_case("tt", 32, +1)),
+    ("landing_ff_28", landing_case("ff", 28, -1)),
+    ("band_gap", gap_case(26.2, 7.2, True)),
+    ("band_gap_wide", gap_case(27.5, 3.5, False)),
     ("recentre", case_recentre),
     ("drift", case_drift),
     ("bbpd_early", case_bbpd_early),
     ("slow_ring", case_slow_ring),
+    ("dead_tail", case_dead_tail),
     ("no_divider", case_no_divider),
     ("divider_stops", case_divider_stops),
     ("garbled_writes", case_garbled_writes),

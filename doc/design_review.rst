@@ -402,8 +402,7 @@ on the schematic. No limit was eased.
 
 A later review read the landed design against the specification and the plan,
 and two more cases came from a crossing and from the loop bench's own
-diagnosis. The first three are taken with the logic and model repairs, and
-their covering runs do not exist yet.
+diagnosis. The first three are taken with the logic and model repairs.
 
 .. list-table::
    :header-rows: 1
@@ -419,18 +418,26 @@ their covering runs do not exist yet.
        lock takes 4.7 to 12.8 µs at the corners' offsets and 20.4 µs at half
        a band step.
      - high
-     - Not made yet. The accumulator is to start from the band search's last
-       count and the measured step per cell, held by a phase-lock row.
-     - Not yet built.
+     - The logic predicts the closure code from the band search's last count
+       and one more count with the tail 8 cells towards the channel
+       (rtl/code_predict.sv), trims at that code and closes from it.
+     - The project's row lock_phase (model, worst landing half a band step
+       off at code 15, both channels): 1.01, 0.92 and 0.91 µs at tt, ss and
+       ff on the characterisations of the CI run of 879d5af. The logic
+       bench's cases landing_tt_32 and landing_ff_28 (phase lock 71 and 25
+       cycles after closure).
    * - 32
      - Re-centring can step between two bands forever, because the logic's
        code window (15 cells) is narrower than the band step the overlap row
        allows (19.2 cells).
      - medium
-     - Not made yet. A band move is to load the code it predicts, the window
-       to hold a 19.2-cell step, and a count of moves to end in a failure
-       status.
-     - Not yet built.
+     - A band move loads the old word less the band step measured in counts
+       (up) or plus it (down), the window is codes 5 to 25 (21 cells), and a
+       fourth move without a lock in between ends in status 11. The model's
+       temperature ramp moves bands as the logic does.
+     - The logic bench's cases band_gap (19 cells, one move, lock) and
+       band_gap_wide (24 cells, three moves, then status 11), and the model's
+       ramp_held with re-lock within 5 µs (tests/test_cases.py).
    * - 33
      - The noise model weights the tail and ring sources with sensitivities
        the ring does not have, and counts each ring stage twice.

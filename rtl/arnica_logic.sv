@@ -101,14 +101,16 @@ module arnica_logic (
   // ---------------------------------------------------------------------------
   logic        count_start, count_busy, count_done, count_timeout;
   logic [15:0] count;
-  logic [1:0]  count_owner;
-  logic        search_count_start, trim_count_start, lockdet_count_start;
+  logic [2:0]  count_owner;
+  logic        search_count_start, predict_count_start, trim_count_start;
+  logic        lockdet_count_start;
 
   always_comb
     case (count_owner)
-      2'd1:    count_start = search_count_start;
-      2'd2:    count_start = trim_count_start;
-      2'd3:    count_start = lockdet_count_start;
+      3'd1:    count_start = search_count_start;
+      3'd2:    count_start = trim_count_start;
+      3'd3:    count_start = lockdet_count_start;
+      3'd4:    count_start = predict_count_start;
       default: count_start = 1'b0;
     endcase
 
@@ -127,22 +129,56 @@ module arnica_logic (
   // ---------------------------------------------------------------------------
   // Calibrations
   // ---------------------------------------------------------------------------
-  logic       search_go, search_done, search_failed;
-  logic [4:0] search_band;
+  logic        search_go, search_done, search_failed;
+  logic [4:0]  search_band;
+  logic        pair_known, neighbour_above;
+  logic [15:0] kept_count, neighbour_count;
 
   band_search search (
-    .clk           (ref_clk),
-    .rst_n         (ref_rst_n),
-    .go            (search_go),
-    .target        (TARGET_COUNT),
-    .count_busy    (count_busy),
-    .count_done    (count_done),
-    .count_timeout (count_timeout),
-    .count         (count),
-    .count_start   (search_count_start),
-    .band          (search_band),
-    .done          (search_done),
-    .failed        (search_failed)
+    .clk             (ref_clk),
+    .rst_n           (ref_rst_n),
+    .go              (search_go),
+    .target          (TARGET_COUNT),
+    .count_busy      (count_busy),
+    .count_done      (count_done),
+    .count_timeout   (count_timeout),
+    .count           (count),
+    .count_start     (search_count_start),
+    .band            (search_band),
+    .done            (search_done),
+    .failed          (search_failed),
+    .pair_known      (pair_known),
+    .kept_count      (kept_count),
+    .neighbour_count (neighbour_count),
+    .neighbour_above (neighbour_above)
+  );
+
+  logic        predict_go, predict_done, predict_failed, predict_timed_out;
+  logic [4:0]  predict_band;
+  logic [15:0] predict_word, predict_band_step;
+
+  code_predict closure_code (
+    .clk             (ref_clk),
+    .rst_n           (ref_rst_n),
+    .go              (predict_go),
+    .target          (TARGET_COUNT),
+    .tail_preset     (tail_preset),
+    .band_kept       (band_held),
+    .pair_known      (pair_known && !band_from_preset),
+    .kept_count      (kept_count),
+    .neighbour_count (neighbour_count),
+    .neighbour_above (neighbour_above),
+    .count_busy      (count_busy),
+    .count_done      (count_done),
+    .count_timeout   (count_timeout),
+    .count           (count),
+    .count_start     (predict_count_start),
+    .band            (predict_band),
+    .word            (predict_word),
+    .band_step       (predict_band_step),
+    .done            (predict_done),
+    .failed          (predict_failed),
+    .timed_out       (predict_timed_out)
   );
 
   logic        trim_go, trim_done, trim_failed, trim_force_up, trim_force_dn;
@@ -246,6 +282,13 @@ module arnica_logic (
     .search_done         (search_done),
     .search_failed       (search_failed),
     .search_band         (search_band),
+    .predict_go          (predict_go),
+    .predict_done        (predict_done),
+    .predict_failed      (predict_failed),
+    .predict_timed_out   (predict_timed_out),
+    .predict_band        (predict_band),
+    .predict_word        (predict_word),
+    .predict_band_step   (predict_band_step),
     .trim_go             (trim_go),
     .trim_done           (trim_done),
     .trim_failed         (trim_failed),

@@ -17,7 +17,13 @@ module band_search #(
   output logic        count_start,
   output logic [4:0]  band,
   output logic        done,
-  output logic        failed
+  output logic        failed,
+
+  // counts of the last pair at the kept band and its neighbour
+  output logic        pair_known,
+  output logic [15:0] kept_count,
+  output logic [15:0] neighbour_count,
+  output logic        neighbour_above
 );
 
   typedef enum logic [2:0] {IDLE, SETTLE_TRIAL, COUNT_TRIAL, SETTLE_OTHER, COUNT_OTHER} phase_t;
@@ -42,29 +48,35 @@ module band_search #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      phase       <= IDLE;
-      settle      <= '0;
-      bit_index   <= '0;
-      result      <= '0;
-      last_band   <= '0;
-      last_count  <= '0;
-      band        <= 5'd16;
-      count_start <= 1'b0;
-      done        <= 1'b0;
-      failed      <= 1'b0;
+      phase           <= IDLE;
+      settle          <= '0;
+      bit_index       <= '0;
+      result          <= '0;
+      last_band       <= '0;
+      last_count      <= '0;
+      band            <= 5'd16;
+      count_start     <= 1'b0;
+      done            <= 1'b0;
+      failed          <= 1'b0;
+      pair_known      <= 1'b0;
+      kept_count      <= '0;
+      neighbour_count <= '0;
+      neighbour_above <= 1'b0;
     end else begin
       count_start <= 1'b0;
       done        <= 1'b0;
+      // a go restarts the calibration from any phase
+      if (go) begin
+        result     <= '0;
+        bit_index  <= 3'd4;
+        band       <= 5'd16;
+        failed     <= 1'b0;
+        pair_known <= 1'b0;
+        settle     <= '0;
+        phase      <= SETTLE_TRIAL;
+      end else
       case (phase)
-        IDLE:
-          if (go) begin
-            result    <= '0;
-            bit_index <= 3'd4;
-            band      <= 5'd16;
-            failed    <= 1'b0;
-            settle    <= '0;
-            phase     <= SETTLE_TRIAL;
-          end
+        IDLE: ;
 
         // trials from the top bit down
         SETTLE_TRIAL: begin
@@ -116,8 +128,17 @@ module band_search #(
             done   <= 1'b1;
             phase  <= IDLE;
           end else if (count_done) begin
-            if (distance(last_count, target) <= distance(count, target))
-              band <= last_band;
+            pair_known <= 1'b1;
+            if (distance(last_count, target) <= distance(count, target)) begin
+              band            <= last_band;
+              kept_count      <= last_count;
+              neighbour_count <= count;
+              neighbour_above <= other_band > last_band;
+            end else begin
+              kept_count      <= count;
+              neighbour_count <= last_count;
+              neighbour_above <= last_band > other_band;
+            end
             done  <= 1'b1;
             phase <= IDLE;
           end

@@ -4,8 +4,11 @@
 `timescale 1ns/1ps
 
 module recentre #(
-  parameter logic [4:0] CODE_LOW  = 5'd8,
-  parameter logic [4:0] CODE_HIGH = 5'd22
+  // The window spans 21 cells, so a move of up to 19.2 cells (the widest
+  // band step the overlap allows) lands inside it with room for the
+  // prediction's error, and codes 4 and 26 leave it before the limits.
+  parameter logic [4:0] CODE_LOW  = 5'd5,
+  parameter logic [4:0] CODE_HIGH = 5'd25
 ) (
   input  logic       enable,
   input  logic [4:0] code_bits,

@@ -99,7 +99,7 @@ module regs (
       band_preset       <= 5'd16;
       tail_preset       <= 5'd15;
       ki                <= 8'd6;
-      gear_shift        <= 3'd3;
+      gear_shift        <= 3'd0;
       icp_override      <= 5'd15;
       lock_windows      <= 4'd3;
       lock_tolerance    <= 4'd1;

@@ -61,16 +61,17 @@ module trim #(
     end else begin
       count_start <= 1'b0;
       done        <= 1'b0;
+      // a go restarts the calibration from any phase
+      if (go) begin
+        icp_code <= 5'(K_TRIM);
+        force_up <= 1'b1;
+        force_dn <= 1'b0;
+        failed   <= 1'b0;
+        settle   <= '0;
+        phase    <= SETTLE_UP;
+      end else
       case (phase)
-        IDLE:
-          if (go) begin
-            icp_code <= 5'(K_TRIM);
-            force_up <= 1'b1;
-            force_dn <= 1'b0;
-            failed   <= 1'b0;
-            settle   <= '0;
-            phase    <= SETTLE_UP;
-          end
+        IDLE: ;
 
         // pump forced up, then down
         SETTLE_UP: begin

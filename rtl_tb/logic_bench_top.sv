@@ -55,10 +55,18 @@ module logic_bench_top;
 
   // One vector of the outputs and the integral path's internals, so that the
   // bench reads a single value each cycle
-  logic [127:0] probe;
+  logic [255:0] probe;
 
   assign probe = {
-    9'd0,
+    49'd0,
+    dut.tail_preset,                   // 206:202
+    dut.sequencer.moves,               // 201:200
+    dut.sequencer.band_step,           // 199:184
+    dut.closure_code.above,            // 183
+    dut.closure_code.probe_count,      // 182:167
+    dut.closure_code.next_count,       // 166:151
+    dut.closure_code.base_count,       // 150:135
+    dut.acc_load_word,                 // 134:119
     dut.pump_trim.count_down,          // 118:103
     dut.pump_trim.count_up,            // 102:87
     dut.ref_rst_n,                     // 86

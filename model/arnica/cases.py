@@ -12,7 +12,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import cycle_loop, linear_loop, trim
+from . import cycle_loop, linear_loop, preset, trim
 from .blocks import BANDS, CHANNELS, band_frequency, cell_step, channel_band, icp_at, kvp
 from .cycle_loop import FRACTION_BITS, PRESET_CODE, LoopParameters
 from .efm import DITHER_ZEROTH, Split
@@ -27,6 +27,8 @@ TRACK_SETTLE    = 3000
 TRACK_MEASURE   = 6000
 TRACK_FRACTIONS = (0.37, 0.5, 3 / 2**FRACTION_BITS)
 LOCK_CYCLES     = 40000
+LANDING_CYCLES  = 20000
+PHASE_LOCK_US   = 5.0               # the project's row on phase lock after closure
 RAMP_KELVIN     = 60.0
 RAMP_SECONDS    = 1e-3              # far faster than the die heats
 
@@ -46,6 +48,47 @@ def loop_parameters(block, divide, pump_code=None, split=SPLIT,
         ripple_pole_hz=block.ripple_pole_hz, kvp_step_s=block.kvp_step_s,
         kvp_step_share=block.kvp_step_share, bbpd_offset_s=bbpd_offset(block),
         split=split, dither_mode=dither_mode)
+
+
+def closure_prediction(block, divide, band, landing_hz, share=1.0):
+    """Counts the logic takes at the kept band and its prediction.
+
+    landing_hz is the ring at the preset code. The band search's last pair
+    is the kept band and the band above it when the ring counts low, or the
+    one below when it counts high. share scales every count for a ring
+    whose reference has not yet settled.
+    """
+    reference = block.reference_hz
+    target = trim.WINDOW_CYCLES
+    step = cell_step(block, divide)
+
+    def count(frequency_hz):
+        return trim.divider_count(frequency_hz * share, divide, reference)
+
+    base = count(landing_hz)
+    above = base < target and band < BANDS - 1 or band == 0
+    neighbour = band + 1 if above else band - 1
+    next_hz = landing_hz + band_frequency(block, neighbour, PRESET_CODE) - band_frequency(
+        block, band, PRESET_CODE)
+    probe = preset.probe_code(PRESET_CODE, base, target)
+    probe_hz = landing_hz + step * (probe - PRESET_CODE)
+    return preset.predict(PRESET_CODE, target, base, count(next_hz), above, count(probe_hz))
+
+
+def half_band_step(block, band):
+    """Half the wider of the kept band's two steps at the preset code."""
+    here = band_frequency(block, band, PRESET_CODE)
+    steps = [abs(band_frequency(block, other, PRESET_CODE) - here)
+             for other in (band - 1, band + 1) if 0 <= other < BANDS]
+    return max(steps) / 2
+
+
+def recentring(block, divide, band, prediction):
+    """Band moves of the logic around the channel's band."""
+    here = band_frequency(block, band, PRESET_CODE)
+    up = band_frequency(block, min(band + 1, BANDS - 1), PRESET_CODE) - here
+    down = here - band_frequency(block, max(band - 1, 0), PRESET_CODE)
+    return cycle_loop.Recentring(up, down, prediction.band_step)
 
 
 def nearest_band(block, target_hz, code=PRESET_CODE):
@@ -154,46 +197,125 @@ def lock_from_preset(block, divide, ki, initial_errors=None):
 
 
 # ------------------------------------------------------------------------------
+# Lock from the band search's worst landing
+# ------------------------------------------------------------------------------
+@dataclass
+class Landing:
+    divide: int
+    band: int
+    offset_hz: float          # ring at the preset code against the channel
+    word: int                 # closure word that the logic predicts
+    code_error: float         # predicted less needed code, cells
+    phase_lock_s: float       # from closure
+    lock_s: float             # to 50 ppm, from closure
+
+
+def landing_lock(block, divide, ki, initial_errors=None):
+    """Phase lock after closure when the band search leaves the ring half a
+    band step off at the preset code, each way, with the closure word that
+    the logic predicts from its counts. Returns the worse landing."""
+    parameters = loop_parameters(block, divide)
+    target = divide * block.reference_hz
+    band = channel_band(block, divide)
+    period = 1 / block.reference_hz
+    step = cell_step(block, divide)
+    if initial_errors is None:
+        initial_errors = np.array([-0.45, -0.25, 0.0, 0.25, 0.45]) * period
+    landings = []
+    for offset in (half_band_step(block, band), -half_band_step(block, band)):
+        prediction = closure_prediction(block, divide, band, target + offset)
+        needed = PRESET_CODE - offset / step
+        phase = lock = 0.0
+        for error in initial_errors:
+            run = cycle_loop.simulate(parameters, LANDING_CYCLES, ki, initial_error_s=error,
+                                      ring_offset_hz=offset, preset_word=prediction.word,
+                                      offset_code=PRESET_CODE)
+            phase = max(phase, cycle_loop.phase_lock_time(run, period))
+            lock = max(lock, cycle_loop.lock_time(run, period, LOCK_PPM, window=10))
+        landings.append(Landing(divide, band, offset, prediction.word,
+                                prediction.word / 2**FRACTION_BITS - needed, phase, lock))
+    return worse_landing(landings)
+
+
+def worse_landing(landings):
+    """The landing that phase-locks last."""
+    return max(landings, key=lambda landing: landing.phase_lock_s)
+
+
+# ------------------------------------------------------------------------------
 # Temperature
 # ------------------------------------------------------------------------------
 @dataclass
 class Ramp:
     divide: int
     kelvin: float
-    peak_ppm: float           # worst 10-cycle mean frequency error
-    peak_phase_s: float       # worst 20-cycle mean timing error
+    peak_ppm: float           # worst 10-cycle mean frequency error outside re-locks
+    peak_phase_s: float       # worst 20-cycle mean timing error outside re-locks
     code_span: tuple          # lowest and highest code bits of the word
     saturated: bool
+    moves: int                # band moves of the re-centring
+    relock_s: float           # longest time from a move to phase lock and 50 ppm
 
     @property
     def held(self):
-        """Phase lock kept: every 20-cycle mean within 25 ps, word never at a limit."""
-        return self.peak_phase_s <= PHASE_LOCK_S and not self.saturated
+        """Phase lock kept but for each move's re-lock, which must take no
+        longer than the closure's own limit, and the word never at a limit."""
+        return (self.peak_phase_s <= PHASE_LOCK_S and not self.saturated
+                and self.relock_s <= PHASE_LOCK_US * 1e-6)
 
 
 def temperature_ramp(block, divide, ki, kelvin=RAMP_KELVIN, seconds=RAMP_SECONDS):
     """Lock held while the ring drifts over a linear temperature ramp.
 
     The loop starts locked at the preset code, and the ring's frequency at a
-    fixed code moves by the measured drift as the temperature ramps.
+    fixed code moves by the measured drift as the temperature ramps. When the
+    code leaves its window the loop moves a band as the logic does, with the
+    band step the logic predicts from its counts at the channel's band.
     """
     parameters = loop_parameters(block, divide)
+    period = 1 / block.reference_hz
+    target = divide * block.reference_hz
+    band = channel_band(block, divide)
+    prediction = closure_prediction(block, divide, band,
+                                    band_frequency(block, band, PRESET_CODE))
     cycles = int(round(seconds * block.reference_hz))
     settle = 2000
-    ramp = np.concatenate([np.zeros(settle), np.linspace(0, kelvin, cycles)])
-    offset = block.drift_ppm_per_k * 1e-6 * parameters.carrier_hz * ramp
+    ramp = np.concatenate([np.zeros(settle), np.linspace(0, kelvin, cycles),
+                           np.full(settle, float(kelvin))])
+    offset = block.drift_ppm_per_k * 1e-6 * target * ramp
     run = cycle_loop.simulate(parameters, ramp.size, ki,
                               initial_error_s=parameters.bbpd_offset_s,
-                              ring_offset_hz=offset)
-    averaged = cycle_loop.moving_average(run.frequency_error[settle:], 10)
-    phase = cycle_loop.moving_average(run.timing_error[settle:], 20)
+                              ring_offset_hz=offset,
+                              recentring=recentring(block, divide, band, prediction))
+
+    # each move's re-lock is timed, and left out of the peaks
+    kept = np.ones(ramp.size, dtype=bool)
+    kept[:settle] = False
+    relock = 0.0
+    starts = [start for start, _ in run.moves]
+    for start, end in zip(starts, starts[1:] + [ramp.size]):
+        span = slice(start, end)
+        after = cycle_loop.LoopRun(run.timing_error[span], run.frequency_error[span],
+                                   run.word[span], run.code[span], run.early[span])
+        locked = np.inf
+        if after.timing_error.size > 20:
+            locked = max(cycle_loop.phase_lock_time(after, period),
+                         cycle_loop.lock_time(after, period, LOCK_PPM, window=10))
+        relock = max(relock, locked)
+        stop = ramp.size if not np.isfinite(locked) else start + int(round(locked / period))
+        kept[start:stop] = False
+    averaged = cycle_loop.moving_average(run.frequency_error, 10)
+    phase = cycle_loop.moving_average(run.timing_error, 20)
+    window_kept = kept[9:][:averaged.size] & kept[:averaged.size]
+    phase_kept = kept[19:][:phase.size] & kept[:phase.size]
     top = run.word >> FRACTION_BITS
     word_min = cycle_loop.CODE_MIN << FRACTION_BITS
     word_max = ((cycle_loop.CODE_MAX + 1) << FRACTION_BITS) - 1
     saturated = bool(np.any((run.word <= word_min) | (run.word >= word_max)))
-    return Ramp(divide, kelvin, float(1e6 * np.max(np.abs(averaged))),
-                float(np.max(np.abs(phase))), (int(top.min()), int(top.max())),
-                saturated)
+    return Ramp(divide, kelvin,
+                float(1e6 * np.max(np.abs(averaged[window_kept]), initial=0.0)),
+                float(np.max(np.abs(phase[phase_kept]), initial=0.0)),
+                (int(top.min()), int(top.max())), saturated, len(run.moves), relock)
 
 
 def trim_crossing(trimmed_at, judged_at, divide, ki=0, bbpd_sigma_s=None):
@@ -262,23 +384,35 @@ def cold_start(block, divide, ki, wait_s=None):
         low, high = band_count(band), band_count(band + 1)
         if abs(high - target_count) < abs(low - target_count):
             band += 1
+            base, neighbour, above = high, low, False
+        else:
+            base, neighbour, above = low, high, True
+    else:
+        base, neighbour, above = band_count(band), band_count(band - 1), False
 
-    # gain trim at the chosen band
+    # closure code from one probe count at the kept band
     centre = band_frequency(block, band, PRESET_CODE)
+    step = cell_step(block, divide)
+    probe = preset.probe_code(PRESET_CODE, base, target_count)
+    prediction = preset.predict(PRESET_CODE, target_count, base, neighbour, above,
+                                count(centre + step * (probe - PRESET_CODE)))
+    predicted = centre + step * (prediction.word / 2**FRACTION_BITS - PRESET_CODE)
+
+    # gain trim at the predicted code
     shift = kvp(block, divide) * icp_at(block, trim.K_TRIM) * block.rp_ohm
-    up, down = count(centre + shift), count(centre - shift)
+    up, down = count(predicted + shift), count(predicted - shift)
     code = trim.pump_code(up - down)
 
-    # closure at the preset word while the reference still creeps up
+    # closure at the predicted word while the reference still creeps up
     closure = clock[0]
     parameters = loop_parameters(block, divide, pump_code=code)
     period = 1 / reference
     times = closure + period * np.arange(LOCK_CYCLES)
     tau = block.bias_settle_s / np.log(1000)
     offset = centre * (1 - np.exp(-times / tau)) - divide * reference
-    run = cycle_loop.simulate(parameters, LOCK_CYCLES, ki, ring_offset_hz=offset)
+    run = cycle_loop.simulate(parameters, LOCK_CYCLES, ki, ring_offset_hz=offset,
+                              preset_word=prediction.word, offset_code=PRESET_CODE)
     lock = closure + cycle_loop.phase_lock_time(run, period)
     settled_band = nearest_band(block, divide * reference)
-    settled_centre = band_frequency(block, settled_band, PRESET_CODE)
-    settled_code = trim.run_trim(block, divide, locked_hz=settled_centre).code
+    settled_code = trim.run_trim(block, divide).code
     return ColdStart(divide, wait, band, settled_band, code, settled_code, closure, lock)

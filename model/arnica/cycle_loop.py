@@ -19,7 +19,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import efm
+from . import efm, preset
 from .efm import Split
 from .sampling import kick_shares, step_response, tail_pole_constants
 
@@ -62,6 +62,25 @@ class LoopParameters:
                            self.kvp_step_share)
 
 
+@dataclass(frozen=True)
+class Recentring:
+    """Band moves of the logic when the code bits leave their window.
+
+    The code is judged at the end of each count window. A move up a band
+    lifts the ring by band_up_hz at a fixed code and takes band_step_word
+    off the word, and the gain runs at Ki 2^gear_shift for gear_cycles after
+    it; the logic's reset shift is 0, because the predicted word already
+    lands within a fraction of a cell and a higher gain only widens the
+    bang-bang limit cycle.
+    """
+    band_up_hz: float
+    band_down_hz: float
+    band_step_word: int
+    window_cycles: int = 2000
+    gear_shift: int = 0
+    gear_cycles: int = 2048
+
+
 @dataclass
 class LoopRun:
     timing_error: np.ndarray      # s, at each reference edge
@@ -69,12 +88,15 @@ class LoopRun:
     word: np.ndarray              # accumulator word
     code: np.ndarray              # DAC code after the EFM3
     early: np.ndarray = None      # BBPD decision at each reference edge
+    moves: tuple = ()             # (cycle, +1 up or -1 down) of each band move
 
 
 def simulate(parameters, cycles, ki, initial_error_s=0.0,
              ring_offset_hz=0.0, preset_word=PRESET_CODE << FRACTION_BITS,
-             quantised=True, reference_phase_s=0.0, bbpd_gain=None):
-    """Run the loop; ring_offset_hz is the ring's error at the preset code.
+             quantised=True, reference_phase_s=0.0, bbpd_gain=None,
+             offset_code=None, recentring=None):
+    """Run the loop; ring_offset_hz is the ring's error at offset_code,
+    by default the preset word's code, where the tail filter starts settled.
 
     ring_offset_hz and reference_phase_s (the reference edge's own shift) may
     be one value or one value a cycle. Without quantised, the DAC takes the
@@ -87,6 +109,8 @@ def simulate(parameters, cycles, ki, initial_error_s=0.0,
         raise ValueError("cycles must be positive and ki non-negative")
     if bbpd_gain is not None and quantised:
         raise ValueError("a linearised BBPD needs the DAC to take the word itself")
+    if recentring is not None and bbpd_gain is not None:
+        raise ValueError("band moves need the BBPD's decisions")
     p = parameters
     period = 1 / p.reference_hz
     carrier = p.carrier_hz
@@ -94,7 +118,7 @@ def simulate(parameters, cycles, ki, initial_error_s=0.0,
     kick = p.kick_shares()
     head = kick.head + (kick.tail,)
     decay, mean_share = tail_pole_constants(p.reference_hz, p.rc_pole_hz)
-    centre_code = preset_word >> FRACTION_BITS
+    centre_code = preset_word >> FRACTION_BITS if offset_code is None else offset_code
     word_min = CODE_MIN << FRACTION_BITS
     word_max = ((CODE_MAX + 1) << FRACTION_BITS) - 1
     offsets = np.broadcast_to(np.asarray(ring_offset_hz, dtype=float), (cycles,))
@@ -113,6 +137,9 @@ def simulate(parameters, cycles, ki, initial_error_s=0.0,
     words = np.empty(cycles, dtype=np.int64 if bbpd_gain is None else float)
     codes = np.empty(cycles, dtype=np.int64)
     decisions = np.empty(cycles, dtype=bool)
+    moves = []
+    band_hz = 0.0
+    geared_until = 0
     for n in range(cycles):
         error = divider - reference[n]
         timing[n] = error
@@ -127,7 +154,7 @@ def simulate(parameters, cycles, ki, initial_error_s=0.0,
         dac_hz = p.cell_step_hz * (code - centre_code)
         mean_hz = dac_hz + (filtered_hz - dac_hz) * mean_share
         filtered_hz = dac_hz + (filtered_hz - dac_hz) * decay
-        integral = (mean_hz + offsets[n]) / carrier
+        integral = (mean_hz + offsets[n] + band_hz) / carrier
 
         # this edge's kick, the earlier kicks' shares and the settled tail
         kicks.appendleft(proportional_gain * error)
@@ -139,14 +166,23 @@ def simulate(parameters, cycles, ki, initial_error_s=0.0,
         step = -delivered - integral * period
         frequency[n] = -step / period
         if bbpd_gain is None:
-            word = min(max(word + ki * decision, word_min), word_max)
+            gain = ki if n >= geared_until else ki << recentring.gear_shift
+            word = min(max(word + gain * decision, word_min), word_max)
             decision = -1 if error < p.bbpd_offset_s else 1
+            if (recentring is not None and n >= geared_until
+                    and (n + 1) % recentring.window_cycles == 0):
+                side = preset.outside_window(word)
+                if side:
+                    moves.append((n, side))
+                    band_hz += recentring.band_up_hz if side > 0 else -recentring.band_down_hz
+                    word = preset.moved_word(word, recentring.band_step_word, side > 0)
+                    geared_until = n + 1 + recentring.gear_cycles
         else:
             word = word + ki * decision
             decision = bbpd_gain * (error - p.bbpd_offset_s)
         decisions[n] = error < p.bbpd_offset_s
         divider += step
-    return LoopRun(timing, frequency, words, codes, decisions)
+    return LoopRun(timing, frequency, words, codes, decisions, tuple(moves))
 
 
 class _StreamingEfm:

@@ -35,8 +35,8 @@ WINDOW = 2000
 BANDWIDTH_HZ = TARGET_HZ
 
 FIGURE_NAMES = ("corner", "reference_hz", "vcm_v", "rp_ohm", "icp_codes", "icp_a",
-                "kvp_hz_per_v", "tuning_codes", "band_hz", "rc_pole_hz",
-                "bbpd_codes", "bbpd_offset_s", "sources")
+                "channel_divide", "channel_kvp_hz_per_v", "tuning_codes", "band_hz",
+                "rc_pole_hz", "bbpd_codes", "bbpd_offset_s", "sources")
 
 
 class PlantError(ValueError):
@@ -55,7 +55,8 @@ class PlantFigures:
     rp_ohm: float
     icp_codes: tuple
     icp_a: tuple
-    kvp_hz_per_v: float
+    channel_divide: tuple
+    channel_kvp_hz_per_v: tuple   # Kvp at each channel's band
     tuning_codes: tuple
     band_hz: tuple            # [band][tuning code], vp at Vcm
     rc_pole_hz: float
@@ -109,9 +110,14 @@ def _check_shapes(path, figures):
         raise PlantError(f"{path}: icp_codes and icp_a must pair up")
     if len(figures.bbpd_codes) != len(figures.bbpd_offset_s) or len(figures.bbpd_codes) < 2:
         raise PlantError(f"{path}: bbpd_codes and bbpd_offset_s must pair up")
-    for name in ("reference_hz", "rp_ohm", "kvp_hz_per_v", "rc_pole_hz"):
+    for name in ("reference_hz", "rp_ohm", "rc_pole_hz"):
         if getattr(figures, name) <= 0:
             raise PlantError(f"{path}: {name} must be positive")
+    if (sorted(figures.channel_divide) != [28.0, 32.0]
+            or len(figures.channel_kvp_hz_per_v) != 2
+            or min(figures.channel_kvp_hz_per_v) <= 0):
+        raise PlantError(f"{path}: channel_kvp_hz_per_v must give a positive Kvp "
+                         "for each of the channels 28 and 32 in channel_divide")
 
 
 # ------------------------------------------------------------------------------
@@ -159,9 +165,14 @@ class Plant:
         f = self.figures
         return _interpolate(code, f.bbpd_codes, f.bbpd_offset_s) + self.bbpd_shift_s
 
+    @property
+    def kvp_hz_per_v(self):
+        f = self.figures
+        return f.channel_kvp_hz_per_v[f.channel_divide.index(float(self.divide))]
+
     def gain_hz(self, code):
         """Icp Rp Kvp at a pump code."""
-        return self.icp(code) * self.figures.rp_ohm * self.figures.kvp_hz_per_v
+        return self.icp(code) * self.figures.rp_ohm * self.kvp_hz_per_v
 
     def ring_hz(self, band, code):
         return _interpolate(code, self.codes, self.table[band])
@@ -169,7 +180,7 @@ class Plant:
     def target_hz(self):
         return self.divide * self.figures.reference_hz
 
-    def reachable(self, low=8, high=22):
+    def reachable(self, low=5, high=25):
         """True when some band holds the channel with its code in low..high."""
         target = self.target_hz()
         return any(self.ring_hz(b, low) <= target <= self.ring_hz(b, high) for b in range(32))
@@ -199,7 +210,7 @@ class Plant:
             vp = -pump
         else:
             vp = pump * min(max(self.error / self.period, -1.0), 1.0)
-        self.frequency = self.ring_hz(band, self.code) + f.kvp_hz_per_v * vp + self.offset_hz
+        self.frequency = self.ring_hz(band, self.code) + self.kvp_hz_per_v * vp + self.offset_hz
         divider_period = self.divide / self.frequency
         self.error += divider_period - self.period
         # open loop or a cycle slip: the PFD only sees the phase within a period

@@ -128,6 +128,8 @@ def model_figures(block: BlockFigures, other: BlockFigures = None) -> list[tuple
 
     # cycle-loop cases
     locks = [cases.lock_from_preset(block, divide, run_ki) for divide in CHANNELS]
+    landings = [cases.landing_lock(block, divide, run_ki) for divide in CHANNELS]
+    landing = max(landings, key=lambda item: item.phase_lock_s)
     ramps = [cases.temperature_ramp(block, divide, run_ki, kelvin)
              for divide in CHANNELS for kelvin in (cases.RAMP_KELVIN, -cases.RAMP_KELVIN)]
     starts = [cases.cold_start(block, divide, run_ki) for divide in CHANNELS]
@@ -155,7 +157,12 @@ def model_figures(block: BlockFigures, other: BlockFigures = None) -> list[tuple
 
     # designer figures
     figures += [
-        ("lock_phase_us", 1e6 * max(lock.phase_lock_s for lock in locks)),
+        ("lock_phase_us", 1e6 * landing.phase_lock_s),
+        ("lock_phase_channel", landing.divide),
+        ("landing_offset_mhz", landing.offset_hz / 1e6),
+        ("landing_code_error", max(abs(item.code_error) for item in landings)),
+        ("landing_lock_us", 1e6 * max(item.lock_s for item in landings)),
+        ("lock_phase_code15_us", 1e6 * max(lock.phase_lock_s for lock in locks)),
         ("lock_settle_us", 1e6 * max(lock.settle_s for lock in locks)),
         ("lock_noise_ppm", max(lock.noise_ppm for lock in locks)),
         ("tracking_ppm", limits[run_ki]),
@@ -189,6 +196,8 @@ def model_figures(block: BlockFigures, other: BlockFigures = None) -> list[tuple
         ("ramp_held", int(all(ramp.held for ramp in ramps))),
         ("ramp_code_low", min(ramp.code_span[0] for ramp in ramps)),
         ("ramp_code_high", max(ramp.code_span[1] for ramp in ramps)),
+        ("ramp_moves", sum(ramp.moves for ramp in ramps)),
+        ("ramp_relock_us", 1e6 * max(ramp.relock_s for ramp in ramps)),
         ("cold_start_us", 1e6 * max(start.lock_s for start in starts)),
         ("cold_start_ready", int(all(start.ready for start in starts))),
     ]

@@ -56,6 +56,55 @@ def test_lock_from_the_preset_band(divide):
     assert lock.lock_s >= lock.settle_s
 
 
+@pytest.mark.parametrize("divide", [28, 32])
+def test_phase_lock_from_the_worst_landing(divide):
+    landing = cases.landing_lock(EXAMPLE, divide, KI)
+    band = channel_band(EXAMPLE, divide)
+    assert abs(landing.offset_hz) == pytest.approx(cases.half_band_step(EXAMPLE, band))
+    # the counts put the closure within a fraction of a cell
+    assert abs(landing.code_error) < 0.5
+    assert landing.phase_lock_s <= cases.PHASE_LOCK_US * 1e-6
+
+
+def test_landing_without_the_prediction_is_slow():
+    """The same landing closed at the preset code takes the integral path's
+    ramp over half a band, far past the limit."""
+    band = channel_band(EXAMPLE, 32)
+    offset = cases.half_band_step(EXAMPLE, band)
+    run = cases.cycle_loop.simulate(cases.loop_parameters(EXAMPLE, 32), 20000, KI,
+                                    ring_offset_hz=offset)
+    period = 1 / EXAMPLE.reference_hz
+    assert cases.cycle_loop.phase_lock_time(run, period) > 3 * cases.PHASE_LOCK_US * 1e-6
+
+
+def test_worse_landing_either_order():
+    fast = cases.Landing(32, 20, 1e6, 0, 0.1, 1e-6, 0.3e-6)
+    slow = cases.Landing(32, 20, -1e6, 0, 0.2, 2e-6, 0.3e-6)
+    assert cases.worse_landing([fast, slow]) is slow
+    assert cases.worse_landing([slow, fast]) is slow
+
+
+def test_half_band_step_takes_the_wider_side():
+    band = channel_band(EXAMPLE, 32)
+    steps = [abs(cases.band_frequency(EXAMPLE, other, 15)
+                 - cases.band_frequency(EXAMPLE, band, 15)) for other in (band - 1, band + 1)]
+    assert cases.half_band_step(EXAMPLE, band) == pytest.approx(max(steps) / 2)
+    assert cases.half_band_step(EXAMPLE, 0) == pytest.approx(
+        (cases.band_frequency(EXAMPLE, 1, 15) - cases.band_frequency(EXAMPLE, 0, 15)) / 2)
+
+
+def test_prediction_from_the_characterisation():
+    """A ring 3 cells slow at the preset code closes 3 cells up."""
+    band = channel_band(EXAMPLE, 32)
+    step = cell_step(EXAMPLE, 32)
+    prediction = cases.closure_prediction(EXAMPLE, 32, band, 32e8 - 3 * step)
+    assert prediction.word / 2**11 == pytest.approx(18, abs=0.3)
+    fast = cases.closure_prediction(EXAMPLE, 32, band, 32e8 + 3 * step)
+    assert fast.word / 2**11 == pytest.approx(12, abs=0.3)
+    up = cases.band_frequency(EXAMPLE, band + 1, 15) - cases.band_frequency(EXAMPLE, band, 15)
+    assert prediction.band_step / 2**11 == pytest.approx(up / step, rel=0.05)
+
+
 @pytest.mark.parametrize("kelvin", [60.0, -60.0])
 def test_lock_held_through_a_60_k_ramp(kelvin):
     ramp = cases.temperature_ramp(EXAMPLE, 32, KI, kelvin)
@@ -65,6 +114,14 @@ def test_lock_held_through_a_60_k_ramp(kelvin):
         assert ramp.code_span[1] > 15 and ramp.code_span[0] >= 14
     else:
         assert ramp.code_span[0] < 15 and ramp.code_span[1] <= 16
+
+
+def test_steep_ramp_moves_bands_and_locks_again():
+    # 1200 ppm/K over 60 K is 230 MHz, a few band steps of the example
+    steep = replace(EXAMPLE, drift_ppm_per_k=-1200.0)
+    ramp = cases.temperature_ramp(steep, 32, KI, 60.0, seconds=1e-3)
+    assert ramp.moves >= 2
+    assert ramp.held and ramp.relock_s <= cases.PHASE_LOCK_US * 1e-6
 
 
 def test_ramp_past_the_code_range_is_not_held():
@@ -104,8 +161,8 @@ def test_reference_reaches_0_1_percent_at_its_settling_time():
 def test_cold_start_with_the_bias_wait(divide):
     start = cases.cold_start(EXAMPLE, divide, KI)
     assert start.ready
-    # seven band windows and two trim windows of 20 us after the wait
-    assert start.closure_s == pytest.approx(EXAMPLE.bias_settle_s + 9 * 20e-6)
+    # seven band windows, the probe's and two trim windows of 20 us after the wait
+    assert start.closure_s == pytest.approx(EXAMPLE.bias_settle_s + 10 * 20e-6)
     assert start.lock_s < start.closure_s + 20e-6
 
 

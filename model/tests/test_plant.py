@@ -88,8 +88,8 @@ def edited(tmp_path, change):
 
 
 def test_missing_figure_fails(tmp_path):
-    path = edited(tmp_path, lambda raw: raw.pop("kvp_hz_per_v"))
-    with pytest.raises(plant.PlantError, match="kvp_hz_per_v"):
+    path = edited(tmp_path, lambda raw: raw.pop("channel_kvp_hz_per_v"))
+    with pytest.raises(plant.PlantError, match="channel_kvp_hz_per_v"):
         plant.load(path)
 
 
@@ -104,6 +104,12 @@ def test_falling_band_table_fails(tmp_path):
         raw["band_hz"][3], raw["band_hz"][4] = raw["band_hz"][4], raw["band_hz"][3]
     with pytest.raises(plant.PlantError, match="rise"):
         plant.load(edited(tmp_path, swap))
+
+
+def test_kvp_for_one_channel_only_fails(tmp_path):
+    path = edited(tmp_path, lambda raw: raw.update(channel_kvp_hz_per_v=[0.5e9]))
+    with pytest.raises(plant.PlantError, match="each of the channels"):
+        plant.load(path)
 
 
 def test_text_in_place_of_a_number_fails(tmp_path):
@@ -127,10 +133,20 @@ def test_forced_pump_moves_the_ring_by_icp_rp_kvp(typical):
     rest = settled(ring, 20, 15, 3, 1, 1)
     up = settled(ring, 20, 15, 3, 1, 0)
     down = settled(ring, 20, 15, 3, 0, 1)
-    shift = ring.icp(3) * typical.rp_ohm * typical.kvp_hz_per_v
+    kvp = typical.channel_kvp_hz_per_v[typical.channel_divide.index(32)]
+    shift = ring.icp(3) * typical.rp_ohm * kvp
     assert up - rest == pytest.approx(shift, rel=1e-9)
     assert rest - down == pytest.approx(shift, rel=1e-9)
-    assert shift == pytest.approx(46.3e-6 * 4.92e3 * 0.406e9, rel=0.01)
+
+
+def test_each_channel_takes_its_own_kvp(typical):
+    ring = plant.Plant(typical, 28)
+    low = ring.gain_hz(10)
+    ring.divide = 32
+    ratio = (typical.channel_kvp_hz_per_v[typical.channel_divide.index(32)]
+             / typical.channel_kvp_hz_per_v[typical.channel_divide.index(28)])
+    assert ratio != pytest.approx(1, abs=0.01)
+    assert ring.gain_hz(10) / low == pytest.approx(ratio, rel=1e-9)
 
 
 def test_late_divider_pumps_the_ring_up(typical):
@@ -146,7 +162,7 @@ def test_late_divider_pumps_the_ring_up(typical):
 def test_divider_period_follows_the_ring(typical):
     ring = plant.Plant(typical, 28)
     period = ring.step(31, 27, 0, 1, 1)
-    assert period == pytest.approx(28 / 3.73e9, rel=1e-6)
+    assert period == pytest.approx(28 / typical.band_hz[31][-1], rel=1e-6)
     ring.divider_running = False
     assert ring.step(31, 27, 0, 1, 1) is None
     assert not ring.early(8)
@@ -154,12 +170,12 @@ def test_divider_period_follows_the_ring(typical):
 
 def test_bbpd_zero_sets_the_decision(typical):
     ring = plant.Plant(typical, 28)
-    zero = ring.bbpd_zero(8)
-    assert zero == pytest.approx(15.9e-12)
+    zero = ring.bbpd_zero(9)
+    assert zero == pytest.approx(typical.bbpd_offset_s[typical.bbpd_codes.index(9)])
     ring.error = zero - 1e-12
-    assert ring.early(8)
+    assert ring.early(9)
     ring.error = zero + 1e-12
-    assert not ring.early(8)
+    assert not ring.early(9)
     # a higher code moves the zero earlier
     assert ring.bbpd_zero(10) < ring.bbpd_zero(8)
 
@@ -175,16 +191,18 @@ def test_dac_filter_reaches_63_percent_in_one_time_constant(typical):
 
 def test_band_table_meets_its_measured_points(typical):
     ring = plant.Plant(typical, 32)
-    assert ring.ring_hz(31, 27) == pytest.approx(3.73e9, rel=1e-6)
-    assert ring.ring_hz(0, 3) == pytest.approx(2.30e9, rel=1e-6)
-    assert ring.ring_hz(31, 27) - ring.ring_hz(31, 26) == pytest.approx(10.2e6, rel=1e-6)
+    assert ring.ring_hz(31, 27) == pytest.approx(typical.band_hz[31][-1], rel=1e-9)
+    assert ring.ring_hz(0, 3) == pytest.approx(typical.band_hz[0][0], rel=1e-9)
+    top = typical.band_hz[31]
+    assert ring.ring_hz(31, 21) == pytest.approx((top[1] + top[2]) / 2, rel=1e-9)
 
 
-def test_reach_of_the_channels():
-    ss = plant.Plant(plant.load(CASES / "logic_plant_ss.json"), 32)
-    ff = plant.Plant(plant.load(CASES / "logic_plant_ff.json"), 28)
-    tt = plant.Plant(plant.load(CASES / "logic_plant_tt.json"), 32)
-    assert not ss.reachable() and not ff.reachable() and tt.reachable()
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_reach_of_the_channels(corner):
+    figures = plant.load(CASES / f"logic_plant_{corner}.json")
+    for divide in (28, 32):
+        assert plant.Plant(figures, divide).reachable()
+    assert not plant.Plant(figures, 32, frequency_scale=0.6).reachable()
 
 
 # ------------------------------------------------------------------------------

@@ -58,6 +58,9 @@ def test_example_meets_the_model_rows(figures):
     assert values["jitter_ps"][0] <= 8 and values["qjitter_ps"][0] <= 2
     assert values["trim_code_28"] == [15.0] and values["trim_code_32"] == [18.0]
     assert values["ki_lsb"] == [6.0] and values["ki_limit_lsb"] == [3.0]
+    assert values["lock_phase_us"][0] <= 5
+    # closing at the preset code instead takes the integral ramp over the offset
+    assert values["lock_phase_code15_us"][0] > 2 * values["lock_phase_us"][0]
 
 
 def test_leading_rows_take_the_channel_of_least_margin(figures):

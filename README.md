@@ -69,6 +69,7 @@ reset Ki of 6. The rows at -40 °C come from the second run.
 | bandwidth_stretch | 3.4 to 4.6 MHz | as bandwidth | model bench | met |
 | phase_margin | 55° at least | 80.9° (tt), 80.2° (ss), 80.5° (ff), worse channel | model bench | met |
 | lock_time | 5 µs at most | 0.38 µs (tt), 0.38 µs (ss), 0.38 µs (ff) | model bench, cycle loop | met |
+| lock_phase (the project's) | 5 µs at most | 1.01 µs (tt), 0.92 µs (ss), 0.91 µs (ff), worse channel | model on the model bench's characterisations of the CI run of 879d5af, cycle loop from the worst landing with the logic's predicted closure word | met |
 | jitter | 8 ps at most | 3.92 ps (tt), 4.44 ps (ss), 3.85 ps (ff), estimate | model bench | met |
 | jitter_stretch | 6 ps at most | as jitter | model bench | met |
 | quantization_jitter | 2 ps at most | 0.47 ps (tt), 0.40 ps (ss), 0.56 ps (ff) | model bench, bit-true EFM3 | met |
@@ -83,7 +84,7 @@ reset Ki of 6. The rows at -40 °C come from the second run.
 | loop_phase_lock (the project's) | 25 ps at most | 2.4 ps (tt), 5.0 ps (ss), 5.0 ps (ff), worse channel | loop bench, settling runs | met |
 | loop_decisions (the project's) | 1 at least | 0 at every corner, worse channel | loop bench, settling runs | missed after three recorded attempts, pending |
 | pump_code_28, pump_code_32 (the project's) | 4 to 27 | 18 and 18 (tt), 17 and 15 (ss), 12 and 18 (ff) | pump bench | met |
-| logic_failures, logic_cases, logic_reset | 0, 4 at least, 0 | 0, 13, 0 | logic bench (Icarus with the model's plant), CI run | met |
+| logic_failures, logic_cases, logic_reset | 0, 4 at least, 0 | 0, 18, 0 | logic bench (Icarus with the model's plant), `signoff sim` run | met |
 | ring_startup (the project's) | 50 ns at most | 6.5 ns (tt), 6.9 ns (ss), 6.0 ns (ff) | osc bench | met |
 | hbt_vce (the project's) | 1.6 V at most | 2.19 V (tt), 1.89 V (ss), 2.23 V (ff), ring pairs and followers | vce bench | pending |
 | hbt_vce_outside_ring (the project's) | 1.6 V at most | 1.53 V (tt), 1.47 V (ss), 1.60 V (ff) | vce bench | met |
@@ -432,30 +433,48 @@ window (doc/failures, logic-stopped-divider-recentre).
 ## 5. Logic and model
 
 The control logic (rtl/, described in rtl/README.md) waits for the bias,
-searches the band, trims the proportional gain, closes the loop, calibrates
-the BBPD delay in lock and flags lock and loss of lock. Its self-checking
-bench runs it in Icarus under cocotb, closed around the model's plant once a
-reference cycle, and compares the DAC lines and the accumulator with the
-model bit for bit on every cycle. The cases and their results from
-`signoff sim` of the logic bench (90 CPU s, and 72 CPU s in the CI run) are
+searches the band, predicts the tail code the loop will close at, trims the
+proportional gain at that code, closes the loop, calibrates the BBPD delay in
+lock and flags lock and loss of lock. The prediction takes one more count with
+the tail 8 cells towards the channel and interpolates the closure code from
+it, so the integral path starts within a fraction of a cell and the loop
+phase-locks within about a microsecond of closure even where the band search
+lands half a band step off. Closed at the preset code 15, the same landing took
+5 to 20 µs. A band move after closure loads the code that the move predicts
+(the old code less the band step measured in counts), the code window spans 5
+to 25 so that the widest band step the overlap row allows lands inside it, and
+a fourth move without a lock in between ends in a failure status.
+
+The lock flag rises 152 to 214 µs after closure in the logic bench (15,245 to
+21,391 reference cycles), while phase lock comes within 1 µs there. The flag
+waits for three count windows within tolerance (60 µs) and for the BBPD
+calibration, which steps the delay code in lock.
+
+The self-checking bench runs the logic in Icarus under cocotb, closed around
+the model's plant once a reference cycle, and compares the DAC lines and the
+accumulator with the model bit for bit on every cycle, and every predicted
+closure word and band step with the model's arithmetic. Its plants take the
+model bench's characterisation of each corner (CI run of 879d5af). The cases
+and their results from `signoff sim` of the logic bench (123 CPU s) are
 listed below.
 
 | case | result |
 |---|---|
 | reset, at power-up and mid-run | no unknown output |
-| lock at tt, N = 28 and N = 32 | bands 14 and 23, trim codes 24 and 28, BBPD code 10 |
-| lock at ss, N = 28, and at ff, N = 32 | bands 25 and 8, trim codes 25 and 26 |
-| ss at N = 32 and ff at N = 28 | status 4 with loss of lock, because the first-cut ring cannot reach those channels there |
+| lock at tt, ss and ff, N = 28 and 32 | lock at every corner and channel, predicted closure code within 0.21 cell of the needed one, phase lock 20 to 100 cycles after closure |
+| landing just under half a band step off (tt slow, ff fast) | code within 0.11 cell, phase lock 71 and 25 cycles after closure, no band move |
+| two bands 19 cells apart, channel in the gap | one move, predicted code 7.14 against 7.2 needed, lock |
+| two bands 24 cells apart, channel in the gap | three moves, then status 11 with loss of lock |
 | band landing near an edge | one re-centring, then lock at band 22 |
 | ring drifting in lock | one re-centring, lock held without loss of lock |
-| BBPD zero 30 ps early | calibration steps from code 8 to 6 |
+| BBPD zero 30 ps early | calibration steps from code 8 to 7 |
 | ring too slow in every band | status 4 with loss of lock |
+| tail DAC without effect | status 10 with loss of lock |
 | no divider clock | status 2 with loss of lock |
 | divider stopping after lock | loss of lock, a new search, lock after a restart |
 | garbled register writes | five writes refused, status bit set, lock held |
 
-The plant's figures at ss and ff are partly scaled from tt (signoff/pending,
-logic-plant-figures). The phase-domain model (model/, described in
+The phase-domain model (model/, described in
 model/README.md) holds the linear loop with the trim on quantised counts, the
 cycle loop with the BBPD, accumulator and EFM3 bit-true, noise by source and
 the quantization sweep. It takes every block parameter from the

@@ -56,16 +56,21 @@ the figures of both channels follow them.
 | pm_deg_28, pm_deg_32 | 80.5, 80.4 | |
 | trim_code_28, trim_code_32 | 15, 18 | pump code set by the trim (count differences 217 and 185) |
 | ki_lsb | 3 | tracking gain chosen from the measured cell step |
-| lock_us | 6.3 | time to hold 50 ppm (10-cycle mean) with the EFM3 bit-true, worst of both channels and five phase errors at closure |
-| lock_settle_us | 0.37 | the same with the DAC taking the accumulator word |
-| lock_noise_ppm | 47 | largest 10-cycle mean frequency error after phase lock |
-| lock_phase_us | 9.1 | time to phase lock (20-cycle mean within 25 ps, both BBPD decisions) |
+| lock_us | 399.9 | time to hold 50 ppm (10-cycle mean) from the channel's band at code 15, with the EFM3 bit-true, worst of both channels and five phase errors at closure |
+| lock_settle_us | 0.42 | the same with the DAC taking the accumulator word |
+| lock_noise_ppm | 65 | largest 10-cycle mean frequency error after phase lock |
+| lock_phase_us | 0.70 | time from closure to phase lock at the band search's worst landing, with the closure word the logic predicts (row lock_phase) |
+| landing_offset_mhz | -30.6 | the worst landing's ring at code 15 against the channel, half a band step |
+| landing_code_error | 0.14 | largest distance of the predicted closure code from the needed one, cells |
+| landing_lock_us | 199.7 | time to hold 50 ppm from the worst landing, to the end of its 200 µs run |
+| lock_phase_code15_us | 4.8 | time to phase lock from code 15 at the channel's band, without the prediction |
 | jitter_ps | 5.52 | total over 10 kHz to 50 MHz, worse channel (N = 28), estimate |
 | qjitter_ps | 0.85 | EFM3 quantization alone, worst of 176 fractions and both channels |
 | free_running_dbc_1mhz | -80.8 | free-running ring at 1 MHz from 3.2 GHz, ring and tail, no loop |
 | fom_dbc | -133.8 | L(1 MHz) + 10·log(P/1 mW) - 20·log(f0/1 MHz) |
-| ramp_held | 1 | phase lock kept through 60 K in 1 ms both ways, codes 12 to 17 |
-| cold_start_us | 318 | power-up to phase lock, with the bias wait of bias_settle_s |
+| ramp_held | 1 | phase lock kept through 60 K in 1 ms both ways, codes 12 to 17, but for each band move's re-lock within 5 µs |
+| ramp_moves, ramp_relock_us | 0, 0 | band moves of the ramps and the longest time from a move to phase lock and 50 ppm |
+| cold_start_us | 330 | power-up to phase lock, with the bias wait of bias_settle_s |
 | report_cpu_s | 35 | CPU time of the report itself |
 
 lock_us is the time after which every 10-cycle mean of the fractional
@@ -78,8 +83,23 @@ because a loop that enters it and leaves it again has not locked, and a first
 entry would hide the EFM3's bursts. The loop settles into 50 ppm in 0.4 µs (the
 DAC taking the word), and the EFM3's shaped error at 9.5 to 10 MHz a cell
 behind the tail pole holds the 10-cycle mean within 47 ppm after that, so
-lock_us sits near the phase lock. The margin is small, and a coarser cell
-step moves lock_us to the end of the run.
+lock_us sits near the phase lock. The margin is small, and the example's
+coarse cell step (10 MHz) moves lock_us to the end of the run.
+
+The lock figures measure different things. lock_us is the lock_time row's
+measure, 50 ppm over 10 cycles from code 15, and the proportional path alone
+meets it within half a microsecond even while the integral path is still far
+from its code. Phase lock is what the specification calls lock: the 20-cycle
+mean timing error within 25 ps with both BBPD decisions present in the
+window, held to the end of the run (cycle_loop.phase_lock_time). lock_phase_us
+times it from closure at the worst landing that the band search leaves, half
+the wider of the kept band's two band steps off at code 15, either way, at
+both channels and five phase errors. The closure word there is the logic's
+own prediction (preset.py, bit for bit with rtl/code_predict.sv) from counts
+taken as the logic takes them. A row of the project's configuration holds it
+to 5 µs. lock_phase_code15_us is the older start at code 15 without the
+prediction, where the integral path must carry the whole offset at Ki LSB a
+cycle.
 
 ## 3. Loop
 
@@ -167,8 +187,9 @@ given by its caller and none has a default. Its cases are listed below.
 | case | start | judged by |
 |---|---|---|
 | lock | the channel's own band at code 15, preset word, five phase errors from -0.45 to 0.45 of a period | 10-cycle mean within 50 ppm to the end of a 400 µs run; phase lock |
+| landing | ring half a band step off at code 15, either way, predicted closure word, five phase errors | phase lock from closure within 5 µs (row lock_phase) |
 | tracking gain | locked, word settling at fractions 0.37, 0.5 and 3 LSB | peak 20-cycle mean frequency error with the DAC taking the word |
-| temperature ramp | locked at code 15, ring drifting by drift_ppm_per_k over 60 K in 1 ms, both ways | every 20-cycle mean within 25 ps, word never at a limit |
+| temperature ramp | locked at code 15, ring drifting by drift_ppm_per_k over 60 K in 1 ms, both ways, with the logic's band moves | every 20-cycle mean within 25 ps but for each move's re-lock, re-lock within 5 µs, word never at a limit |
 | trim at one extreme, judged at the other | two characterisations | bandwidth with the code trimmed at one and the figures of the other |
 | cold start | power-up, ring reference settling with one time constant to 0.1% at bias_settle_s | band and pump code equal to the settled ones, time to phase lock |
 
@@ -180,7 +201,12 @@ cell, so Ki = 3 gives 13.2 ppm and Ki = 4 passes 50/3 ppm. At 5.9 MHz a cell
 Ki = 5 holds 15.2 ppm.
 
 The ramp is far faster than a die heats, so that the integral path's slew is
-tested. The crossing case needs characterisations at both temperature
+tested. The ramp re-centres as the logic does: at the end of each 2000-cycle
+window a code above 25 moves a band up and one below 5 a band down, the ring
+steps by the characterised band step at the channel's band, and the word
+moves by the band step that the logic predicts from its counts
+(cycle_loop.Recentring). Each move's re-lock, to phase lock and 50 ppm, is
+timed and left out of the ramp's peaks. The crossing case needs characterisations at both temperature
 extremes of one process corner, so it runs only when the report is given two
 files (cases.trim_crossing), and it keeps the first file's σe. Without the bias
 wait the cold start lands on band 24 instead of 20 at N = 32, so the wait is
@@ -314,7 +340,8 @@ model/tests/make_model_case.py.
 | test_linear_loop.py | sampled-loop known answers, kick shares, Kvp step response, tail pole, integral zero, the cycle loop's own transfer within 3% |
 | test_noise.py | each source by hand, vp groups, the ISF formula against a random walk, free-running figures, loop transfers |
 | test_quantization.py | white-sequence known answer, fraction sweep, worst pick, idle tones of 1-1-9 |
-| test_cases.py | Ki choice, lock, temperature ramp, trim crossing, cold start |
+| test_cases.py | Ki choice, lock, the worst landing with and without the prediction, temperature ramp with band moves, trim crossing, cold start |
+| test_preset.py | closure word and band step known answers both ways, probe side and clipping, rounding, failures, band moves and the window |
 | test_report.py | figure order, rows on the example, channel of least margin, crossing both ways, CPU time, the command's failures |
 | test_efm_bit_true.py | rtl/efm.sv against the model on recorded Icarus sequences, five splits |
 | test_integral_path.py | loop_cosim lines against the model in Icarus and under ngspice d_cosim, saturation |
