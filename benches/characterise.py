@@ -939,13 +939,40 @@ def noise_tasks(folder, header, netlist, band, icp_code, vcm):
     return [
         lambda: ring_noise.isf(folder, header, netlist, band, BASE_CODE, vcm),
         lambda: ring_noise.ring_node_noise(folder, header, netlist, band, BASE_CODE, vcm, grid),
-        lambda: ring_noise.tail_noise(folder, header, netlist, BASE_CODE, grid),
+        lambda: ring_noise.tail_noise(folder, header, netlist, BASE_CODE, grid,
+                                      STEP_CODE - BASE_CODE, KVP_STEP_V),
         lambda: ring_noise.vp_noise(folder, header, netlist, icp_code, grid),
         lambda: ring_noise.ref_jitter(folder, header, netlist, grid),
     ]
 
 
-def noise_blocks(results, cpu):
+def tail_sensitivities(tail, channels):
+    """(I/f)·df/dI of each tail line at each channel's band, [line][channel].
+
+    The frequency changes are the tuning run's own: the cell step over the
+    tail run's cells for the nd line, settled Kvp over its vp step for the Gm's.
+    """
+    rows = []
+    for line, current in zip(tail["lines"], tail["current_step"], strict=True):
+        row = []
+        for n in CHANNELS:
+            ring = channels[n]
+            if line == "nd":
+                change = tail["cells"] * ring["df_cell_hz"]
+            elif line == "gm":
+                change = ring["kvp_hz_per_v"] * tail["vp_step_v"]
+            else:
+                raise MeasureError(f"no frequency step is measured for the tail line {line}")
+            sensitivity = change / ring["f_mid_hz"] / current
+            if not 0 < sensitivity <= 2:
+                raise MeasureError(f"the ring's sensitivity to the {line} line reads "
+                                   f"{sensitivity:.3f} at N = {n}")
+            row.append(float(sensitivity))
+        rows.append(row)
+    return rows
+
+
+def noise_blocks(results, cpu, channels):
     """The model's noise figures from the results of noise_tasks."""
     for name, result in zip(NOISE_RUNS, results, strict=True):
         cpu[name] = result["cpu"]
@@ -956,7 +983,9 @@ def noise_blocks(results, cpu):
         "ring_isf_dc": float(isf["isf_dc"]),
         "ring_qmax_c": float(isf["qmax_c"]),
         "ring_node_noise_a2_hz": [float(v) for v in node["a2_hz"]],
-        "tail_noise_rel_hz": [float(v) for v in tail["rel_hz"]],
+        "tail_lines": list(tail["lines"]),
+        "tail_line_noise_rel_hz": [[float(v) for v in row] for row in tail["rel_hz"]],
+        "tail_line_sensitivity": tail_sensitivities(tail, channels),
         "vp_noise_sources": list(vp["sources"]),
         "vp_noise_v2_hz": [[float(v) for v in row] for row in vp["v2_hz"]],
         "ref_jitter_s2_hz": [float(v) for v in ref["s2_hz"]],
@@ -1047,8 +1076,11 @@ def characterise(folder, header, netlist, vdd, vddl, corner, temperature_c, log=
         "about": "band_hz: fit of the band scan at code 15 with the cell steps measured "
                  "at the channels' bands",
     }
+    tail_steps = {}
     if noise:
-        blocks.update(noise_blocks(noise_results, cpu))
+        blocks.update(noise_blocks(noise_results, cpu, channels))
+        tail = noise_results[NOISE_RUNS.index("tail_noise")]
+        tail_steps = dict(zip(tail["lines"], tail["current_step"]))
     return {
         "blocks": blocks,
         "channels": channels,
@@ -1059,6 +1091,7 @@ def characterise(folder, header, netlist, vdd, vddl, corner, temperature_c, log=
         "kvp_step": (times, shares),
         "kvp_first": {n: ring[n]["first_kvp"] for n in CHANNELS},
         "scan": ring["scan"],
+        "tail_current_steps": tail_steps,
         "cpu": cpu,
     }
 

@@ -63,6 +63,12 @@ def characterisation_lines(result):
         lines += [f"ring_isf_rms = {blocks['ring_isf_rms']:.4f}",
                   f"ring_isf_dc = {blocks['ring_isf_dc']:.4f}",
                   f"ring_qmax_fc = {blocks['ring_qmax_c'] * 1e15:.2f}"]
+    # pair current's relative change for the code and vp steps, and (I/f) df/dI
+    for line, step in result.get("tail_current_steps", {}).items():
+        lines.append(f"tail_current_step_{line}_pct = {100 * step:.4f}")
+    for line, row in zip(blocks.get("tail_lines", ()), blocks.get("tail_line_sensitivity", ())):
+        lines += [f"tail_sensitivity_{line}_{n} = {value:.4f}"
+                  for n, value in zip(blocks["channel_divide"], row)]
     return lines
 
 

@@ -30,13 +30,18 @@ cycle average but leaves the clamps nearly off and splits the tail's noise
 evenly between the two nodes; noise that enters n0 counts as it reaches p0
 through the stage and the ring.
 
-tail_noise() reads the shared tail noise, that of the bias reference, the DAC
-at its code, the sum mirror, its filter and the Gm with its lines, as the
-common-mode voltage of stage 0's collectors against its drop from vdda, which
-is the tail current's relative change because the loads are resistors. vp is
-held by a source, and the Gm's vref divider is left out, because both are in
-the noise of v(vp, vref). The stages' own tail devices are left to
-ring_node_noise(), so that neither figure counts them twice.
+tail_noise() reads the shared tail noise as the common-mode voltage of stage
+0's collectors against its drop from vdda, which is the tail current's
+relative change because the loads are resistors. Each device goes in the
+group of the line by which it reaches the tails: the nd line (the bias, the
+DAC at its code, the sum mirror and its filter) or the Gm's lines ngt and gb
+(the Gm and its mirrors). vp is held by a source, and the Gm's vref divider
+is left out, because both are in the noise of v(vp, vref). The stages' own
+tail devices are left to ring_node_noise(), so that neither figure counts
+them twice. The same deck reads the drop at operating points a few cells up
+and half a vp step either side, which give the pair current's relative change
+for the characterisation's code and vp steps; the ring's frequency change for
+those steps, over this, is each line's sensitivity (I/f)·df/dI.
 
 vp_noise() runs .noise of v(vp, vref) with the pump idle at its code, the PFD
 at rest and the real bias, so the pump's always-on source and bank A are on vp
@@ -116,6 +121,18 @@ VP_GROUPS = (
 )
 
 STAGE_DEVICES = r"^xring\.(xq0|xrl0|xd0|xme[pn]0|xmt0|xmg0|xmh0)"
+
+# Tail noise groups. The ring's own devices (every stage and the band bank)
+# and the vref divider are read elsewhere; a device in none of the groups
+# fails the run, so that a new device is placed on its line by hand.
+TAIL_GROUPS = (
+    ("ring", r"^xring\.(xq|xrl|xd|xme|xmt|xmg|xmh|xms|xrb|xc[pn]|xib)"),
+    ("vref", r"^xtune\.(xrv[12]|xcv[pn])$"),
+    ("gm", r"^xtune\.(xmg|xmpg|xmngt|xrdeg)"),
+    ("nd", r"^(xbias\.|xmd_|xring\.(xmc|xrs)|"
+           r"xtune\.(xmref|xmbase|xmps|xmpm|xmnd|xrss|xrsm|xrf|xcf)$)"),
+)
+TAIL_LINES = ("nd", "gm")
 
 
 # ------------------------------------------------------------------------------
@@ -645,23 +662,78 @@ def _input_density(folder, name):
     return density
 
 
-def tail_noise(folder, header, netlist, code, grid):
+def step_control(code, cells, vp_step):
+    """Control lines that print the stage-0 drop a few cells up and at vp ± step / 2.
+
+    They follow the base point's op and put the deck back as written before
+    the noise, which drop_back checks.
+    """
+    if not 1 <= cells <= 31 - code:
+        raise MeasureError(f"{cells} cells above code {code} leave the DAC")
+    if not 0 < vp_step < 1:
+        raise MeasureError(f"a vp step of {vp_step} V is not plausible")
+    # vectors live in the plot of their op, so the levels are kept as variables
+    levels = {"vpmid": "v(vp)", "vplow": f"v(vp) - {vp_step / 2:.6e}",
+              "vphigh": f"v(vp) + {vp_step / 2:.6e}", "vlogic": "v(vddl)"}
+    lines = []
+    for name, expression in levels.items():
+        lines += [f"let {name} = {expression}", f'set {name} = "$&{name}"']
+    for name, level in (("drop_vp_low", "vplow"), ("drop_vp_high", "vphigh")):
+        lines += [f"alter vp = ${level}", "op", f"let {name} = v(vdda) - v(cm)",
+                  f"print {name}"]
+    lines.append("alter vp = $vpmid")
+    raised = range(code + 1, code + cells + 1)
+    lines += [f"alter vc{cell} = $vlogic" for cell in raised]
+    lines += ["op", "let drop_code = v(vdda) - v(cm)", "print drop_code"]
+    lines += [f"alter vc{cell} = 0" for cell in raised]
+    lines += ["op", "let drop_back = v(vdda) - v(cm)", "print drop_back"]
+    return "\n".join(lines)
+
+
+def current_steps(drop, low, high, up):
+    """Relative change of the pair current for the code step and the vp step.
+
+    Each drop is the stage-0 load drop, I·R, at the base point, vp a half step
+    down and up, and the code `cells` up. Returns the relative change per
+    code step and per vp step, both of which must be positive.
+    """
+    values = (drop, low, high, up)
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise MeasureError("a stage-0 drop of the step points is not positive and finite")
+    steps = {"nd": (up - drop) / drop, "gm": (high - low) / drop}
+    for line, change in steps.items():
+        if not change > 0:
+            raise MeasureError(f"the pair current does not rise with the "
+                               f"{'code' if line == 'nd' else 'vp'} step "
+                               f"({100 * change:.3f}%)")
+    return steps
+
+
+def tail_noise(folder, header, netlist, code, grid, cells, vp_step):
     # the band changes the collectors' capacitance only, so band 0 serves
     body = ring_alone(0, code, "{vdd/2}", ac_supply=True)
     body += ("RCMP p0 cm 1meg noisy=0\nRCMN n0 cm 1meg noisy=0\n")
-    extra = "op\nlet drop = v(vdda) - v(cm)\nprint drop"
+    extra = "op\nlet drop = v(vdda) - v(cm)\nprint drop\n" + step_control(code, cells, vp_step)
     out, cpu, grid, frequency, total, devices = noise_run(
         folder, "tail_noise", header, netlist, body, "v(cm)", "vdda", grid, extra)
     drop = figure(out, "drop")
     if not 0.05 < drop < 2.0:
         raise MeasureError(f"stage 0 drops {drop:.3f} V across its loads, not a running stage")
-    power = groups_of(devices, (("stage", r"^xring\.(xq|xrl|xd|xme|xmt|xmg|xmh)"),
-                                ("vref", r"^xtune\.(xrv[12]|xcv[pn])$"),
-                                ("shared", r".")))
+    if not abs(figure(out, "drop_back") / drop - 1) < 1e-6:
+        raise MeasureError("the tail noise deck did not return to its base point after "
+                           "the step points")
+    steps = current_steps(drop, figure(out, "drop_vp_low"), figure(out, "drop_vp_high"),
+                          figure(out, "drop_code"))
+    power = groups_of(devices, TAIL_GROUPS)
     check_sum(total, list(power.values()))
-    relative = np.sqrt(power["shared"]) / drop
-    return {"rel_hz": list(on_grid(frequency, relative, grid) ** 2), "drop_v": drop,
-            "cpu": cpu}
+    lines = {}
+    for line in TAIL_LINES:
+        if not np.all(power[line] > 0):
+            raise MeasureError(f"no device of the {line} line is in the tail noise listing")
+        lines[line] = list(on_grid(frequency, np.sqrt(power[line]) / drop, grid) ** 2)
+    return {"lines": list(TAIL_LINES), "rel_hz": [lines[line] for line in TAIL_LINES],
+            "current_step": [steps[line] for line in TAIL_LINES],
+            "cells": cells, "vp_step_v": vp_step, "drop_v": drop, "cpu": cpu}
 
 
 def vp_deck(icp_code):

@@ -17,9 +17,10 @@ import numpy as np
 
 from .sampling import SamplingError, step_response
 
-BANDS    = 32
-CHANNELS = (28, 32)
-SOURCE   = re.compile(r"[a-z][a-z0-9_]*")
+BANDS           = 32
+CHANNELS        = (28, 32)
+SOURCE          = re.compile(r"[a-z][a-z0-9_]*")
+SENSITIVITY_MAX = 2.0          # past this a tail line's sensitivity is a failed reading
 
 
 class FiguresError(ValueError):
@@ -69,7 +70,9 @@ class BlockFigures:
     ring_isf_dc: float              # mean of the ISF, either sign, for flicker upconversion
     ring_qmax_c: float              # charge swing of one ring node
     ring_node_noise_a2_hz: tuple    # device current noise into one ring node
-    tail_noise_rel_hz: tuple        # relative tail current noise, (i_n / I)^2 per Hz
+    tail_lines: tuple               # lines by which the shared tail noise reaches the ring
+    tail_line_noise_rel_hz: tuple   # [line][f] relative pair-current noise, (i_n / I)^2 per Hz
+    tail_line_sensitivity: tuple    # [line][channel] (I/f) df/dI of the ring by that line
     vp_noise_sources: tuple         # source groups of the noise at vp
     vp_noise_v2_hz: tuple           # [source][f] noise of v(vp, vref), full duty
     ref_jitter_s2_hz: tuple         # reference path edge jitter, refbuf and PFD
@@ -145,7 +148,7 @@ def _check_shapes(block, path):
     grid = vector("noise_hz")
     if list(grid) != sorted(set(grid)) or grid[0] <= 0 or len(grid) < 2:
         fail("noise_hz must rise from a positive frequency")
-    for name in ("ring_node_noise_a2_hz", "tail_noise_rel_hz", "ref_jitter_s2_hz"):
+    for name in ("ring_node_noise_a2_hz", "ref_jitter_s2_hz"):
         density = vector(name)
         if len(density) != len(grid) or min(density) <= 0:
             fail(f"{name} needs one positive density per noise_hz point")
@@ -172,6 +175,29 @@ def _check_shapes(block, path):
         step_response(block.kvp_step_s, block.kvp_step_share)
     except SamplingError as error:
         fail(str(error))
+
+    # tail noise and the ring's sensitivity, line by line
+    lines = block.tail_lines
+    if not lines or any(not isinstance(line, str) or not SOURCE.fullmatch(line)
+                        for line in lines) or len(set(lines)) != len(lines):
+        fail("tail_lines must hold distinct lower-case names")
+    rows = block.tail_line_noise_rel_hz
+    if not isinstance(rows, tuple) or len(rows) != len(lines):
+        fail("tail_line_noise_rel_hz needs one density per tail_lines name")
+    for line, row in zip(lines, rows):
+        if (not isinstance(row, tuple) or len(row) != len(grid)
+                or any(not isinstance(v, float) or v <= 0 for v in row)):
+            fail(f"tail_line_noise_rel_hz of {line} needs one positive density per "
+                 "noise_hz point")
+    rows = block.tail_line_sensitivity
+    if not isinstance(rows, tuple) or len(rows) != len(lines):
+        fail("tail_line_sensitivity needs one row per tail_lines name")
+    for line, row in zip(lines, rows):
+        if (not isinstance(row, tuple) or len(row) != len(divides)
+                or any(not isinstance(v, float) or not 0 < v <= SENSITIVITY_MAX
+                       for v in row)):
+            fail(f"tail_line_sensitivity of {line} needs one value above 0 and at most "
+                 f"{SENSITIVITY_MAX:g} per channel_divide entry")
 
     # noise at vp, source by source
     names = block.vp_noise_sources
@@ -213,6 +239,13 @@ def kvp(block, divide):
 def cell_step(block, divide):
     """Frequency step (Hz) of one DAC cell at the channel's band."""
     return block.channel_cell_step_hz[_channel(block, divide)]
+
+
+def tail_sensitivity(block, line, divide):
+    """(I/f) df/dI of the ring by a tail line at the channel's band."""
+    if line not in block.tail_lines:
+        raise FiguresError(f"no tail line {line} in the characterisation")
+    return block.tail_line_sensitivity[block.tail_lines.index(line)][_channel(block, divide)]
 
 
 def channel_band(block, divide):

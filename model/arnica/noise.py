@@ -8,17 +8,19 @@ impulse sensitivity function and the .noise densities that the block
 characterisation measures at the corner. Every density here is one-sided, and
 every phase is in radians at the carrier f0 = N fref.
 
-Ring devices (Hajimiri and Lee), for each of the eight ring nodes:
+Ring devices (Hajimiri and Lee), for each of the four stages:
 
     S_phi = Gamma_rms^2 S_white / (q_max^2 w^2)         thermal
     S_phi = Gamma_dc^2 (S_i - S_white) / (q_max^2 w^2)  flicker, upconverted
 
-with S_white the node density at the top of the noise grid. The tail current
-noise is frequency noise at the full carrier, S_f = f0^2 (i_n / I)^2. The noise
-of v(vp, vref) is measured at full duty, source group by source group, and
-becomes frequency through Kvp and the Kvp step response. Ring, tail and vp
-noise reach the output through 1 / (1 + L), the reference path's edge jitter
-through L / (1 + L), both of the sampled loop.
+with S_i the current noise of all of one stage's devices referred into one
+of its nodes, and S_white its density at the top of the noise grid. Each tail
+line's current noise is frequency noise through the ring's own sensitivity
+to that line, S_f = f0^2 S^2 (i_n / I)^2, with S = (I/f) df/dI measured at the
+channel's band. The noise of v(vp, vref) is measured at full duty, source
+group by source group, and becomes frequency through Kvp and the Kvp step
+response. Ring, tail and vp noise reach the output through 1 / (1 + L), the
+reference path's edge jitter through L / (1 + L), both of the sampled loop.
 """
 
 from dataclasses import dataclass
@@ -26,12 +28,12 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.integrate import trapezoid
 
-from .blocks import BlockFigures, kvp
+from .blocks import BlockFigures, FiguresError, kvp, tail_sensitivity
 from .sampling import kvp_response
 
-RING_NODES = 8                  # four differential stages
-BAND       = (10e3, 50e6)
-OFFSET_HZ  = 1e6                # free-running phase noise and figure of merit
+RING_STAGES = 4                 # each stage's devices referred into one node
+BAND        = (10e3, 50e6)
+OFFSET_HZ   = 1e6               # free-running phase noise and figure of merit
 
 
 def interpolate(block: BlockFigures, values, f):
@@ -51,7 +53,7 @@ def density(block: BlockFigures, name, f):
 def ring_thermal(block, f):
     white = block.ring_node_noise_a2_hz[-1]
     omega = 2 * np.pi * np.asarray(f, dtype=float)
-    return RING_NODES * block.ring_isf_rms**2 * white / (
+    return RING_STAGES * block.ring_isf_rms**2 * white / (
         block.ring_qmax_c**2 * omega**2)
 
 
@@ -59,13 +61,28 @@ def ring_flicker(block, f):
     white = block.ring_node_noise_a2_hz[-1]
     excess = np.maximum(density(block, "ring_node_noise_a2_hz", f) - white, 0.0)
     omega = 2 * np.pi * np.asarray(f, dtype=float)
-    return RING_NODES * block.ring_isf_dc**2 * excess / (
+    return RING_STAGES * block.ring_isf_dc**2 * excess / (
         block.ring_qmax_c**2 * omega**2)
 
 
-def tail(block, f, carrier_hz):
+def channel_of(block, carrier_hz):
+    divide = round(carrier_hz / block.reference_hz)
+    if abs(divide * block.reference_hz - carrier_hz) > 1e-6 * carrier_hz:
+        raise FiguresError(f"{carrier_hz / 1e9:.4f} GHz is no whole multiple of the reference")
+    return divide
+
+
+def tail_line(block, f, carrier_hz, line):
+    """Phase density of one tail line's current noise, through the ring's sensitivity."""
     f = np.asarray(f, dtype=float)
-    return carrier_hz**2 * density(block, "tail_noise_rel_hz", f) / f**2
+    sensitivity = tail_sensitivity(block, line, channel_of(block, carrier_hz))
+    relative = interpolate(block, block.tail_line_noise_rel_hz[block.tail_lines.index(line)], f)
+    return carrier_hz**2 * sensitivity**2 * relative / f**2
+
+
+def tail(block, f, carrier_hz):
+    return sum(tail_line(block, f, carrier_hz, line) for line in block.tail_lines)
+
 
 
 def vp_source(block, f, source, kvp_hz_per_v):
@@ -144,8 +161,9 @@ def analog_sources(block, loop, f):
     sources = {
         "ring_thermal": ring_thermal(block, f),
         "ring_flicker": ring_flicker(block, f),
-        "tail": tail(block, f, carrier),
     }
+    for line in block.tail_lines:
+        sources[f"tail_{line}"] = tail_line(block, f, carrier, line)
     for name in block.vp_noise_sources:
         sources[f"vp_{name}"] = vp_source(block, f, name, gain)
     return sources

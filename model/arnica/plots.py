@@ -20,7 +20,8 @@ from .report import NOISE_GRID, evaluate, worst_channel
 LABELS = {
     "ring_thermal": "ring, thermal (ISF)",
     "ring_flicker": "ring, flicker (ISF)",
-    "tail": "tail reference, DAC, Gm, mirrors",
+    "tail_nd": "tail, nd line (bias, DAC, sum mirror, filter)",
+    "tail_gm": "tail, Gm lines (Gm and its mirrors)",
     "bbpd": "BBPD decisions",
     "reference": "reference, refbuf, PFD",
     "efm": "EFM3 quantization, worst fraction",
@@ -30,6 +31,8 @@ LABELS = {
 def label(name):
     if name.startswith("vp_"):
         return f"vp, {name[3:]} (.noise, full duty)"
+    if name.startswith("tail_") and name not in LABELS:
+        return f"tail, {name[5:]} line"
     return LABELS[name]
 
 

@@ -19,6 +19,9 @@ TUNING_CODES = [0, 3, 9, 15, 21, 27, 31]
 CELL_STEP_HZ = 10e6
 VP_SOURCES = {"pump": 20e-9, "rp": 9e-9, "vcm": 10e-9, "vref": 10e-9, "gm": 8e-9}
 
+# tail lines: relative current noise, its flicker corner, and (I/f) df/dI at N = 28 and 32
+TAIL_LINES = {"nd": (3.3e-8, 1.5e5, [0.76, 0.80]), "gm": (1e-8, 7e5, [0.32, 0.30])}
+
 
 def band_table():
     """Geometric bands from 2.2 to 3.95 GHz at code 15, 10 MHz a cell."""
@@ -69,7 +72,10 @@ def characterisation():
         "ring_isf_dc": 0.03,
         "ring_qmax_c": 4e-14,
         "ring_node_noise_a2_hz": (4e-22 * flicker(1e6)).tolist(),
-        "tail_noise_rel_hz": (5e-16 * flicker(2e5)).tolist(),
+        "tail_lines": list(TAIL_LINES),
+        "tail_line_noise_rel_hz": [(level**2 * flicker(corner)).tolist()
+                                   for level, corner, _ in TAIL_LINES.values()],
+        "tail_line_sensitivity": [sensitivity for _, _, sensitivity in TAIL_LINES.values()],
         "vp_noise_sources": list(VP_SOURCES),
         "vp_noise_v2_hz": [(level**2 * flicker(1e5) * ripple).tolist()
                            for level in VP_SOURCES.values()],

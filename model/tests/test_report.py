@@ -88,8 +88,10 @@ def test_sources_add_as_powers(figures):
     values = named(figures)
     sources = [value[0] for name, value in values.items()
                if name.startswith("jitter_") and name.endswith("_ps") and name != "jitter_ps"]
-    assert len(sources) == 11
+    assert len(sources) == 12
     assert all(f"jitter_vp_{name}_ps" in values for name in ("pump", "rp", "vcm", "vref", "gm"))
+    assert all(f"jitter_tail_{line}_ps" in values for line in ("nd", "gm"))
+    assert "jitter_tail_ps" not in values
     assert sum(value**2 for value in sources) ** 0.5 == pytest.approx(
         values["jitter_ps"][0], rel=1e-6)
 
