@@ -17,6 +17,7 @@ from spice_run import BIAS, ROOT, bias_diodes, bits, figure, gm_load, pwl, read_
 
 sys.path.insert(0, str(ROOT / "model"))
 from arnica import trim as trim_model  # noqa: E402
+from arnica.blocks import SENSITIVITY_MAX  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Run plan
@@ -964,7 +965,7 @@ def tail_sensitivities(tail, channels):
             else:
                 raise MeasureError(f"no frequency step is measured for the tail line {line}")
             sensitivity = change / ring["f_mid_hz"] / current
-            if not 0 < sensitivity <= 2:
+            if not 0 < sensitivity <= SENSITIVITY_MAX:
                 raise MeasureError(f"the ring's sensitivity to the {line} line reads "
                                    f"{sensitivity:.3f} at N = {n}")
             row.append(float(sensitivity))

@@ -38,10 +38,11 @@ DAC at its code, the sum mirror and its filter) or the Gm's lines ngt and gb
 (the Gm and its mirrors). vp is held by a source, and the Gm's vref divider
 is left out, because both are in the noise of v(vp, vref). The stages' own
 tail devices are left to ring_node_noise(), so that neither figure counts
-them twice. The same deck reads the drop at operating points a few cells up
-and half a vp step either side, which give the pair current's relative change
-for the characterisation's code and vp steps; the ring's frequency change for
-those steps, over this, is each line's sensitivity (I/f)·df/dI.
+them twice. After the noise, a DC sweep of the same deck reads the drop with
+vp half a step either side and with a few more cells on. These give the pair
+current's relative change for the characterisation's code and vp steps, and
+the ring's frequency change for the same steps, over it, is each line's
+sensitivity (I/f)·df/dI.
 
 vp_noise() runs .noise of v(vp, vref) with the pump idle at its code, the PFD
 at rest and the real bias, so the pump's always-on source and bank A are on vp
@@ -273,9 +274,9 @@ def sweep(grid):
     return f"dec {POINTS_PER_DECADE} {low:.6e} {high:.6e} 1"
 
 
-def noise_control(output, source, grid, raw, extra=""):
+def noise_control(output, source, grid, raw, extra="", after=""):
     return (f"{extra}\nnoise {output} {source} {sweep(grid)}\nsetplot previous\n"
-            f"set filetype=ascii\nwrite {raw} all\nrusage")
+            f"set filetype=ascii\nwrite {raw} all\n{after}\nrusage")
 
 
 # ------------------------------------------------------------------------------
@@ -630,10 +631,11 @@ def isf(folder, header, netlist, band, code, vcm):
 # Noise densities
 # ------------------------------------------------------------------------------
 
-def noise_run(folder, name, header, netlist, body, output, source, grid, extra=""):
+def noise_run(folder, name, header, netlist, body, output, source, grid, extra="",
+              after=""):
     grid = check_grid(grid)
     out, cpu = run(folder, name, header, netlist, body,
-                   noise_control(output, source, grid, f"{name}.raw", extra))
+                   noise_control(output, source, grid, f"{name}.raw", extra, after))
     frequency, total, devices = device_totals(*read_raw(Path(folder) / f"{name}.raw"))
     return out, cpu, grid, frequency, total, devices
 
@@ -662,40 +664,57 @@ def _input_density(folder, name):
     return density
 
 
-def step_control(code, cells, vp_step):
-    """Control lines that print the stage-0 drop a few cells up and at vp ± step / 2.
-
-    They follow the base point's op and put the deck back as written before
-    the noise, which drop_back checks.
-    """
+def step_body(body, code, cells):
+    """The deck with the cells a step above `code` on one source, VRAISE, at 0 V."""
     if not 1 <= cells <= 31 - code:
         raise MeasureError(f"{cells} cells above code {code} leave the DAC")
+    for cell in range(code + 1, code + cells + 1):
+        line = f"VC{cell} c{cell} 0 {{vddl*0}}"
+        if line not in body:
+            raise MeasureError(f"the tail noise deck holds no low line of cell {cell}")
+        body = body.replace(line, f"VC{cell} c{cell} craise 0")
+    return body + "VRAISE craise 0 0\n"
+
+
+def step_control(vp_step):
+    """Control lines that print the stage-0 drop at the step points after the noise.
+
+    One DC sweep runs vp half a step either side of its base and the raised
+    cells off and on. Each point starts from the last, so it costs one
+    operating point's search where separate ops would cost four. Points:
+    vp low, base and high with the cells off, then the same with them on.
+    """
     if not 0 < vp_step < 1:
         raise MeasureError(f"a vp step of {vp_step} V is not plausible")
-    # vectors live in the plot of their op, so the levels are kept as variables
-    levels = {"vpmid": "v(vp)", "vplow": f"v(vp) - {vp_step / 2:.6e}",
-              "vphigh": f"v(vp) + {vp_step / 2:.6e}", "vlogic": "v(vddl)"}
+    lines = ["dc vp $vplow $vphigh $vphalf vraise 0 $vlogic $vlogic",
+             "let drops = v(vdda) - v(cm)",
+             "let sweep_points = length(drops)",
+             "print sweep_points"]
+    for name, index in (("drop_vp_low", 0), ("drop", 1), ("drop_vp_high", 2),
+                        ("drop_code", 4)):
+        lines += [f"let {name} = drops[{index}]", f"print {name}"]
+    return "\n".join(lines)
+
+
+def step_levels(vp_step):
+    """Control lines that keep the sweep's levels as variables.
+
+    The levels come from the sources themselves, so no operating point is
+    needed before the noise, and variables outlive the noise's plots.
+    """
+    levels = {"vplow": f"@vp[dc] - {vp_step / 2:.6e}", "vphigh": f"@vp[dc] + {vp_step / 2:.6e}",
+              "vphalf": f"{vp_step / 2:.6e}", "vlogic": "@vddl[dc]"}
     lines = []
     for name, expression in levels.items():
         lines += [f"let {name} = {expression}", f'set {name} = "$&{name}"']
-    for name, level in (("drop_vp_low", "vplow"), ("drop_vp_high", "vphigh")):
-        lines += [f"alter vp = ${level}", "op", f"let {name} = v(vdda) - v(cm)",
-                  f"print {name}"]
-    lines.append("alter vp = $vpmid")
-    raised = range(code + 1, code + cells + 1)
-    lines += [f"alter vc{cell} = $vlogic" for cell in raised]
-    lines += ["op", "let drop_code = v(vdda) - v(cm)", "print drop_code"]
-    lines += [f"alter vc{cell} = 0" for cell in raised]
-    lines += ["op", "let drop_back = v(vdda) - v(cm)", "print drop_back"]
     return "\n".join(lines)
 
 
 def current_steps(drop, low, high, up):
     """Relative change of the pair current for the code step and the vp step.
 
-    Each drop is the stage-0 load drop, I·R, at the base point, vp a half step
-    down and up, and the code `cells` up. Returns the relative change per
-    code step and per vp step, both of which must be positive.
+    Each drop is the stage-0 load drop, I·R, at the base point, at vp half a
+    step down and up, and with the code raised. Both changes must be positive.
     """
     values = (drop, low, high, up)
     if not all(math.isfinite(value) and value > 0 for value in values):
@@ -711,17 +730,16 @@ def current_steps(drop, low, high, up):
 
 def tail_noise(folder, header, netlist, code, grid, cells, vp_step):
     # the band changes the collectors' capacitance only, so band 0 serves
-    body = ring_alone(0, code, "{vdd/2}", ac_supply=True)
+    body = step_body(ring_alone(0, code, "{vdd/2}", ac_supply=True), code, cells)
     body += ("RCMP p0 cm 1meg noisy=0\nRCMN n0 cm 1meg noisy=0\n")
-    extra = "op\nlet drop = v(vdda) - v(cm)\nprint drop\n" + step_control(code, cells, vp_step)
     out, cpu, grid, frequency, total, devices = noise_run(
-        folder, "tail_noise", header, netlist, body, "v(cm)", "vdda", grid, extra)
+        folder, "tail_noise", header, netlist, body, "v(cm)", "vdda", grid,
+        step_levels(vp_step), step_control(vp_step))
+    if figure(out, "sweep_points") != 6:
+        raise MeasureError("the step sweep of the tail noise deck does not hold six points")
     drop = figure(out, "drop")
     if not 0.05 < drop < 2.0:
         raise MeasureError(f"stage 0 drops {drop:.3f} V across its loads, not a running stage")
-    if not abs(figure(out, "drop_back") / drop - 1) < 1e-6:
-        raise MeasureError("the tail noise deck did not return to its base point after "
-                           "the step points")
     steps = current_steps(drop, figure(out, "drop_vp_low"), figure(out, "drop_vp_high"),
                           figure(out, "drop_code"))
     power = groups_of(devices, TAIL_GROUPS)

@@ -153,6 +153,40 @@ def test_cell_step_and_needed_code():
     assert ch.needed_code(3.2e9, 3.224e9, 8e6) == pytest.approx(12.0)
 
 
+def tail_run(steps=(0.01, 0.06)):
+    return {"lines": ["nd", "gm"], "current_step": list(steps), "cells": 4, "vp_step_v": 0.1}
+
+
+TAIL_CHANNELS = {28: {"f_mid_hz": 2.8e9, "df_cell_hz": 5.6e6, "kvp_hz_per_v": 0.56e9},
+                 32: {"f_mid_hz": 3.2e9, "df_cell_hz": 4.8e6, "kvp_hz_per_v": 0.48e9}}
+
+
+def test_tail_sensitivities_of_known_steps():
+    # nd: 4 cells of 5.6 MHz at 2.8 GHz is 0.8%, over 1% of current: 0.8;
+    # at 3.2 GHz 4 x 4.8 MHz is 0.6%: 0.6. gm: 56 MHz at 2.8 GHz is 2%, over 6%.
+    rows = ch.tail_sensitivities(tail_run(), TAIL_CHANNELS)
+    assert rows[0] == pytest.approx([0.8, 0.6])
+    assert rows[1] == pytest.approx([1 / 3, 0.25])
+    # the lines in the other order follow their own steps
+    swapped = {"lines": ["gm", "nd"], "current_step": [0.06, 0.01], "cells": 4,
+               "vp_step_v": 0.1}
+    other = ch.tail_sensitivities(swapped, TAIL_CHANNELS)
+    assert other[0] == pytest.approx(rows[1]) and other[1] == pytest.approx(rows[0])
+
+
+def test_tail_sensitivities_refuse_a_garbled_reading():
+    with pytest.raises(MeasureError, match="nd line reads"):
+        ch.tail_sensitivities(tail_run((0.002, 0.06)), TAIL_CHANNELS)
+    with pytest.raises(MeasureError, match="gm line reads"):
+        ch.tail_sensitivities(tail_run((0.01, -0.06)), TAIL_CHANNELS)
+    with pytest.raises(MeasureError, match="tail line vref"):
+        ch.tail_sensitivities({"lines": ["vref"], "current_step": [0.01], "cells": 4,
+                               "vp_step_v": 0.1}, TAIL_CHANNELS)
+    with pytest.raises(ValueError):
+        ch.tail_sensitivities({"lines": ["nd", "gm"], "current_step": [0.01], "cells": 4,
+                               "vp_step_v": 0.1}, TAIL_CHANNELS)
+
+
 def test_band_move_leaves_the_margin_either_way():
     assert ch.band_move(15.0) == 0
     assert ch.band_move(8.0) == 0 and ch.band_move(23.0) == 0

@@ -106,6 +106,85 @@ def test_missing_and_garbled_listings_fail(tmp_path):
         ring_noise.device_totals(*ring_noise.read_raw(bare))
 
 
+# ------------------------------------------------------------------------------
+# Tail lines and their current steps
+# ------------------------------------------------------------------------------
+
+TAIL_DEVICES = {
+    "xtune.xmref": 5.0, "xtune.xmbase": 3.0, "xtune.xmnd": 2.0, "xtune.xrf": 1.0,
+    "xtune.xmps": 1.0, "xbias.xrro": 2.0, "xring.xmc7": 0.5, "xring.xrs1": 0.1,
+    "xmd_ibcp": 0.1,
+    "xtune.xmngt": 3.0, "xtune.xmpgb": 2.0, "xtune.xmgs1": 1.0, "xtune.xrdeg": 0.5,
+    "xtune.xmpga": 0.5,
+    "xtune.xrv1": 1.0, "xtune.xcvp": 0.1,
+    "xring.xmt0": 4.0, "xring.xmg2": 2.0, "xring.xmh3": 1.0, "xring.xrl0p": 2.0,
+    "xring.xq0a1": 0.5, "xring.xmsp04": 0.1, "xring.xib0": 0.1,
+}
+
+
+def test_tail_groups_put_each_device_on_its_line():
+    devices = {path: np.full(2, value * 1e-9) for path, value in TAIL_DEVICES.items()}
+    power = ring_noise.groups_of(devices, ring_noise.TAIL_GROUPS)
+    nd = 5**2 + 3**2 + 2**2 + 1 + 1 + 2**2 + 0.5**2 + 0.1**2 + 0.1**2
+    gm = 3**2 + 2**2 + 1 + 0.5**2 + 0.5**2
+    assert power["nd"][0] == pytest.approx(nd * 1e-18)
+    assert power["gm"][0] == pytest.approx(gm * 1e-18)
+    assert power["vref"][0] == pytest.approx((1 + 0.1**2) * 1e-18)
+    assert power["ring"][0] == pytest.approx((16 + 4 + 1 + 4 + 0.25 + 0.01 + 0.01) * 1e-18)
+    total = np.sqrt(sum(value ** 2 for value in devices.values()))
+    ring_noise.check_sum(total, list(power.values()))
+    assert ring_noise.TAIL_LINES == ("nd", "gm")
+
+
+def test_a_tail_device_on_no_line_fails():
+    devices = {"xtune.xmref": np.ones(2), "xtune.xnew": np.ones(2)}
+    with pytest.raises(MeasureError, match="xtune.xnew falls in no noise group"):
+        ring_noise.groups_of(devices, ring_noise.TAIL_GROUPS)
+
+
+def test_current_steps_from_known_drops():
+    # I·R of 0.5 V, 0.49 and 0.52 V at vp -/+ half a step, 0.505 V four cells up
+    steps = ring_noise.current_steps(0.5, 0.49, 0.52, 0.505)
+    assert steps["nd"] == pytest.approx(0.01)
+    assert steps["gm"] == pytest.approx(0.06)
+    # low and high swapped: the current falls with vp
+    with pytest.raises(MeasureError, match="vp step"):
+        ring_noise.current_steps(0.5, 0.52, 0.49, 0.505)
+    with pytest.raises(MeasureError, match="code step"):
+        ring_noise.current_steps(0.5, 0.49, 0.52, 0.495)
+    for garbled in ((0.0, 0.49, 0.52, 0.505), (0.5, float("nan"), 0.52, 0.505)):
+        with pytest.raises(MeasureError, match="positive and finite"):
+            ring_noise.current_steps(*garbled)
+
+
+def test_step_body_puts_the_cells_above_the_code_on_one_source():
+    body = ring_noise.ring_alone(0, 15, "{vdd/2}")
+    raised = ring_noise.step_body(body, 15, 4)
+    for cell in range(16, 20):
+        assert f"VC{cell} c{cell} craise 0" in raised
+        assert f"VC{cell} c{cell} 0 {{vddl*0}}" not in raised
+    assert "VC15 c15 0 {vddl*1}" in raised and "VC20 c20 0 {vddl*0}" in raised
+    assert raised.rstrip().endswith("VRAISE craise 0 0")
+    with pytest.raises(MeasureError, match="leave the DAC"):
+        ring_noise.step_body(body, 28, 4)
+    with pytest.raises(MeasureError, match="no low line of cell 15"):
+        ring_noise.step_body(body, 14, 4)
+
+
+def test_step_sweep_reads_the_points_in_order():
+    levels = ring_noise.step_levels(0.1).splitlines()
+    assert "let vplow = @vp[dc] - 5.000000e-02" in levels
+    assert "let vphigh = @vp[dc] + 5.000000e-02" in levels
+    lines = ring_noise.step_control(0.1).splitlines()
+    assert lines[0] == "dc vp $vplow $vphigh $vphalf vraise 0 $vlogic $vlogic"
+    # vp runs inside: low, base, high with the cells off, then again with them on
+    picks = {line.split()[1]: line.split("[")[1].rstrip("]") for line in lines
+             if line.startswith("let drop") and "[" in line}
+    assert picks == {"drop_vp_low": "0", "drop": "1", "drop_vp_high": "2", "drop_code": "4"}
+    with pytest.raises(MeasureError, match="not plausible"):
+        ring_noise.step_control(0.0)
+
+
 def test_grid_interpolation_and_range():
     frequency = np.logspace(3, 8, 51)
     density = 1e-8 * (1e6 / frequency) ** 0.5

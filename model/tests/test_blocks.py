@@ -117,6 +117,21 @@ def test_missing_key_fails(tmp_path):
     ("band_hz", [[3e9] * 7] * 31),
     ("noise_hz", [1e3, 1e4]),
     ("ring_node_noise_a2_hz", [0.0] * 51),
+    ("tail_lines", ["nd"]),
+    ("tail_lines", ["nd", "nd"]),
+    ("tail_lines", ["nd", "Gm"]),
+    ("tail_lines", "nd"),
+    ("tail_line_noise_rel_hz", [[1e-16] * 51]),
+    ("tail_line_noise_rel_hz", [[1e-16] * 51, [1e-16] * 50]),
+    ("tail_line_noise_rel_hz", [[1e-16] * 51, [-1e-16] * 51]),
+    ("tail_line_noise_rel_hz", [1e-16] * 51),
+    ("tail_line_sensitivity", [[0.76, 0.8]]),
+    ("tail_line_sensitivity", [[0.76, 0.8], [0.32]]),
+    ("tail_line_sensitivity", [[0.76, 0.8], [0.32, 0.0]]),
+    ("tail_line_sensitivity", [[0.76, 0.8], [0.32, -0.3]]),
+    ("tail_line_sensitivity", [[0.76, 2.5], [0.32, 0.3]]),
+    ("tail_line_sensitivity", [[0.76, "0.8"], [0.32, 0.3]]),
+    ("tail_line_sensitivity", [0.76, 0.32]),
     ("corner", 27),
 ])
 def test_garbled_figure_fails(tmp_path, key, value):
@@ -133,7 +148,8 @@ def test_non_finite_figure_fails(tmp_path):
         load(write(tmp_path, text))
 
 
-@pytest.mark.parametrize("key", ["cp_noise_a2_hz", "kvp_hz_per_v", "cell_step_hz"])
+@pytest.mark.parametrize("key", ["cp_noise_a2_hz", "kvp_hz_per_v", "cell_step_hz",
+                                 "tail_noise_rel_hz"])
 def test_removed_fields_are_not_read(tmp_path, key):
     figures = raw()
     figures[key] = "ignored"
@@ -141,7 +157,8 @@ def test_removed_fields_are_not_read(tmp_path, key):
 
 
 @pytest.mark.parametrize("key", ["kvp_step_share", "vp_noise_v2_hz", "ring_power_w",
-                                 "vp_noise_sources", "channel_divide"])
+                                 "vp_noise_sources", "channel_divide", "tail_lines",
+                                 "tail_line_noise_rel_hz", "tail_line_sensitivity"])
 def test_new_field_missing_fails(tmp_path, key):
     figures = raw()
     del figures[key]
@@ -153,6 +170,25 @@ def test_non_finite_step_share_fails(tmp_path):
     text = EXAMPLE.read_text().replace('"kvp_step_share": [0.48', '"kvp_step_share": [NaN')
     assert "NaN" in text
     with pytest.raises(FiguresError, match="kvp_step_share"):
+        load(write(tmp_path, text))
+
+
+def test_tail_sensitivity_look_up():
+    block = load(EXAMPLE)
+    assert block.tail_lines == ("nd", "gm")
+    assert blocks.tail_sensitivity(block, "nd", 28) == pytest.approx(0.76)
+    assert blocks.tail_sensitivity(block, "nd", 32) == pytest.approx(0.80)
+    assert blocks.tail_sensitivity(block, "gm", 28) == pytest.approx(0.32)
+    assert blocks.tail_sensitivity(block, "gm", 32) == pytest.approx(0.30)
+    with pytest.raises(FiguresError, match="no tail line vref"):
+        blocks.tail_sensitivity(block, "vref", 32)
+
+
+def test_non_finite_sensitivity_fails(tmp_path):
+    text = EXAMPLE.read_text().replace('"tail_line_sensitivity": [[0.76',
+                                       '"tail_line_sensitivity": [[NaN')
+    assert "NaN" in text
+    with pytest.raises(FiguresError, match="tail_line_sensitivity"):
         load(write(tmp_path, text))
 
 

@@ -10,8 +10,8 @@ EFM3, thermometer lines), the published design equations of the EFM3, the
 logic's proportional-gain trim on quantised counts, a linear phase-domain
 loop, a cycle-based loop with the BBPD, accumulator and EFM3 in it, and the
 output phase noise by source. Jitter and phase noise are estimates from
-simulated sensitivities (the ring's ISF) and device noise (.noise at the
-corner), not measurements.
+simulated sensitivities (the ring's ISF and its frequency change per tail
+current) and device noise (.noise at the corner), not measurements.
 
 `python3 -m arnica.report characterisation.json` prints every figure as a
 `name = value` line, and `arnica.report.model_figures(block)` returns the same
@@ -24,8 +24,9 @@ temperature and the figures of the other, in both orders.
 
 The characterisation gives Kvp, the cell step and the band for each channel
 (looked up by `blocks.kvp`, `blocks.cell_step` and `blocks.channel_band`), the
-Kvp step response as shares of the settled change at a few times, and the
-noise of v(vp, vref) by source group. The defaults of the integral path are
+Kvp step response as shares of the settled change at a few times, the
+noise of v(vp, vref) by source group, and the tail current noise by line with
+the ring's sensitivity to each line. The defaults of the integral path are
 listed below.
 
 | parameter | value | source |
@@ -60,10 +61,10 @@ the figures of both channels follow them.
 | lock_settle_us | 0.37 | the same with the DAC taking the accumulator word |
 | lock_noise_ppm | 47 | largest 10-cycle mean frequency error after phase lock |
 | lock_phase_us | 9.1 | time to phase lock (20-cycle mean within 25 ps, both BBPD decisions) |
-| jitter_ps | 5.52 | total over 10 kHz to 50 MHz, worse channel (N = 28), estimate |
+| jitter_ps | 5.53 | total over 10 kHz to 50 MHz, worse channel (N = 28), estimate |
 | qjitter_ps | 0.85 | EFM3 quantization alone, worst of 176 fractions and both channels |
-| free_running_dbc_1mhz | -80.8 | free-running ring at 1 MHz from 3.2 GHz, ring and tail, no loop |
-| fom_dbc | -133.8 | L(1 MHz) + 10·log(P/1 mW) - 20·log(f0/1 MHz) |
+| free_running_dbc_1mhz | -81.7 | free-running ring at 1 MHz from 3.2 GHz, ring and tail, no loop |
+| fom_dbc | -134.6 | L(1 MHz) + 10·log(P/1 mW) - 20·log(f0/1 MHz) |
 | ramp_held | 1 | phase lock kept through 60 K in 1 ms both ways, codes 12 to 17 |
 | cold_start_us | 318 | power-up to phase lock, with the bias wait of bias_settle_s |
 | report_cpu_s | 35 | CPU time of the report itself |
@@ -229,39 +230,60 @@ listed below.
 
 | source | free-running phase density | to the output |
 |---|---|---|
-| ring, thermal | 8·Γrms²·S_white / (qmax²·ω²), S_white the node density at the top of the grid | 1/(1 + L) |
-| ring, flicker | 8·Γdc²·(S_i - S_white) / (qmax²·ω²) | 1/(1 + L) |
-| tail reference, DAC, Gm, mirrors | f0²·(i_n/I)² / f² | 1/(1 + L) |
+| ring, thermal | 4·Γrms²·S_white / (qmax²·ω²), S_white the stage density at the top of the grid | 1/(1 + L) |
+| ring, flicker | 4·Γdc²·(S_i - S_white) / (qmax²·ω²) | 1/(1 + L) |
+| each tail line (tail_nd, tail_gm) | f0²·S²·(i_n/I)² / f², S the ring's sensitivity to that line at the channel's band | 1/(1 + L) |
 | each source group at vp (vp_pump, vp_rp, vp_vcm, vp_vref, vp_gm on the example) | Kvp²·\|K(f)\|²·S_v / f², S_v of v(vp, vref) at full duty | 1/(1 + L) |
 | reference, refbuf, PFD | (2π·f0)²·S_t | L/(1 + L) |
 | BBPD decisions | white error of 1 - 2/π a decision, through the accumulator, DAC and tail pole | 1/(1 + L), plus the cycle loop's own limit cycle as power |
 | EFM3 quantization | bit-true, section 5 | 1/(1 + L) |
 
-The ring terms are Hajimiri and Lee's result for a ring whose eight nodes
-(four differential stages) each carry the measured current noise S_i of one
-node, with Γ the ISF of that node per unit of qmax, its charge swing:
+The ring terms are Hajimiri and Lee's result summed over the four stages.
+The characterisation refers every device of stage 0 (both halves of its pair,
+both loads, the clamps, the followers and their sinks, and the stage's own
+tail sinks and source) into node p0 as one current noise S_i, and Γ is the ISF
+of that node per unit of qmax, its charge swing. Each stage is therefore
+counted once, and not once a node:
 
 ```
-S_φ(f) = 8·Γrms²·S_white / (qmax²·(2π·f)²) + 8·Γdc²·(S_i(f) - S_white) / (qmax²·(2π·f)²)
+S_φ(f) = 4·Γrms²·S_white / (qmax²·(2π·f)²) + 4·Γdc²·(S_i(f) - S_white) / (qmax²·(2π·f)²)
 L(f)   = S_φ(f) / 2
 ```
 
-A test checks the thermal term against a random walk of charge kicks at every
-node through an ISF of known rms. K(f) is the frequency response of the Kvp
-step response, one at low frequency. The vp densities already hold the
-ripple pole, because they are of the node itself, and Rp's own noise is one
-of the groups. free_running_dbc_1mhz is L(1 MHz) of the ring and tail terms
-at 3.2 GHz without the loop, and fom_dbc adds 10·log(ring_power_w/1 mW) and
-takes 20·log(f0/1 MHz).
+A test checks the thermal term against a random walk of charge kicks, one
+source a stage, through an ISF of known rms. K(f) is the frequency response
+of the Kvp step response, one at low frequency. The vp densities already
+hold the ripple pole, because they are of the node itself, and Rp's own
+noise is one of the groups.
+
+The shared tail current noise is split by the line through which it reaches
+the ring's tails, because the ring's frequency follows each line by its own
+amount. The nd line carries the bias, the DAC at its code, the sum mirror and
+its filter, and moves the follower sinks with the pair. The Gm's lines (ngt
+and gb) carry the Gm and its mirrors, and move the pair's tail alone. Each
+line's relative current noise is weighted by S = (I/f)·df/dI, which the
+characterisation measures at its corner, not by an exponent of one. ΔI/I is
+the change of stage 0's load drop (I·R) between operating points of the tail
+noise deck, at codes 15 and 19 for the nd line and at vp half a step either
+side of Vcm for the Gm's. Δf/f comes from the tuning run at each channel's
+band, the four-cell step for the nd line and the settled Kvp over the 0.1 V
+step for the Gm's. The model bench prints both as tail_current_step_nd_pct,
+tail_current_step_gm_pct and tail_sensitivity_<line>_<N>.
+
+free_running_dbc_1mhz is L(1 MHz) of the ring and tail terms at 3.2 GHz
+without the loop, and fom_dbc adds 10·log(ring_power_w/1 mW) and takes
+20·log(f0/1 MHz).
 
 The jitter of each source is √(∫S df)/(2π·f0) over 10 kHz to 50 MHz, and the
 total adds them as powers. Each is printed as jitter_<source>_ps. On the
-example at N = 28 the ring's thermal noise gives 4.40 ps, the tail 2.84 ps,
-the BBPD 1.18 ps, the EFM3 0.85 ps, the reference 0.64 ps, the pump 0.53 ps,
-Vcm and vref 0.26 ps each, Rp 0.24 ps, the Gm 0.21 ps and the ring's flicker
-0.21 ps. The figure doc/figures/phase_noise_by_source.png is drawn from the
-example by `python3 -m arnica.plots FILE.json OUT.png` (model/arnica/plots.py),
-and the same command draws it from a bench characterisation.
+example at N = 28 the tail's nd line gives 3.40 ps, the ring's thermal noise
+3.36 ps, the BBPD 2.36 ps, the EFM3 0.92 ps, the reference 0.65 ps, the pump
+0.57 ps, the tail's Gm lines 0.48 ps, Vcm and vref 0.29 ps each, Rp 0.26 ps,
+the Gm at vp 0.23 ps and the ring's flicker 0.15 ps. The figure
+doc/figures/phase_noise_by_source.png is drawn by `python3 -m arnica.plots
+FILE.json OUT.png` (model/arnica/plots.py) from the example as it stood before
+the tail was split by line, and the same command draws it from a bench
+characterisation.
 
 ## 7. Published figures
 
@@ -312,7 +334,7 @@ model/tests/make_model_case.py.
 | test_blocks.py | characterisation loading, channel look-ups, missing, garbled, non-finite and misshapen fields |
 | test_trim.py | shared integer formula, its numerator in rtl/trim.sv, quantised counts, gain target, a doubled Kvp |
 | test_linear_loop.py | sampled-loop known answers, kick shares, Kvp step response, tail pole, integral zero, the cycle loop's own transfer within 3% |
-| test_noise.py | each source by hand, vp groups, the ISF formula against a random walk, free-running figures, loop transfers |
+| test_noise.py | each source by hand, vp groups, tail lines at a known sensitivity, four stages, the ISF formula against a random walk, free-running figures, loop transfers |
 | test_quantization.py | white-sequence known answer, fraction sweep, worst pick, idle tones of 1-1-9 |
 | test_cases.py | Ki choice, lock, temperature ramp, trim crossing, cold start |
 | test_report.py | figure order, rows on the example, channel of least margin, crossing both ways, CPU time, the command's failures |
