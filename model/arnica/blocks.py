@@ -176,41 +176,29 @@ def _check_shapes(block, path):
     except SamplingError as error:
         fail(str(error))
 
+    def named_rows(names_field, rows_field, width, plausible, what):
+        names = getattr(block, names_field)
+        if not names or any(not isinstance(name, str) or not SOURCE.fullmatch(name)
+                            for name in names) or len(set(names)) != len(names):
+            fail(f"{names_field} must hold distinct lower-case names")
+        rows = getattr(block, rows_field)
+        if not isinstance(rows, tuple) or len(rows) != len(names):
+            fail(f"{rows_field} needs one row per {names_field} name")
+        for name, row in zip(names, rows):
+            if (not isinstance(row, tuple) or len(row) != width
+                    or any(not isinstance(v, float) or not plausible(v) for v in row)):
+                fail(f"{rows_field} of {name} needs {what}")
+
     # tail noise and the ring's sensitivity, line by line
-    lines = block.tail_lines
-    if not lines or any(not isinstance(line, str) or not SOURCE.fullmatch(line)
-                        for line in lines) or len(set(lines)) != len(lines):
-        fail("tail_lines must hold distinct lower-case names")
-    rows = block.tail_line_noise_rel_hz
-    if not isinstance(rows, tuple) or len(rows) != len(lines):
-        fail("tail_line_noise_rel_hz needs one density per tail_lines name")
-    for line, row in zip(lines, rows):
-        if (not isinstance(row, tuple) or len(row) != len(grid)
-                or any(not isinstance(v, float) or v <= 0 for v in row)):
-            fail(f"tail_line_noise_rel_hz of {line} needs one positive density per "
-                 "noise_hz point")
-    rows = block.tail_line_sensitivity
-    if not isinstance(rows, tuple) or len(rows) != len(lines):
-        fail("tail_line_sensitivity needs one row per tail_lines name")
-    for line, row in zip(lines, rows):
-        if (not isinstance(row, tuple) or len(row) != len(divides)
-                or any(not isinstance(v, float) or not 0 < v <= SENSITIVITY_MAX
-                       for v in row)):
-            fail(f"tail_line_sensitivity of {line} needs one value above 0 and at most "
-                 f"{SENSITIVITY_MAX:g} per channel_divide entry")
+    named_rows("tail_lines", "tail_line_noise_rel_hz", len(grid), lambda v: v > 0,
+               "one positive density per noise_hz point")
+    named_rows("tail_lines", "tail_line_sensitivity", len(divides),
+               lambda v: 0 < v <= SENSITIVITY_MAX,
+               f"one value above 0 and at most {SENSITIVITY_MAX:g} per channel_divide entry")
 
     # noise at vp, source by source
-    names = block.vp_noise_sources
-    if not names or any(not isinstance(name, str) or not SOURCE.fullmatch(name)
-                        for name in names) or len(set(names)) != len(names):
-        fail("vp_noise_sources must hold distinct lower-case names")
-    rows = block.vp_noise_v2_hz
-    if not isinstance(rows, tuple) or len(rows) != len(names):
-        fail("vp_noise_v2_hz needs one density per vp_noise_sources name")
-    for name, row in zip(names, rows):
-        if (not isinstance(row, tuple) or len(row) != len(grid)
-                or any(not isinstance(v, float) or v <= 0 for v in row)):
-            fail(f"vp_noise_v2_hz of {name} needs one positive density per noise_hz point")
+    named_rows("vp_noise_sources", "vp_noise_v2_hz", len(grid), lambda v: v > 0,
+               "one positive density per noise_hz point")
 
 
 # ------------------------------------------------------------------------------

@@ -263,12 +263,25 @@ its filter, and moves the follower sinks with the pair. The Gm's lines (ngt
 and gb) carry the Gm and its mirrors, and move the pair's tail alone. Each
 line's relative current noise is weighted by S = (I/f)·df/dI, which the
 characterisation measures at its corner, not by an exponent of one. ΔI/I is
-the change of stage 0's load drop (I·R) between operating points of the tail
-noise deck, at codes 15 and 19 for the nd line and at vp half a step either
-side of Vcm for the Gm's. Δf/f comes from the tuning run at each channel's
+the change of stage 0's load drop (I·R) over a DC sweep of the tail noise
+deck after its noise, from code 15 to 19 for the nd line and from half a step
+below Vcm to half a step above it for the Gm's. Δf/f comes from the tuning run at each channel's
 band, the four-cell step for the nd line and the settled Kvp over the 0.1 V
 step for the Gm's. The model bench prints both as tail_current_step_nd_pct,
 tail_current_step_gm_pct and tail_sensitivity_<line>_<N>.
+
+The figures below come from the model bench on the schematic at commit
+9ac6b92 (runs noise_tt, noise_ss and noise_ff), which read the steps by
+separate operating points. The DC sweep of commit a944e1f gave the same
+figures at tt (run noise_tt2). The jitter terms are those of
+the worse channel, N = 28 at every corner, and like every jitter figure here
+they are estimates from simulated sensitivities and device noise.
+
+| corner | ΔI/I, 4 cells | ΔI/I, 0.1 V at vp | S nd, N = 28 and 32 | S Gm, N = 28 and 32 | jitter_tail_nd_ps | jitter_tail_gm_ps | jitter_ps |
+|---|---|---|---|---|---|---|---|
+| tt | 0.90% | 5.67% | 0.79, 0.82 | 0.33, 0.32 | 2.35 | 0.37 | 3.27 |
+| ss | 0.88% | 5.40% | 0.84, 0.87 | 0.37, 0.38 | 2.70 | 0.49 | 3.78 |
+| ff | 0.98% | 6.27% | 0.73, 0.75 | 0.45, 0.31 | 2.06 | 0.45 | 3.18 |
 
 free_running_dbc_1mhz is L(1 MHz) of the ring and tail terms at 3.2 GHz
 without the loop, and fom_dbc adds 10·log(ring_power_w/1 mW) and takes
