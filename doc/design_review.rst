@@ -442,9 +442,18 @@ diagnosis. The first three are taken with the logic and model repairs.
      - The noise model weights the tail and ring sources with sensitivities
        the ring does not have, and counts each ring stage twice.
      - medium
-     - Not made yet. Each group's sensitivity is to be measured at its
-       corner.
-     - Not yet built.
+     - The characterisation splits the shared tail noise into the DAC's nd
+       line and the Gm's lines, reads each line's pair-current step from a DC
+       sweep of the tail noise deck and its frequency step from the tuning
+       run, and the model weights each line by its (I/f)·df/dI squared (0.73
+       to 0.87 on the nd line, 0.31 to 0.45 on the Gm's lines over the
+       corners and channels). The ring terms count four stages.
+     - model/tests/test_noise.py (a sensitivity of 0.5 gives a quarter of
+       the power of 1, four stages), tests/test_ring_noise.py and
+       tests/test_characterise.py (current steps and sensitivities on known
+       inputs); the jitter row on the model bench at tt, ss and ff: 3.27,
+       3.78 and 3.18 ps with the tail at 2.38, 2.74 and 2.11 ps (runs of
+       commit 9ac6b92).
    * - 34
      - The ring misses its range at slow devices and -40 °C, because its tail
        node falls to 0.32 V and the tail sinks leave saturation.
