@@ -423,7 +423,7 @@ diagnosis. The first three are taken with the logic and model repairs.
        (rtl/code_predict.sv), trims at that code and closes from it.
      - The project's row lock_phase (model, worst landing half a band step
        off at code 15, both channels): 1.01, 0.92 and 0.91 µs at tt, ss and
-       ff on the characterisations of the CI run of 879d5af. The logic
+       ff in the CI run of commit 89106b3. The logic
        bench's cases landing_tt_32 and landing_ff_28 (phase lock 71 and 25
        cycles after closure).
    * - 32
@@ -452,8 +452,8 @@ diagnosis. The first three are taken with the logic and model repairs.
        the power of 1, four stages), tests/test_ring_noise.py and
        tests/test_characterise.py (current steps and sensitivities on known
        inputs); the jitter row on the model bench at tt, ss and ff: 3.27,
-       3.78 and 3.18 ps with the tail at 2.38, 2.74 and 2.11 ps (runs of
-       commit 9ac6b92).
+       3.78 and 3.18 ps with the tail at 2.38, 2.74 and 2.11 ps (CI run of
+       commit 89106b3).
    * - 34
      - The ring misses its range at slow devices and -40 °C, because its tail
        node falls to 0.32 V and the tail sinks leave saturation.

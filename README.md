@@ -52,9 +52,11 @@ model or an extracted layout. No layout is drawn yet, so no figure is
 extracted. A row marked pending is listed with its reason in signoff/pending.
 
 The rows and their state are listed below (schematic throughout). Every
-figure comes from the named bench at each corner in the clean-clone CI runs of
-commits 98812ca and 879d5af, which gave the same figures, with the register's
-reset Ki of 6. The rows at -40 °C come from the second run.
+figure comes from the named bench at each corner in the clean-clone CI run of
+commit 89106b3, with the register's reset Ki of 6. The transistor benches' rows
+read as in the runs of commits 98812ca and 879d5af. The model's rows moved
+because the noise is now weighted by the ring's measured sensitivity to each
+tail line (Section 3), and lock_phase is new.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
@@ -65,14 +67,14 @@ reset Ki of 6. The rows at -40 °C come from the second run.
 | range_high_cold (the project's) | 3.3 GHz at least, -40 °C | 3.92 GHz (tt), 3.20 GHz (ss), 4.83 GHz (ff) | range bench | missed at ss, pending |
 | band_overlap_cold (the project's) | 20% at least, -40 °C | 33.6% (tt), -100% (ss), 55.4% (ff) | range bench | missed at ss, pending |
 | tail_pole | 1 to 2 MHz | 1.46 MHz (tt), 1.18 MHz (ss), 1.82 MHz (ff) | osc bench, code step 15 to 19 | met |
-| bandwidth | 3 to 5 MHz | 3.79 MHz (tt), 3.80 MHz (ss), 3.69 MHz (ff), worse channel | model bench | met |
+| bandwidth | 3 to 5 MHz | 3.70 MHz (tt), 3.75 MHz (ss), 3.58 MHz (ff), worse channel | model bench | met |
 | bandwidth_stretch | 3.4 to 4.6 MHz | as bandwidth | model bench | met |
-| phase_margin | 55° at least | 80.9° (tt), 80.2° (ss), 80.5° (ff), worse channel | model bench | met |
+| phase_margin | 55° at least | 80.5° (tt), 80.2° (ss), 79.1° (ff), worse channel | model bench | met |
 | lock_time | 5 µs at most | 0.38 µs (tt), 0.38 µs (ss), 0.38 µs (ff) | model bench, cycle loop | met |
-| lock_phase (the project's) | 5 µs at most | 1.01 µs (tt), 0.92 µs (ss), 0.91 µs (ff), worse channel | model on the model bench's characterisations of the CI run of 879d5af, cycle loop from the worst landing with the logic's predicted closure word | met |
-| jitter | 8 ps at most | 3.92 ps (tt), 4.44 ps (ss), 3.85 ps (ff), estimate | model bench | met |
+| lock_phase (the project's) | 5 µs at most | 1.01 µs (tt), 0.92 µs (ss), 0.91 µs (ff), worse channel | model bench, cycle loop from the band search's worst landing with the logic's predicted closure word | met |
+| jitter | 8 ps at most | 3.27 ps (tt), 3.78 ps (ss), 3.18 ps (ff), estimate | model bench | met |
 | jitter_stretch | 6 ps at most | as jitter | model bench | met |
-| quantization_jitter | 2 ps at most | 0.47 ps (tt), 0.40 ps (ss), 0.56 ps (ff) | model bench, bit-true EFM3 | met |
+| quantization_jitter | 2 ps at most | 0.49 ps (tt), 0.40 ps (ss), 0.58 ps (ff) | model bench, bit-true EFM3 | met |
 | reference_spur | -35 dBc at most | -44.9 dBc (tt), -43.5 dBc (ss), -46.4 dBc (ff) | pump bench | met |
 | phase_spacing | 4° at 3σ | none | spread bench, not built | pending |
 | lock_typical | 50 ppm at most, tt | 12.7 ppm, worse channel | loop bench, settling runs | met |
@@ -84,7 +86,7 @@ reset Ki of 6. The rows at -40 °C come from the second run.
 | loop_phase_lock (the project's) | 25 ps at most | 2.4 ps (tt), 5.0 ps (ss), 5.0 ps (ff), worse channel | loop bench, settling runs | met |
 | loop_decisions (the project's) | 1 at least | 0 at every corner, worse channel | loop bench, settling runs | missed after three recorded attempts, pending |
 | pump_code_28, pump_code_32 (the project's) | 4 to 27 | 18 and 18 (tt), 17 and 15 (ss), 12 and 18 (ff) | pump bench | met |
-| logic_failures, logic_cases, logic_reset | 0, 4 at least, 0 | 0, 18, 0 | logic bench (Icarus with the model's plant), `signoff sim` run | met |
+| logic_failures, logic_cases, logic_reset | 0, 4 at least, 0 | 0, 18, 0 | logic bench (Icarus with the model's plant), CI run | met |
 | ring_startup (the project's) | 50 ns at most | 6.5 ns (tt), 6.9 ns (ss), 6.0 ns (ff) | osc bench | met |
 | hbt_vce (the project's) | 1.6 V at most | 2.19 V (tt), 1.89 V (ss), 2.23 V (ff), ring pairs and followers | vce bench | pending |
 | hbt_vce_outside_ring (the project's) | 1.6 V at most | 1.53 V (tt), 1.47 V (ss), 1.60 V (ff) | vce bench | met |
@@ -123,24 +125,35 @@ corner in the clean-clone CI run of commit 98812ca (schematic, model).
 | Rp, ripple pole | 4.94 kΩ, 35.9 MHz | 5.54 kΩ, 29.3 MHz | 4.41 kΩ, 44.1 MHz |
 | trim code, N = 28 / 32 | 18 / 19 | 16 / 16 | 12 / 18 |
 | Ki (the register's reset) / largest within 50/3 ppm | 6 / 6 | 6 / 6 | 6 / 7 |
-| bandwidth, N = 28 / 32 | 3.79 / 3.86 MHz | 3.80 / 4.08 MHz | 3.77 / 3.69 MHz |
-| phase margin, N = 28 / 32 | 80.9 / 80.9° | 80.5 / 80.2° | 80.9 / 80.5° |
+| bandwidth, N = 28 / 32 | 3.70 / 3.79 MHz | 3.75 / 4.03 MHz | 3.68 / 3.58 MHz |
+| phase margin, N = 28 / 32 | 80.5 / 80.5° | 80.4 / 80.2° | 80.0 / 79.1° |
 | time to hold 50 ppm | 0.38 µs | 0.38 µs | 0.38 µs |
-| jitter, worse channel (N = 28) | 3.92 ps | 4.44 ps | 3.85 ps |
-| of which ring thermal, flicker, tail | 1.46, 0.10, 3.07 ps | 1.76, 0.06, 3.40 ps | 1.25, 0.04, 2.92 ps |
-| of which vp: pump, Vcm, Rp, other | 1.32, 0.48, 0.21, 0.09 ps | 1.56, 0.69, 0.27, 0.20 ps | 1.65, 0.55, 0.25, 0.07 ps |
-| of which BBPD, reference, EFM3 | 1.25, 0.09, 0.46 ps | 1.37, 0.14, 0.39 ps | 1.14, 0.07, 0.54 ps |
-| quantization jitter, worst fraction and channel | 0.47 ps | 0.40 ps | 0.56 ps |
+| phase lock from the worst landing, N = 28 / 32 | 1.01 / 0.81 µs | 0.80 / 0.92 µs | 0.91 / 0.79 µs |
+| phase lock from code 15 at the channel's band, N = 28 / 32 | 9.93 / 10.55 µs | 1.69 / 6.55 µs | 2.51 / 9.56 µs |
+| tail sensitivity (I/f)·df/dI, nd line and Gm lines, N = 28 / 32 | 0.79 / 0.82, 0.33 / 0.32 | 0.84 / 0.87, 0.37 / 0.38 | 0.73 / 0.75, 0.45 / 0.31 |
+| jitter, worse channel (N = 28) | 3.27 ps | 3.78 ps | 3.18 ps |
+| of which ring thermal, flicker | 1.06, 0.07 ps | 1.27, 0.04 ps | 0.91, 0.03 ps |
+| of which tail, nd line and Gm lines | 2.35, 0.37 ps | 2.70, 0.49 ps | 2.06, 0.45 ps |
+| of which vp: pump, Vcm, Rp, other | 1.35, 0.49, 0.21, 0.09 ps | 1.59, 0.71, 0.27, 0.20 ps | 1.69, 0.57, 0.26, 0.07 ps |
+| of which BBPD, reference, EFM3 | 1.24, 0.09, 0.47 ps | 1.36, 0.14, 0.39 ps | 1.13, 0.07, 0.56 ps |
+| quantization jitter, worst fraction and channel | 0.49 ps | 0.40 ps | 0.58 ps |
 | ring ISF: Γrms, Γdc, qmax | 0.78, 0.09, 314 fC | 0.95, -0.05, 321 fC | 0.75, 0.04, 348 fC |
-| free-running ring at 1 MHz, figure of merit | -81.7 dBc/Hz, -134.7 dBc/Hz | -81.1, -134.6 | -82.1, -134.4 |
-| CPU time of the bench (CI, benches sharing the machine) | 627 s | 649 s | 816 s |
+| free-running ring at 1 MHz, figure of merit | -83.9 dBc/Hz, -136.9 dBc/Hz | -82.8, -136.3 | -84.9, -137.2 |
+| CPU time of the bench (CI, benches sharing the machine) | 721 s | 755 s | 970 s |
 
-The tail's current noise is the largest term (3.0 to 3.4 ps against the
-plan's 2.5 ps line) and the noise at vp the next (1.5 to 1.8 ps against
-1.0 ps), so the total keeps 3.6 to 4.2 ps of margin to the 8 ps row while two
-budget lines are over (signoff/pending, ring_core-tail-noise and cp-vp-noise).
-The phase noise by source at tt is shown in
-doc/figures/phase_noise_by_source.png, drawn by the model bench's tt run.
+The tail's current noise reaches the ring through two lines, and each is
+weighted by the ring's own sensitivity to it, measured at the corner: the
+pair current's step and the frequency's step for a four-cell code step on the
+DAC's nd line, and for a 0.1 V vp step on the Gm's lines. The ring's devices
+count once a stage. The tail's nd line is then the largest term (2.1 to
+2.7 ps, against the plan's 2.5 ps line for the whole tail, missed at ss) and
+the noise at vp the next (1.5 to 1.8 ps against 1.0 ps), so the total keeps
+4.2 to 4.8 ps of margin to the 8 ps row while two budget lines are over
+(signoff/pending, ring_core-tail-noise and cp-vp-noise). Weighted with an
+exponent of one, as before, the tail read 3.0 to 3.4 ps and the total 3.9 to
+4.4 ps. The phase noise by source at tt is shown in
+doc/figures/phase_noise_by_source.png, drawn by the model bench's tt run in
+the CI run of commit 89106b3.
 
 ![phase noise by source](doc/figures/phase_noise_by_source.png)
 
@@ -455,8 +468,8 @@ the model's plant once a reference cycle, and compares the DAC lines and the
 accumulator with the model bit for bit on every cycle, and every predicted
 closure word and band step with the model's arithmetic. Its plants take the
 model bench's characterisation of each corner (CI run of 879d5af). The cases
-and their results from `signoff sim` of the logic bench (123 CPU s) are
-listed below.
+and their results from the logic bench in the CI run of 89106b3 (135 CPU s)
+are listed below.
 
 | case | result |
 |---|---|
@@ -544,30 +557,43 @@ adds the range bench at -40 °C, exited 0 in 77.2 minutes on 8 cores for
 items in 3530 s and all three faults caught in 997 s. For its first 20
 minutes one more ngspice run (the band_settle bench) shared the machine. Its
 rows read as in the earlier runs, and the three rows at -40 °C as in
-Section 2. No run of `.ci/run` on a 2-core machine has been made.
+Section 2. The clean-clone run of commit 89106b3 (the predicted closure code,
+the band moves by the measured band step and the noise weighted by the ring's
+sensitivity) exited 0 in 88.4 minutes on 8 cores for 21821 CPU s (21714
+user, 108 system), with the spec check OPEN at 29 of 39 items in 4010 s and
+all three faults caught in 1178 s. That is over the 85 minutes aimed at and
+over the CPU of the run before it. Nothing else ran on the machine, and the
+benches whose code did not change took 15 to 30% more CPU than in the run of
+879d5af (range at -40 °C 525 s against 428 s at tt, vce 44 s against 34 s,
+loop 3275 s against 2803 s), so the machine itself ran slower during it. The
+change itself adds about 50 s to the logic bench (the five new cases) and 2
+to 6 s a corner to the model bench's tail noise deck (pending, ci-cpu). No
+run of `.ci/run` on a 2-core machine has been made.
 
 The CPU time of each bench is listed below with the plan's budget (one thread
 a run, user time). The model, pump, loop, vce, range and logic figures come
-from the clean-clone CI run of commit 879d5af, in which the benches shared the
-machine. Alone, the model bench took about 11% less (556 s at tt and 723 s at
-ff, scratch runs model_tt and model_ff), and the loop bench at ff about 12%
-less (3016 s, scratch run loop_ff). The others come from earlier releases of
-this table, because their benches and blocks did not change. The osc and div
-benches' CPU time is not printed by the CI run.
+from the clean-clone CI run of commit 89106b3, in which the benches shared the
+machine, with those of commit 879d5af in brackets where they differ by more
+than 10%, because the same benches ran 15 to 30% slower in the later run.
+Alone, the model bench took about 11% less (556 s at tt and 723 s at ff,
+scratch runs model_tt and model_ff, commit 879d5af), and the loop bench at ff
+about 12% less (3016 s, scratch run loop_ff). The others come from earlier
+releases of this table, because their benches and blocks did not change. The
+osc and div benches' CPU time is not printed by the CI run.
 
 | bench | tt | ss | ff | budget | runs in `signoff run` |
 |---|---|---|---|---|---|
 | osc | 285 s | 261 s | 353 s | 360 s | every corner, and again for the open_band_switch fault |
-| range, at -40 °C | 428 s | 386 s | 440 s | | every corner at -40 °C |
-| pump | 292 s | 307 s | 398 s | 180 s | every corner |
-| model | 644 s | 635 s | 821 s | 360 s | every corner, and again for the short_rp fault |
-| loop (split form) | 2803 s | 2691 s | 3441 s | 1320 s | every corner |
-| loop, of which ten cycles on transistors | 1349 s | 1174 s | 1681 s | | |
-| vce | 34 s | 32 s | 52 s | | every corner |
+| range, at -40 °C | 525 s (428) | 481 s (386) | 574 s (440) | | every corner at -40 °C |
+| pump | 336 s (292) | 337 s (307) | 480 s (398) | 180 s | every corner |
+| model | 721 s (644) | 755 s (635) | 970 s (821) | 360 s | every corner, and again for the short_rp fault |
+| loop (split form) | 3275 s (2803) | 3014 s (2691) | 3890 s (3441) | 1320 s | every corner |
+| loop, of which ten cycles on transistors | 1657 s (1349) | 1416 s (1174) | 2081 s (1681) | | |
+| vce | 44 s (34) | 42 s (32) | 67 s (52) | | every corner |
 | div, at -40 °C | 148 s | 173 s | 136 s | | every corner at -40 °C |
 | cp | 132 s | 138 s | 140 s | | no row reads it |
 | bias, tailnoise | 10, 2 s | 9, 2 s | 10, 1 s | | no row reads them |
-| logic | 85 s (no corner) | | | 120 s | once, and again for the efm_sign fault |
+| logic | 135 s (no corner; 85 s with 13 cases in the run of 879d5af) | | | 120 s | once, and again for the efm_sign fault |
 | make test | about 100 s | | | 180 s | once |
 | loop_full (850 ns on transistors, make target) | 4455 s | | | no |
 | band_settle (make target, at ff) | | | 1396 s | | no |
