@@ -20,6 +20,7 @@ import numpy as np
 
 from . import efm
 from .efm import Split
+from .preset import WINDOW_HIGH, WINDOW_LOW
 from .trim import TARGET_HZ, TARGET_NUMERATOR
 
 FRACTION_BITS = 11
@@ -180,7 +181,7 @@ class Plant:
     def target_hz(self):
         return self.divide * self.figures.reference_hz
 
-    def reachable(self, low=5, high=25):
+    def reachable(self, low=WINDOW_LOW, high=WINDOW_HIGH):
         """True when some band holds the channel with its code in low..high."""
         target = self.target_hz()
         return any(self.ring_hz(b, low) <= target <= self.ring_hz(b, high) for b in range(32))
