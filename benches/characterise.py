@@ -331,7 +331,7 @@ VRING vring 0 {{{supply}}}
 VRINGL vringl 0 {{vddl}}
 {BIAS}
 * outputs whose blocks are not in this run end in a copy of their diode
-{bias_diodes(["ibcp", "ibdiv1", "ibc2c", "ibdiv0"])}
+{bias_diodes(["ibcp", "ibdiv1", "ibc2c"])}
 XRING p0 n0 p1 n1 p2 n2 p3 n3 b0 b1 b2 b3 b4
 + {cells}
 + ibring sum nd ngt gb vring vringl 0 ring_core
@@ -340,8 +340,8 @@ XAUX0 p0 n0 a0p a0n ibaux0 vdda 0 aux_buf
 XAUX1 p1 n1 a1p a1n ibaux1 vdda 0 aux_buf
 XAUX2 p2 n2 a2p a2n ibaux2 vdda 0 aux_buf
 XAUX3 p3 n3 a3p a3n ibaux3 vdda 0 aux_buf
-* the divider's first stage is stood for by a dummy of equal input
-XLOAD0 a0p a0n ibdum1 vdda 0 aux_load
+* the divider's first stage is stood for by a dummy of equal input on its own bias
+XLOAD0 a0p a0n ibdiv0 vdda 0 aux_load
 XLOAD1 a1p a1n ibdum1 vdda 0 aux_load
 XLOAD2 a2p a2n ibdum2 vdda 0 aux_load
 XLOAD3 a3p a3n ibdum3 vdda 0 aux_load

@@ -396,7 +396,7 @@ def isf_deck(band, code, vcm):
 VDDA vdda 0 {{vdd}}
 VDDL vddl 0 {{vddl}}
 {spice.BIAS}
-{spice.bias_diodes(["ibcp", "ibdiv0", "ibdiv1", "ibc2c"])}
+{spice.bias_diodes(["ibcp", "ibdiv1", "ibc2c"])}
 {static_bits(band, code)}
 VP vp 0 {vcm:.6f}
 XRING p0 n0 p1 n1 p2 n2 p3 n3 b0 b1 b2 b3 b4
@@ -404,7 +404,7 @@ XRING p0 n0 p1 n1 p2 n2 p3 n3 b0 b1 b2 b3 b4
 + ibring sum nd ngt gb vdda vddl 0 ring_core
 XTUNE vp ibgm ibring sum nd ngt gb vdda 0 ring_tune
 {chr(10).join(f"XAUX{k} p{k} n{k} a{k}p a{k}n ibaux{k} vdda 0 aux_buf" for k in range(4))}
-XLOAD0 a0p a0n ibdum1 vdda 0 aux_load
+XLOAD0 a0p a0n ibdiv0 vdda 0 aux_load
 XLOAD1 a1p a1n ibdum1 vdda 0 aux_load
 XLOAD2 a2p a2n ibdum2 vdda 0 aux_load
 XLOAD3 a3p a3n ibdum3 vdda 0 aux_load
