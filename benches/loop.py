@@ -9,8 +9,10 @@ The settling run then closes the loop at each channel with ring_core and the
 dividers stood in by a model fitted to that characterisation
 (benches/ring_div_fit.spice), every other block on transistors and the
 integral path in Icarus through d_cosim. The ten-cycle run starts every block
-on transistors in lock at N = 32, with the settling run's band, word and the
-tail filter at the word's mean, and steps the reference phase by 50 ps.
+on transistors in lock at N = 32, with the characterised band, the word that
+puts the transistor ring on N fref at the pump's lock vp, and the tail filter
+at the word's mean, and steps the reference phase by 50 ps. It runs beside
+the settling runs.
 """
 
 import json
@@ -76,6 +78,14 @@ REFERENCE_STEP = 50e-12
 START_SETTLED = 1e-9
 LONE_PULSE = 0.5e-9
 START_MATCH = 5e-12
+# a reference or a reset that never comes within a run
+NEVER = 1e-6
+
+# The ring run reads the transistor ring at the ten cycles' time step after its
+# kick has settled, over the pre-step edges' span.
+RING_START = 15e-9
+RING_STOP = 45e-9
+RING_PERIODS = 50
 
 # time constants tried by the fit of the Kvp step response
 LAG_TAUS = np.geomspace(0.1e-9, 50e-9, 46)
@@ -166,6 +176,40 @@ def filter_start(low, high, word):
     if low == high:
         raise MeasureError("one DAC cell did not move the tail filter")
     return low + (word / WORD_PER_CODE - word // WORD_PER_CODE) * (high - low)
+
+
+def corrected_word(code, ring_hz, target_hz, cell_hz):
+    """Accumulator word that moves the ring from `ring_hz`, read at whole
+    code `code`, onto `target_hz` by the cell step `cell_hz`."""
+    if not all(np.isfinite([ring_hz, target_hz, cell_hz])):
+        raise MeasureError("the word correction needs finite frequencies")
+    if ring_hz <= 0 or target_hz <= 0:
+        raise MeasureError("the word correction needs positive frequencies")
+    if cell_hz == 0:
+        raise MeasureError("a cell step of zero cannot correct the word")
+    return int(round((code + (target_hz - ring_hz) / cell_hz) * WORD_PER_CODE))
+
+
+def ring_reading(time, ring, clock, threshold, start, stop, first_reference):
+    """Ring frequency over [start, stop] and the buffered reference's delay
+    behind `first_reference`."""
+    ring_hz = measure.mean_frequency(measure.rising_edges(time, ring, 0.0), start, stop,
+                                     RING_PERIODS)
+    edges = measure.rising_edges(time, clock, threshold)
+    edges = edges[edges > first_reference]
+    if len(edges) == 0:
+        raise MeasureError("no buffered reference edge in the ring run")
+    return ring_hz, float(edges[0] - first_reference)
+
+
+def drift_per_cycle(errors):
+    """Slope of a line through phase errors one reference cycle apart."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 3:
+        raise MeasureError(f"{errors.size} phase errors, need 3 for a drift")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a phase error for the drift is not finite")
+    return float(np.polyfit(np.arange(errors.size), errors, 1)[0])
 
 
 def step_response(ref_edges, div_edges, step_edge, cycles):
@@ -347,11 +391,15 @@ Xinput inp inn spine_line_reduced
 .ends spine_line"""
 
 
-def transistor_deck(band, presets, tref, trst, vvp, step_time, filter_v, lone_edges=()):
+def transistor_deck(band, presets, tref, trst, vvp, step_time, filter_v, lone_edges=(),
+                    held_vp=None):
     """Every block on transistors, four spine drivers on reduced lines, the
-    reference stepped at step_time."""
+    reference stepped at step_time; with `held_vp`, vp held by a source."""
     cells = " ".join(f"c{k}" for k in range(1, 32))
     filter_ic = "" if filter_v is None else f" v(xtop.xtune.sumf)={filter_v:.9f}"
+    # The ring run reads the ring at the lock's vp, as the characterisation
+    # does, so the pump there works into a source. The ten cycles hold nothing.
+    hold = "" if held_vp is None else f"Vhold vp 0 {held_vp:.6f}"
     return f"""
 .include {ROOT / "circuits" / "pll_top.spice"}
 {spine_lines()}
@@ -380,6 +428,7 @@ XRsel n_sel sel_src vddl 0 sg13g2_buf_1
 * if the modulator had run. The ring gets a 0.1 ns kick out of one node,
 * because an .ic on its nodes stops the operating point.
 .ic v(xtop.xpfd.resetb)=0{filter_ic}
+{hold}
 Ikick p0 0 pwl(0 0 0.1n 0 0.12n 1m 0.22n 1m 0.24n 0)
 .option klu rshunt=1e12
 .save v(clk_logic) v(div) v(p0) v(xtop.n0) v(vp) i(vdda) i(vddl) v(xtop.sum)
@@ -517,13 +566,17 @@ def lock_vp(folder, header, netlist, chars, channel, cpu):
     return time_mean(time, vp, stop - LOCK_READ_CYCLES * REF_PERIOD, stop)
 
 
-def settle(folder, header, netlist, chars, channel, threshold, step_fit, cpu):
-    """Pull-in from a 100 ps phase error at one channel, and its figures."""
-    n = channel["divide"]
-    vp = lock_vp(folder, header, netlist, chars, channel, cpu)
+def fitted_word(channel, chars, vp):
+    """Word that puts the fitted ring on N fref at vp."""
     needed = channel["needed_code"] - \
         channel["kvp_hz_per_v"] * (vp - chars["vcm_v"]) / channel["df_cell_hz"]
-    word = int(round(needed * WORD_PER_CODE))
+    return int(round(needed * WORD_PER_CODE))
+
+
+def settle(folder, header, netlist, chars, channel, vp, threshold, step_fit, cpu):
+    """Pull-in from a 100 ps phase error at one channel, and its figures."""
+    n = channel["divide"]
+    word = fitted_word(channel, chars, vp)
     presets = {"icp_code": channel["icp_code"], "trim": chars["bbpd_trim"], "word": word}
     vvp = logic_build(folder, word, f"loop_cosim_{n}")
 
@@ -593,6 +646,129 @@ def tail_filter(folder, header, netlist, band, word, vp, vddl, cpu):
     return filter_start(low, high, word), spice_run.value(output, "sum_low"), high - low
 
 
+def ring_run(folder, header, netlist, band, presets, vp, vvp, threshold, cpu):
+    """Transistor ring at the preset's whole code with vp held, in the ten
+    cycles' deck at their time step, and the reference buffer's delay."""
+    _, cpu["ring"] = spice_run.run(
+        folder, "ring", header, netlist,
+        transistor_deck(band, presets, TREF0, NEVER, vvp, None, None, held_vp=vp),
+        f"set numdgt=12\ntran 5p {RING_STOP:.6e} 0 5p\nwrdata ring.dat v(p0,xtop.n0) v(clk_logic)",
+        title="loop")
+    time, (ring, clock) = measure.read_wrdata(folder / "ring.dat", 2)
+    return ring_reading(time, ring, clock, threshold, RING_START, RING_STOP, TREF0)
+
+
+def ten_cycles(folder, header, netlist, chars, ten, vp, vdd, vddl, threshold, cpu):
+    """Ten cycles on transistors from lock on the transistor ring, with the
+    reference stepped late by REFERENCE_STEP after STEP_EDGE edges."""
+    target = TEN_CHANNEL * REF_HZ
+    fitted = fitted_word(ten, chars, vp)
+    code = fitted // WORD_PER_CODE
+    vvp = logic_build(folder, fitted, "loop_cosim_ring")
+    ring_hz, reference_delay = ring_run(
+        folder, header, netlist, ten["band"],
+        {"icp_code": ten["icp_code"], "trim": chars["bbpd_trim"], "word": fitted},
+        vp, vvp, threshold, cpu)
+    fitted_hz = ten["f_mid_hz"] + ten["df_cell_hz"] * (code - characterise.BASE_CODE) + \
+        ten["kvp_hz_per_v"] * (vp - chars["vcm_v"])
+    word = corrected_word(code, ring_hz, target, ten["df_cell_hz"])
+
+    locked = {"icp_code": ten["icp_code"], "trim": chars["bbpd_trim"], "word": word}
+    filter_v, sum_low, cell_v = tail_filter(folder, header, netlist, ten["band"], word,
+                                            ten["vp_rest_v"], vddl, cpu)
+    vvp = logic_build(folder, word, "loop_cosim_ten")
+
+    # First divider edges with the reference off. At ff the operating point
+    # has failed with the filter node held, so the start then falls back to
+    # the whole code and says so.
+
+    def start_run(name, lone_edges):
+        control = (f"set numdgt=12\ntran 5p {START_STOP:.6e} 0 5p\n"
+                   f"wrdata {name}.dat v(div) v(xtop.sum)")
+        _, cpu[name] = spice_run.run(
+            folder, name, header, netlist,
+            transistor_deck(ten["band"], locked, NEVER, NEVER, vvp, None, filter_v,
+                            lone_edges),
+            control, title="loop")
+        time, (div, tail_sum) = measure.read_wrdata(folder / f"{name}.dat", 2)
+        edges = measure.rising_edges(time, div, threshold)
+        full = edges[edges > START_SETTLED]
+        if len(full) == 0:
+            raise MeasureError(f"{name}: no divider edge within {START_STOP * 1e9:.0f} ns")
+        return edges[edges < full[0]], full[0], tail_sum
+
+    try:
+        partial, first_div, tail_sum = start_run("start", [])
+    except MeasureError:
+        filter_v = None
+        partial, first_div, tail_sum = start_run("start", [])
+
+    # The lone pulses reach the ring through the detectors and the pump, and
+    # the ring's first full count has moved by two ring cycles with them, so
+    # the full edge is taken from a start with the same pulses.
+    lone = [edge - reference_delay for edge in partial]
+    if lone:
+        again, first_div, _ = start_run("start_lone", lone)
+        if len(again) != len(partial) or np.max(np.abs(again - partial)) > START_MATCH:
+            raise MeasureError("the lone pulses moved the partial divider edges")
+
+    # the first divider edge lands at the BBPD's zero, where the loop holds
+    placed = chars["bbpd_skew_s"]
+    tref = first_div - placed - reference_delay
+    step_time = tref + (STEP_EDGE - 0.25) * REF_PERIOD
+    stop = tref + (STEP_EDGE + TEN_CYCLES) * REF_PERIOD + 1e-9
+    _, cpu["ten_cycles"] = spice_run.run(
+        folder, "ten_cycles", header, netlist,
+        transistor_deck(ten["band"], locked, tref, tref + 1e-9, vvp, step_time, filter_v,
+                        lone),
+        f"set numdgt=12\ntran 5p {stop:.6e} 0 5p\n"
+        "wrdata ten_cycles.dat v(clk_logic) v(div) v(p0,xtop.n0) i(vdda) i(vddl) v(vp)"
+        " v(xtop.xtune.sumf)",
+        title="loop")
+    time, (ref, div, ring, i_vdda, i_vddl, vp_ten, sumf) = measure.read_wrdata(
+        folder / "ten_cycles.dat", 7)
+    div_edges = measure.rising_edges(time, div, threshold)
+    start_shift = float(div_edges[np.argmin(np.abs(div_edges - first_div))] - first_div)
+    if abs(start_shift) > START_MATCH:
+        raise MeasureError(f"the ten cycles' first full divider edge came "
+                           f"{start_shift * 1e12:.1f} ps off the start run's")
+    ref_edges = measure.rising_edges(time, ref, threshold)
+    ref_edges = ref_edges[ref_edges > tref - REF_PERIOD / 4]
+    div_edges = div_edges[div_edges > ref_edges[0] - REF_PERIOD / 2]
+    response, before = step_response(ref_edges, div_edges, STEP_EDGE, TEN_CYCLES)
+    before_step = measure.phase_errors(ref_edges, div_edges, REF_PERIOD)[:STEP_EDGE]
+
+    # The model starts at the first edge that the logic takes, from the
+    # transistors' error there, because the ring's first full count after
+    # its kick is not a locked one. The drift is read from the same edge on.
+    drift = drift_per_cycle(before_step[1:])
+    model_run = model_step(ten, chars, REFERENCE_STEP, TEN_CYCLES,
+                           start_error=before_step[1] - placed, edges_before=STEP_EDGE - 1)
+    model = model_response(model_run, STEP_EDGE - 1, TEN_CYCLES)
+    from_lock = 100 * float(np.max(np.abs(
+        response - model_step(ten, chars, REFERENCE_STEP, TEN_CYCLES)))) / REFERENCE_STEP
+    filter_drift = float(np.interp(ref_edges[STEP_EDGE + TEN_CYCLES], time, sumf)
+                         - np.interp(ref_edges[0], time, sumf))
+    residual = 100 * response[-1] / -REFERENCE_STEP
+    disagreement = 100 * float(np.max(np.abs(response - model))) / REFERENCE_STEP
+    first = int(np.argmin(np.abs(div_edges - ref_edges[STEP_EDGE])))
+    missed, counts = miscounts(measure.rising_edges(time, ring, 0.0), div_edges,
+                               first, TEN_CYCLES, TEN_CHANNEL)
+    window = (time >= ref_edges[STEP_EDGE]) & (time <= ref_edges[STEP_EDGE + TEN_CYCLES])
+    power = -float(np.mean(vdd * i_vdda[window] + vddl * i_vddl[window]))
+    return {
+        "ring_hz": ring_hz, "fitted_hz": fitted_hz, "fitted_word": fitted, "word": word,
+        "reference_delay_s": reference_delay, "placed_s": placed,
+        "filter_v": filter_v, "cell_v": cell_v, "tail_sum_offset_v": tail_sum[0] - sum_low,
+        "lone": lone, "vp_start_v": float(vp_ten[np.searchsorted(time, ref_edges[0])]),
+        "before_step": before_step, "before": before, "drift": drift,
+        "response": response, "model": model, "counts": counts, "missed": missed,
+        "residual": residual, "disagreement": disagreement, "from_lock": from_lock,
+        "model_start_s": before_step[1] - placed, "start_shift_s": start_shift,
+        "filter_drift_v": filter_drift, "power_w": power,
+    }
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -617,99 +793,20 @@ def main():
         channels = chars["channels"]
         step_fit = fit_step(*chars["kvp_step"])
         ten = channels[TEN_CHANNEL]
-        from_lock_run = model_step(ten, chars, REFERENCE_STEP, TEN_CYCLES)
 
-        # settling runs of both channels side by side
-        runs = spice_run.side_by_side(*(
-            lambda n=n: settle(folder, header, netlist, chars, channels[n], threshold,
-                               step_fit, cpu)
-            for n in CHANNELS))
+        # The pump's lock vp of each channel, then both settling runs and the
+        # ten cycles side by side, for the ten cycles need no settled figure.
+        vps = dict(zip(CHANNELS, spice_run.side_by_side(*(
+            lambda n=n: lock_vp(folder, header, netlist, chars, channels[n], cpu)
+            for n in CHANNELS))))
+        runs = spice_run.side_by_side(
+            *(lambda n=n: settle(folder, header, netlist, chars, channels[n], vps[n],
+                                 threshold, step_fit, cpu)
+              for n in CHANNELS),
+            lambda: ten_cycles(folder, header, netlist, chars, ten, vps[TEN_CHANNEL],
+                               vdd, vddl, threshold, cpu))
         settled = dict(zip(CHANNELS, runs))
-
-        # ten cycles on transistors from the 3.2 GHz channel's lock
-        final = settled[TEN_CHANNEL]
-        locked = {"icp_code": ten["icp_code"], "trim": chars["bbpd_trim"],
-                  "word": final["final_word"]}
-        filter_v, sum_low, cell_v = tail_filter(folder, header, netlist, ten["band"],
-                                                final["final_word"], ten["vp_rest_v"],
-                                                vddl, cpu)
-        vvp = logic_build(folder, final["final_word"], "loop_cosim_ten")
-
-        # First divider edges with the reference off. At ff the operating point
-        # has failed with the filter node held, so the start then falls back to
-        # the whole code and says so.
-        never = 1e-6
-
-        def start_run(name, lone_edges):
-            control = (f"set numdgt=12\ntran 5p {START_STOP:.6e} 0 5p\n"
-                       f"wrdata {name}.dat v(div) v(xtop.sum)")
-            _, cpu[name] = spice_run.run(
-                folder, name, header, netlist,
-                transistor_deck(ten["band"], locked, never, never, vvp, None, filter_v,
-                                lone_edges),
-                control, title="loop")
-            time, (div, tail_sum) = measure.read_wrdata(folder / f"{name}.dat", 2)
-            edges = measure.rising_edges(time, div, threshold)
-            full = edges[edges > START_SETTLED]
-            if len(full) == 0:
-                raise MeasureError(f"{name}: no divider edge within {START_STOP * 1e9:.0f} ns")
-            return edges[edges < full[0]], full[0], tail_sum
-
-        try:
-            partial, first_div, tail_sum = start_run("start", [])
-        except MeasureError:
-            filter_v = None
-            partial, first_div, tail_sum = start_run("start", [])
-
-        # The lone pulses reach the ring through the detectors and the pump, and
-        # the ring's first full count has moved by two ring cycles with them, so
-        # the full edge is taken from a start with the same pulses.
-        lone = [edge - final["reference_delay_s"] for edge in partial]
-        if lone:
-            again, first_div, _ = start_run("start_lone", lone)
-            if len(again) != len(partial) or np.max(np.abs(again - partial)) > START_MATCH:
-                raise MeasureError("the lone pulses moved the partial divider edges")
-        tref = first_div - final["phase_error_ps"] * 1e-12 - final["reference_delay_s"]
-        step_time = tref + (STEP_EDGE - 0.25) * REF_PERIOD
-        stop = tref + (STEP_EDGE + TEN_CYCLES) * REF_PERIOD + 1e-9
-        _, cpu["ten_cycles"] = spice_run.run(
-            folder, "ten_cycles", header, netlist,
-            transistor_deck(ten["band"], locked, tref, tref + 1e-9, vvp, step_time, filter_v,
-                            lone),
-            f"set numdgt=12\ntran 5p {stop:.6e} 0 5p\n"
-            "wrdata ten_cycles.dat v(clk_logic) v(div) v(p0,xtop.n0) i(vdda) i(vddl) v(vp)"
-            " v(xtop.xtune.sumf)",
-            title="loop")
-        time, (ref, div, ring, i_vdda, i_vddl, vp_ten, sumf) = measure.read_wrdata(
-            folder / "ten_cycles.dat", 7)
-        div_edges = measure.rising_edges(time, div, threshold)
-        start_shift = float(div_edges[np.argmin(np.abs(div_edges - first_div))] - first_div)
-        if abs(start_shift) > START_MATCH:
-            raise MeasureError(f"the ten cycles' first full divider edge came "
-                               f"{start_shift * 1e12:.1f} ps off the start run's")
-        ref_edges = measure.rising_edges(time, ref, threshold)
-        ref_edges = ref_edges[ref_edges > tref - REF_PERIOD / 4]
-        div_edges = div_edges[div_edges > ref_edges[0] - REF_PERIOD / 2]
-        response, before = step_response(ref_edges, div_edges, STEP_EDGE, TEN_CYCLES)
-        before_step = measure.phase_errors(ref_edges, div_edges, REF_PERIOD)[:STEP_EDGE]
-
-        # The model starts at the first edge that the logic takes, from the
-        # transistors' error there, because the ring's first full count after
-        # its kick is not a locked one.
-        placed = final["phase_error_ps"] * 1e-12
-        model_run = model_step(ten, chars, REFERENCE_STEP, TEN_CYCLES,
-                               start_error=before_step[1] - placed, edges_before=STEP_EDGE - 1)
-        model = model_response(model_run, STEP_EDGE - 1, TEN_CYCLES)
-        from_lock = 100 * float(np.max(np.abs(response - from_lock_run))) / REFERENCE_STEP
-        filter_drift = float(np.interp(ref_edges[STEP_EDGE + TEN_CYCLES], time, sumf)
-                             - np.interp(ref_edges[0], time, sumf))
-        residual = 100 * response[-1] / -REFERENCE_STEP
-        disagreement = 100 * float(np.max(np.abs(response - model))) / REFERENCE_STEP
-        first = int(np.argmin(np.abs(div_edges - ref_edges[STEP_EDGE])))
-        missed, counts = miscounts(measure.rising_edges(time, ring, 0.0), div_edges,
-                                   first, TEN_CYCLES, TEN_CHANNEL)
-        window = (time >= ref_edges[STEP_EDGE]) & (time <= ref_edges[STEP_EDGE + TEN_CYCLES])
-        power = -float(np.mean(vdd * i_vdda[window] + vddl * i_vddl[window]))
+        cycles = runs[-1]
 
         # rows read the worse channel
         freq = {n: abs(s["freq_error_ppm"]) for n, s in settled.items()}
@@ -761,26 +858,35 @@ def main():
     print(f"freq_error_ppm = {worst_freq:.3f}")
     print(f"phase_error_ps = {worst_phase:.2f}")
     print(f"minority_decisions = {fewest}")
-    print(f"tail_filter_at_mean = {int(filter_v is not None)}")
-    print(f"tail_cell_mv = {cell_v * 1e3:.4f}")
-    print(f"tail_sum_offset_mv = {(tail_sum[0] - sum_low) * 1e3:.4f}")
-    print(f"start_lone_edges = {len(lone)}")
-    print(f"ten_vp_start_v = {float(vp_ten[np.searchsorted(time, ref_edges[0])]):.4f}")
-    print(f"ten_phase_before_step_ps = {' '.join(f'{value * 1e12:.1f}' for value in before_step)}")
-    print(f"ten_phase_before_ps = {before * 1e12:.2f}")
-    print(f"step_response_ps = {' '.join(f'{value * 1e12:.1f}' for value in response)}")
-    print(f"model_response_ps = {' '.join(f'{value * 1e12:.1f}' for value in model)}")
-    print(f"ring_cycles = {' '.join(str(count) for count in counts)}")
-    print(f"miscounts = {missed}")
+    print(f"ring_run_ghz = {cycles['ring_hz'] / 1e9:.6f}")
+    print(f"ring_offset_ppm = {(cycles['ring_hz'] / cycles['fitted_hz'] - 1) * 1e6:.1f}")
+    print(f"ring_reference_delay_ps = {cycles['reference_delay_s'] * 1e12:.2f}")
+    print(f"ten_fitted_word = {cycles['fitted_word']}")
+    print(f"ten_word = {cycles['word']}")
+    print(f"ten_word_settled_gap = {cycles['word'] - settled[TEN_CHANNEL]['final_word']}")
+    print(f"ten_placed_ps = {cycles['placed_s'] * 1e12:.2f}")
+    print(f"tail_filter_at_mean = {int(cycles['filter_v'] is not None)}")
+    print(f"tail_cell_mv = {cycles['cell_v'] * 1e3:.4f}")
+    print(f"tail_sum_offset_mv = {cycles['tail_sum_offset_v'] * 1e3:.4f}")
+    print(f"start_lone_edges = {len(cycles['lone'])}")
+    print(f"ten_vp_start_v = {cycles['vp_start_v']:.4f}")
+    print("ten_phase_before_step_ps = "
+          f"{' '.join(f'{value * 1e12:.1f}' for value in cycles['before_step'])}")
+    print(f"ten_phase_before_ps = {cycles['before'] * 1e12:.2f}")
+    print(f"ten_drift_ps_per_cycle = {cycles['drift'] * 1e12:.2f}")
+    print(f"step_response_ps = {' '.join(f'{value * 1e12:.1f}' for value in cycles['response'])}")
+    print(f"model_response_ps = {' '.join(f'{value * 1e12:.1f}' for value in cycles['model'])}")
+    print(f"ring_cycles = {' '.join(str(count) for count in cycles['counts'])}")
+    print(f"miscounts = {cycles['missed']}")
     # an overshoot leaves an error too, so the row reads the size
-    print(f"step_residual_pct = {abs(residual):.1f}")
-    print(f"step_residual_signed_pct = {residual:.1f}")
-    print(f"step_error_pct = {disagreement:.1f}")
-    print(f"step_error_from_lock_pct = {from_lock:.1f}")
-    print(f"model_start_ps = {(before_step[1] - placed) * 1e12:.2f}")
-    print(f"ten_start_shift_ps = {start_shift * 1e12:.2f}")
-    print(f"ten_filter_drift_mv = {filter_drift * 1e3:.4f}")
-    print(f"power_mw = {power * 1e3:.1f}")
+    print(f"step_residual_pct = {abs(cycles['residual']):.1f}")
+    print(f"step_residual_signed_pct = {cycles['residual']:.1f}")
+    print(f"step_error_pct = {cycles['disagreement']:.1f}")
+    print(f"step_error_from_lock_pct = {cycles['from_lock']:.1f}")
+    print(f"model_start_ps = {cycles['model_start_s'] * 1e12:.2f}")
+    print(f"ten_start_shift_ps = {cycles['start_shift_s'] * 1e12:.2f}")
+    print(f"ten_filter_drift_mv = {cycles['filter_drift_v'] * 1e3:.4f}")
+    print(f"power_mw = {cycles['power_w'] * 1e3:.1f}")
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_s = {total:.0f}")

@@ -312,6 +312,75 @@ def test_model_response_refuses_too_few_edges():
 
 
 # ------------------------------------------------------------------------------
+# Ten cycles: start in lock
+# ------------------------------------------------------------------------------
+
+def test_corrected_word_pulls_a_fast_ring_down():
+    # 1000 ppm fast at 3.2 GHz is 3.2 MHz, 0.32 of a 10 MHz cell
+    word = loop.corrected_word(18, 3.2032e9, 3.2e9, 10e6)
+    assert word == round((18 - 0.32) * 2048)
+
+
+def test_corrected_word_pushes_a_slow_ring_up():
+    word = loop.corrected_word(18, 3.1968e9, 3.2e9, 10e6)
+    assert word == round((18 + 0.32) * 2048)
+
+
+def test_corrected_word_of_a_ring_on_target_is_the_whole_code():
+    assert loop.corrected_word(18, 3.2e9, 3.2e9, 10e6) == 18 * 2048
+
+
+@pytest.mark.parametrize("ring, target, cell", [
+    (float("nan"), 3.2e9, 10e6), (3.2e9, 3.2e9, 0.0), (0.0, 3.2e9, 10e6),
+    (3.2e9, float("inf"), 10e6)])
+def test_corrected_word_refuses_garbled_frequencies(ring, target, cell):
+    with pytest.raises(MeasureError):
+        loop.corrected_word(18, ring, target, cell)
+
+
+def test_ring_reading_gives_the_frequency_and_the_delay():
+    time = np.arange(0, 45e-9, 1e-12)
+    ring = np.sin(2 * np.pi * 3.2032e9 * time)
+    clock = square(time, 10e-9, 2.0637e-9)
+    ring_hz, delay = loop.ring_reading(time, ring, clock, 0.6, 15e-9, 45e-9, 2e-9)
+    assert ring_hz == pytest.approx(3.2032e9, rel=2e-5)
+    assert delay == pytest.approx(63.7e-12, abs=1e-12)
+
+
+def test_ring_reading_refuses_a_stopped_ring_and_a_missing_clock():
+    time = np.arange(0, 45e-9, 1e-12)
+    clock = square(time, 10e-9, 2.05e-9)
+    with pytest.raises(MeasureError):
+        loop.ring_reading(time, np.zeros_like(time), clock, 0.6, 15e-9, 45e-9, 2e-9)
+    ring = np.sin(2 * np.pi * 3.2e9 * time)
+    with pytest.raises(MeasureError, match="reference"):
+        loop.ring_reading(time, ring, np.zeros_like(time), 0.6, 15e-9, 45e-9, 2e-9)
+
+
+def test_drift_per_cycle_follows_the_ramp_and_its_sign():
+    assert loop.drift_per_cycle([-20e-12, -26e-12, -32e-12, -38e-12]) == \
+        pytest.approx(-6e-12, abs=1e-16)
+    assert loop.drift_per_cycle([-38e-12, -32e-12, -26e-12, -20e-12]) == \
+        pytest.approx(6e-12, abs=1e-16)
+    assert loop.drift_per_cycle([0.0, -3e-12, -6e-12]) == pytest.approx(-3e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("errors", [[-20e-12, -26e-12], [], [0.0, float("nan"), 1e-12]])
+def test_drift_per_cycle_refuses_too_few_or_garbled_errors(errors):
+    with pytest.raises(MeasureError):
+        loop.drift_per_cycle(errors)
+
+
+def test_only_the_ring_run_holds_vp(tmp_path):
+    presets = {"icp_code": 9, "trim": 5, "word": 18 * 2048 + 700}
+    vvp = tmp_path / "image.vvp"
+    held = loop.transistor_deck(23, presets, 2e-9, 1e-6, vvp, None, None, held_vp=1.2345)
+    free = loop.transistor_deck(23, presets, 2e-9, 3e-9, vvp, 40e-9, 0.999)
+    assert "Vhold vp 0 1.234500" in held
+    assert "Vhold" not in free
+
+
+# ------------------------------------------------------------------------------
 # Co-simulation that does not load
 # ------------------------------------------------------------------------------
 
