@@ -56,7 +56,10 @@ figure comes from the named bench at each corner in the clean-clone CI run of
 commit 89106b3, with the register's reset Ki of 6. The transistor benches' rows
 read as in the runs of commits 98812ca and 879d5af. The model's rows moved
 because the noise is now weighted by the ring's measured sensitivity to each
-tail line (Section 3), and lock_phase is new.
+tail line (Section 3), and lock_phase is new. The ten cycles' rows come from
+loop bench runs on commit fcdd7df, whose word is read on the transistor ring
+(scratch runs loopstart_tt and loopstart_ff, the machine shared; ss was not
+measured).
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
@@ -79,9 +82,9 @@ tail line (Section 3), and lock_phase is new.
 | phase_spacing | 4° at 3σ | none | spread bench, not built | pending |
 | lock_typical | 50 ppm at most, tt | 12.7 ppm, worse channel | loop bench, settling runs | met |
 | lock | 50 ppm at most, every corner | 12.7 ppm (tt), 10.1 ppm (ss), 21.8 ppm (ff), worse channel | loop bench, settling runs at N = 28 and 32 | met |
-| lock_count | 0 | 0 at every corner | loop bench, ten cycles on transistors | met |
-| lock_correction | 50% at most | 28.6% (tt), 44.4% (ss), 61.3% (ff) | loop bench, ten cycles on transistors | missed at ff after three recorded attempts, pending |
-| model_agreement | 20% at most | 23.2% (tt), 67.0% (ss), 73.3% (ff) | loop bench against the cycle model | missed after three recorded attempts, pending |
+| lock_count | 0 | 0 (tt), 0 (ff), ss not measured | loop bench, ten cycles on transistors | met at tt and ff |
+| lock_correction | 50% at most | 36.1% (tt), 22.8% (ff), ss not measured | loop bench, ten cycles on transistors | met at tt and ff, pending because the ring drifts through the run |
+| model_agreement | 20% at most | 37.8% (tt), 20.3% (ff), ss not measured | loop bench against the cycle model | missed at tt and ff, pending |
 | power | 200 mW at most, tt | 176.5 mW | loop bench, ten cycles with four spine drivers on reduced lines | met |
 | loop_phase_lock (the project's) | 25 ps at most | 2.4 ps (tt), 5.0 ps (ss), 5.0 ps (ff), worse channel | loop bench, settling runs | met |
 | loop_decisions (the project's) | 1 at least | 0 at every corner, worse channel | loop bench, settling runs | missed after three recorded attempts, pending |
@@ -167,13 +170,24 @@ a direct share and two lags), every other block on transistors, the integral
 path in Icarus through d_cosim, the accumulator preset from the
 characterisation and a 100 ps phase error. The row figures read the worse
 channel. The ten-cycle run then starts every block on transistors at N = 32,
-with the four spine drivers each loading its reduced line model, from the
-settling run's band, word and vp, with the tail filter node at the DAC's
-filtered current for the word's mean code. It steps the reference 50 ps late
-and runs ten more cycles, and the cycle model is run from the same figures for
-the comparison. The two settling runs run side by side. The figures are from
-the loop bench at each corner in the clean-clone CI run of commit 98812ca, at
-the register's reset Ki of 6 (schematic throughout).
+with the four spine drivers each loading its reduced line model. Its word
+comes from the transistor ring itself: a 45 ns run of the same deck at the
+same time step, with vp held at the pump's lock vp, reads the ring from 15 to
+45 ns at the fitted word's whole code, and the word is moved by that
+frequency's distance from 3.2 GHz over the cell step. The tail filter node
+starts at the DAC's filtered current for the word's mean code, and the first
+full divider edge is placed at the BBPD's zero. The run steps the reference
+50 ps late after five edges and runs ten more cycles, and the cycle model is
+run from the same figures for the comparison. The pre-step phases and their
+drift (a line through the four edges that the logic takes) are printed. The
+two settling runs and the ten cycles' chain run side by side. The settling
+figures are from the loop bench at each corner in the clean-clone CI run of
+commit 98812ca, and the ten-cycle figures from the loop bench at each corner
+on commit fcdd7df (scratch runs loopstart_tt and loopstart_ff, the machine
+shared), both at the register's reset Ki of 6 (schematic throughout). The ss
+run waited for free simulators beside the other two and was stopped at the
+bench's 60 minutes before its ten cycles ended, so ss has no ten-cycle figure
+from this start.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -181,10 +195,13 @@ the register's reset Ki of 6 (schematic throughout).
 | lock: mean frequency error, N = 28 / 32 | 12.7 / 5.7 ppm | 10.1 / 1.1 ppm | 10.5 / 21.8 ppm |
 | mean phase error, N = 28 / 32 | 2.4 / 1.2 ps | 5.0 / 5.0 ps | 1.5 / 5.0 ps |
 | rarer BBPD decision, last 20 cycles, N = 28 / 32 | 0 / 0 | 0 / 0 | 0 / 2 |
-| ten cycles: miscounts | 0 | 0 | 0 |
-| ten cycles: residual of the 50 ps step | 28.6% | 44.4% | 61.3% |
-| ten cycles: largest difference from the model | 23.2% | 67.0% | 73.3% |
-| power, both supplies, four spine drivers | 176.5 mW | 172.5 mW | 196.3 mW |
+| ten cycles: ring at the fitted word against the fitted ring | -168 ppm | not measured | 1390 ppm |
+| ten cycles: phases before the step | 0.5, -7.6, -5.6, -4.1, -4.3 ps | not measured | -0.5, -4.1, -0.1, 2.6, 2.0 ps |
+| ten cycles: pre-step drift | 1.14 ps a cycle | not measured | 2.10 ps a cycle |
+| ten cycles: miscounts | 0 | not measured | 0 |
+| ten cycles: residual of the 50 ps step | 36.1% | not measured | 22.8% |
+| ten cycles: largest difference from the model | 37.8% | not measured | 20.3% |
+| power, both supplies, four spine drivers | 176.5 mW | not measured | 196.2 mW |
 | CPU time of the bench (CI, benches sharing the machine) | 2404 s | 2290 s | 2949 s |
 
 Both channels lock at every corner within 22 ppm and 5 ps of the PFD zero,
@@ -199,17 +216,17 @@ preset at the pump's BBPD zero, a fitted divider through refbuf, and Ki = 6),
 and a lower tracking gain after a faster acquisition, or a longer run, is the
 lever left. The ten cycles count exactly 32 ring cycles in
 every divider period and draw 176.5 mW at tt, so lock_count and power are met.
-The step residual meets lock_correction at tt and ss and misses it at ff, and
-the comparison with the cycle model misses model_agreement at every corner
-(both pending after three recorded attempts each: a start at lock, the tail
-filter at the word's mean and Ki = 6). With the proportional path's
-correction taken out, the transistor ring runs about 1400 ppm fast at ff
-against the fitted ring that set the word. Short decks at ff put about 1000 ppm of it on the
-characterisation's 5 ps time step, at which the ring reads slow while the
-ten-cycle deck takes shorter steps near its edges, and 450 to 685 ppm on the
-band bank's off switch nodes, which float and drift the ring fast after a band
-change. The divider's dummy load, the EFM3's codes and the pump move it by
-less than 100 ppm each (doc/failures, loop-ring-time-step). The whole transistor loop of
+At the fitted word the transistor ring runs 1390 ppm fast at ff, mostly
+because the characterisation's 5 ps time step reads the ring slow
+(doc/failures, loop-ring-time-step), and the word read on the transistor ring
+takes that out (at tt the ring read 168 ppm slow). The ring does not hold one frequency through the
+run, though. With the proportional path and the DAC's code taken out, it runs
+from about -150 to +220 ppm at ff and from -130 to +540 ppm at tt over the
+150 ns, so the pre-step phase still moves and the response stops 10 to 18 ps
+short of the model. Given the same measured offset, the cycle model follows
+the transistors within 4.9% (ff) and 2.8% (tt) of the step, so the rows
+measure the ring's drift and not the model (doc/failures,
+loop-ten-cycle-ring-drift). Both rows stay pending. The whole transistor loop of
 earlier runs stays a make target (`make loop-full`, 850 ns at tt, 4455 CPU
 s); its last result, on the one-tap pll_top with band 22 and pump code 27, was
 6.06 ppm with a static error of -1067 ps.

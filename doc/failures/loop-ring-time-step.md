@@ -32,3 +32,12 @@ signoff/pending.
 **Run.** Loop bench at ff (`signoff sim`, scratch run offset/ff, 3090 CPU s
 under load) and twelve short decks at ff built from its decks (6740 CPU s in
 all). The ss corner was not run.
+
+**Later run, word from the transistor ring.** The ten cycles now take their
+word from a 45 ns run of their own deck at their own time step, with vp held
+at the lock vp, instead of from the fitted ring. At ff that run read the ring
+1390 ppm fast at the fitted word, the same offset as above, and the corrected
+word brought the first pre-step edges within 5 ps of the BBPD's zero. The
+bank's drift through the run is left, and is recorded under
+loop-ten-cycle-ring-drift (loop bench on commit fcdd7df, scratch runs loopstart_tt
+and loopstart_ff).
