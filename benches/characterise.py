@@ -1077,9 +1077,11 @@ def characterise(folder, header, netlist, vdd, vddl, corner, temperature_c, log=
         "about": "band_hz: fit of the band scan at code 15 with the cell steps measured "
                  "at the channels' bands",
     }
-    tail_steps = {}
+    tail_steps, isf_checks = {}, {}
     if noise:
         blocks.update(noise_blocks(noise_results, cpu, channels))
+        isf = noise_results[NOISE_RUNS.index("isf")]
+        isf_checks = {key: isf[key] for key in ("widest_gap", "linearity", "residual_s")}
         tail = noise_results[NOISE_RUNS.index("tail_noise")]
         tail_steps = dict(zip(tail["lines"], tail["current_step"]))
     return {
@@ -1093,6 +1095,7 @@ def characterise(folder, header, netlist, vdd, vddl, corner, temperature_c, log=
         "kvp_first": {n: ring[n]["first_kvp"] for n in CHANNELS},
         "scan": ring["scan"],
         "tail_current_steps": tail_steps,
+        "isf_checks": isf_checks,
         "cpu": cpu,
     }
 

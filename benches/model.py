@@ -63,6 +63,11 @@ def characterisation_lines(result):
         lines += [f"ring_isf_rms = {blocks['ring_isf_rms']:.4f}",
                   f"ring_isf_dc = {blocks['ring_isf_dc']:.4f}",
                   f"ring_qmax_fc = {blocks['ring_qmax_c'] * 1e15:.2f}"]
+    checks = result.get("isf_checks", {})
+    if checks:
+        lines += [f"isf_widest_gap = {checks['widest_gap']:.4f}",
+                  f"isf_linearity_pct = {100 * checks['linearity']:.2f}",
+                  f"isf_residual_ps = {checks['residual_s'] * 1e12:.4f}"]
     # pair current's relative change for the code and vp steps, and (I/f) df/dI
     for line, step in result.get("tail_current_steps", {}).items():
         lines.append(f"tail_current_step_{line}_pct = {100 * step:.4f}")

@@ -7,18 +7,21 @@ Every figure here is an estimate built from simulated sensitivities and the
 kit's device noise, for the phase-noise model, and is no measured phase noise.
 
 isf() kicks node p0 of the loaded ring (four aux buffers with their dummies,
-four spine drivers on the line model) with small charges in one deck. A short
-first run reads the period, and the second places twenty kicks stepping a
-twentieth of a period apart, each a few periods after the last, with six
-half-charge kicks just ahead of a partner at the same phase. One fit of the
-whole edge train, a slow drift plus a step at every kick, gives each kick's
-shift. Γ is 2π·Δt/T·qmax/Δq, positive for a phase advance from charge into
-the node, and qmax is the node capacitance from an .ac at the operating point
-(10 GHz, where the ring's own loop gain is small) times the single-ended
-peak-to-peak swing of the running ring. The model needs only Γ/qmax, so the
-choice of capacitance moves both alike. The node is close to sinusoidal, so
-with a peak-to-peak qmax Γrms can reach √2, past the 0.8 usual for a ring of
-inverters. Γ has narrow peaks, and twenty samples read Γrms to about 10%.
+four spine drivers on the line model) with small charges in one run. The run
+pauses on its own crossings of v(p0, n0) and places each kick from the last
+two of them: twenty kicks at the middles of the twentieths of a period, each
+a few periods after the last, with six half-charge kicks a few periods ahead
+of a partner at the same phase, so a period that moves during the kicks still
+leaves them spread over the whole cycle. One fit of the whole edge train, a
+slow drift plus a step at every kick, gives each kick's shift. Γ is
+2π·Δt/T·qmax/Δq, positive for a phase advance from charge into the node, with
+Δq the charge read back from the kick's current, and qmax is the node
+capacitance from an .ac at the operating point (10 GHz, where the ring's own
+loop gain is small) times the single-ended peak-to-peak swing of the running
+ring. The model needs only Γ/qmax, so the choice of capacitance moves both
+alike. The node is close to sinusoidal, so with a peak-to-peak qmax Γrms can
+reach √2, past the 0.8 usual for a ring of inverters. Γ has narrow peaks,
+and twenty samples read Γrms to about 10%.
 
 ring_node_noise() runs .noise of v(p0) at the ring's balanced operating point
 with a current source into p0 as the input, so the input-referred density of
@@ -73,25 +76,24 @@ from spice_run import figure
 
 POINTS_PER_DECADE = 10
 
-# ISF transient. A first run to PROBE_STOP reads the period, and the kicks of
-# the second run are then placed KICK_GAP apart in whole periods plus a
-# twentieth, so that the full kicks step evenly over one period. Each half kick
-# comes whole periods alone before its partner, at the same phase but for the
-# half kick's own shift. The period still grows by about 0.5% after the probe
-# (the tail nodes settle from the start), which over the kicks' 150 periods
-# would bunch their phases, so the probe reads three windows and extrapolates
-# their geometric approach. Its tenth edge after PROBE_FROM comes by about
-# 5.5 ns at the 3.2 GHz band, so the probe stops at 6 ns.
-PROBE_FROM = 2e-9
-PROBE_PERIODS = 3
-PROBE_STOP = 6e-9
-SETTLE_RATIO = 0.8
+# ISF transient. The run pauses at STARTUP, finds the ring's next two rising
+# crossings and places a kick one period after the second at the kick's phase,
+# then goes on for SEARCH_AFTER before it looks for the next pair. The kicks'
+# corners are not time points, because a source altered during a paused run
+# sets no breakpoints, so each kick's charge and time are read back from the
+# current through VQ. The run pauses for good TAIL_AFTER past the last kick;
+# RUN_LIMIT is a bound it never reaches.
 STARTUP = 6.5e-9
 KICK_COUNT = 20
 HALF_BEFORE = (1, 4, 8, 11, 14, 18)
-KICK_GAP = 1.3e-9
+SEARCH_AFTER = 0.5e-9
+TAIL_AFTER = 2e-9
+RUN_LIMIT = 100e-9
 KICK_WIDTH = 10e-12
+KICK_SPAN = 15e-12
 KICK_CHARGE = 20e-15
+CHARGE_SPREAD = 0.25
+STRAY_SHARE = 0.01
 RECOVERY_PERIODS = 2
 DRIFT_DEGREE = 4
 WIDEST_GAP = 0.1
@@ -323,59 +325,52 @@ def line_model():
                             f"t{k}2p t{k}2n t{k}3p t{k}3n spine_line")
 
 
-def probe_control():
-    """Control lines that leave the settled period in `period`."""
-    rises = [1 + k * PROBE_PERIODS for k in range(4)]
-    lines = ["let ring = v(p0) - v(n0)"] + [f"let edge{rise} = 0" for rise in rises]
-    lines += [f"meas tran edge{rise} when ring=0 td={PROBE_FROM:.6e} rise={rise}"
-              for rise in rises]
-    lines += [f"let window{k} = (edge{rises[k + 1]} - edge{rises[k]}) / {PROBE_PERIODS}"
-              for k in range(3)]
-    lines += ["let period = window2",
-              "let first = window1 - window0",
-              "let second = window2 - window1",
-              "if abs(first) > 1e-15",
-              "  let ratio = second / first",
-              "  if ratio > 0",
-              f"    if ratio < {SETTLE_RATIO}",
-              "      let period = window2 + second * ratio / (1 - ratio)",
-              "    end",
-              "  end",
-              "end",
-              "print window0 window1 window2 period"]
-    return "\n".join(lines)
-
-
 def kick_plan():
-    """Charge of every kick and its advance over whole periods, in periods."""
+    """Charge and phase, in periods after a rising crossing, of every kick."""
     plan = []
     for k in range(KICK_COUNT):
-        advance = 1 / KICK_COUNT if k else 0.0
+        phase = (k + 0.5) / KICK_COUNT
         if k in HALF_BEFORE:
-            plan.append((KICK_CHARGE / 2, advance))
-            advance = 0.0
-        plan.append((KICK_CHARGE, advance))
+            plan.append((KICK_CHARGE / 2, phase))
+        plan.append((KICK_CHARGE, phase))
     return plan
 
 
-def kick_control(plan):
-    """Control lines that place the kicks from the probe run's period.
+def crossing_control(name):
+    """Control lines that run on to the next rising crossing of v(p0, n0) and
+    leave its time, interpolated between the last two points, in `name`."""
+    lines = []
+    for sign in ("<", ">"):
+        lines += ["delete all", f"stop when v(p0) {sign} v(n0)", "resume"]
+    lines += ["let last = length(time) - 1",
+              "let ring_after = v(p0)[last] - v(n0)[last]",
+              "let ring_before = v(p0)[last - 1] - v(n0)[last - 1]",
+              f"let {name} = time[last - 1] + (time[last] - time[last - 1]) * ring_before"
+              " / (ring_before - ring_after)"]
+    return lines
 
-    Each time is echoed as ngspice writes it into the source, so that the
-    phases are read from the times the run used.
+
+def kick_control(plan):
+    """Control lines that place every kick from the run's own crossings.
+
+    The transient is started paused at STARTUP. Each time is echoed as ngspice
+    writes it into the source, and the source is rewritten with every kick so
+    far, since the run keeps none of the old list once it is altered.
     """
-    lines = [f"let periods = floor({KICK_GAP:.6e} / period + 0.5)",
-             f"let now = {STARTUP:.6e}"]
-    points = ["0 0"]
-    for k, (charge, advance) in enumerate(plan):
-        lines += [f"let now = now + periods * period + {advance:.6f} * period",
-                  f"let early{k} = now - {KICK_WIDTH / 2:.6e}",
-                  f"let kick{k} = now",
-                  f"let late{k} = now + {KICK_WIDTH / 2:.6e}",
+    lines, points = [], ["0 0"]
+    for k, (charge, phase) in enumerate(plan):
+        lines += crossing_control("cross_first") + crossing_control("cross_second")
+        lines += ["let period = cross_second - cross_first",
+                  f"let kick{k} = cross_second + {1 + phase:.6f} * period",
+                  f"let early{k} = kick{k} - {KICK_WIDTH / 2:.6e}",
+                  f"let late{k} = kick{k} + {KICK_WIDTH / 2:.6e}",
                   f'echo "kick{k} = $&kick{k}"']
         points.append(f"$&early{k} 0 $&kick{k} {2 * charge / KICK_WIDTH:.6e} $&late{k} 0")
-    lines += ["let stop = now + periods * period",
-              "alter @iq[pwl] = [ " + " ".join(points) + " ]"]
+        lines += ["alter @iq[pwl] = [ " + " ".join(points) + " ]",
+                  f"let ready = kick{k} + {SEARCH_AFTER:.6e}",
+                  "delete all", "stop when time > $&ready", "resume"]
+    lines += [f"let ready = kick{len(plan) - 1} + {TAIL_AFTER:.6e}",
+              "delete all", "stop when time > $&ready", "resume"]
     return "\n".join(lines)
 
 
@@ -384,6 +379,49 @@ def kick_times(output, plan):
     if not all(later > earlier for earlier, later in zip(times, times[1:])):
         raise MeasureError("the kick times do not rise")
     return times, [charge for charge, _ in plan]
+
+
+def kick_charges(time, current, times, span=KICK_SPAN):
+    """Charge and centroid of every kick, from the current the run fed into p0.
+
+    Each kick is read within `span` of its placed time, by the trapezoid rule
+    the run integrates with. Current outside the spans must stay under
+    STRAY_SHARE of the peak, so a kick placed where none was asked fails.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if time.shape != current.shape or time.size < 4 or not np.all(np.diff(time) > 0):
+        raise MeasureError("the kick current needs rising times and four or more points")
+    if not np.all(np.isfinite(current)):
+        raise MeasureError("the kick current holds a value that is not finite")
+    if times.size < 1 or not np.all(np.diff(times) > 2 * span):
+        raise MeasureError("the kicks come closer than their read span")
+    peak = float(np.max(np.abs(current)))
+    charges, centroids = [], []
+    outside = np.ones(time.size, dtype=bool)
+    for k, kick in enumerate(times):
+        inside = (time >= kick - span) & (time <= kick + span)
+        outside &= ~inside
+        if np.count_nonzero(inside) < 3:
+            raise MeasureError(f"kick {k} at {kick * 1e9:.3f} ns has too few points")
+        charge = float(np.trapezoid(current[inside], time[inside]))
+        if not charge > 0:
+            raise MeasureError(f"kick {k} at {kick * 1e9:.3f} ns fed no charge into p0")
+        charges.append(charge)
+        centroids.append(float(np.trapezoid(current[inside] * time[inside], time[inside]))
+                         / charge)
+    if np.any(np.abs(current[outside]) > STRAY_SHARE * peak):
+        raise MeasureError("current flows into p0 away from every placed kick")
+    return np.array(charges), np.array(centroids)
+
+
+def check_charges(charges, planned):
+    """Each kick's charge within CHARGE_SPREAD of its plan."""
+    for k, (charge, plan) in enumerate(zip(charges, planned, strict=True)):
+        if abs(charge / plan - 1) > CHARGE_SPREAD:
+            raise MeasureError(f"kick {k} fed {charge * 1e15:.2f} fC against "
+                               f"{plan * 1e15:.2f} fC planned")
 
 
 def isf_deck(band, code, vcm):
@@ -412,29 +450,24 @@ XLOAD3 a3p a3n ibdum3 vdda 0 aux_load
 {chr(10).join(line(k) for k in range(4))}
 IKICK p0 0 PWL(0 0 0.1n 0 0.12n 1m 0.22n 1m 0.24n 0)
 IAC 0 p0 dc 0 ac 1
-IQ 0 p0 pwl(0 0 1n 0)
+IQ 0 pq pwl(0 0 1n 0)
+VQ pq p0 0
 """
     # The time step is capped at ISF_STEP, about 60 points a period at 3.2 GHz
     # rather than the 200 a jitter run would take, to hold the run near a CPU
-    # minute and a half. The kicks' corners are breakpoints, and the edges are
-    # read by a cubic through four points. The fit of the whole edge train must
-    # leave less than FIT_RESIDUAL rms, which a miscounted edge far exceeds.
-    control = f"""op
+    # minute and a half. The edges are read by a cubic through four points. The
+    # fit of the whole edge train must leave less than FIT_RESIDUAL rms, which a
+    # miscounted edge far exceeds.
+    control = f"""set numdgt=12
+op
 ac lin 1 {CAP_HZ:.6e} {CAP_HZ:.6e}
 let admittance = 1 / v(p0)
 let cnode = imag(admittance) / (2 * pi * {CAP_HZ:.6e})
 print cnode
-tran {ISF_STEP} {PROBE_STOP:.6e} 0 {ISF_STEP}
-{probe_control()}
-if period < 100e-12
-  echo "isf: the ring gives no period in the probe run"
-  quit 1
-end
-print period
+stop when time > {STARTUP:.6e}
+tran {ISF_STEP} {RUN_LIMIT:.6e} 0 {ISF_STEP}
 {kick_control(plan)}
-set numdgt=12
-tran {ISF_STEP} $&stop 0 {ISF_STEP}
-wrdata isf.dat v(p0) v(n0)
+wrdata isf.dat v(p0) v(n0) i(vq)
 rusage"""
     return body, control, plan
 
@@ -506,9 +539,12 @@ def kick_steps(edges, times, recovery):
     return result, residual
 
 
-def gamma_samples(edges, times, charges, qmax):
+def gamma_samples(edges, times, charges, qmax, delivered=None):
     """Γ at the phase of every kick, from the rising edge train of v(p0, n0),
-    and the fit's rms residual."""
+    and the fit's rms residual.
+
+    Each sample keeps its planned charge from `charges`, which sorts full and
+    half kicks; Γ takes the charge the run `delivered` where it is given."""
     if qmax <= 0:
         raise MeasureError("qmax must be positive")
     edges = np.asarray(edges, dtype=float)
@@ -519,9 +555,20 @@ def gamma_samples(edges, times, charges, qmax):
         raise MeasureError("too few edges before the first kick")
     recovery = RECOVERY_PERIODS * float(np.median(np.diff(before[-4:])))
     fitted, residual = kick_steps(edges, times, recovery)
-    samples = [(phase, -2 * math.pi * step / period * qmax / charge, charge, period)
-               for (phase, step, period), charge in zip(fitted, charges)]
+    fed = charges if delivered is None else delivered
+    if len(fed) != len(charges):
+        raise MeasureError("a delivered charge is missing for a kick")
+    samples = [(phase, -2 * math.pi * step / period * qmax / charge, planned, period)
+               for (phase, step, period), charge, planned in zip(fitted, fed, charges)]
     return samples, residual
+
+
+def widest_gap(phases):
+    """Widest gap between the kicks' phases around the cycle, in periods."""
+    phases = np.sort(np.asarray(phases, dtype=float) % (2 * math.pi))
+    if phases.size < 2 or not np.all(np.isfinite(phases)):
+        raise MeasureError("the ISF needs two or more finite phases")
+    return float(np.max(np.diff(np.append(phases, phases[0] + 2 * math.pi)))) / (2 * math.pi)
 
 
 def gamma_figures(phases, gammas):
@@ -533,9 +580,9 @@ def gamma_figures(phases, gammas):
     order = np.argsort(phases)
     phase = np.append(phases[order], phases[order][0] + 2 * math.pi)
     gamma = np.append(gammas[order], gammas[order][0])
-    widest = np.max(np.diff(phase))
-    if widest > 2 * math.pi * WIDEST_GAP:
-        raise MeasureError(f"the kicks leave a gap of {widest / (2 * math.pi):.2f} of a period")
+    widest = widest_gap(phases)
+    if widest > WIDEST_GAP:
+        raise MeasureError(f"the kicks leave a gap of {widest:.2f} of a period")
     mean = np.trapezoid(gamma, phase) / (2 * math.pi)
     rms = math.sqrt(np.trapezoid(gamma ** 2, phase) / (2 * math.pi))
     return mean, rms
@@ -588,7 +635,7 @@ def isf(folder, header, netlist, band, code, vcm):
     folder = Path(folder)
     body, control, plan = isf_deck(band, code, vcm)
     output, cpu = run(folder, "isf", header, netlist, body, control)
-    times, charges = kick_times(output, plan)
+    placed, charges = kick_times(output, plan)
     cnode = figure(output, "cnode")
     if not 10e-15 < cnode < 10e-12:
         raise MeasureError(f"node capacitance {cnode * 1e15:.1f} fF is not plausible")
@@ -597,17 +644,19 @@ def isf(folder, header, netlist, band, code, vcm):
         table = np.loadtxt(data, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {data}: {error}") from None
-    if table.shape[1] != 4 or table.shape[0] < 100:
-        raise MeasureError(f"{data}: expected two traces")
+    if table.shape[1] != 6 or table.shape[0] < 100:
+        raise MeasureError(f"{data}: expected three traces")
     # ngspice can write a breakpoint's time twice; the later point is kept
     keep = np.append(np.diff(table[:, 0]) > 0, True)
-    time, p0, n0 = table[keep, 0], table[keep, 1], table[keep, 3]
+    time, p0, n0, fed = table[keep, 0], table[keep, 1], table[keep, 3], table[keep, 5]
+    delivered, times = kick_charges(time, fed, placed)
+    check_charges(delivered, charges)
     edges = fine_crossings(time, p0 - n0)
     if edges.size < 10 or edges[-1] < times[-1]:
         raise MeasureError("the ring stopped or never started in the ISF run")
     vswing = swing(time, p0, times[0] - 1e-9, times[0] - KICK_WIDTH)
     qmax = cnode * vswing
-    samples, residual = gamma_samples(edges, times, charges, qmax)
+    samples, residual = gamma_samples(edges, times, charges, qmax, delivered)
     if residual > FIT_RESIDUAL:
         raise MeasureError(f"the edge fit leaves {residual * 1e12:.3f} ps rms")
     full = [s for s in samples if s[2] == KICK_CHARGE]
@@ -622,6 +671,7 @@ def isf(folder, header, netlist, band, code, vcm):
         raise MeasureError(f"Γrms {rms:.3f} lies outside {GAMMA_RMS_RANGE}")
     return {"isf_rms": rms, "isf_dc": mean, "qmax_c": qmax, "cnode_f": cnode,
             "swing_v": vswing, "kick_share": KICK_CHARGE / qmax, "linearity": miss,
+            "widest_gap": widest_gap([s[0] for s in full]),
             "residual_s": residual,
             "period_s": float(np.median([s[3] for s in full])),
             "samples": [(s[0], s[1]) for s in full], "cpu": cpu}

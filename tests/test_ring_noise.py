@@ -228,15 +228,21 @@ def shape(phase):
     return 0.1 + 0.5 * np.sin(phase)
 
 
-def planned_times(period=PERIOD):
-    """Kick times as kick_control() places them for a ring of `period`."""
+def placed_times(period=PERIOD, growth=0.0):
+    """Kick times as kick_control() places them on a ring whose period grows
+    by `growth` (a share) over 50 ns: from the two rising edges after each
+    search start, one period after the second at the kick's phase."""
     plan = ring_noise.kick_plan()
-    periods = math.floor(ring_noise.KICK_GAP / period + 0.5)
-    now, times = ring_noise.STARTUP, []
-    for _, advance in plan:
-        now += periods * period + advance * period
-        times.append(now)
-    return times, [charge for charge, _ in plan]
+    count = int(80e-9 / period)
+    steps = period * (1 + growth * np.arange(count) * period / 50e-9)
+    edges = np.cumsum(steps)
+    ready, times = ring_noise.STARTUP, []
+    for _, phase in plan:
+        first = np.searchsorted(edges, ready)
+        last = edges[first + 1]
+        times.append(last + (1 + phase) * (last - edges[first]))
+        ready = times[-1] + ring_noise.SEARCH_AFTER
+    return times, [charge for charge, _ in plan], edges
 
 
 def kicked_train(times, charges, gamma=shape):
@@ -255,7 +261,7 @@ def kicked_train(times, charges, gamma=shape):
 
 
 def test_gamma_samples_recover_sign_and_size():
-    times, charges = planned_times()
+    times, charges, _ = placed_times()
     edges, truth = kicked_train(times, charges)
     samples, residual = ring_noise.gamma_samples(edges, times, charges, QMAX)
     assert residual < 1e-15
@@ -265,7 +271,7 @@ def test_gamma_samples_recover_sign_and_size():
 
 
 def test_half_kicks_sit_at_their_partners_phase():
-    times, charges = planned_times()
+    times, charges, _ = placed_times()
     edges, _ = kicked_train(times, charges)
     samples, _ = ring_noise.gamma_samples(edges, times, charges, QMAX)
     miss, drift = ring_noise.linearity(samples)
@@ -294,14 +300,14 @@ def test_linearity_sees_half_kicks_out_of_line():
 
 
 def test_gamma_of_a_wrong_way_kick_is_negative():
-    times, charges = planned_times()
+    times, charges, _ = placed_times()
     edges, truth = kicked_train(times, charges, gamma=lambda phase: -0.4 + 0 * phase)
     samples, _ = ring_noise.gamma_samples(edges, times, charges, QMAX)
     assert all(gamma == pytest.approx(-0.4, abs=0.01) for _, gamma, *_ in samples)
 
 
 def test_swapped_edges_fail():
-    times, charges = planned_times()
+    times, charges, _ = placed_times()
     edges, _ = kicked_train(times, charges)
     edges[40], edges[41] = edges[41], edges[40]
     with pytest.raises(MeasureError, match="do not rise"):
@@ -309,29 +315,49 @@ def test_swapped_edges_fail():
 
 
 def test_a_train_that_stops_fails():
-    times, charges = planned_times()
+    times, charges, _ = placed_times()
     edges, _ = kicked_train(times, charges)
     with pytest.raises(MeasureError, match="cover the kicks"):
         ring_noise.gamma_samples(edges[edges < times[-3]], times, charges, QMAX)
 
 
-def test_full_kicks_step_evenly_over_a_period():
+@pytest.mark.parametrize("growth", [0.0, 0.003, -0.003])
+def test_full_kicks_cover_the_period_while_it_moves(growth):
     for period in (250e-12, 317e-12, 455e-12):
-        times, charges = planned_times(period)
-        full = np.array([t for t, q in zip(times, charges) if q == ring_noise.KICK_CHARGE])
-        assert full.size == ring_noise.KICK_COUNT
-        phases = np.sort(((full - ring_noise.STARTUP) / period) % 1)
-        assert np.diff(phases) == pytest.approx(np.full(full.size - 1, 1 / full.size))
+        times, charges, edges = placed_times(period, growth)
+        full = [t for t, q in zip(times, charges) if q == ring_noise.KICK_CHARGE]
+        assert len(full) == ring_noise.KICK_COUNT
+        phases = []
+        for kick in full:
+            before = edges[edges < kick][-1]
+            after = edges[edges > kick][0]
+            phases.append(2 * np.pi * (kick - before) / (after - before))
+        assert ring_noise.widest_gap(phases) == pytest.approx(1 / ring_noise.KICK_COUNT,
+                                                              abs=0.002)
 
 
-def test_kick_control_places_every_kick():
+def test_half_kicks_are_planned_at_their_partners_phase():
     plan = ring_noise.kick_plan()
-    control = ring_noise.kick_control(plan)
-    alter = [line for line in control.splitlines() if line.startswith("alter @iq[pwl]")]
-    assert len(alter) == 1
-    assert alter[0].count("$&kick") == len(plan)
+    halves = [k for k, (charge, _) in enumerate(plan) if charge != ring_noise.KICK_CHARGE]
+    assert len(halves) == len(ring_noise.HALF_BEFORE)
+    for k in halves:
+        assert plan[k][0] == ring_noise.KICK_CHARGE / 2
+        assert plan[k + 1] == (ring_noise.KICK_CHARGE, plan[k][1])
+
+
+def test_kick_control_places_every_kick_from_the_run():
+    plan = ring_noise.kick_plan()
+    control = ring_noise.kick_control(plan).splitlines()
+    alters = [line for line in control if line.startswith("alter @iq[pwl]")]
+    assert len(alters) == len(plan)
+    for k, line in enumerate(alters):
+        assert line.count("$&kick") == k + 1
     half_peak = f"{ring_noise.KICK_CHARGE / ring_noise.KICK_WIDTH:.6e}"
-    assert alter[0].count(f" {half_peak} ") == len(ring_noise.HALF_BEFORE)
+    assert alters[-1].count(f" {half_peak} ") == len(ring_noise.HALF_BEFORE)
+    # two crossings, each a falling then a rising stop, before every kick
+    assert control.count("stop when v(p0) > v(n0)") == 2 * len(plan)
+    assert control.count("stop when v(p0) < v(n0)") == 2 * len(plan)
+    assert control.count("resume") == 5 * len(plan) + 1
     output = "".join(f"kick{k} = {1e-8 + k * 2e-9:.5e}\n" for k in range(len(plan)))
     times, charges = ring_noise.kick_times(output, plan)
     assert times[1] - times[0] == pytest.approx(2e-9)
@@ -340,6 +366,55 @@ def test_kick_control_places_every_kick():
     swapped = output.replace("kick1 = ", "kick1 = 9").replace("kick2 = ", "kick2 = 1")
     with pytest.raises(MeasureError):
         ring_noise.kick_times(swapped, plan)
+
+
+def kick_current(times, charges, width=ring_noise.KICK_WIDTH, seed=11):
+    """Triangles of `width` at `times`, on uneven steps that miss their corners."""
+    rng = np.random.default_rng(seed)
+    time = np.cumsum(rng.uniform(1e-12, 5e-12, 4000))
+    current = np.zeros(time.size)
+    for kick, charge in zip(times, charges):
+        current += np.clip(1 - np.abs(time - kick) / (width / 2), 0, None) * 2 * charge / width
+    return time, current
+
+
+@pytest.mark.parametrize("charges", [(10e-15, 20e-15), (20e-15, 10e-15)])
+def test_kick_charges_read_each_kick_in_order(charges):
+    times = (3.0e-9, 5.2e-9)
+    time, current = kick_current(times, charges)
+    fed, centroids = ring_noise.kick_charges(time, current, times)
+    # the trapezoid rule on steps that miss the corners, a few percent at most
+    assert fed == pytest.approx(np.array(charges), rel=0.1)
+    assert fed[0] / fed[1] == pytest.approx(charges[0] / charges[1], rel=0.15)
+    assert centroids == pytest.approx(np.array(times), abs=1e-12)
+    ring_noise.check_charges(fed, charges)
+    with pytest.raises(MeasureError, match="kick 1 fed"):
+        ring_noise.check_charges(fed, (charges[0], 2 * charges[1]))
+
+
+def test_kick_charges_of_a_missing_or_stray_kick_fail():
+    times = (3.0e-9, 5.2e-9)
+    time, current = kick_current(times[:1], (20e-15,))
+    with pytest.raises(MeasureError, match="kick 1 .* no charge"):
+        ring_noise.kick_charges(time, current, times)
+    time, current = kick_current((3.0e-9, 4.0e-9, 5.2e-9), (20e-15,) * 3)
+    with pytest.raises(MeasureError, match="away from every placed kick"):
+        ring_noise.kick_charges(time, current, times)
+    time, current = kick_current(times, (20e-15,) * 2)
+    current[100] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        ring_noise.kick_charges(time, current, times)
+
+
+def test_widest_gap_of_known_phases():
+    # eighths of a cycle with the one at 3/8 left out
+    phases = 2 * np.pi * np.array([0, 1, 2, 4, 5, 6, 7]) / 8 + 0.2
+    assert ring_noise.widest_gap(phases) == pytest.approx(0.25)
+    assert ring_noise.widest_gap(phases[::-1]) == pytest.approx(0.25)
+    wide = np.array([0.5, 1.0, 1.5, 2.0])
+    assert ring_noise.widest_gap(wide) == pytest.approx((2 * np.pi - 1.5) / (2 * np.pi))
+    with pytest.raises(MeasureError):
+        ring_noise.widest_gap([np.nan, 1.0])
 
 
 def test_gamma_figures_of_a_known_curve():
@@ -376,15 +451,3 @@ def test_slew_of_a_ramp():
     assert ring_noise.slew_at_half(time, value, 1.2) == pytest.approx(2e10, rel=1e-6)
     with pytest.raises(MeasureError, match="too few"):
         ring_noise.slew_at_half(time, np.zeros(101), 1.2)
-
-
-
-def test_probe_run_holds_its_last_edge_at_the_slowest_channel_band():
-    # the last edge measured is rise 1 + 3 windows of PROBE_PERIODS after PROBE_FROM
-    last = 1 + 3 * ring_noise.PROBE_PERIODS
-    assert f"rise={last}" in ring_noise.probe_control()
-    assert f"rise={last + 1}" not in ring_noise.probe_control()
-    # a band nearest 3.2 GHz runs no slower than 3 GHz; one period to spare
-    period = 1 / 3.0e9
-    assert ring_noise.PROBE_FROM + (last + 1) * period < ring_noise.PROBE_STOP
-    assert ring_noise.PROBE_STOP <= ring_noise.STARTUP

@@ -231,8 +231,11 @@ Each block was designed on its own bench, run with
 `make bench BENCH=name CORNER=tt`. The ring, pump, cp, vce and div figures
 below come from `signoff sim` of those benches at tt, ss and ff on the working
 tree of commit b1e4ce3 (schematic, with wire loads estimated from a floorplan).
-No block circuit has changed since then; only the reduced spine line model was
-added.
+No block circuit has changed since then but ring_core's band bank, whose off
+switch nodes are now held near 0.67 V from a bias line of each bit. Its osc
+figures with that bias are listed in the failure note "ring_core: an off band
+switch conducts on the negative swing of its node". The reduced spine line
+model was also added.
 The other figures are from the runs named in earlier releases of this table and
 did not change, because their blocks did not change.
 

@@ -8,4 +8,16 @@
 
 **Outcome.** The resistors are not adopted in this release, because the jitter rows at tt and ff are met today and would be lost. The schedule and the edge fit must first hold a period that moves by 0.2% during the kicks.
 
-**Run.** signoff sim of the model bench at tt and ff with the one-period schedule (stopped), and at tt, ss and ff with the 1.2-period schedule, and refits of the ff run's edges.
+**Fix.** The ISF run now pauses on its own rising crossings of v(p0, n0). Each kick is placed one period after the second of two crossings, at the middle of its twentieth of the period those two crossings give, so a period that moves during the kicks still spreads them over the whole cycle. Because a source altered in a paused run sets no breakpoints, each kick's charge and centroid are read back from the current through a 0 V source in series with the kick source, and Γ takes the delivered charge. A kick more than 25% from its planned charge, or current away from every placed kick, fails the run. With the band bank's nodes held near 0.67 V (ring_core: an off band switch conducts on the negative swing of its node) the model bench read the figures below, and every model row was met at each corner.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| widest gap between the full kicks' phases | 0.050 of a period | 0.051 of a period | 0.051 of a period |
+| half kicks from half their partners' shift | 4.95% | 5.78% | 3.06% |
+| rms residual of the edge fit | 0.036 ps | 0.051 ps | 0.032 ps |
+| Γrms, Γdc | 0.755, 0.058 | 0.917, 0.029 | 0.762, 0.058 |
+| CPU time of the ISF run | 173 s | 232 s | 256 s |
+
+The fixed schedule's run took 92, 91 and 120 CPU s at tt, ss and ff alone, so the paused run costs about twice as much (the runs above shared the machine with other benches).
+
+**Run.** signoff sim of the model bench at tt and ff with the one-period schedule (stopped), and at tt, ss and ff with the 1.2-period schedule, and refits of the ff run's edges. The placed kicks: signoff sim of the model bench at tt, ss and ff (725.9, 858.8 and 1076.5 CPU s).

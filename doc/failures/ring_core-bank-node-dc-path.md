@@ -15,6 +15,8 @@ The resistors lower the settled Kvp at ff by 4.4% (0.560 to 0.535 GHz/V), raise 
 
 **Held back.** With the resistors the model bench's ISF run lost its phase coverage at tt and ff, because the ring's period moved by 0.15 to 0.22% during the kicks, more than the schedule holds (noise-isf-kick-gap-ff). The resistors are therefore not in this release's ring_core, and the drift stays pending until the ISF run holds such a period.
 
+**Superseded.** The resistor to vss leaves the open node swinging to -0.54 V at ff, where the off switch conducts. The nodes are now held near 0.67 V from a bias line of their own bit through the same resistors (ring_core: an off band switch conducts on the negative swing of its node), and the ISF run places its kicks from the ring's own crossings, so it holds a period that moves during the kicks.
+
 **Note.** `option warn=1` enables only the npn13G2 Vce checks. The kit's MOS checks print only with its parameter SWSOA set to 1, and then flag every hv device above 1.6 V on Vdb, so the deck printed the switch nodes' extremes instead (-0.54 to 0.64 V at ff).
 
 **Run.** A deck of the band_settle bench at ff before and after (signoff sim of a scratch copy, 1065 and 1258 CPU s), the committed band_settle bench at ff after (81.7 and 26.6 ppm, 1381 CPU s), osc at ff before (scratch copy, 407 CPU s) and after at ff and tt (471 and 408 CPU s), and short scratch decks of one change at ff (about 220 CPU s each). The ss corner was not run.
