@@ -19,6 +19,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bank_nodes  # noqa: E402
+from bank_nodes import NODES  # noqa: E402
 import characterise  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -41,9 +43,6 @@ READS = 30
 PERIODS = 32
 
 NAME = "band_settle"
-NODES = [f"x{side}{stage}{bit}" for stage in range(4) for side in "pn" for bit in range(5)]
-# node traces are written in groups to keep ngspice lines short
-NODE_GROUP = 20
 
 
 # ------------------------------------------------------------------------------
@@ -143,27 +142,6 @@ def lowest(lows):
     return name, *lows[name]
 
 
-def node_control():
-    groups = [NODES[k:k + NODE_GROUP] for k in range(0, len(NODES), NODE_GROUP)]
-    return "\n".join(f"wrdata {NAME}_nodes{k}.dat " +
-                     " ".join(f"v(xring.{node})" for node in group)
-                     for k, group in enumerate(groups))
-
-
-def read_nodes(folder):
-    traces, time = {}, None
-    for k in range(0, len(NODES), NODE_GROUP):
-        group = NODES[k:k + NODE_GROUP]
-        times, values = measure.read_wrdata(Path(folder) / f"{NAME}_nodes{k // NODE_GROUP}.dat",
-                                            len(group))
-        if time is not None and (times.shape != time.shape or
-                                 not np.allclose(times, time, rtol=0, atol=1e-15)):
-            raise MeasureError("the switch node files do not share one time scale")
-        time = times
-        traces.update(zip(group, values))
-    return time, traces
-
-
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
@@ -175,7 +153,7 @@ def main():
 
     steps = [(0.0, BANDS[0])] + list(zip(CHANGES, BANDS[1:]))
     body = characterise.ring_body(steps, [(0.0, CODE)], [(0.0, vdd / 2)])
-    control = characterise.tran(NAME, STOP) + "\n" + node_control()
+    control = characterise.tran(NAME, STOP) + "\n" + bank_nodes.node_control(NAME)
     try:
         _, cpu = spice_run.run(folder, NAME, header, netlist, body, control, title=NAME)
         time, (ring, _, _) = measure.read_wrdata(folder / f"{NAME}.dat", 3)
@@ -185,7 +163,7 @@ def main():
             reads, deviations, settled = drift_ppm(edges, change, next_event)
             results.append((reads, deviations, settled, first_ppm(reads, deviations),
                             settled_ppm(reads, deviations)))
-        node_time, traces = read_nodes(folder)
+        node_time, traces = bank_nodes.read_nodes(folder, NAME)
         lows = open_lows(node_time, traces, segments(BANDS, CHANGES, STOP))
     except MeasureError as error:
         fail(str(error))

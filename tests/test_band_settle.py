@@ -180,17 +180,3 @@ def test_missing_or_garbled_node_traces_fail():
         band_settle.open_lows(time, garbled, STRETCHES)
     with pytest.raises(MeasureError, match="no switch node"):
         band_settle.open_lows(time, {}, STRETCHES)
-
-
-def test_node_files_must_share_their_time(tmp_path):
-    time = np.linspace(0, 1e-9, 50)
-    for k in range(2):
-        columns = []
-        for _ in range(band_settle.NODE_GROUP):
-            columns += [time + k * 1e-12, np.full(time.size, 0.6)]
-        np.savetxt(tmp_path / f"{band_settle.NAME}_nodes{k}.dat", np.column_stack(columns))
-    with pytest.raises(MeasureError, match="one time scale"):
-        band_settle.read_nodes(tmp_path)
-    (tmp_path / f"{band_settle.NAME}_nodes1.dat").unlink()
-    with pytest.raises(MeasureError, match="cannot read"):
-        band_settle.read_nodes(tmp_path)
