@@ -320,3 +320,32 @@ def test_characterise_imports_no_bench_that_imports_it():
     code = ("import sys, characterise; "
             "sys.exit(any(m in sys.modules for m in ('pump', 'loop', 'model')))")
     assert subprocess.run([sys.executable, "-c", code], cwd=BENCHES).returncode == 0
+
+
+# ------------------------------------------------------------------------------
+# Deck wiring
+# ------------------------------------------------------------------------------
+
+def bias_users(body):
+    """Bias output node of every instance or diode that takes one."""
+    outputs = set(ch.BIAS.split()[1:-3])
+    users = {}
+    for line in body.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Xx" or words[0].upper() == "XBIAS":
+            continue
+        for node in set(words[1:]) & outputs:
+            users.setdefault(node, []).append(words[0])
+    return users
+
+
+def test_every_bias_output_feeds_one_input():
+    import ring_noise
+    ring = ch.ring_body([(0.0, 16)], [(0.0, 15)], [(0.0, 1.25)])
+    isf, _, _ = ring_noise.isf_deck(16, 15, 1.25)
+    for body in (ring, isf):
+        users = bias_users(body)
+        assert users["ibdiv0"] == ["XLOAD0"]
+        assert users["ibdum1"] == ["XLOAD1"]
+        shared = {node: names for node, names in users.items() if len(names) > 1}
+        assert not shared
