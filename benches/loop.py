@@ -68,21 +68,24 @@ LOCK_READ_LEAD = 1e-9
 # ten cycles on transistors: in lock from the first divider edge, the step
 # after STEP_EDGE reference edges, then TEN_CYCLES more. After the third edge
 # the phase still moved 8 ps a cycle from the ring's start at tt.
-START_STOP = 12e-9
+START_STOP = 22e-9
 STEP_EDGE = 5
 TEN_CYCLES = 10
 REFERENCE_STEP = 50e-12
-# The divider can give a partial count's edge before its first full one. A
-# lone reference pulse meets it, so that the PFD does not hold DN until the
-# clock starts.
-START_SETTLED = 1e-9
+# The divider gives one or two edges before the ring has settled from its
+# kick (start-up 6.3 to 8.0 ns on the osc bench) and the first pump event has
+# passed. Each meets a lone reference pulse, so that the PFD does not hold DN
+# until the clock starts, and the loop takes its first edge after
+# START_SETTLED. With the first full edge at 4.0 ns at ss the ring still ran
+# 0.4% fast through that period and the next edge came 30 ps early.
+START_SETTLED = 10e-9
 LONE_PULSE = 0.5e-9
 START_MATCH = 5e-12
 # a reference or a reset that never comes within a run
 NEVER = 1e-6
 
 # The ring run reads the transistor ring at the ten cycles' time step after its
-# kick has settled, over the pre-step edges' span.
+# kick has settled, over the first three of the pre-step edges' periods.
 RING_START = 15e-9
 RING_STOP = 45e-9
 RING_PERIODS = 50

@@ -482,3 +482,82 @@ diagnosis. The first three are taken with the logic and model repairs.
        period.
      - The band_settle bench at ff (make band-settle), recorded in the
        README; ring_core-bank-drift and model_agreement stay pending.
+
+6. Review before the ring core is drawn
+=======================================
+
+A review of the landed design before ring_core is drawn found two circuit
+faults that the drawing would freeze, one measurement fault in the loop bench,
+a CI run over its budget and a starved dummy load in two decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - An open band switch conducts on every negative swing of its node. The
+       node follows the ring's swing of about ±0.6 V, and below vss the off
+       device's drain becomes its source (380 µA at -0.54 V for bit 4 at ff),
+       so the open capacitor is partly switched in and its node is pumped.
+     - high
+     - Every open switch node is held near 0.67 V through 30 kohm (bits 0 to
+       2) or 15 kohm (bits 3 and 4) from a bias line of its own bit, driven
+       from the switch gate and divided to about 0.56 of vddl, so it falls to
+       vss with its nodes when the bit closes (doc/failures,
+       ring_core-bank-switch-conduction). The ISF run places its kicks from
+       the run's own crossings, so it follows a period that moves.
+     - The bank bench's rows bank_open_low, bank_open_low_cold and
+       bank_closed_high at every corner and with slow devices at -40 °C
+       (lowest open node 0.133, 0.121 and 0.159 V at tt, ss and ff and
+       0.044 V at ss and -40 °C, closed nodes under 4 mV), and the planted
+       open_band_switch caught there; `make band-settle` at ff (30.7 and
+       8.6 ppm from 20 ns on); the ISF checks of the model bench at every
+       corner.
+   * - 37
+     - The 3.2 GHz channel cannot lock with slow devices at -40 °C, because
+       band 31 at code 27 reads 3.197 GHz and the tail sinks leave saturation.
+     - high
+     - Third attempt: tail sinks and diode twice as wide and the follower
+       sinks half as long (doc/failures, ring_core-tail-sink-headroom). The
+       codes moved the bands again (least overlap 18.3%), but the larger
+       tail and gate-line capacitance slowed band 31 to 3.083 GHz, raised
+       aux_buf to 1.65 V at ff and doubled Kvp, so the ring is kept.
+     - range_high_cold and band_overlap_cold on the range bench, pending with
+       both rings' figures.
+   * - 38
+     - The ten cycles on transistors started about 1400 ppm off lock at ff,
+       so lock_correction and model_agreement measured the ring's start
+       offset and not the 50 ps step.
+     - high
+     - The word is read on the transistor ring itself, in the ten cycles'
+       own deck and time step with vp held at the pump's lock vp, and the
+       first divider edge is placed at the BBPD's zero; the pre-step drift is
+       printed. The ring run and the ten cycles run beside the settling runs.
+     - lock_count, lock_correction and model_agreement on the loop bench at
+       every corner, with the pre-step drift: 0.66, 1.22 and 1.26 ps a cycle,
+       lock_correction 13, 2.7 and 17% and model_agreement 7, 5.8 and 6% at
+       tt, ss and ff (loop bench, scratch runs loop2_tt, loop2_ss and
+       loop2_ff). The loop takes its first edge after the ring's start-up
+       (doc/failures, loop-ten-cycle-start-in-ring-startup).
+   * - 39
+     - CI took 17,919 CPU s and 80.2 minutes on 8 cores before the layout,
+       spread and flow join it.
+     - high
+     - The ten cycles' chain runs beside the settling runs, the planted open
+       band switch is caught on the short bank bench instead of the osc
+       bench, and the range bench at -40 °C reads only the bands its rows
+       need.
+     - The whole run's CPU and wall time and each bench's CPU by corner in
+       the README, Section 7.
+   * - 40
+     - The characterisation and ISF decks put two aux_load dummies on one
+       bias output, so each got about half its current (89 ppm at tt).
+     - low
+     - Each dummy has a bias output of its own, as in the osc bench.
+     - tests/test_characterise.py (every bias output in the ring and ISF
+       decks feeds one input).
