@@ -528,7 +528,8 @@ a CI run over its budget and a starved dummy load in two decks.
        tail and gate-line capacitance slowed band 31 to 3.083 GHz, raised
        aux_buf to 1.65 V at ff and doubled Kvp, so the ring is kept.
      - range_high_cold and band_overlap_cold on the range bench, pending with
-       both rings' figures.
+       both rings' figures (3.229 GHz and -162.6% on the kept ring with the
+       bank's bias lines, clean-clone CI run of commit f70a1be).
    * - 38
      - The ten cycles on transistors started about 1400 ppm off lock at ff,
        so lock_correction and model_agreement measured the ring's start
@@ -553,7 +554,8 @@ a CI run over its budget and a starved dummy load in two decks.
        bench, and the range bench at -40 °C reads only the bands its rows
        need.
      - The whole run's CPU and wall time and each bench's CPU by corner in
-       the README, Section 7.
+       the README, Section 7: 15,964 CPU s and 67.1 minutes on 8 cores in the
+       clean-clone CI run of commit f70a1be.
    * - 40
      - The characterisation and ISF decks put two aux_load dummies on one
        bias output, so each got about half its current (89 ppm at tt).

@@ -53,47 +53,48 @@ extracted. A row marked pending is listed with its reason in signoff/pending.
 
 The rows and their state are listed below (schematic throughout). Every
 figure comes from the named bench at each corner in the clean-clone CI run of
-commit 89106b3, with the register's reset Ki of 6. The transistor benches' rows
-read as in the runs of commits 98812ca and 879d5af. The model's rows moved
-because the noise is now weighted by the ring's measured sensitivity to each
-tail line (Section 3), and lock_phase is new. The ten cycles' rows come from
-loop bench runs on commit fcdd7df, whose word is read on the transistor ring
-(scratch runs loopstart_tt and loopstart_ff, the machine shared; ss was not
-measured).
+commit f70a1be, with the register's reset Ki of 6. Since the run of commit
+89106b3 the band bank's open switch nodes are held from a bias line of each
+bit (Section 3), which moved the osc, range, model and pump figures, the bank
+bench and its rows are new, and the ten cycles start in lock on the
+transistor ring (Section 2's loop table).
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
 | range_low | 2.7 GHz at most | 2.02 GHz (tt), 1.72 GHz (ss), 2.48 GHz (ff) | osc bench | met |
-| range_high | 3.3 GHz at least | 3.99 GHz (tt), 3.37 GHz (ss), 4.82 GHz (ff) | osc bench | met |
-| band_overlap | 20% at least | 34.9% (tt), 39.3% (ss), 34.7% (ff) | osc bench | met |
+| range_high | 3.3 GHz at least | 4.04 GHz (tt), 3.41 GHz (ss), 4.87 GHz (ff) | osc bench | met |
+| band_overlap | 20% at least | 36.4% (tt), 42.4% (ss), 34.2% (ff) | osc bench | met |
 | range_low_cold (the project's) | 2.7 GHz at most, -40 °C | 1.96 GHz (tt), 1.55 GHz (ss), 2.49 GHz (ff) | range bench | met |
-| range_high_cold (the project's) | 3.3 GHz at least, -40 °C | 3.92 GHz (tt), 3.20 GHz (ss), 4.83 GHz (ff) | range bench | missed at ss, pending |
-| band_overlap_cold (the project's) | 20% at least, -40 °C | 33.6% (tt), -100% (ss), 55.4% (ff) | range bench | missed at ss, pending |
+| range_high_cold (the project's) | 3.3 GHz at least, -40 °C | 3.96 GHz (tt), 3.23 GHz (ss), 4.88 GHz (ff) | range bench | missed at ss after three recorded attempts, pending |
+| band_overlap_cold (the project's) | 20% at least, -40 °C | 24.9% (tt), -162.6% (ss), 48.8% (ff) | range bench | missed at ss after three recorded attempts, pending |
+| bank_open_low (the project's) | -0.15 V at least | 0.133 V (tt), 0.121 V (ss), 0.159 V (ff) | bank bench, every bit open | met |
+| bank_open_low_cold (the project's) | -0.15 V at least, -40 °C | 0.044 V (ss) | bank bench, slow devices at -40 °C | met |
+| bank_closed_high (the project's) | 50 mV at most | 1.6 mV (tt), 3.6 mV (ss), 1.8 mV (ff) | bank bench, every bit closed | met |
 | tail_pole | 1 to 2 MHz | 1.46 MHz (tt), 1.18 MHz (ss), 1.82 MHz (ff) | osc bench, code step 15 to 19 | met |
-| bandwidth | 3 to 5 MHz | 3.70 MHz (tt), 3.75 MHz (ss), 3.58 MHz (ff), worse channel | model bench | met |
+| bandwidth | 3 to 5 MHz | 3.63 MHz (tt), 3.76 MHz (ss), 3.45 MHz (ff), worse channel | model bench | met |
 | bandwidth_stretch | 3.4 to 4.6 MHz | as bandwidth | model bench | met |
-| phase_margin | 55° at least | 80.5° (tt), 80.2° (ss), 79.1° (ff), worse channel | model bench | met |
-| lock_time | 5 µs at most | 0.38 µs (tt), 0.38 µs (ss), 0.38 µs (ff) | model bench, cycle loop | met |
-| lock_phase (the project's) | 5 µs at most | 1.01 µs (tt), 0.92 µs (ss), 0.91 µs (ff), worse channel | model bench, cycle loop from the band search's worst landing with the logic's predicted closure word | met |
-| jitter | 8 ps at most | 3.27 ps (tt), 3.78 ps (ss), 3.18 ps (ff), estimate | model bench | met |
+| phase_margin | 55° at least | 80.5° (tt), 80.3° (ss), 78.5° (ff), worse channel | model bench | met |
+| lock_time | 5 µs at most | 0.38 µs (tt), 0.37 µs (ss), 0.39 µs (ff) | model bench, cycle loop | met |
+| lock_phase (the project's) | 5 µs at most | 0.97 µs (tt), 0.79 µs (ss), 0.82 µs (ff), worse channel | model bench, cycle loop from the band search's worst landing with the logic's predicted closure word | met |
+| jitter | 8 ps at most | 3.24 ps (tt), 3.61 ps (ss), 3.19 ps (ff), estimate | model bench | met |
 | jitter_stretch | 6 ps at most | as jitter | model bench | met |
-| quantization_jitter | 2 ps at most | 0.49 ps (tt), 0.40 ps (ss), 0.58 ps (ff) | model bench, bit-true EFM3 | met |
-| reference_spur | -35 dBc at most | -44.9 dBc (tt), -43.5 dBc (ss), -46.4 dBc (ff) | pump bench | met |
+| quantization_jitter | 2 ps at most | 0.47 ps (tt), 0.38 ps (ss), 0.58 ps (ff) | model bench, bit-true EFM3 | met |
+| reference_spur | -35 dBc at most | -45.1 dBc (tt), -43.4 dBc (ss), -46.7 dBc (ff) | pump bench | met |
 | phase_spacing | 4° at 3σ | none | spread bench, not built | pending |
-| lock_typical | 50 ppm at most, tt | 12.7 ppm, worse channel | loop bench, settling runs | met |
-| lock | 50 ppm at most, every corner | 12.7 ppm (tt), 10.1 ppm (ss), 21.8 ppm (ff), worse channel | loop bench, settling runs at N = 28 and 32 | met |
-| lock_count | 0 | 0 (tt), 0 (ff), ss not measured | loop bench, ten cycles on transistors | met at tt and ff |
-| lock_correction | 50% at most | 36.1% (tt), 22.8% (ff), ss not measured | loop bench, ten cycles on transistors | met at tt and ff, pending because the ring drifts through the run |
-| model_agreement | 20% at most | 37.8% (tt), 20.3% (ff), ss not measured | loop bench against the cycle model | missed at tt and ff, pending |
-| power | 200 mW at most, tt | 176.5 mW | loop bench, ten cycles with four spine drivers on reduced lines | met |
-| loop_phase_lock (the project's) | 25 ps at most | 2.4 ps (tt), 5.0 ps (ss), 5.0 ps (ff), worse channel | loop bench, settling runs | met |
-| loop_decisions (the project's) | 1 at least | 0 at every corner, worse channel | loop bench, settling runs | missed after three recorded attempts, pending |
-| pump_code_28, pump_code_32 (the project's) | 4 to 27 | 18 and 18 (tt), 17 and 15 (ss), 12 and 18 (ff) | pump bench | met |
+| lock_typical | 50 ppm at most, tt | 8.1 ppm, worse channel | loop bench, settling runs | met |
+| lock | 50 ppm at most, every corner | 8.1 ppm (tt), 8.1 ppm (ss), 12.0 ppm (ff), worse channel | loop bench, settling runs at N = 28 and 32 | met |
+| lock_count | 0 | 0 at every corner | loop bench, ten cycles on transistors | met |
+| lock_correction | 50% at most | 13.0% (tt), 2.7% (ss), 17.0% (ff) | loop bench, ten cycles on transistors | met |
+| model_agreement | 20% at most | 7.0% (tt), 5.8% (ss), 6.0% (ff) | loop bench against the cycle model | met |
+| power | 200 mW at most, tt | 177.8 mW | loop bench, ten cycles with four spine drivers on reduced lines | met |
+| loop_phase_lock (the project's) | 25 ps at most | 1.5 ps (tt), 6.0 ps (ss), 3.3 ps (ff), worse channel | loop bench, settling runs | met |
+| loop_decisions (the project's) | 1 at least | 3 (tt), 0 (ss), 0 (ff), worse channel | loop bench, settling runs | missed at ss and ff after three recorded attempts, pending |
+| pump_code_28, pump_code_32 (the project's) | 4 to 27 | 19 and 19 (tt), 18 and 16 (ss), 12 and 18 (ff) | pump bench | met |
 | logic_failures, logic_cases, logic_reset | 0, 4 at least, 0 | 0, 18, 0 | logic bench (Icarus with the model's plant), CI run | met |
-| ring_startup (the project's) | 50 ns at most | 6.5 ns (tt), 6.9 ns (ss), 6.0 ns (ff) | osc bench | met |
-| hbt_vce (the project's) | 1.6 V at most | 2.19 V (tt), 1.89 V (ss), 2.23 V (ff), ring pairs and followers | vce bench | pending |
-| hbt_vce_outside_ring (the project's) | 1.6 V at most | 1.53 V (tt), 1.47 V (ss), 1.60 V (ff) | vce bench | met |
-| divider_cold_32, divider_cold_28 (the project's) | 32 and 28 within 0.1 | 32.00 and 28 at every corner, -40 °C | div bench | met |
+| ring_startup (the project's) | 50 ns at most | 7.2 ns (tt), 8.0 ns (ss), 6.3 ns (ff) | osc bench | met |
+| hbt_vce (the project's) | 1.6 V at most | 2.18 V (tt), 1.89 V (ss), 2.21 V (ff), ring pairs and followers | vce bench | pending |
+| hbt_vce_outside_ring (the project's) | 1.6 V at most | 1.55 V (tt), 1.47 V (ss), 1.60 V (ff) | vce bench | met |
+| divider_cold_32, divider_cold_28 (the project's) | 32 and 28 within 0.1 | 32.00 and 28.00 at every corner, -40 °C | div bench | met |
 | divider_cold_duty, _fmin, _fmax (the project's) | 45 to 55%, 2.2 GHz at most, 4.0 GHz at least | 48.1%, 46.9%, 49.1%; 2.2 to 4.0 GHz at every corner, -40 °C | div bench | met |
 | setup_slack, hold_slack, route_violations | 0 ns at least, 0 ns at least, 0 | none | OpenROAD flow, not built | pending |
 | core_area (reported) | | none | ring_core layout, not drawn | not reported |
@@ -116,47 +117,55 @@ margin from the sampled loop (model/README.md, Section 3), and the jitter by
 source. Jitter and phase noise are estimates from simulated sensitivities and
 device noise. The runs that do not feed each other run side by side, each
 ngspice run on one thread. The figures below come from the model bench at each
-corner in the clean-clone CI run of commit 98812ca (schematic, model).
+corner in the clean-clone CI run of commit f70a1be (schematic, model).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, N = 28 / 32 | 16 / 23 | 24 / 30 | 5 / 12 |
-| Kvp, N = 28 / 32, 12 ns after the step | 0.522 / 0.578 GHz/V | 0.553 / 0.667 GHz/V | 0.788 / 0.613 GHz/V |
-| share of that Kvp at 0.5, 1, 3, 5 ns | 0.21, 0.42, 0.83, 0.94 | 0.16, 0.39, 0.82, 0.93 | 0.26, 0.48, 0.87, 0.96 |
-| step per cell, N = 28 / 32 | 5.04 / 5.93 MHz | 5.15 / 6.13 MHz | 4.97 / 5.83 MHz |
+| band, N = 28 / 32 | 15 / 22 | 24 / 29 | 5 / 12 |
+| Kvp, N = 28 / 32, 12 ns after the step | 0.513 / 0.548 GHz/V | 0.545 / 0.633 GHz/V | 0.778 / 0.597 GHz/V |
+| share of that Kvp at 0.5, 1, 3, 5 ns | 0.20, 0.42, 0.82, 0.94 | 0.17, 0.40, 0.82, 0.94 | 0.26, 0.47, 0.86, 0.96 |
+| step per cell, N = 28 / 32 | 4.86 / 5.73 MHz | 5.09 / 5.47 MHz | 4.88 / 5.73 MHz |
 | tail pole (osc bench's row) | 1.465 MHz (1.46) | 1.177 MHz (1.18) | 1.822 MHz (1.82) |
 | Rp, ripple pole | 4.94 kΩ, 35.9 MHz | 5.54 kΩ, 29.3 MHz | 4.41 kΩ, 44.1 MHz |
-| trim code, N = 28 / 32 | 18 / 19 | 16 / 16 | 12 / 18 |
-| Ki (the register's reset) / largest within 50/3 ppm | 6 / 6 | 6 / 6 | 6 / 7 |
-| bandwidth, N = 28 / 32 | 3.70 / 3.79 MHz | 3.75 / 4.03 MHz | 3.68 / 3.58 MHz |
-| phase margin, N = 28 / 32 | 80.5 / 80.5° | 80.4 / 80.2° | 80.0 / 79.1° |
-| time to hold 50 ppm | 0.38 µs | 0.38 µs | 0.38 µs |
-| phase lock from the worst landing, N = 28 / 32 | 1.01 / 0.81 µs | 0.80 / 0.92 µs | 0.91 / 0.79 µs |
-| phase lock from code 15 at the channel's band, N = 28 / 32 | 9.93 / 10.55 µs | 1.69 / 6.55 µs | 2.51 / 9.56 µs |
-| tail sensitivity (I/f)·df/dI, nd line and Gm lines, N = 28 / 32 | 0.79 / 0.82, 0.33 / 0.32 | 0.84 / 0.87, 0.37 / 0.38 | 0.73 / 0.75, 0.45 / 0.31 |
-| jitter, worse channel (N = 28) | 3.27 ps | 3.78 ps | 3.18 ps |
-| of which ring thermal, flicker | 1.06, 0.07 ps | 1.27, 0.04 ps | 0.91, 0.03 ps |
-| of which tail, nd line and Gm lines | 2.35, 0.37 ps | 2.70, 0.49 ps | 2.06, 0.45 ps |
-| of which vp: pump, Vcm, Rp, other | 1.35, 0.49, 0.21, 0.09 ps | 1.59, 0.71, 0.27, 0.20 ps | 1.69, 0.57, 0.26, 0.07 ps |
-| of which BBPD, reference, EFM3 | 1.24, 0.09, 0.47 ps | 1.36, 0.14, 0.39 ps | 1.13, 0.07, 0.56 ps |
-| quantization jitter, worst fraction and channel | 0.49 ps | 0.40 ps | 0.58 ps |
-| ring ISF: Γrms, Γdc, qmax | 0.78, 0.09, 314 fC | 0.95, -0.05, 321 fC | 0.75, 0.04, 348 fC |
-| free-running ring at 1 MHz, figure of merit | -83.9 dBc/Hz, -136.9 dBc/Hz | -82.8, -136.3 | -84.9, -137.2 |
-| CPU time of the bench (CI, benches sharing the machine) | 721 s | 755 s | 970 s |
+| trim code, N = 28 / 32 | 18 / 20 | 17 / 16 | 12 / 18 |
+| Ki (the register's reset) / largest within 50/3 ppm | 6 / 6 | 6 / 7 | 6 / 6 |
+| bandwidth, N = 28 / 32 | 3.63 / 3.77 MHz | 3.96 / 3.76 MHz | 3.61 / 3.45 MHz |
+| phase margin, N = 28 / 32 | 80.5 / 80.5° | 80.3 / 80.5° | 79.9 / 78.5° |
+| time to hold 50 ppm | 0.38 µs | 0.37 µs | 0.39 µs |
+| phase lock from the worst landing, worse channel | 0.97 µs (N = 32) | 0.79 µs (N = 28) | 0.82 µs (N = 32) |
+| phase lock from code 15 at the channel's band, worse channel | 14.65 µs | 19.26 µs | 8.12 µs |
+| tail sensitivity (I/f)·df/dI, nd line and Gm lines, N = 28 / 32 | 0.77 / 0.80, 0.33 / 0.30 | 0.82 / 0.78, 0.36 / 0.37 | 0.71 / 0.73, 0.44 / 0.30 |
+| jitter, worse channel (N = 28) | 3.24 ps | 3.61 ps | 3.19 ps |
+| of which ring thermal, flicker | 1.06, 0.05 ps | 1.28, 0.02 ps | 0.93, 0.04 ps |
+| of which tail, nd line and Gm lines | 2.32, 0.37 ps | 2.54, 0.46 ps | 2.04, 0.45 ps |
+| of which vp: pump, Vcm, Rp, other | 1.37, 0.49, 0.21, 0.09 ps | 1.53, 0.68, 0.26, 0.20 ps | 1.68, 0.57, 0.26, 0.07 ps |
+| of which BBPD, reference, EFM3 | 1.21, 0.09, 0.46 ps | 1.29, 0.14, 0.38 ps | 1.18, 0.07, 0.55 ps |
+| quantization jitter, worst fraction and channel | 0.47 ps | 0.38 ps | 0.58 ps |
+| ring ISF: Γrms, Γdc, qmax | 0.76, 0.06, 306 fC | 0.92, 0.03, 300 fC | 0.76, 0.06, 345 fC |
+| ISF kicks: widest phase gap, half-kick linearity, residual | 0.050, 4.95%, 0.036 ps | 0.051, 5.78%, 0.051 ps | 0.051, 3.06%, 0.032 ps |
+| free-running ring at 1 MHz, figure of merit | -84.1 dBc/Hz, -137.0 dBc/Hz | -83.6, -137.1 | -85.0, -137.3 |
+| CPU time of the bench (CI, benches sharing the machine) | 556 s | 583 s | 718 s |
+
+The ISF run places its 20 charge kicks and 6 half kicks from the ring's own
+crossings in the same run, so that it follows a period that moves (doc/failures,
+noise-isf-kick-gap-ff); its phase coverage and half-kick linearity are held by
+the bench's own checks at every corner. With the bank's bias lines the top
+band rose by about 1% and Kvp fell by 4 to 7%, so the bandwidth at ff fell to
+3.45 MHz, 0.05 MHz above bandwidth_stretch's floor.
 
 The tail's current noise reaches the ring through two lines, and each is
 weighted by the ring's own sensitivity to it, measured at the corner: the
 pair current's step and the frequency's step for a four-cell code step on the
 DAC's nd line, and for a 0.1 V vp step on the Gm's lines. The ring's devices
-count once a stage. The tail's nd line is then the largest term (2.1 to
-2.7 ps, against the plan's 2.5 ps line for the whole tail, missed at ss) and
+count once a stage. The tail's nd line is then the largest term (2.0 to
+2.5 ps, against the plan's 2.5 ps line for the whole tail, missed at ss) and
 the noise at vp the next (1.5 to 1.8 ps against 1.0 ps), so the total keeps
-4.2 to 4.8 ps of margin to the 8 ps row while two budget lines are over
+4.4 to 4.8 ps of margin to the 8 ps row while two budget lines are over
 (signoff/pending, ring_core-tail-noise and cp-vp-noise). Weighted with an
-exponent of one, as before, the tail read 3.0 to 3.4 ps and the total 3.9 to
-4.4 ps. The phase noise by source at tt is shown in
-doc/figures/phase_noise_by_source.png, drawn by the model bench's tt run in
-the CI run of commit 89106b3.
+exponent of one, as in earlier releases, the tail read 3.0 to 3.4 ps and the
+total 3.9 to 4.4 ps (CI run of commit 98812ca). The phase noise by source at tt
+is shown in doc/figures/phase_noise_by_source.png, drawn by the model bench's
+tt run in the CI run of commit f70a1be.
 
 ![phase noise by source](doc/figures/phase_noise_by_source.png)
 
@@ -175,69 +184,69 @@ comes from the transistor ring itself: a 45 ns run of the same deck at the
 same time step, with vp held at the pump's lock vp, reads the ring from 15 to
 45 ns at the fitted word's whole code, and the word is moved by that
 frequency's distance from 3.2 GHz over the cell step. The tail filter node
-starts at the DAC's filtered current for the word's mean code, and the first
-full divider edge is placed at the BBPD's zero. The run steps the reference
-50 ps late after five edges and runs ten more cycles, and the cycle model is
-run from the same figures for the comparison. The pre-step phases and their
-drift (a line through the four edges that the logic takes) are printed. The
-two settling runs and the ten cycles' chain run side by side. The settling
-figures are from the loop bench at each corner in the clean-clone CI run of
-commit 98812ca, and the ten-cycle figures from the loop bench at each corner
-on commit fcdd7df (scratch runs loopstart_tt and loopstart_ff, the machine
-shared), both at the register's reset Ki of 6 (schematic throughout). The ss
-run waited for free simulators beside the other two and was stopped at the
-bench's 60 minutes before its ten cycles ended, so ss has no ten-cycle figure
-from this start.
+starts at the DAC's filtered current for the word's mean code. The loop takes
+its first divider edge after 10 ns, when the ring has settled from its kick
+and the first pump event has passed (the divider's edge before it meets a
+lone reference pulse), and that edge is placed at the BBPD's zero
+(doc/failures, loop-ten-cycle-start-in-ring-startup). The run steps the
+reference 50 ps late after five edges and runs ten more cycles, and the cycle
+model is run from the same figures for the comparison, started from the
+transistors' error at the first edge that the logic takes. The pre-step
+phases and their drift (a line through the four edges that the logic takes)
+are printed. The two settling runs and the ten cycles' chain run side by
+side. The figures below come from the loop bench at each corner in the
+clean-clone CI run of commit f70a1be, at the register's reset Ki of 6
+(schematic throughout).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, N = 28 / 32 | 16 / 23 | 24 / 30 | 5 / 12 |
-| lock: mean frequency error, N = 28 / 32 | 12.7 / 5.7 ppm | 10.1 / 1.1 ppm | 10.5 / 21.8 ppm |
-| mean phase error, N = 28 / 32 | 2.4 / 1.2 ps | 5.0 / 5.0 ps | 1.5 / 5.0 ps |
-| rarer BBPD decision, last 20 cycles, N = 28 / 32 | 0 / 0 | 0 / 0 | 0 / 2 |
-| ten cycles: ring at the fitted word against the fitted ring | -168 ppm | not measured | 1390 ppm |
-| ten cycles: phases before the step | 0.5, -7.6, -5.6, -4.1, -4.3 ps | not measured | -0.5, -4.1, -0.1, 2.6, 2.0 ps |
-| ten cycles: pre-step drift | 1.14 ps a cycle | not measured | 2.10 ps a cycle |
-| ten cycles: miscounts | 0 | not measured | 0 |
-| ten cycles: residual of the 50 ps step | 36.1% | not measured | 22.8% |
-| ten cycles: largest difference from the model | 37.8% | not measured | 20.3% |
-| power, both supplies, four spine drivers | 176.5 mW | not measured | 196.2 mW |
-| CPU time of the bench (CI, benches sharing the machine) | 2404 s | 2290 s | 2949 s |
+| band, N = 28 / 32 | 15 / 22 | 24 / 29 | 5 / 12 |
+| lock: mean frequency error, N = 28 / 32 | 8.1 / 2.2 ppm | 8.1 / 4.9 ppm | 6.2 / 12.0 ppm |
+| mean phase error, N = 28 / 32 | 1.5 / 1.1 ps | 3.6 / 6.0 ps | 1.9 / 3.3 ps |
+| rarer BBPD decision, last 20 cycles, N = 28 / 32 | 6 / 3 | 0 / 0 | 0 / 0 |
+| ten cycles: ring at the fitted word against the fitted ring | 185 ppm | 664 ppm | 1541 ppm |
+| ten cycles: phases before the step | 0.5, 0.2, 1.7, 2.8, 2.1 ps | -3.5, -12.7, -13.0, -10.9, -9.3 ps | -0.5, 1.5, 3.8, 5.6, 5.1 ps |
+| ten cycles: pre-step drift | 0.66 ps a cycle | 1.22 ps a cycle | 1.26 ps a cycle |
+| ten cycles: miscounts | 0 | 0 | 0 |
+| ten cycles: residual of the 50 ps step (lock_correction) | 13.0% | 2.7% | 17.0% |
+| ten cycles: largest difference from the model (model_agreement) | 7.0% | 5.8% | 6.0% |
+| power, both supplies, four spine drivers | 177.8 mW | 173.8 mW | 195.8 mW |
+| CPU time of the bench (CI, benches sharing the machine) | 2712 s | 2418 s | 3213 s |
 
-Both channels lock at every corner within 22 ppm and 5 ps of the PFD zero,
+Both channels lock at every corner within 12 ppm and 6 ps of the PFD zero,
 so the rows lock, lock_typical and loop_phase_lock are met. At Ki = 6 the
 settling runs pass the BBPD's zero after 33 to 36 cycles and swing past it for
-55 to 60 cycles (tt), so the rarer decision is still absent in the last 20
-cycles at five of six channel runs (the project's row loop_decisions,
-pending). In the cycle model a 20-cycle window in steady state misses it 16 to
-26% of the time at Ki = 6 and 0 to 3% at Ki = 2 and 3, whose pull-in is longer
-than the 1.2 µs run. The row stays missed after three recorded attempts (the
-preset at the pump's BBPD zero, a fitted divider through refbuf, and Ki = 6),
-and a lower tracking gain after a faster acquisition, or a longer run, is the
-lever left. The ten cycles count exactly 32 ring cycles in
-every divider period and draw 176.5 mW at tt, so lock_count and power are met.
-At the fitted word the transistor ring runs 1390 ppm fast at ff, mostly
-because the characterisation's 5 ps time step reads the ring slow
-(doc/failures, loop-ring-time-step), and the word read on the transistor ring
-takes that out (at tt the ring read 168 ppm slow). The ring does not hold one frequency through the
-run, though. With the proportional path and the DAC's code taken out, it runs
-from about -150 to +220 ppm at ff and from -130 to +540 ppm at tt over the
-150 ns, so the pre-step phase still moves and the response stops 10 to 18 ps
-short of the model. Given the same measured offset, the cycle model follows
-the transistors within 4.9% (ff) and 2.8% (tt) of the step, so the rows
-measure the ring's drift and not the model (doc/failures,
-loop-ten-cycle-ring-drift). Both rows stay pending. The whole transistor loop of
-earlier runs stays a make target (`make loop-full`, 850 ns at tt, 4455 CPU
-s); its last result, on the one-tap pll_top with band 22 and pump code 27, was
-6.06 ppm with a static error of -1067 ps.
+55 to 60 cycles (tt), so the rarer decision is absent in the last 20 cycles
+at ss and ff (the project's row loop_decisions, pending). In the cycle model a
+20-cycle window in steady state misses it 16 to 26% of the time at Ki = 6 and
+0 to 3% at Ki = 2 and 3, whose pull-in is longer than the 1.2 µs run. The row
+stays missed after three recorded attempts (the preset at the pump's BBPD
+zero, a fitted divider through refbuf, and Ki = 6), and a lower tracking gain
+after a faster acquisition, or a longer run, is the lever left. The ten cycles
+count exactly 32 ring cycles in every divider period and draw 177.8 mW at tt,
+so lock_count and power are met. At the fitted word the transistor ring runs
+185 to 1541 ppm fast, mostly because the characterisation's 5 ps time step
+reads the ring slow (doc/failures, loop-ring-time-step), and the word read on
+the transistor ring takes that out. With the band bank's open switch nodes
+held and the first edge after the ring's start-up, the pre-step phase moves
+under 1.3 ps a cycle at every corner, the transistors leave 2.7 to 17% of the
+step after ten cycles (lock_correction, 50% at most) and follow the cycle
+model within 5.8 to 7.0% of the step (model_agreement, 20% at most), so both
+rows are met at every corner. In the CI runs of commits 98812ca and 879d5af,
+on a ring whose bank nodes floated and a word taken from the fitted ring, they
+read 28.6, 44.4 and 61.3% (lock_correction) and 23.2, 67.0 and 73.3%
+(model_agreement) at tt, ss and ff. The whole transistor
+loop of earlier runs stays a make target (`make loop-full`, 850 ns at tt,
+4455 CPU s); its last result, on the one-tap pll_top with band 22 and pump
+code 27, was 6.06 ppm with a static error of -1067 ps.
 
 The settling transient at tt and N = 32 is shown in
-doc/figures/lock_transient.png (schematic), drawn by `make figures`'s plot
-command from a loop bench run at tt at the reset Ki of 6 on the working tree
-of the commit that adds it, whose rows printed the same figures as the CI run
-above. The proportional path takes the 102 ps start to within 4 ps in 80 ns; the
-integral path then swings the error to about -10 ps at 500 ns and back to
-within 3 ps over the last 20 cycles of the 1.2 µs run.
+doc/figures/lock_transient.png (schematic), drawn by benches/plot_lock.py (the
+plot command of `make loop` and `make figures`) from the settling wave of the
+loop bench's tt run in the clean-clone CI run of commit f70a1be. The
+proportional path takes the 102 ps start to within 4 ps in about 90 ns; the
+integral path then swings the error to about -10 ps at 440 ns and back to
+within 2.5 ps over the last 20 cycles of the 1.2 µs run.
 
 ![lock transient](doc/figures/lock_transient.png)
 
@@ -249,9 +258,11 @@ Each block was designed on its own bench, run with
 below come from `signoff sim` of those benches at tt, ss and ff on the working
 tree of commit b1e4ce3 (schematic, with wire loads estimated from a floorplan).
 No block circuit has changed since then but ring_core's band bank, whose open
-switch nodes are now held near 0.67 V from a bias line of each bit, and the
-ring_core rows below come from the osc bench on that bank (CI run of this
-release). The reduced spine line model was also added.
+switch nodes are now held near 0.67 V from a bias line of each bit. The
+ring_core, ring_tune and vce rows below come from the osc and vce benches on
+that bank in the clean-clone CI run of commit f70a1be, but the vddr current,
+which comes from the run of commit b1e4ce3. The reduced spine line model was
+also added.
 The other figures are from the runs named in earlier releases of this table and
 did not change, because their blocks did not change.
 
@@ -272,17 +283,17 @@ The figures are listed below, with the budget of the plan for each.
 | cp | cp | noise of v(vp, vref) at 100 kHz, 1 MHz (nV/√Hz) | 83.8, 57.0 | 94.8, 68.5 | 75.1, 47.4 | about 1.0 ps of jitter |
 | lvl_up | cp | UP/DN skew | 0.01 ps | 0 ps | 0 ps | under 10 ps |
 | cp, lvl_up | cp | power at code 15 | 3.52 mW | 3.31 mW | 3.78 mW | |
-| ring_core | osc | lowest and highest frequency, codes 3 to 27 (GHz) | 2.024, 3.991 | 1.722, 3.374 | 2.484, 4.820 | 2.7, 3.3 GHz |
-| ring_core | osc | least band overlap | 34.9% | 39.3% | 34.7% | 37% |
+| ring_core | osc | lowest and highest frequency, codes 3 to 27 (GHz) | 2.023, 4.035 | 1.721, 3.413 | 2.483, 4.873 | 2.7, 3.3 GHz |
+| ring_core | osc | least band overlap | 36.4% | 42.4% | 34.2% | 37% |
 | ring_tune | osc | tail pole | 1.46 MHz | 1.18 MHz | 1.82 MHz | 1 to 2 MHz |
-| ring_core | osc | Kvp 1, 3, 5, 20 ns after a 0.1 V step up from vdd/2 (GHz/V) | 0.27, 0.46, 0.49, 0.56 | 0.32, 0.54, 0.60, 0.67 | 0.31, 0.48, 0.53, 0.56 | 90% at 3 ns |
-| ring_core | osc | Δf per cell, largest band | 7.2 MHz | 6.0 MHz | 8.7 MHz | 12 MHz |
-| ring_core | osc | drift at a fixed code, -40 to 125 °C | 316 ppm/K | 329 ppm/K | 334 ppm/K | 300 ppm/K |
-| ring_core | osc | band nearest 3.2 GHz at code 15 | 23, 3.208 GHz | 30, 3.215 GHz | 12, 3.178 GHz | |
-| ring_core | osc | start-up, to 0.1% of the settled frequency | 6.5 ns | 6.9 ns | 6.0 ns | 50 ns |
-| ring_core | osc | vddr current at codes 3 and 27 (operating point) | 21.6, 22.8 mA | | | |
-| every block | vce | largest HBT Vce, ring (device) | 2.19 V (xq1b1) | 1.89 V (xq0n1) | 2.23 V (xq1b1) | 1.6 V |
-| every block | vce | largest HBT Vce outside the ring (device) | 1.53 V (aux_buf) | 1.47 V (spine_drv) | 1.60 V (aux_buf) | 1.6 V |
+| ring_core | osc | Kvp 1, 3, 5, 20 ns after a 0.1 V step up from vdd/2 (GHz/V) | 0.28, 0.44, 0.49, 0.52 | 0.34, 0.53, 0.59, 0.64 | 0.30, 0.47, 0.52, 0.54 | 90% at 3 ns |
+| ring_core | osc | Δf per cell, largest band | 7.1 MHz | 6.2 MHz | 8.4 MHz | 12 MHz |
+| ring_core | osc | drift at a fixed code, -40 to 125 °C | 329 ppm/K | 349 ppm/K | 329 ppm/K | 300 ppm/K |
+| ring_core | osc | band nearest 3.2 GHz at code 15 | 22, 3.171 GHz | 29, 3.166 GHz | 12, 3.202 GHz | |
+| ring_core | osc | start-up, to 0.1% of the settled frequency | 7.2 ns | 8.0 ns | 6.3 ns | 50 ns |
+| ring_core | osc | vddr current at codes 3 and 27 (operating point, commit b1e4ce3) | 21.6, 22.8 mA | | | |
+| every block | vce | largest HBT Vce, ring | 2.18 V | 1.89 V | 2.21 V | 1.6 V |
+| every block | vce | largest HBT Vce outside the ring (block) | 1.55 V (aux_buf) | 1.47 V (spine_drv) | 1.60 V (aux_buf) | 1.6 V |
 | cml_div2, cml2cmos, div78 | div | division ratio at 3.2 and 2.8 GHz, at -40 °C | 32, 28 | 32, 28 | 32, 28 | 32, 28 |
 | cml_div2 | div | input range divided correctly, at -40 °C | 2.2 to 4.0 GHz | 2.2 to 4.0 GHz | 2.2 to 4.0 GHz | 2.2 to 4.0 GHz |
 | cml2cmos | div | duty cycle, at -40 °C | 48.1% | 46.9% | 49.1% | 45 to 55% |
@@ -304,13 +315,18 @@ the summing diode, and the osc bench reads it from a step of the DAC code as
 the decay of the filter resistor's current. The filter resistor is six times
 the diode's 1/gm, so the pole's spread over the corners comes mostly from the
 rppd and cmim corners themselves (a factor of 0.65 from ff to ss). The step
-per cell is now about 6 MHz at the bands nearest 3.2 GHz (5.8 MHz at tt,
-5.9 MHz at ss, 5.7 MHz at ff in the ring decks), against 8.3 to 8.8 MHz
-before. The ring's Kvp reaches 80 to 85% of its settled value 3 ns after a vp
-step, against the 90% aimed at, with no wrong-way start (failure note
+per cell is now about 6 MHz at the bands nearest 3.2 GHz (5.7 MHz at tt,
+5.5 MHz at ss, 5.7 MHz at ff in the model bench's ring decks of the CI run of
+commit f70a1be), against 8.3 to 8.8 MHz before. The ring's Kvp reaches 84 to
+86% of its settled value 3 ns after a vp step (osc bench), against the 90%
+aimed at, with no wrong-way start (failure note
 ring_core-kvp-slow-settling, pending). The largest HBT Vce of the ring misses
 the kit's 1.6 V at every corner, because an off pair sees two Vbe, and every
-other HBT is within it (pending, hbt_vce).
+other HBT is within it at the three corners (pending, hbt_vce). With typical
+devices at -40 °C, which no corner pairs, an aux_buf HBT reaches 1.611 V
+(vce bench with temp -40 at tt, ss and ff on the working tree of commit
+f70a1be: 1.611, 1.550 and 1.596 V outside the ring; pending,
+aux_buf-vce-cold).
 
 The bias cores' HBTs now sit under cascodes (0.84 V at most at every corner
 and temperature), and the aux_load dummies' clock-pair collectors sit on an
@@ -326,20 +342,20 @@ would choose, with the BBPD trim code nearest the PFD's zero and the skew that
 remains, and reads the oscillator gain from one short ring run at the bands of
 both channels, through the same characterisation functions as the model bench
 (Section 4). Its figures for the 3.2 GHz channel are listed below, from the
-pump bench at each corner in the clean-clone CI run of commit 98812ca
+pump bench at each corner in the clean-clone CI run of commit f70a1be
 (schematic).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pump code for N = 28 / 32 | 18 / 18 | 17 / 15 | 12 / 18 |
+| pump code for N = 28 / 32 | 19 / 19 | 18 / 16 | 12 / 18 |
 | BBPD trim code, offset left | 10, 1.3 ps | 10, -2.4 ps | 11, 0.1 ps |
-| reference spur | -44.9 dBc | -43.5 dBc | -46.4 dBc |
-| CPU time (CI, benches sharing the machine) | 308 s | 309 s | 361 s |
+| reference spur | -45.1 dBc | -43.4 dBc | -46.7 dBc |
+| CPU time (CI, benches sharing the machine) | 246 s | 257 s | 309 s |
 
 The pump bench reads Kvp from one 20 ns step at each band and the model bench
 from the 12 ns step response of both directions. The two differ by about 1%
-(0.586 against 0.578 GHz/V at tt, N = 32), which moves a trim code by one
-between them (18 against 19 at tt, N = 32).
+(0.554 against 0.548 GHz/V at tt, N = 32), which moves a trim code by one
+between them (19 against 20 at tt, N = 32).
 
 The spine lines are stood in by a reduced model of their input in every ring
 run except the spine bench's. circuits/spine_line_reduced.spice, generated by
@@ -374,8 +390,9 @@ results are listed below (doc/failures, crossing-*).
 | vce | ring 2.27 V (pending everywhere), others 1.53 V | stops at 0.23 ns | no operating point | stops at 0.28 ns |
 
 The osc and vce benches were run again at the three kit crossings on a ring
-with resistors on the band bank's switch nodes, which this release holds back
-(below), in scratch runs on the schematic. They stopped as before at 125 °C (time step too small at a 5 ps cap,
+with resistors from the band bank's switch nodes to vss, a fix tried before
+the bias lines below and not adopted, in scratch runs on the schematic; they
+have not been run at the crossings on the bank with bias lines. They stopped as before at 125 °C (time step too small at a 5 ps cap,
 the VBIC HBTs' step control, at 0.43 ns in osc and 0.36 and 0.42 ns in vce;
 with a 3 ps cap the vce bench runs through, 1.92 and 1.93 V in the ring and
 1.45 and 1.54 V outside it), found no operating point in the same two cold
@@ -396,21 +413,27 @@ the range bench (benches/ring_range.py), which runs at every corner's process
 and supply at -40 °C. It reads band 0 at code 3 and band 31 at code 27 from
 the kick, and the band pairs 7 and 8, 15 and 16, and 23 and 24 around the
 carries of the three highest band bits, in two ring runs side by side. The
-figures below come from `signoff sim` of the range bench on the working tree
-of this release (schematic), three corners side by side with other benches.
+figures below come from the range bench in the clean-clone CI run of commit
+f70a1be (schematic), with the bank's bias lines, which raised band 31 at ss
+and -40 °C from 3.197 GHz and lowered the least overlap there from -100%.
 
 | corner, at -40 °C | band 0, code 3 | band 31, code 27 | least overlap | state | CPU time |
 |---|---|---|---|---|---|
-| tt | 1.959 GHz | 3.919 GHz | 33.6% | met | 469 s |
-| ss | 1.546 GHz | 3.197 GHz | -100% | range_high_cold and band_overlap_cold missed | 442 s |
-| ff | 2.487 GHz | 4.826 GHz | 55.4% | met | 501 s |
+| tt | 1.959 GHz | 3.962 GHz | 24.9% | met | 365 s |
+| ss | 1.546 GHz | 3.229 GHz | -162.6% | range_high_cold and band_overlap_cold missed | 339 s |
+| ff | 2.486 GHz | 4.883 GHz | 48.8% | met | 417 s |
 
-Two rings were tried for the slow and cold case and for the pairs' Vce, and
-neither is adopted. The ring without followers met the range everywhere with
+Three rings were tried for the slow and cold case, and none is adopted. The ring without followers met the range everywhere with
 every ring HBT under 1.01 V, but its 0.15 to 0.23 V swing missed the jitter
 row at ss and its tuning moved lock_time out at tt and ff (doc/failures,
 ring_core-vce-second-attempt). Followers driven from a tap on their load met
 the range but took aux_buf and spine_drv past 1.6 V (ring_core-headroom-taps).
+Tail sinks and their diode twice as wide with follower sinks half as long, the
+third recorded attempt, let the codes move the top bands again (least overlap
+18.3% at ss and -40 °C) but their larger capacitance slowed band 31 there to
+3.083 GHz, took aux_buf to 1.65 V at ff and doubled Kvp
+(ring_core-tail-sink-headroom), so the present ring is kept and both cold rows
+stay pending with their figures.
 
 Each open band switch node is held near 0.67 V through 30 kΩ (bits 0 to 2) or
 15 kΩ (bits 3 and 4) from a bias line of its own bit, which is driven from the
@@ -421,22 +444,23 @@ switch off (doc/failures, ring_core-bank-switch-conduction). The bank bench
 at code 27 with every bit open, and band 0 at code 3 with every bit closed,
 each read from 5 to 10 ns. Its rows are bank_open_low (at least -0.15 V) at
 every corner and with slow devices at -40 °C, and bank_closed_high (at most
-50 mV). The figures below come from `signoff sim` of the bank bench on the
-working tree of this release (schematic), with other benches sharing the
-machine.
+50 mV). The figures below come from the bank bench in the clean-clone CI run
+of commit f70a1be (schematic), but the tt process at -40 °C, which no row
+reads, from `signoff sim` of the same bench at tt on commit deb021b, whose
+circuits are the same.
 
 | corner | lowest open node | same process at -40 °C | highest closed node | CPU time, two runs |
 |---|---|---|---|---|
-| tt | 0.133 V | 0.108 V | 1.6 mV | 110 s |
-| ss | 0.121 V | 0.044 V | 3.6 mV | 86 s |
-| ff (-40 °C) | 0.159 V | 0.159 V | 1.8 mV | 103 s |
+| tt | 0.133 V | 0.108 V | 1.6 mV | 51 s |
+| ss | 0.121 V | 0.044 V | 3.6 mV | 50 s (61 s at -40 °C) |
+| ff (-40 °C) | 0.159 V | as ff | 1.8 mV | 71 s |
 
 `make band-settle` runs the ring at ff from band 15 to 16 and back at code 15,
 and reads its frequency every 5 ns from 5 to 150 ns after each change against
 the read at 150 ns. With the held nodes the largest deviation from 20 ns on is
 30.7 ppm after the change from 15 to 16 and 8.6 ppm after the change back,
 within the 50 ppm aimed at, and the reads at 5 ns are -254.6 and -25.2 ppm
-(1517 CPU s, schematic, run to 350 ns before the run was lengthened to 360 ns
+(1517 CPU s, schematic, working tree of commit f5fcecf, run to 350 ns before the run was lengthened to 360 ns
 for slow devices at -40 °C, where the last read lacked an edge; there it reads
 2.8 and 3.1 ppm from 20 ns on, 1401 CPU s). The 5 ns read is the HBTs'
 self-heating after the frequency step and bit 4's line charging its eight
@@ -474,8 +498,8 @@ The linear noise shapes alone keep 1-1-9 masked, but with a near-constant
 fraction its first-order stage makes an idle tone near 1.4 MHz that rises
 above the third-order error, so 1-2-8, the next split by hardware, is used.
 On the measured step of about 6 MHz a cell the largest gain whose limit cycle
-stays within 50/3 ppm is 6 at tt and ss and 7 at ff (model bench,
-ki_limit_lsb), so the register resets Ki to 6, and the model and loop benches
+stays within 50/3 ppm is 6 at tt and ff and 7 at ss (model bench,
+ki_limit_lsb, CI run of commit f70a1be), so the register resets Ki to 6, and the model and loop benches
 run at that reset value. At Ki = 6 a stopped divider first read as a tail code
 out of its window, so a re-centring is now taken only at the end of a window
 whose count arrived, and the count's handshake times out 64 cycles after the
@@ -507,7 +531,8 @@ accumulator with the model bit for bit on every cycle, and every predicted
 closure word and band step with the model's arithmetic. Its plants take the
 model bench's characterisation of each corner (CI run of 879d5af). The cases
 and their results from the logic bench in the CI run of 89106b3 (135 CPU s)
-are listed below.
+are listed below; in the CI run of f70a1be the same 18 cases ran with no
+failure in 72 CPU s.
 
 | case | result |
 |---|---|
@@ -548,9 +573,9 @@ The faults and what catches them are listed below.
 
 | fault | patch | caught by |
 |---|---|---|
-| efm_sign | flips one feedback sign of the EFM3 | logic_failures (logic bench): 309378 failures, CI run of 98812ca |
-| open_band_switch | cuts the gate line of band bit 3, so none of its eight switches closes and its bias line holds their nodes near mid-rail | bank_closed_high (bank bench): 0.609 V at tt against 1.6 mV without it (scratch run fault_bank on a patched copy) |
-| short_rp | cuts Rp to a quarter (1.26 kΩ at tt), so the trim clamps at code 31 short of its target | bandwidth (model bench): 1.50, 1.52 and 1.64 MHz at tt, ss and ff against 3.79, 3.80 and 3.69 MHz, CI run of 98812ca |
+| efm_sign | flips one feedback sign of the EFM3 | logic_failures (logic bench): 452542 failures, CI run of f70a1be |
+| open_band_switch | cuts the gate line of band bit 3, so none of its eight switches closes and its bias line holds their nodes near mid-rail | bank_closed_high (bank bench): 0.559 to 0.656 V over tt, ss and ff against 1.6 to 3.6 mV without it, CI run of f70a1be |
+| short_rp | cuts Rp to a quarter (1.26 kΩ at tt), so the trim clamps at code 31 short of its target | bandwidth (model bench): 1.47 to 1.65 MHz over tt, ss and ff against 3.45 to 3.76 MHz without it, CI run of f70a1be |
 
 ## 7. Building and testing
 
@@ -571,67 +596,74 @@ kit under $PDK_ROOT. The targets are listed below.
 | `make signoff` | `signoff run signoff/arnica.toml` |
 | `bash .ci/run` | installs the packages, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-The last whole run of `.ci/run` was made on a clean clone of commit 98812ca,
+The last whole run of `.ci/run` was made on a clean clone of commit f70a1be,
 with a copy of the shared folder beside it, an empty HOME and CI=true, and
-measured with GNU time. It exited 0 in 69.4 minutes on 8 cores and used
-16388 CPU s (16301 user, 86 system). That is over the plan's 181 CPU minutes
-(10860 s) and over the 14400 CPU s of 120 minutes on 2 cores (pending, ci-cpu
-and the bench CPU rows). The run before it, of commit 4d2eaac, took 80.2
-minutes and 15474 CPU s: since then the loop bench's two settling runs and
-the characterisation's runs that do not feed each other run side by side,
-which cut the wall time and raised the CPU time, because a run's CPU time
-grows with the number of runs that share the machine with it (the model
-bench's ring scan deck took 70 CPU s alone and 81 to 92 s with seven copies
-at once; doc/failures, loop-bench-cpu). `make test` passed 467 tests, lock
-passed, the spec check ended OPEN with 27 of 35 items passed and every
-failure on the pending list (3026 s of wall time), and all three faults were
-caught (1041 s). Its figures are those of Sections 2 to 4. A second clean-clone
-run, of commit 19da560 (these documents, the redrawn lock transient and the
-Makefile's plot targets), exited 0 in 67.0 minutes on 8 cores for 15986 CPU s
-(15901 user, 85 system), with every row's figure as before, the spec check in
-3078 s and the faults in 837 s. The clean-clone run of commit 879d5af, which
-adds the range bench at -40 °C, exited 0 in 77.2 minutes on 8 cores for
-18819 CPU s (18726 user, 93 system), with the spec check OPEN at 28 of 38
-items in 3530 s and all three faults caught in 997 s. For its first 20
-minutes one more ngspice run (the band_settle bench) shared the machine. Its
-rows read as in the earlier runs, and the three rows at -40 °C as in
-Section 2. The clean-clone run of commit 89106b3 (the predicted closure code,
-the band moves by the measured band step and the noise weighted by the ring's
-sensitivity) exited 0 in 88.4 minutes on 8 cores for 21821 CPU s (21714
-user, 108 system), with the spec check OPEN at 29 of 39 items in 4010 s and
-all three faults caught in 1178 s. That is over the 85 minutes aimed at and
-over the CPU of the run before it. Nothing else ran on the machine, and the
-benches whose code did not change took 15 to 30% more CPU than in the run of
-879d5af (range at -40 °C 525 s against 428 s at tt, vce 44 s against 34 s,
-loop 3275 s against 2803 s), so the machine itself ran slower during it. The
-change itself adds about 50 s to the logic bench (the five new cases) and 2
-to 6 s a corner to the model bench's tail noise deck (pending, ci-cpu). No
-run of `.ci/run` on a 2-core machine has been made.
+measured with GNU time, with nothing else on the machine. It exited 0 in 67.1
+minutes on 8 cores and used 15964 CPU s (15871 user, 93 system), inside the
+16,000 CPU s and 70 minutes set for this step before the layout, the spread
+bench and the flow join it (design review, Section 6), but over the
+plan's 181 CPU minutes (10,860 s) and the 14,400 CPU s of 120 minutes on 2
+cores (pending, ci-cpu). `make test` passed 586 tests, lock passed, the spec
+check ended OPEN with 34 of 42 items passed and every failure on the pending
+list (3203 s of wall time), and all three faults were caught (747 s). Against
+the clean-clone run of commit 89106b3 (21,821 CPU s, 88.4 minutes), the planted
+open band switch now reruns the short bank bench (162 CPU s for three corners)
+in place of the osc bench, and the ten cycles' chain runs beside the settling
+runs; the loop bench's ring run that reads the transistor ring for the word
+(285 to 414 s a corner) and its start runs after the ring's start-up (251 to
+380 s a corner), the ISF run placed from the ring's own crossings and the
+bank bench (233 s) were added. The loop bench at ff sets the wall time: its
+characterisation, ring run, start runs and ten cycles follow one another, and
+the faults follow the spec check. Earlier clean-clone runs, in the same way:
+commit 98812ca 16388 CPU s and 69.4 minutes, 19da560 15986 CPU s and 67.0
+minutes, 879d5af 18819 CPU s and 77.2 minutes (one more ngspice run shared the
+machine for its first 20 minutes), 89106b3 21821 CPU s and 88.4 minutes. A
+run's CPU time grows with the number of runs that share the machine with it
+(the model bench's ring scan deck took 70 CPU s alone and 81 to 92 s with
+seven copies at once; doc/failures, loop-bench-cpu), and the same benches
+took 15 to 30% more CPU in the run of 89106b3 than in that of 879d5af. No run
+of `.ci/run` on a 2-core machine has been made.
 
-The CPU time of each bench is listed below with the plan's budget (one thread
-a run, user time). The model, pump, loop, vce, range and logic figures come
-from the clean-clone CI run of commit 89106b3, in which the benches shared the
-machine, with those of commit 879d5af in brackets where they differ by more
-than 10%, because the same benches ran 15 to 30% slower in the later run.
-Alone, the model bench took about 11% less (556 s at tt and 723 s at ff,
-scratch runs model_tt and model_ff, commit 879d5af), and the loop bench at ff
-about 12% less (3016 s, scratch run loop_ff). The others come from earlier
-releases of this table, because their benches and blocks did not change. The
-osc and div benches' CPU time is not printed by the CI run.
+The CPU time of each bench in the clean-clone CI run of commit f70a1be is
+listed below with the plan's budget (one thread a run, user time, the benches
+sharing the machine). The osc figure is ngspice's elapsed time, because the
+osc and div decks are signoff's own runs and print no CPU time; the div
+figures come from an earlier release's table.
 
 | bench | tt | ss | ff | budget | runs in `signoff run` |
 |---|---|---|---|---|---|
-| osc | 285 s | 261 s | 353 s | 360 s | every corner, and again for the open_band_switch fault |
-| range, at -40 °C | 525 s (428) | 481 s (386) | 574 s (440) | | every corner at -40 °C |
-| pump | 336 s (292) | 337 s (307) | 480 s (398) | 180 s | every corner |
-| model | 721 s (644) | 755 s (635) | 970 s (821) | 360 s | every corner, and again for the short_rp fault |
-| loop (split form) | 3275 s (2803) | 3014 s (2691) | 3890 s (3441) | 1320 s | every corner |
-| loop, of which ten cycles on transistors | 1657 s (1349) | 1416 s (1174) | 2081 s (1681) | | |
-| vce | 44 s (34) | 42 s (32) | 67 s (52) | | every corner |
+| osc (ngspice elapsed) | 431 s | 409 s | 535 s | 360 s | every corner |
+| bank | 51 s | 50 s, and 61 s at -40 °C | 71 s | | every corner and ss at -40 °C, and again at every corner for the open_band_switch fault (51, 50 and 61 s) |
+| range, at -40 °C | 365 s | 339 s | 417 s | 180 s | every corner at -40 °C |
+| pump | 246 s | 257 s | 309 s | 180 s | every corner |
+| model | 556 s | 583 s | 718 s | 360 s | every corner, and again for the short_rp fault (432, 455 and 549 s) |
+| loop (split form) | 2712 s | 2418 s | 3213 s | 1320 s | every corner |
+| loop, of which ten cycles on transistors | 1112 s | 929 s | 1357 s | | |
+| loop, of which the ring run and the two start runs | 345 s, 283 s | 285 s, 251 s | 414 s, 380 s | | |
+| loop, of which the settling runs at N = 28 and 32 | 276 s, 281 s | 278 s, 255 s | 270 s, 276 s | | |
+| vce | 32 s | 28 s | 43 s | | every corner |
 | div, at -40 °C | 148 s | 173 s | 136 s | | every corner at -40 °C |
 | cp | 132 s | 138 s | 140 s | | no row reads it |
 | bias, tailnoise | 10, 2 s | 9, 2 s | 10, 1 s | | no row reads them |
-| logic | 135 s (no corner; 85 s with 13 cases in the run of 879d5af) | | | 120 s | once, and again for the efm_sign fault |
-| make test | about 100 s | | | 180 s | once |
-| loop_full (850 ns on transistors, make target) | 4455 s | | | no |
+| logic | 72 s (no corner) | | | 120 s | once, and again for the efm_sign fault (69 s) |
+| make test | 70 s of wall time | | | 180 s | once |
+| loop_full (850 ns on transistors, make target) | 4455 s | | | | no |
 | band_settle (make target, at ff) | | | 1517 s | | no |
+
+The budget of the plan's Section 5 is listed below against the same run.
+
+| bench | corners | CPU minutes, plan | measured, clean-clone CI of commit f70a1be |
+|---|---|---|---|
+| osc | 3 | 6 each | 6.8 to 8.9 each (ngspice elapsed) |
+| range | 3 | 3 each | 5.7 to 6.9 each |
+| pump | 3 | 3 each | 4.1 to 5.2 each |
+| model | 3 | 6 each | 9.3 to 12.0 each |
+| loop | 3 | 22 each | 40.3 to 53.6 each (ten cycles 15.5 to 22.6) |
+| spread | tt | 20 | not built |
+| ring_core drawn | 3 | 5 each | not built |
+| logic, vce, make test | one, 3, one | 6 | 1.2, 1.7, about 1.2 (wall) |
+| flow | one | 10 | not built |
+| faults | per row | 20 | 27.8 for three (12.5 minutes wall) |
+| bank (not in the plan's table) | 3, and ss at -40 °C | | 3.9 |
+| div (not in the plan's table) | 3 at -40 °C | | not printed |
+| total | | 181 | 266 (15,964 s, 67.1 minutes wall on 8 cores) before the spread bench, the flow and the layout |
