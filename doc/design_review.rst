@@ -551,8 +551,8 @@ a CI run over its budget and a starved dummy load in two decks.
      - high
      - The ten cycles' chain runs beside the settling runs, the planted open
        band switch is caught on the short bank bench instead of the osc
-       bench, and the range bench at -40 °C reads only the bands its rows
-       need.
+       bench. The range bench at -40 °C already read only the bands its
+       rows need (since commit 879d5af), so it was left as it was.
      - The whole run's CPU and wall time and each bench's CPU by corner in
        the README, Section 7: 15,964 CPU s and 67.1 minutes on 8 cores in the
        clean-clone CI run of commit f70a1be.
