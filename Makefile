@@ -17,7 +17,7 @@ export TMPDIR   ?= /tmp
 
 RTL = $(wildcard rtl/*.sv)
 
-.PHONY: all requirements model logic loop loop-full band-settle figures bench test signoff clean
+.PHONY: all requirements model logic loop loop-full band-settle flow figures bench test signoff clean
 
 # ------------------------------------------------------------------------------
 # Main job: the model bench at typical
@@ -69,6 +69,10 @@ loop-full: requirements logic
 # ring drift after a band change, at ff where the bank nodes drift most
 band-settle: requirements
 	signoff sim signoff/make/band_settle.toml band_settle --corner ff
+
+# the logic through the stock OpenROAD flow on 2 cores
+flow: requirements
+	signoff sim $(CONFIG) flow --corner tt
 
 # ------------------------------------------------------------------------------
 # One bench at one corner while designing: make bench BENCH=osc CORNER=ss

@@ -96,7 +96,7 @@ transistor ring (Section 2's loop table).
 | hbt_vce_outside_ring (the project's) | 1.6 V at most | 1.55 V (tt), 1.47 V (ss), 1.60 V (ff) | vce bench | met |
 | divider_cold_32, divider_cold_28 (the project's) | 32 and 28 within 0.1 | 32.00 and 28.00 at every corner, -40 °C | div bench | met |
 | divider_cold_duty, _fmin, _fmax (the project's) | 45 to 55%, 2.2 GHz at most, 4.0 GHz at least | 48.1%, 46.9%, 49.1%; 2.2 to 4.0 GHz at every corner, -40 °C | div bench | met |
-| setup_slack, hold_slack, route_violations | 0 ns at least, 0 ns at least, 0 | none | OpenROAD flow, not built | pending |
+| setup_slack, hold_slack, route_violations | 0 ns at least, 0 ns at least, 0 | setup 0.992 ns (slow), hold 0.144 ns (fast), 0 | flow bench, run flow_sim3 (Section 5) | met |
 | core_area (reported) | | none | ring_core layout, not drawn | not reported |
 
 The model bench (benches/model.py) characterises every block at its corner
@@ -558,6 +558,82 @@ characterisation file that the model bench measures at each corner (Section
 2). Its jitter and phase noise are estimates from simulated sensitivities and
 device noise.
 
+### Flow
+
+The logic is taken through the kit's stock OpenROAD flow (ORFS in
+$FLOW_HOME, platform ihp-sg13g2) by flow/run.sh, with the settings in
+flow/config.mk and the constraints in flow/constraint.sdc. Synthesis reads
+every file of rtl/ except loop_cosim.sv, which is the d_cosim shell for
+ngspice, through the slang reader built into Yosys, because the stock reader
+stops on band_search.sv. The reference and the divided clock are both
+constrained at 100 MHz, which the divided clock reaches in lock, and are
+declared asynchronous. They meet only in window_count, where the count is
+passed by a request and acknowledge through two-flop synchronisers. Every
+other port is given 2 ns against the reference clock, and every path is
+derated by 5% (0.95 early, 1.05 late).
+
+The settings that differ from the platform's are listed below.
+
+| setting | value | reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | the stock reader stops on band_search.sv |
+| CORNERS | slow fast | the flow repairs both corners |
+| SLOW_LIB_FILES, FAST_LIB_FILES, TYP_LIB_FILES | the kit's slow_1p08V_125C, fast_1p32V_m40C and typ_1p20V_25C | the platform's copies are an older revision |
+| CORE_UTILIZATION, PLACE_DENSITY | 25%, 0.40 | detailed routing stays short (runs below) |
+| MAKE_TRACKS | 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5 | the platform's tracks miss the cells' grid |
+| FASTROUTE_TCL | layer adjustment 0.3 | with the tracks above, it cut routing to a third of its time on this kit (signoff's closing notes, ihp-sg13g2) |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 µm | the Liberty's fanout limit of 8 binds the clock tree |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.1 ns, 0.15 ns | repair works on estimated parasitics |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
+| NUM_CORES | 2 | |
+
+ORFS reruns no stage when only a setting changes, so run.sh names the
+variant (FLOW_VARIANT) by a hash of the settings, constraints, track files
+and RTL, and clears that variant's folders before it starts. WORK_HOME is
+the folder that run.sh is given (build/flow by default). The flow runs to
+6_final and writes the GDS. Neither KLayout DRC nor the flow's `make lvs`,
+which fails as installed, was run.
+
+The flow bench (benches/flow.py, `make flow`) runs run.sh in its own folder
+and then reads the final layout (6_final.odb with the flow's final SPEF) in
+OpenSTA with the slow and fast Liberty as two corners (benches/flow_sta.tcl),
+because the flow's own report gives only the worse corner. The worst slack of
+every path group, recovery and removal included, is taken at each corner. The
+violations are the router's own count in 5_2_route.json, and the CPU time is
+GNU time's user and system time of the whole flow. The bench fails when a
+stage fails or a report, a section or a figure is missing or not parsed.
+
+The figures of the final run are listed below (flow bench, `signoff sim
+signoff/arnica.toml flow --corner tt --out build/flow_sim3`, on this
+release's working tree).
+
+| figure | slow, 1.08 V, 125 °C | fast, 1.32 V, -40 °C |
+|---|---|---|
+| setup slack | 0.992 ns | 4.983 ns |
+| hold slack | 0.348 ns | 0.144 ns |
+
+The routed logic has 8,941 cells (fill left out) with 130,913 µm² of cell
+area in a 734 µm square die, and detailed routing left no violation. The flow
+used 1,039 CPU s and 9.7 minutes of wall time on 2 cores. The worst setup path
+at slow runs in the closure-word division, from base_count to dividend[23] in
+code_predict, and arrives at 9.62 ns. The path from the dither-mode register
+through the EFM3 and the thermometer decode to the DAC lines has 1.25 ns of
+slack. The worst hold slack at fast is on the EFM3's LFSR.
+
+Each attempt's settings and cost are listed below. Every run made the same
+synthesis (122,181 µm²), and the router's count after its first pass is given
+as a measure of its work.
+
+| run | utilisation, density | CPU | wall | first-pass violations | setup (slow) | hold (fast) | cells |
+|---|---|---|---|---|---|---|---|
+| flow_a1, run.sh alone | 25%, 0.40 | 1,047 s | 10.0 min | 2,349 | 0.992 ns | 0.144 ns | 8,941 |
+| flow_sim2, flow bench | 25%, 0.30 | 1,102 s | 10.6 min | 2,589 | 1.116 ns | 0.149 ns | 9,062 |
+| flow_sim3, flow bench | 25%, 0.40 | 1,039 s | 9.7 min | 2,349 | 0.992 ns | 0.144 ns | 8,941 |
+
+Run flow_a1 and the final run gave the same routed database. The flow's CPU
+is over the plan's 10 CPU minutes for it (pending, bench-flow-cpu), and the
+flow has not yet run in a CI run.
+
 ## 6. Sign-off
 
 The project needs the `signoff` command (installed with the machine image) to
@@ -581,8 +657,9 @@ The faults and what catches them are listed below.
 
 The tools are ngspice 45 with the Icarus co-simulation library, Icarus
 Verilog, Python 3 with the packages of requirements.txt (NumPy, SciPy, pytest,
-matplotlib and cocotb), and the IHP SG13G2
-kit under $PDK_ROOT. The targets are listed below.
+matplotlib and cocotb), the IHP SG13G2
+kit under $PDK_ROOT, and for the flow Yosys, OpenROAD and ORFS under
+$FLOW_HOME. The targets are listed below.
 
 | command | what it does |
 |---|---|
@@ -590,6 +667,7 @@ kit under $PDK_ROOT. The targets are listed below.
 | `make loop` | the loop bench at tt (split form, about 45 CPU minutes and 36 minutes wall on 8 cores), with its lock transient in build/plots/, drawn also where a row is missed |
 | `make figures` | the model and loop benches at tt, redrawing doc/figures/phase_noise_by_source.png and doc/figures/lock_transient.png |
 | `make loop-full` | the whole loop on transistors at tt for 850 ns (about 75 CPU minutes), outside CI |
+| `make flow` | the logic through the stock OpenROAD flow on 2 cores (about 1,040 CPU s and 10 minutes wall), printing the routed slack at slow and fast, the router's violations, cells, area and CPU (Section 5) |
 | `make band-settle` | the ring's frequency from 5 to 150 ns after a change between bands 15 and 16 at ff (about 20 CPU minutes), outside CI |
 | `make test` | the project's tests: model, logic against the model in Icarus and ngspice, measurement code |
 | `make bench BENCH=osc CORNER=ss` | one bench at one corner |
@@ -646,6 +724,7 @@ figures come from an earlier release's table.
 | cp | 132 s | 138 s | 140 s | | no row reads it |
 | bias, tailnoise | 10, 2 s | 9, 2 s | 10, 1 s | | no row reads them |
 | logic | 72 s (no corner) | | | 120 s | once, and again for the efm_sign fault (69 s) |
+| flow (2 cores) | 1039 s (no corner, run flow_sim3, not in a CI run) | | | 600 s | once |
 | make test | 70 s of wall time | | | 180 s | once |
 | loop_full (850 ns on transistors, make target) | 4455 s | | | | no |
 | band_settle (make target, at ff) | | | 1517 s | | no |
@@ -662,7 +741,7 @@ The budget of the plan's Section 5 is listed below against the same run.
 | spread | tt | 20 | not built |
 | ring_core drawn | 3 | 5 each | not built |
 | logic, vce, make test | one, 3, one | 6 | 1.2, 1.7, about 1.2 (wall) |
-| flow | one | 10 | not built |
+| flow | one | 10 | 17.3 (flow bench, run flow_sim3, 2 cores, not in a CI run) |
 | faults | per row | 20 | 27.8 for three (12.5 minutes wall) |
 | bank (not in the plan's table) | 3, and ss at -40 °C | | 3.9 |
 | div (not in the plan's table) | 3 at -40 °C | | not printed |
