@@ -17,7 +17,7 @@ export TMPDIR   ?= /tmp
 
 RTL = $(wildcard rtl/*.sv)
 
-.PHONY: all requirements model logic loop loop-full band-settle flow figures bench test signoff clean
+.PHONY: all requirements model logic layout extract loop loop-full band-settle flow figures bench test signoff clean
 
 # ------------------------------------------------------------------------------
 # Main job: the model bench at typical
@@ -38,6 +38,36 @@ model: requirements logic
 
 logic: build/logic/loop_cosim.vvp
 
+# ------------------------------------------------------------------------------
+# ring_core layout, drawn from the kit's device cells
+# ------------------------------------------------------------------------------
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/ring_core.gds
+
+build/gds/ring_core.gds: layout/ring_core.py
+	mkdir -p $(@D)
+	klayout -zz -r layout/ring_core.py -rd out=$@
+
+# Magic's extraction, with each array's identical fingers written as one
+# instance with a multiplier (the drawn block's sign-off simulates it), and the
+# schematic with that wiring lumped per net (the other benches simulate it)
+extract: build/extracted/ring_core_fingers.spice build/extracted/ring_core_lumped.spice
+
+build/extracted/ring_core.spice: build/gds/ring_core.gds circuits/ring_core.spice
+	signoff extract signoff/ring_core.toml ring_core -D fingers=
+
+build/extracted/ring_core_fingers.spice: build/extracted/ring_core.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
+
+build/extracted/ring_core_lumped.spice: build/extracted/ring_core.spice layout/lump_wiring.py
+	$(PYTHON) layout/lump_wiring.py circuits/ring_core.spice $< ring_core vss $@ \
+	    $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+doc/figures/ring_core_layout.png: build/gds/ring_core.gds layout/plot_layout.py
+	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
+
 build/logic/loop_cosim.vvp: $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s loop_cosim -o $@ $(RTL)
@@ -54,7 +84,7 @@ loop: requirements logic
 	    && exit $$status
 
 # committed plots, from runs at tt
-figures: requirements logic
+figures: requirements logic doc/figures/ring_core_layout.png
 	signoff sim $(CONFIG) model --corner tt
 	cp build/signoff/arnica.sim.model/spec/model/tt/phase_noise_by_source.png doc/figures/
 	$(MAKE) loop CORNER=tt PLOTS=doc/figures

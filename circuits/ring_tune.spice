@@ -8,8 +8,8 @@
 * Tail reference
 * ==============================================================================
 
-XMREF    ibring   ibring   vss      vss   sg13_hv_nmos w=200u l=4u ng=20 ad=34p as=41.8p pd=207u ps=228u $ ibring diode, 100 uA, long for low flicker
-XMBASE   sum      ibring   vss      vss   sg13_hv_nmos w=380u l=4u ng=38 ad=64.6p as=76p pd=392.9u ps=415.2u $ fixed share of the summed reference, 193 uA
+XMREF    ibring   ibring   vss      vss   sg13_hv_nmos w=144u l=4u ng=16                               $ ibring diode, 100 uA, long for low flicker; 1.4 times narrower for 0.95 uA DAC cells, which widen each band as far as the drawn ring's larger bank steps
+XMBASE   sum      ibring   vss      vss   sg13_hv_nmos w=273.6u l=4u ng=32                             $ fixed share of the summed reference, 193 uA
 
 * sum mirror, filtered on the PMOS gate line so that the tail gate line is a
 * low-impedance diode: the tails' gate-drain kick at start-up then decays in a

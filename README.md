@@ -470,6 +470,73 @@ every open node from 5 ns after the change that opened it: +0.042 V at ff and
 while its line still charges. In the first 5 ns after a change a newly opened
 node starts at vss and swings below it, so its switch conducts briefly.
 
+### Drawn ring_core
+
+ring_core is drawn by layout/ring_core.py (`make layout`, KLayout from the
+kit's SG13_dev device cells and two kit inverters, every wire drawn by the
+script) into build/gds/ring_core.gds, shown in doc/figures/ring_core_layout.png
+(`make figures`, drawn by layout/plot_layout.py). The four stages are one cell
+turned by 90° about the ring's centre. In each, the eight followers stand in
+two columns along the edge that faces the next stage and the eight pair
+devices in two rows along the edge that faces the previous one, on one
+7.11 µm slot grid, with the clamps and loads in the corner. A follower's lane
+leaves its block at the height at which the next block's lane enters under the
+same slot, so every link is one straight Metal4 lane of about 16 µm, for fp
+and fn alike. The last link is crossed by landing each lane on the other row
+of pair bases, which makes its fp lane 23 µm long and its fn lane 9 µm. The
+tail and Gm devices stand beside the pairs, the follower sinks turned beside
+the followers, and the two bank columns beside the tail, each tied to its node
+by TopMetal1. Each stage carries its own five line drivers and dividers beside
+its bank, so a bias line is about 80 µm of wire. The gate, tail and bit lines
+reach the four blocks on rings of Metal4 around them, and the DAC row with a
+dummy at each end and the five bit inverters stand below.
+
+The first drawing, with each stage in one row of ten slots, ran at 2.36 GHz in
+the top band at tt (doc/failures, ring_core-drawn-wiring). After the redraw
+the core was re-tuned for the wiring that a drawn ring carries: the tail
+current was scaled by 1.3 (2.6 times the diode, the Gm devices with it), the
+loads to about 240 Ω for about 1 V of swing, still above the clamp, and the
+follower sinks widened 1.5 times (1.2 mA at code 15). The wiring also raises
+the ring's fixed capacitance against its bank, so the bank's capacitors and
+switches were widened 1.4 times (1.68 µm caps) and the DAC cells' current with
+them (0.95 µA, ring_tune's reference diode 1.4 times narrower), so that band 0
+stays under 2.7 GHz at ff and the bands still overlap. The bit inverters
+became four units, because the gate lines run around all four stages.
+
+`signoff run signoff/ring_core.toml` judges the drawn block (kind analog): the
+kit's KLayout DRC deck, LVS of Magic's extraction against the schematic,
+capacitance extraction, the core bench (benches/core.sp: the extracted ring
+alone with its buffers, band 31 at code 27, 20 periods read from 31 to 37 ns
+after 20 from 25 ns) against range_high_drawn, and the planted fault cut_via
+(tests/faults/cut_via.patch leaves out one via of the layout script). Magic
+extracts every finger of a finger array as its own transistor, so `make
+extract` writes identical fingers as one instance with the kit's multiplier
+(layout/merge_fingers.py); that netlist simulates exactly as Magic's (the same
+crossing times to the last digit in a 34 ns core run at tt) in 70 CPU s
+against 118 s. The wiring of the extracted netlist is listed below (Magic's
+extraction of the working tree that CI runs, total capacitance of each net to
+every other net).
+
+| net | wiring | largest part |
+|---|---|---|
+| p0 to p3 | 27.9 fF | 13.8 fF to vss, 3.4 fF to n |
+| n0 to n3 | 34.1 fF | 15.7 fF to vss, 3.4 fF to p |
+| fp0 to fp3 | 24.2 fF | 11.9 fF to vss, 7.6 fF to nd |
+| fn0 to fn3 | 25.3 fF | 11.8 fF to vss, 7.5 fF to nd |
+| tail0 to tail3 | 78.3 fF | 36.3 fF to vss, 26.7 fF to nd |
+| a bit's bias line | 11 to 16 fF | |
+| a bit's gate line | 199 to 216 fF | 83 to 88 fF to the next gate line |
+
+The other benches (osc, range, bank, vce, pump, model, loop) simulate the
+schematic with this wiring lumped per net to vss (`make extract`,
+layout/lump_wiring.py), not the extracted netlist, for the reason that the
+pending row ring_core-extracted-benches gives: in the extracted netlist the
+trapezoidal integrator rings on the bank's switch nodes, whose capacitors to
+their neighbours leave them without a path to ground at high frequency. A
+capacitor between two nets is lumped twice between the two sides of a stage
+(p and n, fp and fn, p and fn, n and fp), not at all between a node and its
+own follower output, and once between any other two nets.
+
 ## 4. Loop design
 
 The loop is designed from the oscillator gain measured at each corner, not
