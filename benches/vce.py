@@ -81,6 +81,20 @@ def logical_lines(text):
     return [line.lower() for line in lines]
 
 
+def with_includes(text, base=None):
+    """The netlist text with each file it includes appended, one level deep:
+    signoff hands a cell given as a netlist to the benches as an include."""
+    parts = [text]
+    for match in re.finditer(r'^\.include\s+"?([^"\s]+)"?\s*$', text, re.M | re.I):
+        path = Path(match.group(1))
+        if not path.is_absolute() and base is not None:
+            path = Path(base) / path
+        if not path.exists():
+            raise MeasureError(f"the netlist includes {path}, which does not exist")
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
 def instance_parts(line):
     """Name, nodes and cell of an X instance line."""
     words = re.sub(r"\{[^}]*\}", "{}", line).split()
@@ -332,7 +346,8 @@ def main():
     spice_run.spiceinit(folder)
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
-        texts = [Path(netlist).read_text()] + [path.read_text() for path in TOP_FILES]
+        texts = [with_includes(Path(netlist).read_text(), Path(netlist).parent)]
+        texts += [path.read_text() for path in TOP_FILES]
         hbts = top_hbts(texts, "xtop", "pll_top", TOP_NETS)
         nodes = sorted({hbt[end] for hbt in hbts for end in ("collector", "emitter")} - {"0"})
         nodes.append("vp")

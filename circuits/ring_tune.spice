@@ -8,8 +8,8 @@
 * Tail reference
 * ==============================================================================
 
-XMREF    ibring   ibring   vss      vss   sg13_hv_nmos w=144u l=4u ng=16                               $ ibring diode, 100 uA, long for low flicker; 1.4 times narrower for 0.95 uA DAC cells, which widen each band as far as the drawn ring's larger bank steps
-XMBASE   sum      ibring   vss      vss   sg13_hv_nmos w=273.6u l=4u ng=32                             $ fixed share of the summed reference, 193 uA
+XMREF    ibring   ibring   vss      vss   sg13_hv_nmos w=168u l=4u ng=16                               $ ibring diode, 100 uA, long for low flicker; 1.2 times narrower for 0.83 uA DAC cells, which widen each band for the drawn ring's larger bank steps while the EFM3's bursts stay within 50 ppm
+XMBASE   sum      ibring   vss      vss   sg13_hv_nmos w=319.2u l=4u ng=32                             $ fixed share of the summed reference, 193 uA
 
 * sum mirror, filtered on the PMOS gate line so that the tail gate line is a
 * low-impedance diode: the tails' gate-drain kick at start-up then decays in a

@@ -264,3 +264,16 @@ def test_the_script_fails_on_a_missing_netlist(tmp_path):
                             env=env, capture_output=True, text=True)
     assert result.returncode != 0
     assert "missing input file" in result.stderr
+
+
+def test_included_netlist_is_read_with_the_text(tmp_path):
+    (tmp_path / "cell.spice").write_text(".subckt ring x vss\nXQ1 x x vss vss npn13G2 Nx=1\n.ends ring\n")
+    text = '* cells\n.include "' + str(tmp_path / "cell.spice") + '"\n.subckt top a vss\nX1 a vss ring\n.ends top\n'
+    cells = vce.read_subcircuits([vce.with_includes(text)])
+    assert set(cells) == {"ring", "top"}
+    assert cells["ring"]["instances"][0][2] == "npn13g2"
+
+
+def test_missing_included_netlist_fails(tmp_path):
+    with pytest.raises(vce.MeasureError):
+        vce.with_includes('.include "' + str(tmp_path / "none.spice") + '"\n')

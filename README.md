@@ -498,9 +498,10 @@ current was scaled by 1.3 (2.6 times the diode, the Gm devices with it), the
 loads to about 240 Ω for about 1 V of swing, still above the clamp, and the
 follower sinks widened 1.5 times (1.2 mA at code 15). The wiring also raises
 the ring's fixed capacitance against its bank, so the bank's capacitors and
-switches were widened 1.4 times (1.68 µm caps) and the DAC cells' current with
-them (0.95 µA, ring_tune's reference diode 1.4 times narrower), so that band 0
-stays under 2.7 GHz at ff and the bands still overlap. The bit inverters
+switches were widened 1.4 times (1.68 µm caps), so that band 0 stays under
+2.7 GHz at ff, and the DAC cells' current 1.2 times (0.83 µA, ring_tune's
+reference diode 1.2 times narrower), so that the bands still overlap while the
+EFM3's frequency bursts stay inside lock_time's 50 ppm. The bit inverters
 became four units, because the gate lines run around all four stages.
 
 `signoff run signoff/ring_core.toml` judges the drawn block (kind analog): the
@@ -517,15 +518,23 @@ against 118 s. The wiring of the extracted netlist is listed below (Magic's
 extraction of the working tree that CI runs, total capacitance of each net to
 every other net).
 
-| net | wiring | largest part |
+| net | wiring, each of the four | largest parts |
 |---|---|---|
-| p0 to p3 | 27.9 fF | 13.8 fF to vss, 3.4 fF to n |
-| n0 to n3 | 34.1 fF | 15.7 fF to vss, 3.4 fF to p |
-| fp0 to fp3 | 24.2 fF | 11.9 fF to vss, 7.6 fF to nd |
-| fn0 to fn3 | 25.3 fF | 11.8 fF to vss, 7.5 fF to nd |
-| tail0 to tail3 | 78.3 fF | 36.3 fF to vss, 26.7 fF to nd |
-| a bit's bias line | 11 to 16 fF | |
-| a bit's gate line | 199 to 216 fF | 83 to 88 fF to the next gate line |
+| p0 to p3 | 28.1 fF | 14.1 fF to vss, 3.2 fF to n, 3.1 fF to the bit-4 switch node |
+| n0 to n3 | 34.7 fF | 16.3 fF to vss, 3.2 fF to p, 3.1 fF to the bit-4 switch node |
+| fp0 to fp3 | 24.2 to 24.7 fF | 11.9 to 12.1 fF to vss, 7.6 fF to nd |
+| fn0 to fn3 | 24.9 to 25.3 fF | 11.7 to 11.8 fF to vss, 7.5 fF to nd |
+| tail0 to tail3 | 78.4 fF | 36.2 fF to vss, 26.7 fF to nd |
+| a stage's bias line of one bit | 11.7 to 16.6 fF | about 5 to 7 fF to the next line |
+| a bit's gate line, all stages | 200 to 234 fF | 83 to 88 fF to each next gate line |
+| nd | 1017 fF | 766 fF to vss |
+
+The n node carries 6.6 fF more than the p node, most of it in the longer
+TopMetal1 run to its bank column, which the two columns' places leave; the
+spread bench will show what that costs in phase spacing. The whole block holds
+3378 fF of wiring in 129,320 µm² (CELL.area_um2 of the LVS check), of which
+the rings of shared lines around the four stages take about 33 µm on each
+side and the DAC row with the bit inverters about 25 µm below them.
 
 The other benches (osc, range, bank, vce, pump, model, loop) simulate the
 schematic with this wiring lumped per net to vss (`make extract`,
@@ -719,6 +728,7 @@ The faults and what catches them are listed below.
 | efm_sign | flips one feedback sign of the EFM3 | logic_failures (logic bench): 452542 failures, CI run of f70a1be |
 | open_band_switch | cuts the gate line of band bit 3, so none of its eight switches closes and its bias line holds their nodes near mid-rail | bank_closed_high (bank bench): 0.559 to 0.656 V over tt, ss and ff against 1.6 to 3.6 mV without it, CI run of f70a1be |
 | short_rp | cuts Rp to a quarter (1.26 kΩ at tt), so the trim clamps at code 31 short of its target | bandwidth (model bench): 1.47 to 1.65 MHz over tt, ss and ff against 3.45 to 3.76 MHz without it, CI run of f70a1be |
+| cut_via (signoff/ring_core.toml) | leaves out, in every stage of the layout script, the via that joins the p node's clamp emitter and load to the pair collectors | lvs: four unmatched nets of one npn13G2 emitter and one rppd end each, on the working tree of this release |
 
 ## 7. Building and testing
 
@@ -735,11 +745,13 @@ $FLOW_HOME. The targets are listed below.
 | `make figures` | the model and loop benches at tt, redrawing doc/figures/phase_noise_by_source.png and doc/figures/lock_transient.png |
 | `make loop-full` | the whole loop on transistors at tt for 850 ns (about 75 CPU minutes), outside CI |
 | `make flow` | the logic through the stock OpenROAD flow on 2 cores (about 1,040 CPU s and 10 minutes wall), printing the routed slack at slow and fast, the router's violations, cells, area and CPU (Section 5) |
+| `make layout` | draws ring_core into build/gds/ring_core.gds with KLayout (a few seconds) |
+| `make extract` | Magic's extraction of the drawn block through `signoff extract`, the same with identical fingers joined, and the schematic with the wiring lumped per net (build/extracted/) |
 | `make band-settle` | the ring's frequency from 5 to 150 ns after a change between bands 15 and 16 at ff (about 20 CPU minutes), outside CI |
 | `make test` | the project's tests: model, logic against the model in Icarus and ngspice, measurement code |
 | `make bench BENCH=osc CORNER=ss` | one bench at one corner |
 | `make signoff` | `signoff run signoff/arnica.toml` |
-| `bash .ci/run` | installs the packages, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `bash .ci/run` | installs the packages, runs `make test`, draws and extracts ring_core, then runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 The last whole run of `.ci/run` was made on a clean clone of commit f70a1be,
 with a copy of the shared folder beside it, an empty HOME and CI=true, and

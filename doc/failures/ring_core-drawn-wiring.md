@@ -6,6 +6,6 @@
 
 **Fix.** The stage was redrawn as an L on one 7.11 um slot grid in the inner corner of its quadrant: the followers in two columns along the edge that faces the next stage, the pairs in two rows along the edge that faces the previous one, clamps and loads in the corner. Each link is one straight lane of about 16 um, n and p wiring keep one slot apart, and the fp and fn lanes leave from different rows. That brought the ring nodes to 28 to 34 fF and the follower outputs to 19 to 20 fF, with 0.5 fF between fp and fn, and 3.36 GHz at tt and 2.92 GHz at ss.
 
-The rest is wiring that a drawn ring carries, so the core was re-tuned for it. The tail current was scaled by 1.3 (tail 2.6 times the diode, the Gm devices with it) and the loads by 1/1.5 (1.5 um wide, about 240 ohm), for about 1 V of swing, still above the clamp, and the follower sinks widened by 1.5 to 1.2 mA at code 15. The wiring also raises the ring's fixed capacitance against its bank, so the bank's range shrank: with the bank unchanged, band 0 at code 3 ran at 2.92 GHz at ff, above the 2.7 GHz of range_low, while band 31 at code 27 reached only 3.42 GHz at ss. The bank's capacitors and switches were therefore widened by 1.4 (1.68 um caps), and the DAC cells' current by 1.4 (0.95 uA, ring_tune's reference diode 1.4 times narrower) so that each band's tuning span grows with the larger band steps and the bands still overlap.
+The rest is wiring that a drawn ring carries, so the core was re-tuned for it. The tail current was scaled by 1.3 (tail 2.6 times the diode, the Gm devices with it) and the loads by 1/1.5 (1.5 um wide, about 240 ohm), for about 1 V of swing, still above the clamp, and the follower sinks widened by 1.5 to 1.2 mA at code 15. The wiring also raises the ring's fixed capacitance against its bank, so the bank's range shrank: with the bank unchanged, band 0 at code 3 ran at 2.92 GHz at ff, above the 2.7 GHz of range_low, while band 31 at code 27 reached only 3.42 GHz at ss. The bank's capacitors and switches were therefore widened by 1.4 (1.68 um caps). The DAC cells' current was first widened with them by 1.4 (0.95 uA), which kept the overlap near 40% but made the EFM3's frequency bursts as large as 50.3 ppm over 10 cycles in the model at tt, so lock_time, which counts them against its 50 ppm, read 282.6 us at tt and 15.8 us at ss (model bench, CI run of commit b926d67, stopped). The DAC cells now carry 1.2 times their former current (0.83 uA, ring_tune's reference diode 1.2 times narrower).
 
 **Run.** Core bench at tt, ss and ff on the extracted netlist of each drawing, scratch runs of the core deck on copies of the extracted netlist with one node group's capacitors removed or with the loads, tails and sinks scaled, and the osc bench at tt, ss and ff on the schematic with the drawn wiring lumped per net before and after the bank was widened.
