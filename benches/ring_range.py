@@ -57,17 +57,25 @@ def overlap_pct(low, high, band):
 
 
 def range_figures(low, high, pairs=PAIRS):
-    """Lowest and highest frequency and the least overlap of `pairs`."""
+    """Lowest and highest frequency and the least overlap of `pairs`, with
+    the reason where the overlap has no value.
+
+    A band that does not rise with the tail code has no span to share, so its
+    overlap is not printed and its row reads as not measured, while the end
+    bands' figures, read apart from it, still are.
+    """
     for needed, curve in ((0, low), (31, high)):
         if needed not in curve:
             raise MeasureError(f"end band {needed} was not read")
     if not pairs:
         raise MeasureError("no band pair to judge")
-    return {
-        "low_ghz": low[0] / 1e9,
-        "high_ghz": high[31] / 1e9,
-        "overlap_pct": min(overlap_pct(low, high, band) for band in pairs),
-    }
+    figures = {"low_ghz": low[0] / 1e9, "high_ghz": high[31] / 1e9}
+    flat = [member for band in pairs for member in (band, band + 1)
+            if member in low and member in high and not high[member] - low[member] > 0]
+    if flat:
+        return figures, f"band {flat[0]} does not rise with the tail code, so the overlap has no value"
+    figures["overlap_pct"] = min(overlap_pct(low, high, band) for band in pairs)
+    return figures, None
 
 
 # ------------------------------------------------------------------------------
@@ -106,7 +114,7 @@ def main():
         (low, cpu_low), (high, cpu_high) = spice_run.side_by_side(
             lambda: curve(folder, header, netlist, vcm, LOW_CODE, 0),
             lambda: curve(folder, header, netlist, vcm, HIGH_CODE, 31))
-        figures = range_figures(low, high)
+        figures, missing = range_figures(low, high)
     except MeasureError as error:
         fail(str(error))
 
@@ -115,6 +123,8 @@ def main():
     for band in sorted(set(low) & set(high)):
         print(f"range: band {band} from {low[band] / 1e9:.4f} GHz at code {LOW_CODE} "
               f"to {high[band] / 1e9:.4f} GHz at code {HIGH_CODE}")
+    if missing:
+        print(f"range: overlap not measured: {missing}")
     for name, number in figures.items():
         print(f"{name} = {number:.4f}")
     print(f"cpu_s = {cpu_low + cpu_high:.1f}")

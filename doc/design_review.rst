@@ -563,3 +563,83 @@ a CI run over its budget and a starved dummy load in two decks.
      - Each dummy has a bias output of its own, as in the osc bench.
      - tests/test_characterise.py (every bias output in the ring and ISF
        decks feeds one input).
+
+7. Review of the drawn ring core
+================================
+
+Drawing ring_core and extracting it found that the drawn wiring slowed the
+ring far more than the estimate had allowed, that the bank's range shrank
+against the ring's fixed capacitance, that the bank's bias lines were too long
+to settle between the oscillator bench's band windows, and that the extracted
+netlist does not integrate cleanly with the trapezoidal rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - The first drawing, each stage in one row of ten interleaved slots,
+       ran at 2.36 GHz in band 31 at code 27 at tt: its ring nodes carried
+       31.5 to 34.2 fF of wiring, the follower outputs 50 to 61 fF, and fp
+       and fn shared 23.9 fF side by side.
+     - high
+     - Each stage is an L on one slot grid in the inner corner of its
+       quadrant, the four stages are one cell turned about the ring's centre,
+       and each link is one straight lane of about 16 µm (doc/failures,
+       ring_core-drawn-wiring).
+     - The core bench (range_high_drawn) on the extracted netlist at every
+       corner, and the README's wiring table (Section 3, Drawn ring_core).
+   * - 42
+     - Redrawn, the extracted ring still ran at 3.36 GHz at tt and 2.92 GHz
+       at ss in the top band, against 4.04 and 3.41 GHz for the schematic
+       with its estimated wiring.
+     - high
+     - The tail current was scaled by 1.3 with the Gm devices, the loads to
+       about 240 Ω for about 1 V of swing, and the follower sinks widened 1.5
+       times.
+     - range_high_drawn (core bench, extracted) and range_high (osc bench,
+       schematic with the drawn wiring lumped) at every corner.
+   * - 43
+     - With that speed and the bank unchanged, band 0 at code 3 ran at
+       2.92 GHz at ff, over the 2.7 GHz of range_low, because the drawn
+       wiring raised the ring's fixed capacitance against its bank.
+     - high
+     - The bank's capacitors and switches were widened 1.4 times, and the
+       DAC cells' current 1.2 times (0.83 µA, ring_tune's reference diode 1.2
+       times narrower) so that the bands still overlap. At 1.4 times the
+       EFM3's frequency bursts reached 50.3 ppm over 10 cycles and lock_time
+       read 282.6 µs at tt.
+     - range_low and band_overlap on the osc bench and lock_time on the
+       model bench at every corner.
+   * - 44
+     - The bank's bias and gate lines ran on rings around all four stages,
+       200 to 320 fF each, so a newly opened switch node took about 1 ns to
+       reach its bias and the osc bench's band windows read bit 0's step as
+       nearly nothing.
+     - medium
+     - Each stage has its own line drivers and dividers beside its bank (a
+       bias line of 12 to 17 fF), and the bit inverters are four units for
+       the gate lines, which still run around the stages.
+     - The osc bench's band curves, and the bank bench's rows.
+   * - 45
+     - In the extracted netlist the trapezoidal integrator rings on the
+       bank's switch nodes: band 31 at code 27 shows a two-period frequency
+       spread of 3941 ppm rms at tt, which fails the osc bench's start-up
+       check and the model bench's ISF.
+     - medium
+     - Open. The benches other than the drawn block's own simulate the
+       schematic with the drawn wiring lumped per net, and the drawn block
+       is judged on its extracted netlist with 20-period averages.
+     - Pending row ring_core-extracted-benches.
+   * - 46
+     - Magic extracts every finger of a finger array as a transistor of its
+       own, which cost 1.7 times the CPU of the schematic in a ring run.
+     - low
+     - Identical fingers are written as one instance with the kit's
+       multiplier, which simulates exactly as Magic's netlist.
+     - tests/test_merge_fingers.py, and the core bench's CPU.

@@ -33,7 +33,8 @@ def curves(overlaps):
 
 def test_ends_and_a_known_overlap():
     low, high = curves({7: 40, 15: 40, 23: 40})
-    figures = range_bench.range_figures(low, high)
+    figures, missing = range_bench.range_figures(low, high)
+    assert missing is None
     assert figures["low_ghz"] == pytest.approx(2.5)
     assert figures["high_ghz"] == pytest.approx(3.5)
     assert figures["overlap_pct"] == pytest.approx(40.0)
@@ -49,7 +50,7 @@ def test_overlap_is_a_share_of_the_narrower_band():
 @pytest.mark.parametrize("order", [(7, 15), (15, 7)])
 def test_the_least_overlap_wins_in_either_order(order):
     low, high = curves({7: 30, 15: 10})
-    assert range_bench.range_figures(low, high, order)["overlap_pct"] == pytest.approx(10.0)
+    assert range_bench.range_figures(low, high, order)[0]["overlap_pct"] == pytest.approx(10.0)
 
 
 def test_a_gap_between_bands_is_negative():
@@ -118,3 +119,13 @@ def test_every_window_holds_five_edges_of_the_slowest_band():
     for start, stop in windows:
         frequency = range_bench.characterise.window_frequency(edges, start, stop)
         assert frequency == pytest.approx(1.3 * GHZ)
+
+
+def test_a_band_that_does_not_rise_leaves_the_overlap_unmeasured():
+    low, high = curves({15: 40})
+    high[16] = low[16]
+    figures, missing = range_bench.range_figures(low, high, (15,))
+    assert "overlap_pct" not in figures
+    assert "band 16 does not rise" in missing
+    assert figures["low_ghz"] == pytest.approx(low[0] / 1e9)
+    assert figures["high_ghz"] == pytest.approx(high[31] / 1e9)
