@@ -48,56 +48,60 @@ The frequency plan is listed below.
 
 The table below holds every row of the specification with its state. Each
 figure names the run that made it and whether it comes from the schematic, the
-model or an extracted layout. No layout is drawn yet, so no figure is
-extracted. A row marked pending is listed with its reason in signoff/pending.
+model or an extracted layout. A row marked pending is listed with its reason
+in signoff/pending.
 
-The rows and their state are listed below (schematic throughout). Every
-figure comes from the named bench at each corner in the clean-clone CI run of
-commit f70a1be, with the register's reset Ki of 6. Since the run of commit
-89106b3 the band bank's open switch nodes are held from a bias line of each
-bit (Section 3), which moved the osc, range, model and pump figures, the bank
-bench and its rows are new, and the ten cycles start in lock on the
-transistor ring (Section 2's loop table).
+ring_core is drawn (Section 3, Drawn ring_core). Its own row,
+range_high_drawn, is judged on its extracted netlist. Every other bench that
+holds the ring simulates its schematic with the drawn block's wiring lumped per
+net, because the extracted netlist does not integrate cleanly there (pending,
+ring_core-extracted-benches); those figures are marked "schematic, drawn
+wiring". Every figure comes from the named bench at each corner in the
+clean-clone CI run of commit fcfce97, with the register's reset Ki of 6. Since
+the run of commit f70a1be the ring was re-tuned for its drawn wiring (tail
+current 1.3 times, loads about 240 Ω, follower sinks 1.5 times, bank 1.4 times,
+DAC cells 1.2 times), which moved every figure that the ring bears on.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
-| range_low | 2.7 GHz at most | 2.02 GHz (tt), 1.72 GHz (ss), 2.48 GHz (ff) | osc bench | met |
-| range_high | 3.3 GHz at least | 4.04 GHz (tt), 3.41 GHz (ss), 4.87 GHz (ff) | osc bench | met |
-| band_overlap | 20% at least | 36.4% (tt), 42.4% (ss), 34.2% (ff) | osc bench | met |
-| range_low_cold (the project's) | 2.7 GHz at most, -40 °C | 1.96 GHz (tt), 1.55 GHz (ss), 2.49 GHz (ff) | range bench | met |
-| range_high_cold (the project's) | 3.3 GHz at least, -40 °C | 3.96 GHz (tt), 3.23 GHz (ss), 4.88 GHz (ff) | range bench | missed at ss after three recorded attempts, pending |
-| band_overlap_cold (the project's) | 20% at least, -40 °C | 24.9% (tt), -162.6% (ss), 48.8% (ff) | range bench | missed at ss after three recorded attempts, pending |
-| bank_open_low (the project's) | -0.15 V at least | 0.133 V (tt), 0.121 V (ss), 0.159 V (ff) | bank bench, every bit open | met |
-| bank_open_low_cold (the project's) | -0.15 V at least, -40 °C | 0.044 V (ss) | bank bench, slow devices at -40 °C | met |
-| bank_closed_high (the project's) | 50 mV at most | 1.6 mV (tt), 3.6 mV (ss), 1.8 mV (ff) | bank bench, every bit closed | met |
-| tail_pole | 1 to 2 MHz | 1.46 MHz (tt), 1.18 MHz (ss), 1.82 MHz (ff) | osc bench, code step 15 to 19 | met |
-| bandwidth | 3 to 5 MHz | 3.63 MHz (tt), 3.76 MHz (ss), 3.45 MHz (ff), worse channel | model bench | met |
-| bandwidth_stretch | 3.4 to 4.6 MHz | as bandwidth | model bench | met |
-| phase_margin | 55° at least | 80.5° (tt), 80.3° (ss), 78.5° (ff), worse channel | model bench | met |
-| lock_time | 5 µs at most | 0.38 µs (tt), 0.37 µs (ss), 0.39 µs (ff) | model bench, cycle loop | met |
-| lock_phase (the project's) | 5 µs at most | 0.97 µs (tt), 0.79 µs (ss), 0.82 µs (ff), worse channel | model bench, cycle loop from the band search's worst landing with the logic's predicted closure word | met |
-| jitter | 8 ps at most | 3.24 ps (tt), 3.61 ps (ss), 3.19 ps (ff), estimate | model bench | met |
+| range_high_drawn (ring_core.limits) | 3.3 GHz at least | 4.03 GHz (tt), 3.50 GHz (ss), 4.74 GHz (ff) | core bench, extracted netlist of the drawn block (signoff/ring_core.toml) | met |
+| range_low | 2.7 GHz at most | 2.03 GHz (tt), 1.72 GHz (ss), 2.51 GHz (ff) | osc bench, schematic, drawn wiring | met |
+| range_high | 3.3 GHz at least | 3.91 GHz (tt), 3.36 GHz (ss), 4.62 GHz (ff) | osc bench, schematic, drawn wiring | met |
+| band_overlap | 20% at least | 29.7% (tt), 32.1% (ss), 30.0% (ff) | osc bench, schematic, drawn wiring | met |
+| range_low_cold (the project's) | 2.7 GHz at most, -40 °C | 2.04 GHz (tt), 1.67 GHz (ss), 2.52 GHz (ff) | range bench, schematic, drawn wiring | met |
+| range_high_cold (the project's) | 3.3 GHz at least, -40 °C | 3.80 GHz (tt), 3.17 GHz (ss), 4.62 GHz (ff) | range bench, schematic, drawn wiring | missed at ss after three recorded attempts, pending |
+| band_overlap_cold (the project's) | 20% at least, -40 °C | -29.2% (tt), none (ss: band 7 does not rise with the tail code), 35.0% (ff) | range bench, schematic, drawn wiring | missed at tt and ss, pending |
+| bank_open_low (the project's) | -0.15 V at least | 0.143 V (tt), 0.124 V (ss), 0.169 V (ff) | bank bench, every bit open, schematic, drawn wiring | met |
+| bank_open_low_cold (the project's) | -0.15 V at least, -40 °C | 0.077 V (ss) | bank bench, slow devices at -40 °C, schematic, drawn wiring | met |
+| bank_closed_high (the project's) | 50 mV at most | 1.6 mV (tt), 3.3 mV (ss), 1.7 mV (ff) | bank bench, every bit closed, schematic, drawn wiring | met |
+| tail_pole | 1 to 2 MHz | 1.47 MHz (tt), 1.18 MHz (ss), 1.82 MHz (ff) | osc bench, code step 15 to 19, schematic, drawn wiring | met |
+| bandwidth | 3 to 5 MHz | 3.50 MHz (tt), 3.80 MHz (ss), 3.39 MHz (ff), worse channel | model bench, schematic, drawn wiring | met |
+| bandwidth_stretch | 3.4 to 4.6 MHz | as bandwidth | model bench | met at tt and ss, 3.39 MHz at ff below 3.4 (a stretch row, which gates nothing) |
+| phase_margin | 55° at least | 79.2° (tt), 79.8° (ss), 76.0° (ff), worse channel | model bench, schematic, drawn wiring | met |
+| lock_time | 5 µs at most | 0.39 µs (tt), 0.38 µs (ss), 0.39 µs (ff) | model bench, cycle loop | met |
+| lock_phase (the project's) | 5 µs at most | 0.82 µs (tt), 0.86 µs (ss), 1.10 µs (ff), worse channel | model bench, cycle loop from the band search's worst landing with the logic's predicted closure word | met |
+| jitter | 8 ps at most | 3.23 ps (tt), 3.62 ps (ss), 2.71 ps (ff), estimate | model bench, schematic, drawn wiring | met |
 | jitter_stretch | 6 ps at most | as jitter | model bench | met |
-| quantization_jitter | 2 ps at most | 0.47 ps (tt), 0.38 ps (ss), 0.58 ps (ff) | model bench, bit-true EFM3 | met |
-| reference_spur | -35 dBc at most | -45.1 dBc (tt), -43.4 dBc (ss), -46.7 dBc (ff) | pump bench | met |
+| quantization_jitter | 2 ps at most | 0.57 ps (tt), 0.46 ps (ss), 0.60 ps (ff) | model bench, bit-true EFM3 | met |
+| reference_spur | -35 dBc at most | -44.9 dBc (tt), -43.5 dBc (ss), -47.0 dBc (ff) | pump bench, schematic, drawn wiring | met |
 | phase_spacing | 4° at 3σ | none | spread bench, not built | pending |
-| lock_typical | 50 ppm at most, tt | 8.1 ppm, worse channel | loop bench, settling runs | met |
-| lock | 50 ppm at most, every corner | 8.1 ppm (tt), 8.1 ppm (ss), 12.0 ppm (ff), worse channel | loop bench, settling runs at N = 28 and 32 | met |
+| lock_typical | 50 ppm at most, tt | 12.7 ppm, worse channel | loop bench, settling runs, schematic, drawn wiring | met |
+| lock | 50 ppm at most, every corner | 12.7 ppm (tt), 20.8 ppm (ss), 15.6 ppm (ff), worse channel | loop bench, settling runs at N = 28 and 32, schematic, drawn wiring | met |
 | lock_count | 0 | 0 at every corner | loop bench, ten cycles on transistors | met |
-| lock_correction | 50% at most | 13.0% (tt), 2.7% (ss), 17.0% (ff) | loop bench, ten cycles on transistors | met |
-| model_agreement | 20% at most | 7.0% (tt), 5.8% (ss), 6.0% (ff) | loop bench against the cycle model | met |
-| power | 200 mW at most, tt | 177.8 mW | loop bench, ten cycles with four spine drivers on reduced lines | met |
-| loop_phase_lock (the project's) | 25 ps at most | 1.5 ps (tt), 6.0 ps (ss), 3.3 ps (ff), worse channel | loop bench, settling runs | met |
-| loop_decisions (the project's) | 1 at least | 3 (tt), 0 (ss), 0 (ff), worse channel | loop bench, settling runs | missed at ss and ff after three recorded attempts, pending |
-| pump_code_28, pump_code_32 (the project's) | 4 to 27 | 19 and 19 (tt), 18 and 16 (ss), 12 and 18 (ff) | pump bench | met |
+| lock_correction | 50% at most | 12.8% (tt), 0.2% (ss), 13.6% (ff) | loop bench, ten cycles on transistors, schematic, drawn wiring | met |
+| model_agreement | 20% at most | 9.5% (tt), 6.2% (ss), 7.8% (ff) | loop bench against the cycle model | met |
+| power | 200 mW at most, tt | 194.7 mW | loop bench, ten cycles with four spine drivers on reduced lines, schematic, drawn wiring | met |
+| loop_phase_lock (the project's) | 25 ps at most | 1.27 ps (tt), 8.12 ps (ss), 2.99 ps (ff), worse channel | loop bench, settling runs | met |
+| loop_decisions (the project's) | 1 at least | 0 at every corner, worse channel | loop bench, settling runs | missed after three recorded attempts, pending |
+| pump_code_28, pump_code_32 (the project's) | 4 to 27 | 22 and 19 (tt), 20 and 17 (ss), 30 and 23 (ff) | pump bench, schematic, drawn wiring | pump_code_28 missed at ff, pending |
 | logic_failures, logic_cases, logic_reset | 0, 4 at least, 0 | 0, 18, 0 | logic bench (Icarus with the model's plant), CI run | met |
-| ring_startup (the project's) | 50 ns at most | 7.2 ns (tt), 8.0 ns (ss), 6.3 ns (ff) | osc bench | met |
-| hbt_vce (the project's) | 1.6 V at most | 2.18 V (tt), 1.89 V (ss), 2.21 V (ff), ring pairs and followers | vce bench | pending |
-| hbt_vce_outside_ring (the project's) | 1.6 V at most | 1.55 V (tt), 1.47 V (ss), 1.60 V (ff) | vce bench | met |
+| ring_startup (the project's) | 50 ns at most | 9.19 ns (tt), 10.12 ns (ss), 8.18 ns (ff) | osc bench, schematic, drawn wiring | met |
+| hbt_vce (the project's) | 1.6 V at most | 2.11 V (tt), 1.86 V (ss), 2.16 V (ff), ring pairs and followers | vce bench, schematic, drawn wiring | pending |
+| hbt_vce_outside_ring (the project's) | 1.6 V at most | 1.41 V (tt), 1.41 V (ss), 1.46 V (ff) | vce bench | met |
 | divider_cold_32, divider_cold_28 (the project's) | 32 and 28 within 0.1 | 32.00 and 28.00 at every corner, -40 °C | div bench | met |
 | divider_cold_duty, _fmin, _fmax (the project's) | 45 to 55%, 2.2 GHz at most, 4.0 GHz at least | 48.1%, 46.9%, 49.1%; 2.2 to 4.0 GHz at every corner, -40 °C | div bench | met |
-| setup_slack, hold_slack, route_violations | 0 ns at least, 0 ns at least, 0 | setup 0.992 ns (slow), hold 0.144 ns (fast), 0 | flow bench, run flow_sim3 (Section 5) | met |
-| core_area (reported) | | none | ring_core layout, not drawn | not reported |
+| setup_slack, hold_slack, route_violations | 0 ns at least, 0 ns at least, 0 | setup 0.992 ns (slow), hold 0.144 ns (fast), 0 | flow bench, routed (Section 5) | met |
+| core_area (reported) | | 129,320 µm² (drawn block, LVS check of signoff/ring_core.toml, CI run) | ring_core layout | reported there; the models configuration holds no layout of the ring, so this stretch row reads as not measured there |
 
 The model bench (benches/model.py) characterises every block at its corner
 on transistors through benches/characterise.py, writes the figures file that
@@ -728,7 +732,7 @@ The faults and what catches them are listed below.
 | efm_sign | flips one feedback sign of the EFM3 | logic_failures (logic bench): 452542 failures, CI run of f70a1be |
 | open_band_switch | cuts the gate line of band bit 3, so none of its eight switches closes and its bias line holds their nodes near mid-rail | bank_closed_high (bank bench): 0.559 to 0.656 V over tt, ss and ff against 1.6 to 3.6 mV without it, CI run of f70a1be |
 | short_rp | cuts Rp to a quarter (1.26 kΩ at tt), so the trim clamps at code 31 short of its target | bandwidth (model bench): 1.47 to 1.65 MHz over tt, ss and ff against 3.45 to 3.76 MHz without it, CI run of f70a1be |
-| cut_via (signoff/ring_core.toml) | leaves out, in every stage of the layout script, the via that joins the p node's clamp emitter and load to the pair collectors | lvs: four unmatched nets of one npn13G2 emitter and one rppd end each, on the working tree of this release |
+| cut_via (signoff/ring_core.toml) | leaves out, in every stage of the layout script, the via that joins the p node's clamp emitter and load to the pair collectors | lvs: four unmatched nets of one npn13G2 emitter and one rppd end each, CI run of fcfce97 |
 
 ## 7. Building and testing
 
@@ -753,7 +757,34 @@ $FLOW_HOME. The targets are listed below.
 | `make signoff` | `signoff run signoff/arnica.toml` |
 | `bash .ci/run` | installs the packages, runs `make test`, draws and extracts ring_core, then runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-The last whole run of `.ci/run` was made on a clean clone of commit f70a1be,
+The last whole run of `.ci/run` was made on a clean clone of commit fcfce97,
+with a copy of the shared folder beside it, an empty HOME and CI=true, and
+measured with GNU time, with nothing else on the machine. It exited 1 (SIGNOFF FAIL) in
+80.3 minutes on 8 cores and used 19139 CPU s (19020 user, 119
+system), against the 20,000 CPU s and 90 minutes set for this step with the
+drawn block and the flow (design review, Section 7). `make test` passed 628
+tests, lock passed, and the spec check ended FAIL with 36 of 42 items passed
+(3585 s of wall time): every failure but pump_code_28 at ff (trim code 30
+against at most 27) was on the pending list of that commit, and that row has
+been pending since (signoff/pending). Two of the three faults of that configuration were caught (efm_sign and short_rp, 980 s); open_band_switch could not be planted, because its patch no longer applied to the re-tuned schematic. Its patch has been made again since, with the lumped netlist made again after it, and on a patched copy the bank bench then reads bank_closed_high at 0.609 V at tt (`signoff sim`, not a fault run). signoff/ring_core.toml, the
+drawn block, ended SIGNOFF PASS: DRC with no violation, LVS with 405 devices and 52 ports matched, range_high_drawn met at every corner and cut_via caught by LVS. The CPU time of each bench by corner in that run is
+listed below (loop, model, pump, range, bank and vce as the bench prints it,
+osc as ngspice's elapsed time), with the schematic with the drawn wiring in the
+ring.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| loop (of which ten cycles) | 2809 s (1004 s) | 2760 s (1065 s) | 3496 s (1498 s) |
+| model | 606 s | 626 s | 775 s |
+| osc | 461 s | 447 s | 574 s |
+| range at -40 °C | 431 s | 410 s | 470 s |
+| pump | 257 s | 257 s | 340 s |
+| bank | 63 s | 62 s (70 s at -40 °C) | 87 s |
+| vce | 33 s | 31 s | 44 s |
+| flow (no corner) | 1199 s, 17.2 minutes wall | | |
+| core (drawn block, extracted) | the three corners in 172 s of wall time | | |
+
+The run before it, on commit f70a1be,
 with a copy of the shared folder beside it, an empty HOME and CI=true, and
 measured with GNU time, with nothing else on the machine. It exited 0 in 67.1
 minutes on 8 cores and used 15964 CPU s (15871 user, 93 system), inside the
