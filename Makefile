@@ -61,7 +61,7 @@ build/extracted/ring_core.spice: build/gds/ring_core.gds circuits/ring_core.spic
 build/extracted/ring_core_fingers.spice: build/extracted/ring_core.spice layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py $< $@
 
-build/extracted/ring_core_lumped.spice: build/extracted/ring_core.spice layout/lump_wiring.py
+build/extracted/ring_core_lumped.spice: build/extracted/ring_core.spice layout/lump_wiring.py circuits/ring_core.spice
 	$(PYTHON) layout/lump_wiring.py circuits/ring_core.spice $< ring_core vss $@ \
 	    $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
