@@ -14,7 +14,8 @@
 * Reference and detectors
 * ------------------------------------------------------------------------------
 Xrefbuf  ref_in clk_logic vddl vss refbuf
-* The pump force inputs are held low: only the integral path acts in this loop.
+* The force inputs are held low because the loop bench starts after the trim.
+* In the product they come from the logic's force_up and force_dn.
 Xpfd     clk_logic div vss vss up dn vddl vss pfd
 Xlvl     up dn upp upn dnp dnn vddl vdda vss lvl_up
 Xcp      upp upn dnp dnn t0 t1 t2 t3 t4 vp ibcp vdda vss cp

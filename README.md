@@ -14,10 +14,13 @@ at tt (1.18 MHz at ss and 1.82 MHz at ff, osc bench).
 ## 1. Block diagram
 
 The leaf blocks and their connections are shown below. Each leaf is one
-hand-written SPICE subcircuit in circuits/, and circuits/pll_top.spice wires
-them for the loop bench. The ring is two leaves: ring_core (stages, band bank
-and DAC cells, the part to be drawn) and ring_tune (the DAC's mirror and RC
-filter, the tail diode and the proportional Gm).
+hand-written SPICE subcircuit in circuits/, and circuits/pll_top.spice wires them
+for the loop bench. pll_top holds the PFD's force inputs low, because the loop
+bench's runs start after the trim; in the product they are driven by the
+logic's force_up and force_dn, which the trim needs to open the loop. The ring
+is two leaves: ring_core (stages, band bank and DAC cells, the part to be
+drawn) and ring_tune (the DAC's mirror and RC filter, the tail diode and the
+proportional Gm).
 
 ```
  ref ─[refbuf]─┬──────────────┐                      ┌── 31 unary lines
@@ -90,7 +93,7 @@ DAC cells 1.2 times), which moved every figure that the ring bears on.
 | lock_count | 0 | 0 at every corner | loop bench, ten cycles on transistors | met |
 | lock_correction | 50% at most | 12.8% (tt), 0.2% (ss), 13.6% (ff) | loop bench, ten cycles on transistors, schematic, drawn wiring | met |
 | model_agreement | 20% at most | 9.5% (tt), 6.2% (ss), 7.8% (ff) | loop bench against the cycle model | met |
-| power | 200 mW at most, tt | 194.7 mW | loop bench, ten cycles with four spine drivers on reduced lines, schematic, drawn wiring | met |
+| power | 200 mW at most, tt | 194.7 mW, the analog blocks and the spine without the logic, whose power no bench measures | loop bench, ten cycles with four spine drivers on reduced lines, schematic, drawn wiring | met by the analog blocks and the spine; the logic's share is not measured (pending, power-logic) |
 | loop_phase_lock (the project's) | 25 ps at most | 1.27 ps (tt), 8.12 ps (ss), 2.99 ps (ff), worse channel | loop bench, settling runs | met |
 | loop_decisions (the project's) | 1 at least | 0 at every corner, worse channel | loop bench, settling runs | missed after three recorded attempts, pending |
 | pump_code_28, pump_code_32 (the project's) | 4 to 27 | 22 and 19 (tt), 20 and 17 (ss), 30 and 23 (ff) | pump bench, schematic, drawn wiring | pump_code_28 missed at ff, pending |
