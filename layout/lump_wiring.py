@@ -8,9 +8,16 @@ A capacitor between two nets counts by how the other net moves: twice
 between the two sides of a ring stage (p and n, fp and fn, p and fn, n and
 fp), which swing against each other, not at all between a stage's node and
 its own follower output (p and fp, n and fn), which follow it one Vbe lower,
-and once between any other two nets. Nets of the extraction that the
-schematic does not name are listed in the output's header, with their
-capacitance.
+and once between any other two nets. A capacitor between a ring node and a
+band switch node stays between the two nets, because the switch node sits at
+ground while its bit is closed and follows its ring node while it is open.
+Nets of the extraction that the schematic does not name are listed in the
+output's header, with their capacitance.
+
+The schematic's kit transistors are written as the extraction writes them:
+each finger an instance of its own, repeated with the kit's m, and with
+pre_layout=0, because the kit's pre-layout estimate of the wiring would
+otherwise be counted beside the drawn wiring.
 
 usage: lump_wiring.py SCHEMATIC EXTRACTED CELL GROUND OUT [KIT_CELLS]
 """
@@ -21,6 +28,13 @@ from collections import defaultdict
 
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 STAGE_NODE = re.compile(r"^(f?)([pn])(\d)$")
+RING_NODE = re.compile(r"^[pn]\d$")
+SWITCH_NODE = re.compile(r"^x[pn]\d\d$")
+KIT_MOS = re.compile(r"^sg13_(lv|hv)_[np]mos$", re.I)
+PER_FINGER = {"w": "u", "ad": "p", "as": "p", "pd": "u", "ps": "u"}
+# the kit's end and inner diffusion lengths, by which it estimates a
+# multi-finger device's junctions when the schematic gives none
+KIT_Z1, KIT_Z2, KIT_WMIN = 0.34e-6, 0.38e-6, 0.15e-6
 
 
 class WiringError(Exception):
@@ -42,9 +56,17 @@ def weight(net, other):
     return 2.0 if first.group(2) != second.group(2) else 0.0
 
 
+def kept(net, other):
+    """A capacitor that stays between its two nets rather than being lumped."""
+    return bool(RING_NODE.match(net) and SWITCH_NODE.match(other) or
+                RING_NODE.match(other) and SWITCH_NODE.match(net))
+
+
 def wiring(extracted_text, ground):
-    """Per-net lumped capacitance in farads from the extraction's capacitors."""
+    """Per-net lumped capacitance in farads, and the kept capacitors as
+    (net, other, farads), from the extraction's capacitors."""
     lumped = defaultdict(float)
+    between = defaultdict(float)
     seen = False
     for line in extracted_text.splitlines():
         if not line[:1] in "Cc":
@@ -54,12 +76,72 @@ def wiring(extracted_text, ground):
             raise WiringError(f"capacitor line without a value: {line!r}")
         first, second, farads = fields[1], fields[2], value(fields[3])
         seen = True
+        if kept(first, second):
+            between[tuple(sorted((first, second)))] += farads
+            continue
         for net, other in ((first, second), (second, first)):
             if net != ground:
                 lumped[net] += farads if other == ground else weight(net, other) * farads
     if not seen:
         raise WiringError("the extraction holds no capacitor")
-    return lumped
+    return lumped, [(net, other, farads) for (net, other), farads in sorted(between.items())]
+
+
+def kit_junctions(width, fingers):
+    """The kit's own AS, AD, PS and PD of a multi-finger device, in m and m2.
+
+    An even count shares its drains inside and has sources at both ends, an
+    odd one has one of each at the ends.
+    """
+    finger = max(width / fingers, KIT_WMIN)
+    if fingers % 2:
+        area = finger * (KIT_Z1 + (fingers - 1) / 2 * KIT_Z2)
+        perimeter = 2 * (finger * ((fingers - 1) / 2 + 1) + KIT_Z1 + (fingers - 1) / 2 * KIT_Z2)
+        return area, area, perimeter, perimeter
+    inner = max(fingers - 2, 0) / 2
+    return (finger * (2 * KIT_Z1 + inner * KIT_Z2), finger * KIT_Z2 / 2 * fingers,
+            2 * (finger * (2 + inner) + 2 * KIT_Z1 + inner * KIT_Z2), (finger + KIT_Z2) * fingers)
+
+
+def as_extracted(line):
+    """A kit transistor's line with one instance a finger and pre_layout=0."""
+    text, _, comment = line.partition("$")
+    fields = text.split()
+    if len(fields) < 6 or not fields[0][:1] in "Xx" or not KIT_MOS.match(fields[5]):
+        return line
+    params = {}
+    for item in fields[6:]:
+        name, equals, number = item.partition("=")
+        if not equals:
+            raise WiringError(f"unreadable transistor parameter {item!r} in {line!r}")
+        params[name.lower()] = number
+    if "m" in params or "pre_layout" in params:
+        raise WiringError(f"transistor already carries m or pre_layout: {line!r}")
+    fingers = int(params.pop("ng", "1"))
+    if fingers < 1:
+        raise WiringError(f"transistor with {fingers} fingers: {line!r}")
+    if fingers > 1 and not any(name in params for name in ("ad", "as", "pd", "ps")):
+        junctions = kit_junctions(value(params["w"]), fingers)
+        for name, number, unit in zip(("as", "ad", "ps", "pd"), junctions, "ppuu"):
+            params[name] = f"{number / SCALE[unit]:.6g}{unit}"
+    for name, unit in PER_FINGER.items():
+        if name in params and fingers > 1:
+            params[name] = f"{value(params[name]) / fingers / SCALE[unit]:.6g}{unit}"
+    if fingers > 1:
+        params["m"] = str(fingers)
+    params["pre_layout"] = "0"
+    device = " ".join(fields[:6] + [f"{name}={number}" for name, number in params.items()])
+    return f"{device} ${comment}" if comment else device
+
+
+def with_extracted_devices(schematic_text, cell):
+    """The cell's subcircuit with its kit transistors written as extracted."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends", schematic_text,
+                      re.M | re.S | re.I)
+    if not match:
+        raise WiringError(f"no subcircuit {cell} in the schematic")
+    body = "\n".join(as_extracted(line) for line in match.group(0).split("\n"))
+    return schematic_text[:match.start()] + body + schematic_text[match.end():]
 
 
 def schematic_nets(text, cell):
@@ -81,7 +163,8 @@ def schematic_nets(text, cell):
 
 def lumped_netlist(schematic_text, extracted_text, cell, ground):
     nets = schematic_nets(schematic_text, cell)
-    lumped = wiring(extracted_text, ground)
+    schematic_text = with_extracted_devices(schematic_text, cell)
+    lumped, between = wiring(extracted_text, ground)
     lines, unnamed = [], []
     for net in sorted(lumped):
         farads = lumped[net]
@@ -89,6 +172,11 @@ def lumped_netlist(schematic_text, extracted_text, cell, ground):
             lines.append(f"CW_{net} {net} {ground} {farads * 1e15:.3f}f")
         else:
             unnamed.append(f"* not in the schematic: {net} {farads * 1e15:.3f} fF")
+    for net, other, farads in between:
+        if net in nets and other in nets:
+            lines.append(f"CW_{net}_{other} {net} {other} {farads * 1e15:.3f}f")
+        else:
+            unnamed.append(f"* not in the schematic: {net} to {other} {farads * 1e15:.3f} fF")
     end = re.search(rf"^\.ends\b.*$", schematic_text, re.M | re.I)
     header = [f"* {cell}: schematic with the drawn wiring lumped per net (generated by layout/lump_wiring.py)"]
     return "\n".join(header + unnamed) + "\n" + schematic_text[:end.start()] + \

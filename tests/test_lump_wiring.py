@@ -47,6 +47,50 @@ def test_pair_coupling_does_not_depend_on_the_order_of_its_nets():
     assert lumped(build("n0 p0")) == lumped(build("p0 n0"))
 
 
+@pytest.mark.parametrize("net, other", [("p0", "xp00"), ("xp00", "p0"), ("n3", "xp31")])
+def test_ring_to_switch_node_capacitor_stays_between_the_nets(net, other):
+    assert lump_wiring.kept(net, other)
+
+
+@pytest.mark.parametrize("net, other", [("p0", "n0"), ("xp00", "xp01"), ("xp00", "vss"), ("fp0", "xp00")])
+def test_other_capacitors_are_lumped(net, other):
+    assert not lump_wiring.kept(net, other)
+
+
+def test_kept_capacitor_is_written_once_between_its_nets():
+    text = build()
+    assert re.search(r"^CW_p0_xp00 p0 xp00 0.750f$", text, re.M)
+    assert lumped(text)["p0"] == pytest.approx(2 + 3 + 0.5)
+    assert lumped(text)["xp00"] == pytest.approx(0.4)
+
+
+def test_fingers_become_repeated_instances_without_the_kit_estimate():
+    text = build()
+    line = next(line for line in text.splitlines() if line.startswith("XM1 "))
+    assert "ng=" not in line
+    for item in ("w=2.5u", "l=1u", "ad=0.5p", "as=0.75p", "pd=5u", "ps=6u", "m=4", "pre_layout=0"):
+        assert item in line.split("$")[0].split()
+    assert line.endswith("$ a sink")
+    single = next(line for line in text.splitlines() if line.startswith("XM2 "))
+    assert single.split() == "XM2 xp00 a vss vss sg13_lv_nmos w=1u l=0.13u pre_layout=0".split()
+
+
+def test_other_devices_are_left_as_they_are():
+    text = build()
+    assert "XR1 p0 vss vss rppd w=1u l=1u\n" in text
+    assert "XC1 p0 xp00 cap_cmim w=1u l=1u\n" in text
+
+
+@pytest.mark.parametrize("line", [
+    "XM1 d g s b sg13_hv_nmos w=10u l=1u ng=2 m=2",
+    "XM1 d g s b sg13_hv_nmos w=10u l=1u pre_layout=1",
+    "XM1 d g s b sg13_hv_nmos w=10u l=1u ng",
+    "XM1 d g s b sg13_hv_nmos w=10q l=1u ng=2"])
+def test_unreadable_or_already_extracted_transistor_fails(line):
+    with pytest.raises(lump_wiring.WiringError):
+        lump_wiring.as_extracted(line)
+
+
 def test_unnamed_nets_are_listed_and_left_out():
     text = build()
     assert "* not in the schematic: net_1_2 0.250 fF" in text
