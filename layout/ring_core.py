@@ -140,9 +140,10 @@ YB = 54.0                       # bottom of the bank caps, the bank lines clear 
 BANK_X = {"p": 47.0, "n": 70.0}
 CAP_PITCH = 3.9
 CAP_W = 1.68
-SW_W = [0.8, 1.6, 3.2, 6.4, 12.8]
-CAP_L = [3.8, 7.6, 15.2, 30.4, 60.8]
+SW_W = [0.92, 1.74, 3.38, 6.64, 12.8]
+CAP_L = [4.4, 8.3, 16.1, 31.5, 60.8]
 SW_NG = [1, 1, 1, 2, 4]
+LOAD_L = 1.5                    # collector load, its top head fixed under the node
 RB_L = [10.0, 10.0, 10.0, 5.0, 5.0]
 BSW_Y = [YB - 7.6 - 0.7 * j for j in range(5)]
 BLINE_Y = [YB - 23.0 - 0.7 * j for j in range(5)]
@@ -217,7 +218,7 @@ def stage_cell():
     # ------------------------------------------------------------------
     place(cell, npn, X(0), Y(0))                      # DN: n to p
     place(cell, npn, X(1), Y(1))                      # DP: p to n
-    load = pcell("rppd", w="1.5u", l="1.3u", b="0")
+    load = pcell("rppd", w="1.5u", l=f"{LOAD_L}u", b="0")
 
     # n: QA collectors, DN, QN bases, RLN, up to its TopMetal1 line
     x_n = X(0) - 0.8
@@ -228,10 +229,11 @@ def stage_cell():
     via(cell, X(0) + 0.6, Y(0) + 1.13, "Metal1", "Metal2")
     via(cell, X(2) - 0.6, Y(0) + 1.13, "Metal1", "Metal2")
     hline(cell, "Metal2", X(0) + 0.6, X(2) - 0.6, Y(0) + 1.13, 0.26)
-    place(cell, load, x_n - 0.5, Y(1) - 1.4)
-    via(cell, x_n, Y(1) - 1.4 + 1.58, "Metal1", "Metal2")
-    via(cell, x_n, Y(1) - 1.4 - 0.28, "Metal1", "Metal2")
-    hline(cell, "Metal2", x_vdda, x_n, Y(1) - 1.68, 0.26)
+    y_load = Y(1) - 0.1 - LOAD_L
+    place(cell, load, x_n - 0.5, y_load)
+    via(cell, x_n, y_load + LOAD_L + 0.28, "Metal1", "Metal2")
+    via(cell, x_n, y_load - 0.28, "Metal1", "Metal2")
+    hline(cell, "Metal2", x_vdda, x_n, y_load - 0.28, 0.26)
     hline(cell, "Metal2", x_n, X(1), Y(1), 0.26)
     via(cell, x_n, Y(1), "Metal2", "Metal3")
     via(cell, x_n, Y_NODE_N, "Metal3", "TopMetal1")
@@ -247,16 +249,17 @@ def stage_cell():
     via(cell, x_p, y_p, "Metal3", "TopMetal1")
     hline(cell, "TopMetal1", x_p - 0.82, BANK_X["p"] - 1.5, y_p, 1.64)
     x_r = X(1) + 1.0
-    place(cell, load, x_r - 0.5, Y(0) - 1.97)
+    y_load = Y(0) - 0.67 - LOAD_L
+    place(cell, load, x_r - 0.5, y_load)
     via(cell, x_r, Y(0) - 0.39, "Metal1", "Metal3")
     hline(cell, "Metal2", X(0), x_r, Y(0) - 0.39, 0.26)
     vline(cell, "Metal3", x_r, Y(0) - 0.39, Y(1) + 1.13, 0.3)
     via(cell, x_r, Y(1) + 1.13, "Metal1", "Metal3")
-    via(cell, x_r, Y(0) - 2.25, "Metal1", "Metal2")
-    hline(cell, "Metal2", x_vdda, x_r, Y(0) - 2.25, 0.26)
+    via(cell, x_r, y_load - 0.28, "Metal1", "Metal2")
+    hline(cell, "Metal2", x_vdda, x_r, y_load - 0.28, 0.26)
 
     # follower supply: down the left edge, out on Metal5
-    vline(cell, "Metal2", x_vdda, Y(0) - 2.25, Y_VDDA, 0.4)
+    vline(cell, "Metal2", x_vdda, y_load - 0.28, Y_VDDA, 0.4)
     via(cell, x_vdda, Y_VDDA, "Metal2", "Metal5")
     hline(cell, "Metal5", x_vdda, TRUNK_X["vdda"][0], Y_VDDA, 0.6)
     via(cell, TRUNK_X["vdda"][0], Y_VDDA, "Metal3", "Metal5")
