@@ -251,7 +251,7 @@ class Bench:
         ratio = plant.gain_hz(now["icp"]) / plant_model.proportional_target_hz(plant.divide)
         self.trims.append({"code": now["icp"], "ideal": ideal, "gain_ratio": round(ratio, 3),
                            "count_up": up, "count_down": down})
-        # The formula takes Icp as proportional to code + 1 from code 3, so
+        # The formula takes Icp as proportional to code + 1 from code 1, so
         # the pump's own curvature is allowed for in the tolerance.
         self.check(abs(ratio - 1) <= 0.10,
                    f"trim code {now['icp']} gives {ratio:.3f} of the Icp Rp Kvp target "

@@ -25,7 +25,7 @@ module trim #(
 
   // Icp*Rp*Kvp = 2 pi 3.48 MHz N from counts of divided cycles over 2000
   // reference cycles, measured with the pump forced at code K_TRIM
-  localparam int          K_TRIM    = 3;
+  localparam int          K_TRIM    = 1;
   localparam logic [17:0] NUMERATOR = 18'(27988 * (K_TRIM + 1));
 
   typedef enum logic [2:0] {IDLE, SETTLE_UP, COUNT_UP, SETTLE_DOWN, COUNT_DOWN, DIVIDE} phase_t;

@@ -129,8 +129,8 @@ def test_counts_and_code_of_a_known_pair():
     # 2925.3 and 2674.7 MHz over 28 and 2000 cycles of 100 MHz: 2089.5 and 1910.5
     up, down, difference, code = drawn.trim_counts(2.9253e9, 2.6747e9)
     assert (up, down, difference) == (2089, 1910, 179)
-    # (27988 * 4 + 16 * 179) // (32 * 179) - 1
-    assert code == 19
+    # (27988 * 2 + 16 * 179) // (32 * 179) - 1
+    assert code == 9
 
 
 def test_swapped_up_and_down_give_no_code():
@@ -299,10 +299,10 @@ def fake_ring(kvp):
 def trim_on(monkeypatch, tmp_path, kvp):
     monkeypatch.setattr(drawn, "ring_run", fake_ring(kvp))
     monkeypatch.setattr(characterise, "pump_table",
-                        lambda *args, **kwargs: (RP, {3: (ICP, ICP)}, 1.0))
+                        lambda *args, **kwargs: (RP, {1: (ICP, ICP)}, 1.0))
     monkeypatch.setattr(characterise, "check_table",
                         lambda folder, header, netlist, vcm, vddl, codes, title="":
-                        ({code: (ICP * (code + 1) / 4,) * 2 for code in codes}, 1.0))
+                        ({code: (ICP * (code + 1) / 2,) * 2 for code in codes}, 1.0))
 
     def rest(folder, header, netlist, codes, vdd, cpu):
         cpu["pump_rest"] = 1.0
@@ -329,10 +329,10 @@ def test_trim_on_a_known_ring(monkeypatch, tmp_path):
     assert printed["trim_count_up_28"] == 2096
     assert printed["trim_count_down_28"] == 1917
     assert printed["trim_difference_28"] == 179
-    assert printed["trim_code_28"] == 19
+    assert printed["trim_code_28"] == 9
     assert printed["kvp_local_ghz_per_v"] == pytest.approx(0.5, rel=1e-3)
     assert printed["kvp_trim_ghz_per_v"] == pytest.approx(0.5, rel=1e-3)
-    icp = ICP * 20 / 4
+    icp = ICP * 10 / 2
     reads = np.array(characterise.KVP_READS)
     shares = (1 - np.exp(-reads / TAU)) / (1 - np.exp(-reads[-1] / TAU))
     loop = linear_loop.Loop(100e6, 28, icp * RP * 0.5e9, 40e6, tuple(reads), tuple(shares),

@@ -155,8 +155,8 @@ def linear_table(unit=UNIT, up_share=1.0, down_share=1.0):
 
 
 def test_pump_code_of_a_known_table():
-    # a shift of 2 pi F 8 at code 3, counted over 2000 cycles of 100 MHz, 16 units
-    shift = 2 * math.pi * TARGET_HZ * 8
+    # a shift of 2 pi F 4 at code 1, counted over 2000 cycles of 100 MHz, 16 units
+    shift = 2 * math.pi * TARGET_HZ * 4
     code, raw, counts = ch.pump_code(linear_table(), 5e3, KVP_32)
     assert counts == (math.floor((3.2e9 + shift) / 32 * 2e-5),
                       math.floor((3.2e9 - shift) / 32 * 2e-5))
@@ -177,15 +177,15 @@ def test_pump_code_clamps_below_zero_and_above_31():
     # a shift under one count still leaves the floors one count apart
     numerator = ch.trim_numerator()
     assert ch.pump_code(linear_table(), 5e3, KVP_32 / 1e4)[:2] == (
-        31, (numerator * 4 + 16) // 32 - 1)
+        31, (numerator * 2 + 16) // 32 - 1)
 
 
 def test_pump_code_reads_only_the_trim_code():
-    # the trim sees code 3 alone, so a table bent above it moves nothing
-    bent = {code: (1.1 * up, 1.1 * down) if code > 3 else (up, down)
+    # the trim sees code 1 alone, so a table bent above it moves nothing
+    bent = {code: (1.1 * up, 1.1 * down) if code > 1 else (up, down)
             for code, (up, down) in linear_table().items()}
     assert ch.pump_code(bent, 5e3, KVP_32)[:2] == (15, 15)
-    assert ch.pump_code({3: (8 * UNIT, 8 * UNIT)}, 5e3, KVP_32)[:2] == (7, 7)
+    assert ch.pump_code({1: (4 * UNIT, 4 * UNIT)}, 5e3, KVP_32)[:2] == (7, 7)
 
 
 def test_pump_code_takes_up_and_down_in_either_order():
@@ -206,8 +206,8 @@ def test_pump_code_matches_the_logic():
 
 def test_pump_code_refuses_missing_or_bad_input():
     table = linear_table()
-    del table[3]
-    with pytest.raises(MeasureError, match="code 3"):
+    del table[1]
+    with pytest.raises(MeasureError, match="code 1"):
         ch.pump_code(table, 5e3, KVP_32)
     with pytest.raises(MeasureError):
         ch.pump_code(linear_table(), 5e3, -KVP_32)

@@ -14,7 +14,7 @@ from math import floor
 
 from .blocks import icp_at, kvp
 
-K_TRIM           = 3
+K_TRIM           = 1
 WINDOW_CYCLES    = 2000
 CODE_MAX         = 31
 

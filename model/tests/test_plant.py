@@ -25,9 +25,9 @@ def typical():
 # ------------------------------------------------------------------------------
 
 def test_trim_formula_known_answers():
-    # (27988 * 4 + 16 * 125) / (32 * 125) = 28.49, so code 27
-    assert plant.trim_code(2125, 2000) == 27
-    # (111952 + 16 * 4000) / 128000 = 1.37, so code 0
+    # (27988 * 2 + 16 * 125) / (32 * 125) = 14.49, so code 13
+    assert plant.trim_code(2125, 2000) == 13
+    # (55976 + 16 * 4000) / 128000 = 0.94, so code + 1 = 0, held at code 0
     assert plant.trim_code(6000, 2000) == 0
     # a small difference asks for more than the largest code
     assert plant.trim_code(2010, 2000) == 31

@@ -27,9 +27,9 @@ def test_logic_holds_the_same_numerator():
 
 
 @pytest.mark.parametrize("difference, code", [
-    (185, 18),      # (111952 + 2960) // 5920 = 19
-    (217, 15),      # (111952 + 3472) // 6944 = 16
-    (3499, 0),      # code + 1 = 1
+    (185, 8),       # (55976 + 2960) // 5920 = 9
+    (217, 7),       # (55976 + 3472) // 6944 = 8
+    (3499, 0),      # code + 1 = 0, held at code 0
     (20, 31),       # clamped at the top
 ])
 def test_shared_integer_formula(difference, code):
@@ -49,16 +49,16 @@ def test_divider_count_floors_divided_cycles():
 
 
 def test_counts_of_the_example_at_32():
-    # Kvp Icp(3) Rp = 0.6 GHz/V * 50 uA * 4.92 kOhm = 147.6 MHz
+    # Kvp Icp(1) Rp = 0.6 GHz/V * 25 uA * 4.92 kOhm = 73.8 MHz, (55976 + 1488) // 2976 = 19
     result = run_trim(EXAMPLE, 32)
-    assert (result.count_up, result.count_down) == (2092, 1907)
+    assert (result.count_up, result.count_down) == (2046, 1953)
     assert result.code == 18 and result.icp_a == pytest.approx(237.5e-6)
 
 
 def test_each_channel_trims_with_its_own_kvp():
-    # Kvp 0.62 GHz/V at N = 28: 0.62 * 50 uA * 4.92 kOhm = 152.5 MHz, 217 counts
+    # Kvp 0.62 GHz/V at N = 28: 0.62 * 25 uA * 4.92 kOhm = 76.3 MHz, 109 counts
     result = run_trim(EXAMPLE, 28)
-    assert result.count_up - result.count_down == 217 and result.code == 15
+    assert result.count_up - result.count_down == 109 and result.code == 15
 
 
 @pytest.mark.parametrize("divide", [28, 32])
@@ -77,6 +77,6 @@ def test_double_oscillator_gain_halves_the_current():
     assert (twice.code + 1) == pytest.approx((once.code + 1) / 2, abs=0.5)
 
 
-def test_trim_uses_the_measured_current_at_code_3():
+def test_trim_uses_the_measured_current_at_its_code():
     weak = replace(EXAMPLE, icp_a=tuple(0.8 * value for value in EXAMPLE.icp_a))
     assert run_trim(weak, 32).code > run_trim(EXAMPLE, 32).code

@@ -164,8 +164,9 @@ On these figures the sampled loop gives 4.00 MHz and 80.5°, the same loop
 with Kvp settled at once 3.83 MHz and 82.5°, and the continuous form
 4.25 MHz and 78.2°. F moves from 3.53 to 3.45 MHz as σe goes from 4 to 7 ps.
 
-The trim follows the logic. The pump is forced on at code 3 up and then down,
-so vp sits at Vcm ± Icp(3)·Rp, and the counts are floor(f/N·2000/fref) with
+The trim follows the logic. The pump is forced on at code 1 up and then down,
+so vp sits at Vcm ± Icp(1)·Rp (about ±0.12 V, inside the range where the
+ring's frequency follows vp along its slope at Vcm), and the counts are floor(f/N·2000/fref) with
 each channel's own Kvp. The shared integer formula turns their difference
 into the pump code, and the bandwidth is judged at the Icp measured at that
 code, linear between the measured codes. The band search counts divided

@@ -46,7 +46,7 @@ The steps of the sequence are listed below.
 | bias wait | 0 | pump off (both forces high), tail at the preset code | 16,000 cycles |
 | band search | 1 | binary search of 32 bands at the preset tail code, then the two last candidates compared and the nearer kept | six windows, or a timeout (status 2) |
 | prediction | 8 | probe count at the kept band with the tail 8 cells towards the channel, closure word and band step from the counts | one window (three with a band preset), or status 2 or 10 |
-| trim | 2 | pump forced up, then down, at code 3 with the integral path frozen at the predicted word; code + 1 = (27988·4 + 16·dc)/(32·dc), for Icp·Rp·Kvp = 2π·3.48 MHz·N | two windows; dc ≤ 0 gives status 3 |
+| trim | 2 | pump forced up, then down, at code 1 with the integral path frozen at the predicted word; code + 1 = (27988·2 + 16·dc)/(32·dc), for Icp·Rp·Kvp = 2π·3.48 MHz·N | two windows; dc ≤ 0 gives status 3 |
 | closure | 3 | loop closed at Ki from the predicted word | the count within tolerance for the set number of windows and the word moved by less than half a cell in the last window |
 | calibration | 4 | pump code alternated between the trim code and half of it, BBPD code stepped until the word's mean stops moving | the shift changes sign (the smaller one is kept), or the code range ends (status 9) |
 | lock | 5 | lock raised, loss of lock watched | loss (statuses 6 to 8, then a new search) |
@@ -188,5 +188,5 @@ cycles (5 µs). The cases and their results are listed below, from the run of
 
 The trim codes lie at the code nearest the Icp·Rp·Kvp target, or one below it
 (ss, N = 28), giving 0.97 to 1.02 of the target at every corner and channel,
-because the formula takes Icp as proportional to code + 1 from code 3 while
+because the formula takes Icp as proportional to code + 1 from code 1 while
 the pump's measured current bends below that line at high codes.
