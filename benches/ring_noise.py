@@ -100,7 +100,10 @@ WIDEST_GAP = 0.1
 PAIR_PHASE = 0.15
 FIT_RESIDUAL = 0.5e-12
 ISF_STEP = "5p"
-CAP_HZ = 10e9
+# The node admittance at the balanced operating point holds the ring's own
+# gain as a resonance from about 3 to 20 GHz, so the node capacitance is read
+# at 1 GHz, above the bias loops and below the ring.
+CAP_HZ = 1e9
 # A half kick reads Γ to about ±0.1 at the 5 ps cap, and near Γ's narrow
 # peaks the full kick's response is smaller than twice the half kick's, so the
 # ratio is held to 20% rather than 10%; the three corners read 2 to 12%.
