@@ -42,9 +42,11 @@ SETTLED_STOP = 24e-9
 PERIODS = 12
 SETTLED = 1e-3
 
-# scan for the search's prediction; an opened bit's switch node settles
-# through 15 to 30 kohm, so each band is read 5 ns after its change
-SCAN_BANDS = characterise.SCAN_BANDS
+# Scan for the search's prediction. An opened bit's switch node settles
+# through 15 to 30 kohm, so each band is read 5 ns after its change. With fast
+# devices the channel falls in the lower half of the bank, where three bands
+# rank it.
+SCAN_BANDS = (16, 4, 10)
 SCAN_SETTLE = 5e-9
 SCAN_WINDOW = characterise.SCAN_WINDOW
 PREROLL = characterise.PREROLL
