@@ -643,3 +643,10 @@ netlist does not integrate cleanly with the trapezoidal rule.
      - Identical fingers are written as one instance with the kit's
        multiplier, which simulates exactly as Magic's netlist.
      - tests/test_merge_fingers.py, and the core bench's CPU.
+   * - 47
+     - The drawn ring at ff: band 0 at 2.74 GHz, the 2.8 GHz channel unclamped
+       in band 2, trim difference -9.
+     - high
+     - Loads 1.13 times, compensated bank, trim at code 1, lumped view as
+       extracted.
+     - The drawn bench's rows.

@@ -511,6 +511,16 @@ reference diode 1.2 times narrower), so that the bands still overlap while the
 EFM3's frequency bursts stay inside lock_time's 50 ppm. The bit inverters
 became four units, because the gate lines run around all four stages.
 
+On its extracted netlist that ring ran band 0 at code 3 at 2.74 GHz with fast
+devices at -40 °C and left the 2.8 GHz channel in band 2, where the clamp
+hardly engaged and the frequency had its minimum at vref, so the trim failed
+(doc/failures, ring_core-drawn-low-bands). The loads are now 1.5 µm long
+(about 305 Ω), so the swing target stays above the clamp's Vbe at -40 °C and
+the tail current moves the frequency on both sides of vref. The bank's four
+small bits are longer by the share of their step that their switch node's
+wiring takes (bit 0 by 15%, bit 1 by 9%, bit 2 by 6% and bit 3 by 4%), so the
+drawn bank's steps stay binary and the carries no longer narrow the overlap.
+
 `signoff run signoff/ring_core.toml` judges the drawn block (kind analog): the
 kit's KLayout DRC deck, LVS of Magic's extraction against the schematic,
 capacitance extraction, the core bench (benches/core.sp: the extracted ring
@@ -527,31 +537,41 @@ every other net).
 
 | net | wiring, each of the four | largest parts |
 |---|---|---|
-| p0 to p3 | 28.1 fF | 14.1 fF to vss, 3.2 fF to n, 3.1 fF to the bit-4 switch node |
-| n0 to n3 | 34.7 fF | 16.3 fF to vss, 3.2 fF to p, 3.1 fF to the bit-4 switch node |
+| p0 to p3 | 28.3 fF | 14.1 fF to vss, 3.2 fF to n, 3.1 fF to the bit-4 switch node |
+| n0 to n3 | 34.9 fF | 16.2 fF to vss, 3.2 fF to p, 3.1 fF to the bit-4 switch node |
 | fp0 to fp3 | 24.2 to 24.7 fF | 11.9 to 12.1 fF to vss, 7.6 fF to nd |
 | fn0 to fn3 | 24.9 to 25.3 fF | 11.7 to 11.8 fF to vss, 7.5 fF to nd |
 | tail0 to tail3 | 78.4 fF | 36.2 fF to vss, 26.7 fF to nd |
-| a stage's bias line of one bit | 11.7 to 16.6 fF | about 5 to 7 fF to the next line |
-| a bit's gate line, all stages | 200 to 234 fF | 83 to 88 fF to each next gate line |
+| a stage's bias line of one bit | 11.7 to 19.3 fF | about 5 to 7 fF to the next line |
+| a bit's gate line, all stages | 200 to 241 fF | 83 to 88 fF to each next gate line |
 | nd | 1017 fF | 766 fF to vss |
 
 The n node carries 6.6 fF more than the p node, most of it in the longer
 TopMetal1 run to its bank column, which the two columns' places leave; the
 spread bench will show what that costs in phase spacing. The whole block holds
-3378 fF of wiring in 129,320 µm² (CELL.area_um2 of the LVS check), of which
+3383 fF of wiring in 129,320 µm² (CELL.area_um2 of the LVS check), of which
 the rings of shared lines around the four stages take about 33 µm on each
 side and the DAC row with the bit inverters about 25 µm below them.
 
 The other benches (osc, range, bank, vce, pump, model, loop) simulate the
-schematic with this wiring lumped per net to vss (`make extract`,
-layout/lump_wiring.py), not the extracted netlist, for the reason that the
-pending row ring_core-extracted-benches gives: in the extracted netlist the
-trapezoidal integrator rings on the bank's switch nodes, whose capacitors to
-their neighbours leave them without a path to ground at high frequency. A
-capacitor between two nets is lumped twice between the two sides of a stage
-(p and n, fp and fn, p and fn, n and fp), not at all between a node and its
-own follower output, and once between any other two nets.
+schematic with this wiring lumped per net (`make extract`,
+layout/lump_wiring.py), not the extracted netlist, for the reasons that the
+pending row ring_core-extracted-benches gives. A capacitor between two nets is
+lumped to vss twice between the two sides of a stage (p and n, fp and fn, p
+and fn, n and fp), not at all between a node and its own follower output, and
+once between any other two nets, except that a capacitor between a ring node
+and a band switch node stays between the two nets, because the switch node
+sits at ground while its bit is closed and follows its ring node while it is
+open. The lumped view writes the schematic's kit transistors as the extraction
+does, one instance a finger with the kit's multiplier, the kit's junction
+estimate shared out among the fingers and pre_layout=0, because the kit's
+pre-layout estimate of the wiring would otherwise be counted beside the drawn
+wiring, and because a many-finger instance carries about three times the
+extraction's gate resistance. In short runs at tt, ss and ff the lumped view
+then reads band 0 at code 3 within 0.1% of the extracted netlist and band 31
+at code 27 about 1% below it with slow devices; written with the schematic's
+own transistors it had read band 0 at ff 8% slow (doc/failures,
+ring_core-drawn-low-bands).
 
 ## 4. Loop design
 
@@ -564,14 +584,21 @@ places the closed loop's -3 dB point about 1.1 times above Icp·Rp·Kvp/(2π·N)
 so the trim aims at Icp·Rp·Kvp = 2π·3.48 MHz·N, which puts it at 4.0 MHz on
 the tt figures (model/README.md, Section 3). The pump and model benches read
 Kvp at the band each channel uses (the band nearest 2.8 or 3.2 GHz at tail
-code 15), force the pump at the trim's code 3 on the real bias to read Icp,
+code 15), force the pump at the trim's code 1 on the real bias to read Icp,
 work out the divided-cycle counts that the trim would read over 2000 reference
 cycles, and apply the logic's own integer division to them. The codes are the
 project's rows pump_code_28 and pump_code_32, 4 to 27 (Section 3).
 
 The trim module (rtl/trim.sv) measures Icp·Rp·Kvp in the loop itself by
-forcing the pump on at code 3 in each direction and counting the shift over
+forcing the pump on at code 1 in each direction and counting the shift over
 2000 reference cycles, so on silicon the code follows the ring's real gain.
+The forced current moves vp by about 0.12 V. With fast devices at -40 °C the
+ring's frequency bends over a wider swing, so that at code 3 (0.25 V) the
+trim read a chord of 0.72 of the slope at vref and set the loop 1.4 times too
+fast; at code 1 the chord is 0.95 of the slope (drawn bench, Section 3). The
+pump and model benches take Kvp from a 0.1 V step about vref and the counts
+from it, so their codes can lie a code or two below the code that the logic
+counts at the forced levels.
 
 The integral path runs at the tracking gain from closure on. The 11 low bits
 of the accumulator drive the EFM3 with the word split 1-2-8 (most,
@@ -758,7 +785,7 @@ $FLOW_HOME. The targets are listed below.
 | `make test` | the project's tests: model, logic against the model in Icarus and ngspice, measurement code |
 | `make bench BENCH=osc CORNER=ss` | one bench at one corner |
 | `make signoff` | `signoff run signoff/arnica.toml` |
-| `bash .ci/run` | installs the packages, runs `make test`, draws and extracts ring_core, then runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `bash .ci/run` | installs the packages, runs `make test`, draws and extracts ring_core, then runs `signoff run` on every configuration in signoff/ side by side, the drawn block's at the lowest CPU priority so that it takes only the cores that the models configuration leaves idle (its time-outs are four times its own, patience = 4), prints each one's output when it ends, and prints signoff/pending |
 
 The last whole run of `.ci/run` was made on a clean clone of commit fcfce97,
 with a copy of the shared folder beside it, an empty HOME and CI=true, and
