@@ -61,6 +61,11 @@ BASE_GUARD = 0.2e-9
 HOLD = 12.6e-9
 GAIN_PREROLL = 9e-9
 
+# The pump bench's gain run stops with a time step too small in a VBIC device
+# at ss with a 5 ps cap (in the bias, 0.31 ns after the kick) and with a 4 ps
+# cap (in an aux buffer, at the run's end), so it caps its step at 3 ps.
+GAIN_STEP = "3p"
+
 # the needed code must leave the EFM3 room on both sides
 CODE_MARGIN = 8
 BAND_TRIES = 3
@@ -1133,7 +1138,7 @@ def gains(folder, header, netlist, band_28, band_32, vcm, cpu):
     plan = gain_plan(band_28, band_32, vcm)
     body = ring_body(plan["bands"], [(0.0, BASE_CODE)], plan["vp"])
     time, ring, _, _, cpu["ring_gain"] = ring_run(folder, header, netlist, "ring_gain", body,
-                                                  plan["stop"])
+                                                  plan["stop"], step=GAIN_STEP)
     dates, freqs = period_frequencies(time, ring)
     figures = {}
     for n, band in ((28, band_28), (32, band_32)):

@@ -7,3 +7,5 @@
 **Fix.** The gain run keeps ring_char's 5 ps step. Its time is cut by reading three windows a band instead of four.
 
 **Run.** The pump bench at ss, then its gain deck cut to 2 ns and run by hand at 6 ps, at a 1 ps first step with a 6 ps limit, and at 5 ps.
+
+The gain run has since capped its step at 3 ps (pump-gain-step-3ps).
