@@ -785,7 +785,7 @@ $FLOW_HOME. The targets are listed below.
 | `make test` | the project's tests: model, logic against the model in Icarus and ngspice, measurement code |
 | `make bench BENCH=osc CORNER=ss` | one bench at one corner |
 | `make signoff` | `signoff run signoff/arnica.toml` |
-| `bash .ci/run` | installs the packages, runs `make test`, draws and extracts ring_core, then runs `signoff run` on every configuration in signoff/ side by side, the drawn block's at the lowest CPU priority so that it takes only the cores that the models configuration leaves idle (its time-outs are four times its own, patience = 4), prints each one's output when it ends, and prints signoff/pending |
+| `bash .ci/run` | installs the packages, runs `make test`, draws and extracts ring_core, then runs `signoff run` on every configuration in signoff/ side by side, the drawn block's at the lowest CPU priority so that it takes only the cores that the models configuration leaves idle (its time-outs are eight times its own, patience = 8), prints each one's output when it ends, and prints signoff/pending |
 
 The last whole run of `.ci/run` was made on a clean clone of commit fcfce97,
 with a copy of the shared folder beside it, an empty HOME and CI=true, and
