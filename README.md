@@ -8,7 +8,7 @@ an rppd resistor, and that voltage (vp) moves a four-stage npn13G2 CML ring
 through a transconductor in its tails. The integral path is digital: a
 sense-amplifier bang-bang detector steps a 16-bit accumulator, whose word
 reaches a 31-cell unary tail DAC through a nested bus-split 1-2-3 third-order
-error-feedback modulator (EFM3) and an RC low-pass with its pole at 1.46 MHz
+error-feedback modulator (EFM3) and an RC low-pass with its pole at 1.47 MHz
 at tt (1.18 MHz at ss and 1.82 MHz at ff, osc bench).
 
 ## 1. Block diagram
@@ -54,56 +54,62 @@ figure names the run that made it and whether it comes from the schematic, the
 model or an extracted layout. A row marked pending is listed with its reason
 in signoff/pending.
 
-ring_core is drawn (Section 3, Drawn ring_core). Its own row,
-range_high_drawn, is judged on its extracted netlist. Every other bench that
-holds the ring simulates its schematic with the drawn block's wiring lumped per
-net, because the extracted netlist does not integrate cleanly there (pending,
-ring_core-extracted-benches); those figures are marked "schematic, drawn
-wiring". Every figure comes from the named bench at each corner in the
-clean-clone CI run of commit fcfce97, with the register's reset Ki of 6. Since
-the run of commit f70a1be the ring was re-tuned for its drawn wiring (tail
-current 1.3 times, loads about 240 Ω, follower sinks 1.5 times, bank 1.4 times,
-DAC cells 1.2 times), which moved every figure that the ring bears on.
+ring_core is drawn (Section 3, Drawn ring_core). The core and drawn benches
+of signoff/ring_core.toml judge the drawn block's own rows on its extracted
+netlist, and the osc, range, bank, vce, pump, model and loop benches simulate
+the ring's schematic with the drawn wiring lumped per net, because the
+extracted netlist does not integrate cleanly there (pending,
+ring_core-extracted-benches). Every figure comes from the named bench at each
+corner in the clean-clone CI run of commit 7e911e0, with the register's reset
+Ki of 6, on the drawn ring with collector loads of 1.5 µm (about 305 Ω) and
+small bank bits lengthened so that the drawn bank's steps stay binary. The
+osc and loop figures at ff come from the clean-clone CI run of commit d74f28d,
+because those two benches ran past their time-outs at ff in the run of commit
+7e911e0, and every figure that both runs made agrees.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
-| range_high_drawn (ring_core.limits) | 3.3 GHz at least | 4.03 GHz (tt), 3.50 GHz (ss), 4.74 GHz (ff) | core bench, extracted netlist of the drawn block (signoff/ring_core.toml) | met |
-| range_low | 2.7 GHz at most | 2.03 GHz (tt), 1.72 GHz (ss), 2.51 GHz (ff) | osc bench, schematic, drawn wiring | met |
-| range_high | 3.3 GHz at least | 3.91 GHz (tt), 3.36 GHz (ss), 4.62 GHz (ff) | osc bench, schematic, drawn wiring | met |
-| band_overlap | 20% at least | 29.7% (tt), 32.1% (ss), 30.0% (ff) | osc bench, schematic, drawn wiring | met |
-| range_low_cold (the project's) | 2.7 GHz at most, -40 °C | 2.04 GHz (tt), 1.67 GHz (ss), 2.52 GHz (ff) | range bench, schematic, drawn wiring | met |
-| range_high_cold (the project's) | 3.3 GHz at least, -40 °C | 3.80 GHz (tt), 3.17 GHz (ss), 4.62 GHz (ff) | range bench, schematic, drawn wiring | missed at ss after three recorded attempts, pending |
-| band_overlap_cold (the project's) | 20% at least, -40 °C | -29.2% (tt), none (ss: band 7 does not rise with the tail code), 35.0% (ff) | range bench, schematic, drawn wiring | missed at tt and ss, pending |
-| bank_open_low (the project's) | -0.15 V at least | 0.143 V (tt), 0.124 V (ss), 0.169 V (ff) | bank bench, every bit open, schematic, drawn wiring | met |
-| bank_open_low_cold (the project's) | -0.15 V at least, -40 °C | 0.077 V (ss) | bank bench, slow devices at -40 °C, schematic, drawn wiring | met |
-| bank_closed_high (the project's) | 50 mV at most | 1.6 mV (tt), 3.3 mV (ss), 1.7 mV (ff) | bank bench, every bit closed, schematic, drawn wiring | met |
-| tail_pole | 1 to 2 MHz | 1.47 MHz (tt), 1.18 MHz (ss), 1.82 MHz (ff) | osc bench, code step 15 to 19, schematic, drawn wiring | met |
-| bandwidth | 3 to 5 MHz | 3.50 MHz (tt), 3.80 MHz (ss), 3.39 MHz (ff), worse channel | model bench, schematic, drawn wiring | met |
-| bandwidth_stretch | 3.4 to 4.6 MHz | as bandwidth | model bench | met at tt and ss, 3.39 MHz at ff below 3.4 (a stretch row, which gates nothing) |
-| phase_margin | 55° at least | 79.2° (tt), 79.8° (ss), 76.0° (ff), worse channel | model bench, schematic, drawn wiring | met |
-| lock_time | 5 µs at most | 0.39 µs (tt), 0.38 µs (ss), 0.39 µs (ff) | model bench, cycle loop | met |
-| lock_phase (the project's) | 5 µs at most | 0.82 µs (tt), 0.86 µs (ss), 1.10 µs (ff), worse channel | model bench, cycle loop from the band search's worst landing with the logic's predicted closure word | met |
-| jitter | 8 ps at most | 3.23 ps (tt), 3.62 ps (ss), 2.71 ps (ff), estimate | model bench, schematic, drawn wiring | met |
-| jitter_stretch | 6 ps at most | as jitter | model bench | met |
-| quantization_jitter | 2 ps at most | 0.57 ps (tt), 0.46 ps (ss), 0.60 ps (ff) | model bench, bit-true EFM3 | met |
-| reference_spur | -35 dBc at most | -44.9 dBc (tt), -43.5 dBc (ss), -47.0 dBc (ff) | pump bench, schematic, drawn wiring | met |
+| range_high_drawn (ring_core.limits) | 3.3 GHz at least | 3.88 GHz (tt), 3.37 GHz (ss), 4.56 GHz (ff) | core bench, extracted netlist of the drawn block (signoff/ring_core.toml) | met |
+| range_low_drawn (ring_core.limits) | 2.7 GHz at most | 2.08 GHz (tt), 1.77 GHz (ss), 2.49 GHz (ff), band 0 at code 3 | drawn bench, extracted netlist of the drawn block | met |
+| range_low_drawn_hot (ring_core.limits) | 2.7 GHz at most, ff at 125 °C | 2.62 GHz, band 0 at code 3 | drawn bench, extracted netlist of the drawn block | met |
+| trim_difference_28, trim_difference_28_hot (ring_core.limits) | 1 at least, ff and ff at 125 °C | 95 (ff), 117 (ff at 125 °C) | drawn bench, extracted netlist of the drawn block | met |
+| bandwidth_28_drawn, bandwidth_28_drawn_hot (ring_core.limits) | 3 to 5 MHz, ff and ff at 125 °C | 4.16 MHz (ff), 4.07 MHz (ff at 125 °C) | drawn bench, extracted netlist of the drawn block | met |
+| range_low | 2.7 GHz at most | 2.07 GHz (tt), 1.77 GHz (ss), 2.48 GHz (ff) | osc bench, schematic, drawn wiring lumped per net | met |
+| range_high | 3.3 GHz at least | 3.83 GHz (tt), 3.32 GHz (ss), 4.50 GHz (ff) | osc bench, schematic, drawn wiring lumped per net | met |
+| band_overlap | 20% at least | 44.9% (tt), 59.9% (ss), 38.6% (ff) | osc bench, schematic, drawn wiring lumped per net | met |
+| range_low_cold (the project's) | 2.7 GHz at most, -40 °C | 2.06 GHz (tt), 1.66 GHz (ss), 2.49 GHz (ff) | range bench, schematic, drawn wiring lumped per net | met |
+| range_high_cold (the project's) | 3.3 GHz at least, -40 °C | 3.70 GHz (tt), 3.07 GHz (ss), 4.50 GHz (ff) | range bench, schematic, drawn wiring lumped per net | missed at ss after three recorded attempts, pending |
+| band_overlap_cold (the project's) | 20% at least, -40 °C | 38.0% (tt), none (ss: band 7 does not rise with the tail code), 49.1% (ff) | range bench, schematic, drawn wiring lumped per net | met at tt and ff, not measured at ss, pending |
+| bank_open_low (the project's) | -0.15 V at least | 0.118 V (tt), 0.098 V (ss), 0.145 V (ff) | bank bench, every bit open, schematic, drawn wiring lumped per net | met |
+| bank_open_low_cold (the project's) | -0.15 V at least, -40 °C | 0.040 V (ss) | bank bench, slow devices at -40 °C, schematic, drawn wiring lumped per net | met |
+| bank_closed_high (the project's) | 50 mV at most | 2.3 mV (tt), 2.7 mV (ss), 1.8 mV (ff) | bank bench, every bit closed, schematic, drawn wiring lumped per net | met |
+| tail_pole | 1 to 2 MHz | 1.47 MHz (tt), 1.18 MHz (ss), 1.82 MHz (ff) | osc bench, code step 15 to 19, schematic, drawn wiring lumped per net | met |
+| bandwidth | 3 to 5 MHz | 3.65 MHz (tt), 3.78 MHz (ss), 3.37 MHz (ff), worse channel | model bench, schematic, drawn wiring lumped per net | met |
+| bandwidth_stretch | 3.4 to 4.6 MHz | as bandwidth | model bench, schematic, drawn wiring lumped per net | met at tt and ss, 3.37 MHz at ff below 3.4 (a stretch row, which gates nothing) |
+| phase_margin | 55° at least | 80.1° (tt), 80.1° (ss), 77.0° (ff), worse channel | model bench, schematic, drawn wiring lumped per net | met |
+| lock_time | 5 µs at most | 0.37 µs (tt), 0.37 µs (ss), 0.39 µs (ff) | model bench, cycle loop, schematic, drawn wiring lumped per net | met |
+| lock_phase (the project's) | 5 µs at most | 0.90 µs (tt), 0.81 µs (ss), 0.93 µs (ff), worse channel | model bench, cycle loop from the band search's worst landing with the logic's predicted closure word, schematic, drawn wiring lumped per net | met |
+| jitter | 8 ps at most | 3.05 ps (tt), 3.56 ps (ss), 2.84 ps (ff), estimate | model bench, schematic, drawn wiring lumped per net | met |
+| jitter_stretch | 6 ps at most | as jitter | model bench, schematic, drawn wiring lumped per net | met |
+| quantization_jitter | 2 ps at most | 0.51 ps (tt), 0.44 ps (ss), 0.61 ps (ff) | model bench, bit-true EFM3, schematic, drawn wiring lumped per net | met |
+| reference_spur | -35 dBc at most | -44.6 dBc (tt), -43.3 dBc (ss), -46.0 dBc (ff) | pump bench, schematic, drawn wiring lumped per net | met |
 | phase_spacing | 4° at 3σ | none | spread bench, not built | pending |
-| lock_typical | 50 ppm at most, tt | 12.7 ppm, worse channel | loop bench, settling runs, schematic, drawn wiring | met |
-| lock | 50 ppm at most, every corner | 12.7 ppm (tt), 20.8 ppm (ss), 15.6 ppm (ff), worse channel | loop bench, settling runs at N = 28 and 32, schematic, drawn wiring | met |
-| lock_count | 0 | 0 at every corner | loop bench, ten cycles on transistors | met |
-| lock_correction | 50% at most | 12.8% (tt), 0.2% (ss), 13.6% (ff) | loop bench, ten cycles on transistors, schematic, drawn wiring | met |
-| model_agreement | 20% at most | 9.5% (tt), 6.2% (ss), 7.8% (ff) | loop bench against the cycle model | met |
-| power | 200 mW at most, tt | 194.7 mW, the analog blocks and the spine without the logic, whose power no bench measures | loop bench, ten cycles with four spine drivers on reduced lines, schematic, drawn wiring | met by the analog blocks and the spine; the logic's share is not measured (pending, power-logic) |
-| loop_phase_lock (the project's) | 25 ps at most | 1.27 ps (tt), 8.12 ps (ss), 2.99 ps (ff), worse channel | loop bench, settling runs | met |
-| loop_decisions (the project's) | 1 at least | 0 at every corner, worse channel | loop bench, settling runs | missed after three recorded attempts, pending |
-| pump_code_28, pump_code_32 (the project's) | 4 to 27 | 22 and 19 (tt), 20 and 17 (ss), 30 and 23 (ff) | pump bench, schematic, drawn wiring | pump_code_28 missed at ff, pending |
+| lock_typical | 50 ppm at most, tt | 8.1 ppm, worse channel | loop bench, settling runs, schematic, drawn wiring lumped per net | met |
+| lock | 50 ppm at most, every corner | 8.1 ppm (tt), 14.7 ppm (ss), 20.6 ppm (ff), worse channel | loop bench, settling runs at N = 28 and 32, schematic, drawn wiring lumped per net | met |
+| lock_count | 0 | 0 at every corner | loop bench, ten cycles on transistors, schematic, drawn wiring lumped per net | met |
+| lock_correction | 50% at most | 14.5% (tt), 3.8% (ss), 20.8% (ff) | loop bench, ten cycles on transistors, schematic, drawn wiring lumped per net | met |
+| model_agreement | 20% at most | 9.2% (tt), 8.9% (ss), 9.5% (ff) | loop bench against the cycle model, schematic, drawn wiring lumped per net | met |
+| power | 200 mW at most, tt | 194.6 mW, the analog blocks and the spine without the logic, whose power no bench measures | loop bench, ten cycles with four spine drivers on reduced lines, schematic, drawn wiring lumped per net | met by the analog blocks and the spine; the logic's share is not measured (pending, power-logic) |
+| loop_phase_lock (the project's) | 25 ps at most | 1.71 ps (tt), 5.82 ps (ss), 2.91 ps (ff), worse channel | loop bench, settling runs, schematic, drawn wiring lumped per net | met |
+| loop_decisions (the project's) | 1 at least | 0 at every corner, worse channel | loop bench, settling runs, schematic, drawn wiring lumped per net | missed after three recorded attempts, pending |
+| pump_code_28, pump_code_32 (the project's) | 4 to 27 | 19 and 16 (tt), 19 and 16 (ss), 17 and 15 (ff) | pump bench, schematic, drawn wiring lumped per net | met |
 | logic_failures, logic_cases, logic_reset | 0, 4 at least, 0 | 0, 18, 0 | logic bench (Icarus with the model's plant), CI run | met |
-| ring_startup (the project's) | 50 ns at most | 9.19 ns (tt), 10.12 ns (ss), 8.18 ns (ff) | osc bench, schematic, drawn wiring | met |
-| hbt_vce (the project's) | 1.6 V at most | 2.11 V (tt), 1.86 V (ss), 2.16 V (ff), ring pairs and followers | vce bench, schematic, drawn wiring | pending |
-| hbt_vce_outside_ring (the project's) | 1.6 V at most | 1.41 V (tt), 1.41 V (ss), 1.46 V (ff) | vce bench | met |
+| ring_startup (the project's) | 50 ns at most | 8.37 ns (tt), 9.39 ns (ss), 7.32 ns (ff) | osc bench, schematic, drawn wiring lumped per net | met |
+| hbt_vce (the project's) | 1.6 V at most | 2.09 V (tt), 1.90 V (ss), 2.19 V (ff), ring pairs and followers | vce bench, schematic, drawn wiring lumped per net | pending |
+| hbt_vce_outside_ring (the project's) | 1.6 V at most | 1.47 V (tt), 1.43 V (ss), 1.50 V (ff) | vce bench, schematic, drawn wiring lumped per net | met |
 | divider_cold_32, divider_cold_28 (the project's) | 32 and 28 within 0.1 | 32.00 and 28.00 at every corner, -40 °C | div bench | met |
 | divider_cold_duty, _fmin, _fmax (the project's) | 45 to 55%, 2.2 GHz at most, 4.0 GHz at least | 48.1%, 46.9%, 49.1%; 2.2 to 4.0 GHz at every corner, -40 °C | div bench | met |
-| setup_slack, hold_slack, route_violations | 0 ns at least, 0 ns at least, 0 | setup 0.992 ns (slow), hold 0.144 ns (fast), 0 | flow bench, routed (Section 5) | met |
+| setup_slack, hold_slack, route_violations | 0 ns at least, 0 ns at least, 0 | setup 1.047 ns (slow), hold 0.143 ns (fast), 0 | flow bench, routed (Section 5) | met |
 | core_area (reported) | | 129,320 µm² (drawn block, LVS check of signoff/ring_core.toml, CI run) | ring_core layout | reported there; the models configuration holds no layout of the ring, so this stretch row reads as not measured there |
 
 The model bench (benches/model.py) characterises every block at its corner
@@ -124,55 +130,56 @@ margin from the sampled loop (model/README.md, Section 3), and the jitter by
 source. Jitter and phase noise are estimates from simulated sensitivities and
 device noise. The runs that do not feed each other run side by side, each
 ngspice run on one thread. The figures below come from the model bench at each
-corner in the clean-clone CI run of commit f70a1be (schematic, model).
+corner in the clean-clone CI run of commit 7e911e0 (schematic, drawn wiring
+lumped per net, and model).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, N = 28 / 32 | 15 / 22 | 24 / 29 | 5 / 12 |
-| Kvp, N = 28 / 32, 12 ns after the step | 0.513 / 0.548 GHz/V | 0.545 / 0.633 GHz/V | 0.778 / 0.597 GHz/V |
-| share of that Kvp at 0.5, 1, 3, 5 ns | 0.20, 0.42, 0.82, 0.94 | 0.17, 0.40, 0.82, 0.94 | 0.26, 0.47, 0.86, 0.96 |
-| step per cell, N = 28 / 32 | 4.86 / 5.73 MHz | 5.09 / 5.47 MHz | 4.88 / 5.73 MHz |
-| tail pole (osc bench's row) | 1.465 MHz (1.46) | 1.177 MHz (1.18) | 1.822 MHz (1.82) |
-| Rp, ripple pole | 4.94 kΩ, 35.9 MHz | 5.54 kΩ, 29.3 MHz | 4.41 kΩ, 44.1 MHz |
-| trim code, N = 28 / 32 | 18 / 20 | 17 / 16 | 12 / 18 |
-| Ki (the register's reset) / largest within 50/3 ppm | 6 / 6 | 6 / 7 | 6 / 6 |
-| bandwidth, N = 28 / 32 | 3.63 / 3.77 MHz | 3.96 / 3.76 MHz | 3.61 / 3.45 MHz |
-| phase margin, N = 28 / 32 | 80.5 / 80.5° | 80.3 / 80.5° | 79.9 / 78.5° |
-| time to hold 50 ppm | 0.38 µs | 0.37 µs | 0.39 µs |
-| phase lock from the worst landing, worse channel | 0.97 µs (N = 32) | 0.79 µs (N = 28) | 0.82 µs (N = 32) |
-| phase lock from code 15 at the channel's band, worse channel | 14.65 µs | 19.26 µs | 8.12 µs |
-| tail sensitivity (I/f)·df/dI, nd line and Gm lines, N = 28 / 32 | 0.77 / 0.80, 0.33 / 0.30 | 0.82 / 0.78, 0.36 / 0.37 | 0.71 / 0.73, 0.44 / 0.30 |
-| jitter, worse channel (N = 28) | 3.24 ps | 3.61 ps | 3.19 ps |
-| of which ring thermal, flicker | 1.06, 0.05 ps | 1.28, 0.02 ps | 0.93, 0.04 ps |
-| of which tail, nd line and Gm lines | 2.32, 0.37 ps | 2.54, 0.46 ps | 2.04, 0.45 ps |
-| of which vp: pump, Vcm, Rp, other | 1.37, 0.49, 0.21, 0.09 ps | 1.53, 0.68, 0.26, 0.20 ps | 1.68, 0.57, 0.26, 0.07 ps |
-| of which BBPD, reference, EFM3 | 1.21, 0.09, 0.46 ps | 1.29, 0.14, 0.38 ps | 1.18, 0.07, 0.55 ps |
-| quantization jitter, worst fraction and channel | 0.47 ps | 0.38 ps | 0.58 ps |
-| ring ISF: Γrms, Γdc, qmax | 0.76, 0.06, 306 fC | 0.92, 0.03, 300 fC | 0.76, 0.06, 345 fC |
-| ISF kicks: widest phase gap, half-kick linearity, residual | 0.050, 4.95%, 0.036 ps | 0.051, 5.78%, 0.051 ps | 0.051, 3.06%, 0.032 ps |
-| free-running ring at 1 MHz, figure of merit | -84.1 dBc/Hz, -137.0 dBc/Hz | -83.6, -137.1 | -85.0, -137.3 |
-| CPU time of the bench (CI, benches sharing the machine) | 556 s | 583 s | 718 s |
+| band, N = 28 / 32 | 19 / 26 | 26 / 31 | 9 / 18 |
+| Kvp, N = 28 / 32, 12 ns after the step | 0.521 / 0.642 GHz/V | 0.530 / 0.658 GHz/V | 0.547 / 0.713 GHz/V |
+| share of that Kvp at 0.5, 1, 3, 5 ns | 0.22, 0.46, 0.84, 0.93 | 0.16, 0.39, 0.81, 0.92 | 0.27, 0.53, 0.88, 0.96 |
+| step per cell, N = 28 / 32 | 4.88 / 6.13 MHz | 5.22 / 6.52 MHz | 4.63 / 5.96 MHz |
+| tail pole (osc bench's row) | 1.468 MHz (1.47) | 1.180 MHz (1.18) | 1.825 MHz (1.82) |
+| Rp, ripple pole | 4.94 kΩ, 36.0 MHz | 5.54 kΩ, 29.3 MHz | 4.41 kΩ, 44.1 MHz |
+| trim code, N = 28 / 32 | 18 / 17 | 17 / 16 | 17 / 15 |
+| Ki (the register's reset) / largest within 50/3 ppm | 6 / 6 | 6 / 6 | 6 / 6 |
+| bandwidth, N = 28 / 32 | 3.65 / 3.74 MHz | 3.78 / 3.91 MHz | 3.37 / 3.42 MHz |
+| phase margin, N = 28 / 32 | 80.1 / 80.2° | 80.2 / 80.1° | 77.0 / 77.3° |
+| time to hold 50 ppm | 0.37 µs | 0.37 µs | 0.39 µs |
+| phase lock from the worst landing, worse channel | 0.90 µs (N = 28) | 0.81 µs (N = 32) | 0.93 µs (N = 28) |
+| phase lock from code 15 at the channel's band, worse channel | 14.85 µs | 37.96 µs | 11.23 µs |
+| tail sensitivity (I/f)·df/dI, nd line and Gm lines, N = 28 / 32 | 0.64 / 0.69, 0.32 / 0.34 | 0.74 / 0.79, 0.36 / 0.39 | 0.53 / 0.60, 0.29 / 0.33 |
+| jitter, worse channel (N = 32) | 3.05 ps | 3.56 ps | 2.84 ps |
+| of which ring thermal, flicker | 0.72, 0.02 ps | 0.90, 0.04 ps | 0.57, 0.03 ps |
+| of which tail, nd line and Gm lines | 2.08, 0.40 ps | 2.43, 0.49 ps | 1.91, 0.38 ps |
+| of which vp: pump, Vcm, Rp, other | 1.41, 0.54, 0.23, 0.10 ps | 1.65, 0.73, 0.28, 0.21 ps | 1.29, 0.48, 0.22, 0.05 ps |
+| of which BBPD, reference, EFM3 | 1.29, 0.09, 0.51 ps | 1.45, 0.14, 0.44 ps | 1.27, 0.07, 0.61 ps |
+| quantization jitter, worst fraction and channel | 0.51 ps | 0.44 ps | 0.61 ps |
+| ring ISF: Γrms, Γdc, qmax | 0.61, 0.02, 264 fC | 0.48, -0.03, 176 fC | 0.77, 0.06, 404 fC |
+| ISF kicks: widest phase gap, half-kick linearity, residual | 0.051, 2.33%, 0.051 ps | 0.051, 9.72%, 0.054 ps | 0.051, 5.21%, 0.035 ps |
+| free-running ring at 1 MHz, figure of merit | -85.3 dBc/Hz, -136.9 dBc/Hz | -83.9, -136.0 | -86.4, -137.5 |
+| CPU time of the bench (CI, benches sharing the machine) | 953 s | 1319 s | 1208 s |
 
 The ISF run places its 20 charge kicks and 6 half kicks from the ring's own
 crossings in the same run, so that it follows a period that moves (doc/failures,
 noise-isf-kick-gap-ff); its phase coverage and half-kick linearity are held by
-the bench's own checks at every corner. With the bank's bias lines the top
-band rose by about 1% and Kvp fell by 4 to 7%, so the bandwidth at ff fell to
-3.45 MHz, 0.05 MHz above bandwidth_stretch's floor.
+the bench's own checks at every corner. The bandwidth at ff is 3.37 MHz at
+N = 28, inside the row bandwidth but below the 3.4 MHz floor of
+bandwidth_stretch, a stretch row that gates nothing.
 
 The tail's current noise reaches the ring through two lines, and each is
 weighted by the ring's own sensitivity to it, measured at the corner: the
 pair current's step and the frequency's step for a four-cell code step on the
 DAC's nd line, and for a 0.1 V vp step on the Gm's lines. The ring's devices
-count once a stage. The tail's nd line is then the largest term (2.0 to
-2.5 ps, against the plan's 2.5 ps line for the whole tail, missed at ss) and
-the noise at vp the next (1.5 to 1.8 ps against 1.0 ps), so the total keeps
-4.4 to 4.8 ps of margin to the 8 ps row while two budget lines are over
-(signoff/pending, ring_core-tail-noise and cp-vp-noise). Weighted with an
+count once a stage. The tail's nd line is then the largest term (1.9 to
+2.4 ps, and 1.95 to 2.48 ps for the whole tail against the plan's 2.5 ps line)
+and the noise at vp the next (1.4 to 1.8 ps against 1.0 ps), so the total
+keeps 4.4 to 5.2 ps of margin to the 8 ps row while the vp line is over
+(signoff/pending, cp-vp-noise). Weighted with an
 exponent of one, as in earlier releases, the tail read 3.0 to 3.4 ps and the
 total 3.9 to 4.4 ps (CI run of commit 98812ca). The phase noise by source at tt
 is shown in doc/figures/phase_noise_by_source.png, drawn by the model bench's
-tt run in the CI run of commit f70a1be.
+tt run in the clean-clone CI run of commit 7e911e0.
 
 ![phase noise by source](doc/figures/phase_noise_by_source.png)
 
@@ -202,58 +209,59 @@ transistors' error at the first edge that the logic takes. The pre-step
 phases and their drift (a line through the four edges that the logic takes)
 are printed. The two settling runs and the ten cycles' chain run side by
 side. The figures below come from the loop bench at each corner in the
-clean-clone CI run of commit f70a1be, at the register's reset Ki of 6
-(schematic throughout).
+clean-clone CI run of commit 7e911e0, and at ff from that of commit d74f28d,
+where the bench finished, at the register's reset Ki of 6 (schematic, drawn
+wiring lumped per net, throughout).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, N = 28 / 32 | 15 / 22 | 24 / 29 | 5 / 12 |
-| lock: mean frequency error, N = 28 / 32 | 8.1 / 2.2 ppm | 8.1 / 4.9 ppm | 6.2 / 12.0 ppm |
-| mean phase error, N = 28 / 32 | 1.5 / 1.1 ps | 3.6 / 6.0 ps | 1.9 / 3.3 ps |
-| rarer BBPD decision, last 20 cycles, N = 28 / 32 | 6 / 3 | 0 / 0 | 0 / 0 |
-| ten cycles: ring at the fitted word against the fitted ring | 185 ppm | 664 ppm | 1541 ppm |
-| ten cycles: phases before the step | 0.5, 0.2, 1.7, 2.8, 2.1 ps | -3.5, -12.7, -13.0, -10.9, -9.3 ps | -0.5, 1.5, 3.8, 5.6, 5.1 ps |
-| ten cycles: pre-step drift | 0.66 ps a cycle | 1.22 ps a cycle | 1.26 ps a cycle |
+| band, N = 28 / 32 | 19 / 26 | 26 / 31 | 9 / 18 |
+| lock: mean frequency error, N = 28 / 32 | 8.1 / 0.9 ppm | 3.1 / 14.7 ppm | 13.9 / 20.6 ppm |
+| mean phase error, N = 28 / 32 | 1.7 / 1.3 ps | 4.6 / 5.8 ps | 2.7 / 2.9 ps |
+| rarer BBPD decision, last 20 cycles, N = 28 / 32 | 0 / 0 | 0 / 0 | 0 / 0 |
+| ten cycles: ring at the fitted word against the fitted ring | 543 ppm slow | 217 ppm slow | 43 ppm fast |
+| ten cycles: phases before the step | 0.5, -0.2, 1.1, 1.9, 1.5 ps | -3.5, -13.5, -12.5, -8.6, -6.3 ps | -0.5, 1.8, 4.7, 7.2, 7.1 ps |
+| ten cycles: pre-step drift | 0.59 ps a cycle | 2.53 ps a cycle | 1.83 ps a cycle |
 | ten cycles: miscounts | 0 | 0 | 0 |
-| ten cycles: residual of the 50 ps step (lock_correction) | 13.0% | 2.7% | 17.0% |
-| ten cycles: largest difference from the model (model_agreement) | 7.0% | 5.8% | 6.0% |
-| power, both supplies, four spine drivers | 177.8 mW | 173.8 mW | 195.8 mW |
-| CPU time of the bench (CI, benches sharing the machine) | 2712 s | 2418 s | 3213 s |
+| ten cycles: residual of the 50 ps step (lock_correction) | 14.5% | 3.8% | 20.8% |
+| ten cycles: largest difference from the model (model_agreement) | 9.2% | 8.9% | 9.5% |
+| power, both supplies, four spine drivers | 194.6 mW | 189.5 mW | 214.9 mW |
+| CPU time of the bench (CI, benches sharing the machine) | 4640 s | 4421 s | 5007 s (run of d74f28d) |
 
-Both channels lock at every corner within 12 ppm and 6 ps of the PFD zero,
-so the rows lock, lock_typical and loop_phase_lock are met. At Ki = 6 the
-settling runs pass the BBPD's zero after 33 to 36 cycles and swing past it for
-55 to 60 cycles (tt), so the rarer decision is absent in the last 20 cycles
-at ss and ff (the project's row loop_decisions, pending). In the cycle model a
-20-cycle window in steady state misses it 16 to 26% of the time at Ki = 6 and
-0 to 3% at Ki = 2 and 3, whose pull-in is longer than the 1.2 µs run. The row
-stays missed after three recorded attempts (the preset at the pump's BBPD
-zero, a fitted divider through refbuf, and Ki = 6), and a lower tracking gain
-after a faster acquisition, or a longer run, is the lever left. The ten cycles
-count exactly 32 ring cycles in every divider period and draw 177.8 mW at tt,
-so lock_count and power are met. At the fitted word the transistor ring runs
-185 to 1541 ppm fast, mostly because the characterisation's 5 ps time step
-reads the ring slow (doc/failures, loop-ring-time-step), and the word read on
-the transistor ring takes that out. With the band bank's open switch nodes
-held and the first edge after the ring's start-up, the pre-step phase moves
-under 1.3 ps a cycle at every corner, the transistors leave 2.7 to 17% of the
-step after ten cycles (lock_correction, 50% at most) and follow the cycle
-model within 5.8 to 7.0% of the step (model_agreement, 20% at most), so both
-rows are met at every corner. In the CI runs of commits 98812ca and 879d5af,
-on a ring whose bank nodes floated and a word taken from the fitted ring, they
-read 28.6, 44.4 and 61.3% (lock_correction) and 23.2, 67.0 and 73.3%
-(model_agreement) at tt, ss and ff. The whole transistor
-loop of earlier runs stays a make target (`make loop-full`, 850 ns at tt,
-4455 CPU s); its last result, on the one-tap pll_top with band 22 and pump
-code 27, was 6.06 ppm with a static error of -1067 ps.
+Both channels lock at every corner within 21 ppm and 6 ps of the PFD zero, so
+the rows lock, lock_typical and loop_phase_lock are met. At Ki = 6 the settling
+runs pass the BBPD's zero after 33 to 36 cycles and swing past it for 55 to 60
+cycles (tt), and in this run the rarer decision is absent in the last 20 cycles
+at every corner and in both channels (the project's row loop_decisions,
+pending). In the cycle model a 20-cycle window in steady state misses it 16 to
+26% of the time at Ki = 6 and 0 to 3% at Ki = 2 and 3, whose pull-in is longer
+than the 1.2 µs run. The row stays missed after three recorded attempts (the
+preset at the pump's BBPD zero, a fitted divider through refbuf, and Ki = 6),
+and a lower tracking gain after a faster acquisition, or a longer run, is the
+lever left. The ten cycles count exactly 32 ring cycles in every divider period
+and draw 194.6 mW at tt, so lock_count and power are met. At the fitted word
+the transistor ring runs 543 ppm slow at tt, 217 ppm slow at ss and 43 ppm fast
+at ff against the fitted ring, and the word read on the transistor ring takes
+that out. With the band bank's open switch nodes held and the first edge after
+the ring's start-up, the pre-step phase moves 0.6 to 2.5 ps a cycle, the
+transistors leave 3.8 to 20.8% of the step after ten cycles (lock_correction,
+50% at most) and follow the cycle model within 8.9 to 9.5% of the step
+(model_agreement, 20% at most), so both rows are met at every corner. In the CI
+runs of commits 98812ca and 879d5af, on a ring whose bank nodes floated and a
+word taken from the fitted ring, they read 28.6, 44.4 and 61.3%
+(lock_correction) and 23.2, 67.0 and 73.3% (model_agreement) at tt, ss and ff.
+The whole transistor loop of earlier runs stays a make target
+(`make loop-full`, 850 ns at tt, 4455 CPU s); its last result, on the one-tap
+pll_top with band 22 and pump code 27, was 6.06 ppm with a static error of
+-1067 ps.
 
 The settling transient at tt and N = 32 is shown in
 doc/figures/lock_transient.png (schematic), drawn by benches/plot_lock.py (the
 plot command of `make loop` and `make figures`) from the settling wave of the
-loop bench's tt run in the clean-clone CI run of commit f70a1be. The
-proportional path takes the 102 ps start to within 4 ps in about 90 ns; the
-integral path then swings the error to about -10 ps at 440 ns and back to
-within 2.5 ps over the last 20 cycles of the 1.2 µs run.
+loop bench's tt run in the clean-clone CI run of commit 7e911e0. The
+proportional path takes the 102 ps start to within 4 ps in about 80 ns; the
+integral path then swings the error to about -10 ps at 410 ns and back to
+within 2.7 ps over the last 20 cycles of the 1.2 µs run.
 
 ![lock transient](doc/figures/lock_transient.png)
 
@@ -264,12 +272,14 @@ Each block was designed on its own bench, run with
 `make bench BENCH=name CORNER=tt`. The ring, pump, cp, vce and div figures
 below come from `signoff sim` of those benches at tt, ss and ff on the working
 tree of commit b1e4ce3 (schematic, with wire loads estimated from a floorplan).
-No block circuit has changed since then but ring_core's band bank, whose open
-switch nodes are now held near 0.67 V from a bias line of each bit. The
-ring_core, ring_tune and vce rows below come from the osc and vce benches on
-that bank in the clean-clone CI run of commit f70a1be, but the vddr current,
-which comes from the run of commit b1e4ce3. The reduced spine line model was
-also added.
+No block circuit has changed since then but ring_core, whose band bank now
+holds its open switch nodes near 0.67 V from a bias line of each bit and which
+has been drawn and re-tuned for its wiring (Drawn ring_core, below), and
+ring_tune, whose reference diode and Gm were scaled with it. The ring_core,
+ring_tune and vce rows below come from the osc and vce benches in the
+clean-clone CI run of commit 7e911e0 (schematic, drawn wiring lumped per net),
+but the vddr current, which comes from the run of commit b1e4ce3 on the ring
+before it was drawn. The reduced spine line model was also added.
 The other figures are from the runs named in earlier releases of this table and
 did not change, because their blocks did not change.
 
@@ -290,17 +300,17 @@ The figures are listed below, with the budget of the plan for each.
 | cp | cp | noise of v(vp, vref) at 100 kHz, 1 MHz (nV/√Hz) | 83.8, 57.0 | 94.8, 68.5 | 75.1, 47.4 | about 1.0 ps of jitter |
 | lvl_up | cp | UP/DN skew | 0.01 ps | 0 ps | 0 ps | under 10 ps |
 | cp, lvl_up | cp | power at code 15 | 3.52 mW | 3.31 mW | 3.78 mW | |
-| ring_core | osc | lowest and highest frequency, codes 3 to 27 (GHz) | 2.023, 4.035 | 1.721, 3.413 | 2.483, 4.873 | 2.7, 3.3 GHz |
-| ring_core | osc | least band overlap | 36.4% | 42.4% | 34.2% | 37% |
-| ring_tune | osc | tail pole | 1.46 MHz | 1.18 MHz | 1.82 MHz | 1 to 2 MHz |
-| ring_core | osc | Kvp 1, 3, 5, 20 ns after a 0.1 V step up from vdd/2 (GHz/V) | 0.28, 0.44, 0.49, 0.52 | 0.34, 0.53, 0.59, 0.64 | 0.30, 0.47, 0.52, 0.54 | 90% at 3 ns |
-| ring_core | osc | Δf per cell, largest band | 7.1 MHz | 6.2 MHz | 8.4 MHz | 12 MHz |
-| ring_core | osc | drift at a fixed code, -40 to 125 °C | 329 ppm/K | 349 ppm/K | 329 ppm/K | 300 ppm/K |
-| ring_core | osc | band nearest 3.2 GHz at code 15 | 22, 3.171 GHz | 29, 3.166 GHz | 12, 3.202 GHz | |
-| ring_core | osc | start-up, to 0.1% of the settled frequency | 7.2 ns | 8.0 ns | 6.3 ns | 50 ns |
-| ring_core | osc | vddr current at codes 3 and 27 (operating point, commit b1e4ce3) | 21.6, 22.8 mA | | | |
-| every block | vce | largest HBT Vce, ring | 2.18 V | 1.89 V | 2.21 V | 1.6 V |
-| every block | vce | largest HBT Vce outside the ring (block) | 1.55 V (aux_buf) | 1.47 V (spine_drv) | 1.60 V (aux_buf) | 1.6 V |
+| ring_core | osc | lowest and highest frequency, codes 3 to 27 (GHz) | 2.075, 3.827 | 1.767, 3.319 | 2.484, 4.498 | 2.7, 3.3 GHz |
+| ring_core | osc | least band overlap | 44.9% | 59.9% | 38.6% | 37% |
+| ring_tune | osc | tail pole | 1.47 MHz | 1.18 MHz | 1.82 MHz | 1 to 2 MHz |
+| ring_core | osc | Kvp 1, 3, 5, 20 ns after a 0.1 V step up from vdd/2 (GHz/V) | 0.34, 0.49, 0.56, 0.60 | 0.32, 0.50, 0.56, 0.61 | 0.43, 0.58, 0.63, 0.66 | 90% at 3 ns |
+| ring_core | osc | Δf per cell, largest band | 9.3 MHz | 10.7 MHz | 9.3 MHz | 12 MHz |
+| ring_core | osc | drift at a fixed code, -40 to 125 °C | 429 ppm/K | 477 ppm/K | 428 ppm/K | 300 ppm/K |
+| ring_core | osc | band nearest 3.2 GHz at code 15 | 26, 3.222 GHz | 30, 3.141 GHz | 18, 3.205 GHz | |
+| ring_core | osc | start-up, to 0.1% of the settled frequency | 8.4 ns | 9.4 ns | 7.3 ns | 50 ns |
+| ring_core | osc | vddr current at codes 3 and 27 (operating point, commit b1e4ce3, the ring before it was drawn) | 21.6, 22.8 mA | | | |
+| every block | vce | largest HBT Vce, ring | 2.09 V | 1.90 V | 2.19 V | 1.6 V |
+| every block | vce | largest HBT Vce outside the ring (block) | 1.47 V (aux_buf) | 1.43 V (spine_drv) | 1.50 V (aux_buf) | 1.6 V |
 | cml_div2, cml2cmos, div78 | div | division ratio at 3.2 and 2.8 GHz, at -40 °C | 32, 28 | 32, 28 | 32, 28 | 32, 28 |
 | cml_div2 | div | input range divided correctly, at -40 °C | 2.2 to 4.0 GHz | 2.2 to 4.0 GHz | 2.2 to 4.0 GHz | 2.2 to 4.0 GHz |
 | cml2cmos | div | duty cycle, at -40 °C | 48.1% | 46.9% | 49.1% | 45 to 55% |
@@ -322,10 +332,10 @@ the summing diode, and the osc bench reads it from a step of the DAC code as
 the decay of the filter resistor's current. The filter resistor is six times
 the diode's 1/gm, so the pole's spread over the corners comes mostly from the
 rppd and cmim corners themselves (a factor of 0.65 from ff to ss). The step
-per cell is now about 6 MHz at the bands nearest 3.2 GHz (5.7 MHz at tt,
-5.5 MHz at ss, 5.7 MHz at ff in the model bench's ring decks of the CI run of
-commit f70a1be), against 8.3 to 8.8 MHz before. The ring's Kvp reaches 84 to
-86% of its settled value 3 ns after a vp step (osc bench), against the 90%
+per cell is now about 6 MHz at the bands nearest 3.2 GHz (6.1 MHz at tt,
+6.5 MHz at ss, 6.0 MHz at ff in the model bench of the clean-clone CI run of
+commit 7e911e0), against 8.3 to 8.8 MHz before. The ring's Kvp reaches 82 to
+88% of its settled value 3 ns after a vp step (osc bench), against the 90%
 aimed at, with no wrong-way start (failure note
 ring_core-kvp-slow-settling, pending). The largest HBT Vce of the ring misses
 the kit's 1.6 V at every corner, because an off pair sees two Vbe, and every
@@ -349,20 +359,20 @@ would choose, with the BBPD trim code nearest the PFD's zero and the skew that
 remains, and reads the oscillator gain from one short ring run at the bands of
 both channels, through the same characterisation functions as the model bench
 (Section 4). Its figures for the 3.2 GHz channel are listed below, from the
-pump bench at each corner in the clean-clone CI run of commit f70a1be
-(schematic).
+pump bench at each corner in the clean-clone CI run of commit 7e911e0
+(schematic, drawn wiring lumped per net).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pump code for N = 28 / 32 | 19 / 19 | 18 / 16 | 12 / 18 |
+| pump code for N = 28 / 32 | 19 / 16 | 19 / 16 | 17 / 15 |
 | BBPD trim code, offset left | 10, 1.3 ps | 10, -2.4 ps | 11, 0.1 ps |
-| reference spur | -45.1 dBc | -43.4 dBc | -46.7 dBc |
-| CPU time (CI, benches sharing the machine) | 246 s | 257 s | 309 s |
+| reference spur | -44.6 dBc | -43.3 dBc | -46.0 dBc |
+| CPU time (CI, benches sharing the machine) | 486 s | 483 s | 598 s |
 
-The pump bench reads Kvp from one 20 ns step at each band and the model bench
-from the 12 ns step response of both directions. The two differ by about 1%
-(0.554 against 0.548 GHz/V at tt, N = 32), which moves a trim code by one
-between them (19 against 20 at tt, N = 32).
+The pump bench reads Kvp 12 ns after one 0.1 V step of vp at each band and
+the model bench from the 12 ns step response of both directions. At tt and
+N = 32 the pump bench reads 0.656 GHz/V and sets code 16, against the
+model bench's 0.642 GHz/V and code 17.
 
 The spine lines are stood in by a reduced model of their input in every ring
 run except the spine bench's. circuits/spine_line_reduced.spice, generated by
@@ -421,14 +431,15 @@ and supply at -40 °C. It reads band 0 at code 3 and band 31 at code 27 from
 the kick, and the band pairs 7 and 8, 15 and 16, and 23 and 24 around the
 carries of the three highest band bits, in two ring runs side by side. The
 figures below come from the range bench in the clean-clone CI run of commit
-f70a1be (schematic), with the bank's bias lines, which raised band 31 at ss
-and -40 °C from 3.197 GHz and lowered the least overlap there from -100%.
+7e911e0 (schematic, drawn wiring lumped per net). With slow devices at -40 °C
+band 7 falls from 1.811 GHz at code 3 to 1.791 GHz at code 27, so the overlap
+has no value there and band_overlap_cold reads as not measured.
 
 | corner, at -40 °C | band 0, code 3 | band 31, code 27 | least overlap | state | CPU time |
 |---|---|---|---|---|---|
-| tt | 1.959 GHz | 3.962 GHz | 24.9% | met | 365 s |
-| ss | 1.546 GHz | 3.229 GHz | -162.6% | range_high_cold and band_overlap_cold missed | 339 s |
-| ff | 2.486 GHz | 4.883 GHz | 48.8% | met | 417 s |
+| tt | 2.055 GHz | 3.705 GHz | 38.0% | met | 568 s |
+| ss | 1.660 GHz | 3.068 GHz | none | range_high_cold missed, band_overlap_cold not measured | 509 s |
+| ff | 2.486 GHz | 4.500 GHz | 49.1% | met | 616 s |
 
 Three rings were tried for the slow and cold case, and none is adopted. The ring without followers met the range everywhere with
 every ring HBT under 1.01 V, but its 0.15 to 0.23 V swing missed the jitter
@@ -452,15 +463,14 @@ at code 27 with every bit open, and band 0 at code 3 with every bit closed,
 each read from 5 to 10 ns. Its rows are bank_open_low (at least -0.15 V) at
 every corner and with slow devices at -40 °C, and bank_closed_high (at most
 50 mV). The figures below come from the bank bench in the clean-clone CI run
-of commit f70a1be (schematic), but the tt process at -40 °C, which no row
-reads, from `signoff sim` of the same bench at tt on commit deb021b, whose
-circuits are the same.
+of commit 7e911e0 (schematic, drawn wiring lumped per net). No row reads the
+tt process at -40 °C, and that run does not simulate it.
 
 | corner | lowest open node | same process at -40 °C | highest closed node | CPU time, two runs |
 |---|---|---|---|---|
-| tt | 0.133 V | 0.108 V | 1.6 mV | 51 s |
-| ss | 0.121 V | 0.044 V | 3.6 mV | 50 s (61 s at -40 °C) |
-| ff (-40 °C) | 0.159 V | as ff | 1.8 mV | 71 s |
+| tt | 0.118 V | not simulated | 2.3 mV | 75 s |
+| ss | 0.098 V | 0.040 V | 2.7 mV | 70 s (87 s at -40 °C) |
+| ff (-40 °C) | 0.145 V | as ff | 1.8 mV | 106 s |
 
 `make band-settle` runs the ring at ff from band 15 to 16 and back at code 15,
 and reads its frequency every 5 ns from 5 to 150 ns after each change against
@@ -573,6 +583,33 @@ at code 27 about 1% below it with slow devices; written with the schematic's
 own transistors it had read band 0 at ff 8% slow (doc/failures,
 ring_core-drawn-low-bands).
 
+The drawn bench of signoff/ring_core.toml (benches/drawn.py) runs the extracted
+netlist of the drawn block, loaded as in the IP, with gear at 2 ps. At every
+corner it reads band 0 at code 3 with vp at Vcm from a 24 ns run, and with fast
+devices, at -40 °C (ff) and at 125 °C, it also runs the logic's band search at
+N = 28 from a scan of bands 16, 4 and 10 and the counts of the predicted pair,
+forces the pump up and down at the trim's code 1 on the real bias into Rp at
+the kept band, and works out the count difference, the logic's trim code and
+the proportional path's bandwidth at that code from Icp, Rp, the ripple pole
+and the Kvp slope at Vcm ± 50 mV. The figures of the drawn bench and the core
+bench's range_high_drawn are listed below, from the clean-clone CI run of
+commit 7e911e0 (extracted netlist of the drawn block). At ff the Kvp chord over
+the forced swing is 0.95 of the slope at Vcm, and 1.00 at 125 °C, where the
+search read bands 1 to 4 because bands 3 and 4 alone did not straddle the
+target.
+
+| figure | tt | ss | ff | ff at 125 °C |
+|---|---|---|---|---|
+| band 0 at code 3 (range_low_drawn, _hot) | 2.077 GHz | 1.769 GHz | 2.487 GHz | 2.621 GHz |
+| band 31 at code 27, core bench (range_high_drawn) | 3.878 GHz | 3.366 GHz | 4.559 GHz | |
+| band kept at N = 28 | | | 9 | 3 |
+| vp forced up and down | | | 1.435, 1.190 V | 1.438, 1.187 V |
+| count difference (trim_difference_28, _hot) | | | 95 | 117 |
+| trim code | | | 17 | 14 |
+| Kvp chord over the forced swing, slope at Vcm | | | 0.546, 0.572 GHz/V | 0.654, 0.652 GHz/V |
+| proportional bandwidth (bandwidth_28_drawn, _hot) | | | 4.16 MHz | 4.07 MHz |
+| CPU time of the drawn bench | 203 s | 205 s | 1721 s | 1763 s |
+
 ## 4. Loop design
 
 The loop is designed from the oscillator gain measured at each corner, not
@@ -608,9 +645,9 @@ The linear noise shapes alone keep 1-1-9 masked, but with a near-constant
 fraction its first-order stage makes an idle tone near 1.4 MHz that rises
 above the third-order error, so 1-2-8, the next split by hardware, is used.
 On the measured step of about 6 MHz a cell the largest gain whose limit cycle
-stays within 50/3 ppm is 6 at tt and ff and 7 at ss (model bench,
-ki_limit_lsb, CI run of commit f70a1be), so the register resets Ki to 6, and the model and loop benches
-run at that reset value. At Ki = 6 a stopped divider first read as a tail code
+stays within 50/3 ppm is 6 at every corner (model bench, ki_limit_lsb,
+clean-clone CI run of commit 7e911e0), so the register resets Ki to 6, and the
+model and loop benches run at that reset value. At Ki = 6 a stopped divider first read as a tail code
 out of its window, so a re-centring is now taken only at the end of a window
 whose count arrived, and the count's handshake times out 64 cycles after the
 window (doc/failures, logic-stopped-divider-recentre).
@@ -740,9 +777,13 @@ as a measure of its work.
 | flow_sim2, flow bench | 25%, 0.30 | 1,102 s | 10.6 min | 2,589 | 1.116 ns | 0.149 ns | 9,062 |
 | flow_sim3, flow bench | 25%, 0.40 | 1,039 s | 9.7 min | 2,349 | 0.992 ns | 0.144 ns | 8,941 |
 
-Run flow_a1 and the final run gave the same routed database. The flow's CPU
-is over the plan's 10 CPU minutes for it (pending, bench-flow-cpu), and the
-flow has not yet run in a CI run.
+Run flow_a1 and the final run gave the same routed database. In the
+clean-clone CI run of commit 7e911e0, on the logic with the trim forced at
+code 1, the flow bench routed 9,230 cells (133,409 µm²) with no violation and
+read a setup slack of 1.047 ns at slow (4.990 ns at fast) and a hold slack of
+0.143 ns at fast (0.342 ns at slow), in 1515 CPU s and 23.3 minutes of wall
+time. The flow's CPU is over the plan's 10 CPU minutes for it (pending,
+bench-flow-cpu).
 
 ## 6. Sign-off
 
@@ -759,10 +800,10 @@ The faults and what catches them are listed below.
 
 | fault | patch | caught by |
 |---|---|---|
-| efm_sign | flips one feedback sign of the EFM3 | logic_failures (logic bench): 452542 failures, CI run of f70a1be |
-| open_band_switch | cuts the gate line of band bit 3, so none of its eight switches closes and its bias line holds their nodes near mid-rail | bank_closed_high (bank bench): 0.559 to 0.656 V over tt, ss and ff against 1.6 to 3.6 mV without it, CI run of f70a1be |
-| short_rp | cuts Rp to a quarter (1.26 kΩ at tt), so the trim clamps at code 31 short of its target | bandwidth (model bench): 1.47 to 1.65 MHz over tt, ss and ff against 3.45 to 3.76 MHz without it, CI run of f70a1be |
-| cut_via (signoff/ring_core.toml) | leaves out, in every stage of the layout script, the via that joins the p node's clamp emitter and load to the pair collectors | lvs: four unmatched nets of one npn13G2 emitter and one rppd end each, CI run of fcfce97 |
+| efm_sign | flips one feedback sign of the EFM3 | logic_failures (logic bench): 448537 failures, clean-clone CI run of commit 7e911e0 |
+| open_band_switch | cuts the gate line of band bit 3, so none of its eight switches closes and its bias line holds their nodes near mid-rail | bank_closed_high (bank bench): 0.552 to 0.648 V over tt, ss and ff against 1.8 to 2.7 mV without it, clean-clone CI run of commit 7e911e0 |
+| short_rp | cuts Rp to a quarter (1.26 kΩ at tt), so the trim clamps at code 31 short of its target | bandwidth (model bench): 1.48 to 1.71 MHz over tt, ss and ff against 3.37 to 3.78 MHz without it, clean-clone CI run of commit 7e911e0 |
+| cut_via (signoff/ring_core.toml) | leaves out, in every stage of the layout script, the via that joins the p node's clamp emitter and load to the pair collectors | lvs: four unmatched nets of one npn13G2 emitter and one rppd end each, clean-clone CI run of commit 7e911e0 |
 
 ## 7. Building and testing
 
@@ -787,34 +828,55 @@ $FLOW_HOME. The targets are listed below.
 | `make signoff` | `signoff run signoff/arnica.toml` |
 | `bash .ci/run` | installs the packages, runs `make test`, draws and extracts ring_core, then runs `signoff run` on every configuration in signoff/ side by side, the drawn block's at the lowest CPU priority so that it takes only the cores that the models configuration leaves idle (its time-outs are eight times its own, patience = 8), prints each one's output when it ends, and prints signoff/pending |
 
-The last whole run of `.ci/run` was made on a clean clone of commit fcfce97,
+The last whole run of `.ci/run` was made on a clean clone of commit 7e911e0,
 with a copy of the shared folder beside it, an empty HOME and CI=true, and
-measured with GNU time, with nothing else on the machine. It exited 1 (SIGNOFF FAIL) in
-80.3 minutes on 8 cores and used 19139 CPU s (19020 user, 119
-system), against the 20,000 CPU s and 90 minutes set for this step with the
-drawn block and the flow (design review, Section 7). `make test` passed 628
-tests, lock passed, and the spec check ended FAIL with 36 of 42 items passed
-(3585 s of wall time): every failure but pump_code_28 at ff (trim code 30
-against at most 27) was on the pending list of that commit, and that row has
-been pending since (signoff/pending). Two of the three faults of that configuration were caught (efm_sign and short_rp, 980 s); open_band_switch could not be planted, because its patch no longer applied to the re-tuned schematic. Its patch has been made again since, with the lumped netlist made again after it, and on a patched copy the bank bench then reads bank_closed_high at 0.609 V at tt (`signoff sim`, not a fault run). signoff/ring_core.toml, the
-drawn block, ended SIGNOFF PASS: DRC with no violation, LVS with 405 devices and 52 ports matched, range_high_drawn met at every corner and cut_via caught by LVS. The CPU time of each bench by corner in that run is
-listed below (loop, model, pump, range, bank and vce as the bench prints it,
-osc as ngspice's elapsed time), with the schematic with the drawn wiring in the
-ring.
+measured with GNU time, with nothing else on the machine. It exited 1
+(SIGNOFF FAIL) in 117.5 minutes on 8 cores and used 32503 CPU s (32322 user,
+181 system), against the 20,000 CPU s and 90 minutes set for this step with
+the drawn block and the flow (design review, Section 7). `make test` passed
+699 tests, and signoff/arnica.toml ended SIGNOFF FAIL: lock passed, the spec
+check ended ERROR with 27 of 42 items passed (5266 s of wall time), and all
+three faults were caught (1671 s). The run failed because the osc bench at ff
+and the loop bench at ff ran past their time-outs of 15 and 75 minutes, so the
+eleven rows that they feed have no value at ff. The rows phase_spacing,
+range_high_cold, band_overlap_cold and hbt_vce failed, each on the pending
+list, and loop_decisions, also pending, read 0 at tt and ss. The benches took
+1.1 to 2.1 times their CPU time in the run of commit fcfce97 (the osc and loop
+benches 1.6 to 1.7 times at tt and ss), and signoff/arnica.toml has since been
+given patience = 1.5, which makes every time-out half as long again. No CI run
+has been made with it. The loop bench's ten cycles at ff, which took 2203 CPU s
+in the run of commit d74f28d, would have ended about 4 minutes after its
+time-out, which puts that run at about the 120 minutes that CI allows. signoff/ring_core.toml, the drawn block, ran beside it
+at the lowest CPU priority and ended SIGNOFF PASS: DRC with no violation, LVS
+with 405 devices and 52 ports matched, 8 of 8 spec items passed, and 1 of 1
+fault (cut_via) caught. The CPU time of each bench by corner in that run is
+listed below (loop, model, pump, range, bank, vce and drawn as the bench prints
+it, osc as ngspice's elapsed time, core as the wall time from the first to the
+last file of its three run folders), with the schematic with the drawn wiring
+lumped per net in the ring but for the drawn and core benches, which run the
+extracted netlist.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop (of which ten cycles) | 2809 s (1004 s) | 2760 s (1065 s) | 3496 s (1498 s) |
-| model | 606 s | 626 s | 775 s |
-| osc | 461 s | 447 s | 574 s |
-| range at -40 °C | 431 s | 410 s | 470 s |
-| pump | 257 s | 257 s | 340 s |
-| bank | 63 s | 62 s (70 s at -40 °C) | 87 s |
-| vce | 33 s | 31 s | 44 s |
-| flow (no corner) | 1199 s, 17.2 minutes wall | | |
-| core (drawn block, extracted) | the three corners in 172 s of wall time | | |
+| loop (of which ten cycles) | 4640 s (1974 s) | 4421 s (1602 s) | 5007 s (2203 s), run of d74f28d |
+| model | 953 s | 1319 s | 1208 s |
+| osc (ngspice elapsed) | 765 s | 706 s | 796 s (run of d74f28d) |
+| range at -40 °C | 568 s | 509 s | 616 s |
+| pump | 486 s | 483 s | 598 s |
+| bank | 75 s | 70 s (87 s at -40 °C) | 106 s |
+| vce | 48 s | 47 s | 59 s |
+| flow (no corner) | 1515 s, 23.3 minutes wall | | |
+| drawn (drawn block, extracted; band search and trim at ff only) | 203 s | 205 s | 1721 s, and 1763 s at 125 °C |
+| core (drawn block, extracted) | the three corners in 2598 s of wall time | | |
 
-The run before it, on commit f70a1be,
+The run before it, on commit fcfce97, exited 1 (SIGNOFF FAIL) in 80.3 minutes
+on 8 cores and used 19139 CPU s (19020 user, 119 system). `make test` passed
+628 tests and the spec check 36 of 42 items, pump_code_28 failed at ff (trim
+code 30, with the trim then forced at code 3), the open_band_switch fault could
+not be planted because its patch no longer applied to the re-tuned schematic,
+and signoff/ring_core.toml ended SIGNOFF PASS.
+
+The run before that, on commit f70a1be,
 with a copy of the shared folder beside it, an empty HOME and CI=true, and
 measured with GNU time, with nothing else on the machine. It exited 0 in 67.1
 minutes on 8 cores and used 15964 CPU s (15871 user, 93 system), inside the

@@ -163,19 +163,19 @@ channel's band.
 A predicted code must lie within 0.75 cell of the code at which the plant's
 ring meets the channel, and phase lock (the model's measure, a 20-cycle mean
 within 25 ps with both decisions) must follow closure within 500 reference
-cycles (5 µs). The cases and their results are listed below, from the run of
-`signoff sim signoff/arnica.toml logic` at the reset Ki of 6 (all passed,
-993,397 reference cycles, 123 CPU seconds).
+cycles (5 µs). The cases and their results are listed below, from the logic
+bench in the clean-clone CI run of commit 7e911e0 at the reset Ki of 6 (all
+passed, 996,472 reference cycles, 119 CPU seconds).
 
 | case | plant | result |
 |---|---|---|
 | reset | tt | no unknown output bit after reset, at power-up and after an asynchronous reset mid-run |
-| lock_tt_28, lock_tt_32 | tt | lock at bands 16 and 23, predicted codes 12.24 and 12.07 against 12.23 and 12.05 needed, phase lock 97 and 100 cycles after closure |
-| lock_ss_28, lock_ss_32 | ss | lock at bands 24 and 30, codes 15.27 and 13.40 against 15.29 and 13.19, phase lock 100 and 20 cycles after closure |
-| lock_ff_28, lock_ff_32 | ff | lock at bands 5 and 12, codes 14.43 and 17.76 against 14.41 and 17.69, phase lock 28 and 26 cycles after closure |
-| landing_tt_32 | tt, ring 5.59 cells slow at code 15 of its band (just under half the band step) | code 20.52 against 20.59, phase lock 71 cycles after closure, no band move |
-| landing_ff_28 | ff, ring 5.35 cells fast at code 15 | code 9.76 against 9.65, phase lock 25 cycles after closure, no band move |
-| band_gap | tt, N = 32, bands 23 and 24 19 cells apart, preset band 23 where the channel needs code 26.2 | one move up, code 7.14 loaded against 7.2 needed, lock at band 24 |
+| lock_tt_28, lock_tt_32 | tt | lock at bands 16 and 23, predicted codes 12.24 and 12.07 against 12.23 and 12.05 needed, phase lock 29 and 97 cycles after closure |
+| lock_ss_28, lock_ss_32 | ss | lock at bands 24 and 30, codes 15.28 and 13.19 against 15.29 and 13.19, phase lock 141 and 29 cycles after closure |
+| lock_ff_28, lock_ff_32 | ff | lock at bands 5 and 12, codes 14.43 and 17.67 against 14.41 and 17.69, phase lock 22 and 29 cycles after closure |
+| landing_tt_32 | tt, ring 5.59 cells slow at code 15 of its band (just under half the band step) | code 20.52 against 20.59, phase lock 32 cycles after closure, no band move |
+| landing_ff_28 | ff, ring 5.35 cells fast at code 15 | code 9.57 against 9.65, phase lock 28 cycles after closure, no band move |
+| band_gap | tt, N = 32, bands 23 and 24 19 cells apart, preset band 23 where the channel needs code 26.2 | one move up, code 7.16 loaded against 7.2 needed, lock at band 24 |
 | band_gap_wide | tt, N = 32, bands 24 cells apart, channel at code 27.5 of the lower band | three moves, then status 11 and lol |
 | recentre | tt, N = 32 | preset two bands below the nearest, one move, lock at band 22, code 23 |
 | drift | tt, N = 32 | ring slowed by 3 kHz a cycle in lock, one move at -83.5 MHz, lock at band 24 without lol |
@@ -187,6 +187,7 @@ cycles (5 µs). The cases and their results are listed below, from the run of
 | garbled_writes | tt, N = 32 | five refused writes read back unchanged, refused bit set and cleared, lock held |
 
 The trim codes lie at the code nearest the Icp·Rp·Kvp target, or one below it
-(ss, N = 28), giving 0.97 to 1.02 of the target at every corner and channel,
-because the formula takes Icp as proportional to code + 1 from code 1 while
-the pump's measured current bends below that line at high codes.
+(tt, N = 32, and ss, N = 28), giving 0.97 to 1.02 of the target at every
+corner and channel, because the formula takes Icp as proportional to code + 1
+from code 1 while the pump's measured current bends below that line at high
+codes.
