@@ -17,6 +17,12 @@ export TMPDIR   ?= /tmp
 
 RTL = $(wildcard rtl/*.sv)
 
+# The benches keep each finished ngspice run in build/spice-cache, keyed by all
+# that it reads (benches/run_cache.py), so that benches of one run share their
+# identical runs. Every target that runs signoff empties it first, so that each
+# figure comes from a simulation in that run.
+FRESH = rm -rf build/spice-cache
+
 .PHONY: all requirements model logic layout extract loop loop-full band-settle flow figures bench test signoff clean
 
 # ------------------------------------------------------------------------------
@@ -34,6 +40,7 @@ requirements:
 	|| $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 model: requirements logic
+	$(FRESH)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 logic: build/logic/loop_cosim.vvp
@@ -76,6 +83,7 @@ build/logic/loop_cosim.vvp: $(RTL)
 # is missed (signoff then exits 1); make still ends with signoff's status. The
 # old wave is removed first, so a run that wrote none draws nothing.
 loop: requirements logic
+	$(FRESH)
 	rm -f $(RUN)/settle_32.dat
 	mkdir -p $(PLOTS)
 	status=0; signoff sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
@@ -85,12 +93,14 @@ loop: requirements logic
 
 # committed plots, from runs at tt
 figures: requirements logic doc/figures/ring_core_layout.png
+	$(FRESH)
 	signoff sim $(CONFIG) model --corner tt
 	cp build/signoff/arnica.sim.model/spec/model/tt/phase_noise_by_source.png doc/figures/
 	$(MAKE) loop CORNER=tt PLOTS=doc/figures
 
 # whole loop on transistors at tt, about 75 CPU minutes; results go to the README
 loop-full: requirements logic
+	$(FRESH)
 	signoff sim signoff/make/loop_full.toml loop_full --corner tt
 	mkdir -p $(PLOTS)
 	$(PYTHON) benches/plot_lock.py $(FULL)/loop_wave.dat $(PLOTS)/lock_transient_full.png \
@@ -98,16 +108,19 @@ loop-full: requirements logic
 
 # ring drift after a band change, at ff where the bank nodes drift most
 band-settle: requirements
+	$(FRESH)
 	signoff sim signoff/make/band_settle.toml band_settle --corner ff
 
 # the logic through the stock OpenROAD flow on 2 cores
 flow: requirements
+	$(FRESH)
 	signoff sim $(CONFIG) flow --corner tt
 
 # ------------------------------------------------------------------------------
 # One bench at one corner while designing: make bench BENCH=osc CORNER=ss
 # ------------------------------------------------------------------------------
 bench: logic
+	$(FRESH)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
@@ -117,6 +130,7 @@ test: requirements logic
 	$(PYTHON) -m pytest -q -p no:cacheprovider model tests
 
 signoff: logic
+	$(FRESH)
 	signoff run $(CONFIG)
 
 clean:

@@ -430,7 +430,9 @@ def main():
 
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
-    print(f"cpu_s = {sum(cpu.values()):.1f}")
+    # the runs read back from the store cost this bench nothing
+    print(f"cpu_s = {sum(cpu.values()) - sum(spice_run.REUSED.values()):.1f}")
+    spice_run.print_reused()
     if errors:
         fail("; ".join(errors))
     print(f"drawn {corner}: done")

@@ -893,6 +893,7 @@ def main():
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_s = {total:.0f}")
+    spice_run.print_reused()
 
 
 if __name__ == "__main__":

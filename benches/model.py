@@ -126,7 +126,9 @@ def main():
         print(line)
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
-    print(f"cpu_s = {sum(cpu.values()):.1f}")
+    # the runs read back from the store cost this bench nothing
+    print(f"cpu_s = {sum(cpu.values()) - sum(spice_run.REUSED.values()):.1f}")
+    spice_run.print_reused()
 
 
 if __name__ == "__main__":

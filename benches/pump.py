@@ -15,6 +15,7 @@ import characterise  # noqa: E402
 from characterise import (  # noqa: E402
     bbpd_trim, check_table, clock_points, landed_gain, pump_code, pump_table)
 from measure import MeasureError  # noqa: E402
+import spice_run  # noqa: E402
 from spice_run import (  # noqa: E402
     BIAS, bench_inputs, bits, environment, fail, gm_load, pwl, read_wrdata, run, spiceinit)
 
@@ -196,7 +197,9 @@ def main():
     print(f"spur_dbc = {spur:.2f}")
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
-    print(f"cpu_s = {sum(cpu.values()):.1f}")
+    # the runs read back from the store cost this bench nothing
+    print(f"cpu_s = {sum(cpu.values()) - sum(spice_run.REUSED.values()):.1f}")
+    spice_run.print_reused()
     print(f"pump {corner}: done")
 
 

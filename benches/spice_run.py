@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError, read_wrdata  # noqa: F401  (re-exported for the benches)
+import run_cache
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -86,21 +87,52 @@ Cgmsum gmsum 0 30f"""
 # ------------------------------------------------------------------------------
 
 def run(folder, name, header, netlist, body, control, title="bench"):
-    """Write and run one deck in `folder`; its output and CPU seconds."""
+    """Write and run one deck in `folder`; its output and CPU seconds.
+
+    A deck without co-simulation whose inputs equal those of a finished run
+    takes that run's log and files from the store (benches/run_cache.py), and
+    its CPU seconds are those of the run that made them.
+    """
     deck = Path(folder) / f"{name}.sp"
     cells = Path(netlist).read_text()
     missing = [cell for cell in ("sg13g2_buf_1", "sg13g2_inv_1")
                if f".subckt {cell} " not in cells]
     kit_cells = f".include {STDCELLS}\n" if missing else ""
-    deck.write_text(f"{title} {name}\n.include {header}\n.include {netlist}\n{kit_cells}{body}\n"
-                    f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
+    text = (f"{title} {name}\n.include {header}\n.include {netlist}\n{kit_cells}{body}\n"
+            f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
+    deck.write_text(text)
     log = Path(folder) / f"{name}.log"
-    with open(log, "w") as out:
-        returncode, cpu = child(["ngspice", "-b", deck.name], folder, out, name)
-    output = log.read_text(errors="replace")
-    if failed(returncode, output):
-        raise MeasureError(f"{name}: ngspice failed, see {log}")
+
+    def simulate():
+        with open(log, "w") as out:
+            returncode, cpu = child(["ngspice", "-b", deck.name], folder, out, name)
+        output = log.read_text(errors="replace")
+        if failed(returncode, output):
+            raise MeasureError(f"{name}: ngspice failed, see {log}")
+        return output, cpu
+
+    if "d_cosim" in text.lower():
+        return simulate()
+    try:
+        output, cpu, reused = run_cache.cached(folder, name, text, simulate)
+    except run_cache.CacheError as error:
+        raise MeasureError(f"{name}: {error}") from None
+    if reused:
+        with REUSED_LOCK:
+            REUSED[name] = cpu
     return output, cpu
+
+
+# runs of this bench read back from the store, with their CPU seconds
+REUSED = {}
+REUSED_LOCK = threading.Lock()
+
+
+def print_reused():
+    """How many of this bench's runs, and how many CPU seconds of them, came
+    from the store."""
+    print(f"reused_runs = {len(REUSED)}")
+    print(f"reused_cpu_s = {sum(REUSED.values()):.0f}")
 
 
 def child(command, folder, out, name, timeout_s=TIMEOUT_S):
