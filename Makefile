@@ -19,7 +19,7 @@ RTL = $(wildcard rtl/*.sv)
 
 # The benches keep each finished ngspice run in build/spice-cache, keyed by all
 # that it reads (benches/run_cache.py), so that benches of one run share their
-# identical runs. Every target that runs signoff empties it first, so that each
+# identical runs. Every target that runs a bench empties it first, so that each
 # figure comes from a simulation in that run.
 FRESH = rm -rf build/spice-cache
 

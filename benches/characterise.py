@@ -1013,10 +1013,12 @@ def characterise(folder, header, netlist, vdd, vddl, corner, temperature_c, log=
         detectors = bbpd_trim(folder, header, netlist, vddl / 2, cpu)
         return pole, rp, table, detectors, bias_settle(folder, header, netlist, cpu)
 
-    # ring: bands, tuning, Kvp step response and power
-    ring, (pole_hz, rp, table, detectors, settle_s) = spice_run.side_by_side(
-        lambda: ring_figures(folder, header, netlist, vcm, vdd, vddl, cpu, log),
-        blocks_beside_ring)
+    # ring: bands, tuning, Kvp step response and power; these runs, and the
+    # pump's and detectors' beside them, lead the loop bench's chain
+    with spice_run.urgent():
+        ring, (pole_hz, rp, table, detectors, settle_s) = spice_run.side_by_side(
+            lambda: ring_figures(folder, header, netlist, vcm, vdd, vddl, cpu, log),
+            blocks_beside_ring)
     band_32 = ring[32]["band"]
     table_rows = band_table(ring["every"], [ring[n]["band"] for n in CHANNELS],
                             [ring[n]["df_cell_hz"] for n in CHANNELS])
@@ -1032,7 +1034,8 @@ def characterise(folder, header, netlist, vdd, vddl, corner, temperature_c, log=
         channels[n].update(icp_code=code, icp_code_unclamped=raw, counts=counts)
     extra = sorted({c["icp_code"] for c in channels.values()} - set(table))
     if extra:
-        checked, cpu["icp_check"] = check_table(folder, header, netlist, vcm, vddl, extra)
+        with spice_run.urgent():
+            checked, cpu["icp_check"] = check_table(folder, header, netlist, vcm, vddl, extra)
         table.update(checked)
         icp_table({c: 0.0 for c in table}, {c: v[0] for c, v in table.items()},
                   {c: -v[1] for c, v in table.items()})
@@ -1048,8 +1051,10 @@ def characterise(folder, header, netlist, vdd, vddl, corner, temperature_c, log=
                                 [channels[n]["icp_code"] for n in CHANNELS], vdd, cpu),
     ]
     if noise:
-        tasks += noise_tasks(folder, header, netlist, band_32, channels[32]["icp_code"], vcm)
-    drift, (rests, ripple_hz), *noise_results = spice_run.side_by_side(*tasks)
+        tasks += [spice_run.in_background(task) for task in
+                  noise_tasks(folder, header, netlist, band_32, channels[32]["icp_code"], vcm)]
+    with spice_run.urgent():
+        drift, (rests, ripple_hz), *noise_results = spice_run.side_by_side(*tasks)
     for n, rest in zip(CHANNELS, rests):
         channels[n]["vp_rest_v"] = rest
 

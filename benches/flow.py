@@ -14,6 +14,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+FLOW_NICE = 5
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
 CONFIG = ROOT / "flow" / "config.mk"
 STA_SCRIPT = ROOT / "benches" / "flow_sta.tcl"
@@ -174,7 +175,9 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     marker = work / "variant"
     marker.unlink(missing_ok=True)
-    result = subprocess.run(["bash", str(RUN_SCRIPT), str(work)])
+    # the flow has only to end before the loop bench's chain, whose runs keep
+    # the normal priority (benches/spice_run.py, Priority)
+    result = subprocess.run(["nice", "-n", str(FLOW_NICE), "bash", str(RUN_SCRIPT), str(work)])
     if result.returncode != 0:
         raise FlowError(f"flow/run.sh stopped with status {result.returncode}")
     variant = read_text(marker).strip()

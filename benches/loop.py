@@ -787,7 +787,9 @@ def main():
 
     try:
         # ring, pump and detectors at this corner
-        chars = characterisation(folder, header, netlist, vdd, vddl, corner, temperature_c)
+        with spice_run.urgent():
+            chars = characterisation(folder, header, netlist, vdd, vddl, corner,
+                                     temperature_c)
         (folder / "characterisation.json").write_text(json.dumps(
             {key: chars[key] for key in ("blocks", "channels", "tail_pole_s", "ripple_hz",
                                          "rp_ohm", "vcm_v", "bbpd_trim", "bbpd_skew_s",
@@ -799,15 +801,19 @@ def main():
 
         # The pump's lock vp of each channel, then both settling runs and the
         # ten cycles side by side, for the ten cycles need no settled figure.
-        vps = dict(zip(CHANNELS, spice_run.side_by_side(*(
-            lambda n=n: lock_vp(folder, header, netlist, chars, channels[n], cpu)
-            for n in CHANNELS))))
-        runs = spice_run.side_by_side(
-            *(lambda n=n: settle(folder, header, netlist, chars, channels[n], vps[n],
-                                 threshold, step_fit, cpu)
-              for n in CHANNELS),
-            lambda: ten_cycles(folder, header, netlist, chars, ten, vps[TEN_CHANNEL],
-                               vdd, vddl, threshold, cpu))
+        # The ten cycles' chain keeps the normal priority and the settling
+        # runs take the lower one, for the chain sets the bench's wall time.
+        with spice_run.urgent():
+            vps = dict(zip(CHANNELS, spice_run.side_by_side(*(
+                lambda n=n: lock_vp(folder, header, netlist, chars, channels[n], cpu)
+                for n in CHANNELS))))
+            runs = spice_run.side_by_side(
+                *(spice_run.in_background(
+                    lambda n=n: settle(folder, header, netlist, chars, channels[n], vps[n],
+                                       threshold, step_fit, cpu))
+                  for n in CHANNELS),
+                lambda: ten_cycles(folder, header, netlist, chars, ten, vps[TEN_CHANNEL],
+                                   vdd, vddl, threshold, cpu))
         settled = dict(zip(CHANNELS, runs))
         cycles = runs[-1]
 

@@ -29,9 +29,9 @@ of one key wait for each other, so the second reads the first's files. An
 entry that cannot be read is simulated again, and the log says so.
 
 The store is build/spice-cache in the project, or the folder that
-ARNICA_SPICE_CACHE names; ARNICA_SPICE_CACHE=off runs every deck. The
-Makefile's sign-off targets empty it first, so that every figure of a
-sign-off run comes from a simulation in that run.
+ARNICA_SPICE_CACHE names; ARNICA_SPICE_CACHE=off runs every deck. .ci/run
+and every make target that runs a bench empty it first, so that every figure
+of a run comes from a simulation in that run.
 """
 
 import fcntl

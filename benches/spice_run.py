@@ -6,10 +6,12 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor, wait
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -135,12 +137,69 @@ def print_reused():
     print(f"reused_cpu_s = {sum(REUSED.values()):.0f}")
 
 
+# ------------------------------------------------------------------------------
+# Priority
+# ------------------------------------------------------------------------------
+# On 8 cores the wall time of a sign-off run is the loop bench's chain at ff:
+# the characterisation's ring, pump and detector runs, then the ring run, the
+# start runs and the ten cycles, each waiting for the one before. Every other
+# run (the settling runs, the noise runs, the pump's gain runs, the range,
+# bank and drawn benches) only has to end before that chain does. So the
+# runs of the chain keep the normal priority and every other ngspice run that
+# a bench starts runs at a lower one; its CPU time is the same, and on a
+# machine with a core to spare for each run nothing changes.
+
+BACKGROUND = 5
+_PRIORITY = threading.local()
+
+
+def niceness():
+    """The nice value of the runs that this thread starts."""
+    return getattr(_PRIORITY, "nice", BACKGROUND)
+
+
+@contextmanager
+def priority(nice):
+    """Runs started inside, also in tasks handed to side_by_side, take `nice`."""
+    before = niceness()
+    _PRIORITY.nice = nice
+    try:
+        yield
+    finally:
+        _PRIORITY.nice = before
+
+
+def urgent():
+    """The runs of the loop bench's chain (see above)."""
+    return priority(0)
+
+
+def background():
+    return priority(BACKGROUND)
+
+
+def in_background(task):
+    """A task for side_by_side whose runs take the lower priority."""
+    def run_task():
+        with background():
+            return task()
+    return run_task
+
+
 def child(command, folder, out, name, timeout_s=TIMEOUT_S):
     """Exit code and user CPU seconds of one command.
 
     Runs can overlap in one bench, so the CPU time is that child's own, read
     from wait4, and not the change in the process's total over the call.
     """
+    # nice execs the command in its own process, so wait4 reads the command's
+    # CPU; a missing command fails here, as it does without nice
+    program, nice = command[0], niceness()
+    if nice:
+        found = shutil.which(program)
+        if found is None:
+            raise FileNotFoundError(f"no command {program}")
+        command = ["nice", "-n", str(nice), found, *command[1:]]
     process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     expired = threading.Event()
 
@@ -156,7 +215,7 @@ def child(command, folder, out, name, timeout_s=TIMEOUT_S):
         timer.cancel()
     process.returncode = os.waitstatus_to_exitcode(status)
     if expired.is_set():
-        raise MeasureError(f"{name}: {command[0]} ran past {timeout_s} s")
+        raise MeasureError(f"{name}: {program} ran past {timeout_s} s")
     return process.returncode, usage.ru_utime
 
 
@@ -164,10 +223,17 @@ def side_by_side(*tasks):
     """Results of independent tasks, each in a thread of its own.
 
     Each task runs its ngspice decks one after another, so the runs of two
-    tasks overlap. The first failure is raised once every task has ended.
+    tasks overlap, at the caller's priority. The first failure is raised once
+    every task has ended.
     """
+    nice = niceness()
+
+    def at_priority(task):
+        with priority(nice):
+            return task()
+
     with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
-        futures = [pool.submit(task) for task in tasks]
+        futures = [pool.submit(at_priority, task) for task in tasks]
         wait(futures)
     return [future.result() for future in futures]
 

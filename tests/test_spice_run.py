@@ -102,3 +102,42 @@ def test_a_failed_task_fails_after_the_others_end():
     with pytest.raises(MeasureError, match="no clean oscillation"):
         spice_run.side_by_side(broken, slow)
     assert ended.is_set()
+
+
+# ------------------------------------------------------------------------------
+# Priority: the loop bench's chain at the normal one, every other run lower
+# ------------------------------------------------------------------------------
+
+def niceness_of_child(folder):
+    """The nice value that a child started now runs at."""
+    (folder / "out.log").unlink(missing_ok=True)
+    run_child(folder, [sys.executable, "-c", "import os; print(os.nice(0))"])
+    return int((folder / "out.log").read_text().split()[-1])
+
+
+def test_a_run_is_lower_unless_urgent(tmp_path):
+    import os
+    own = os.nice(0)
+    lower = min(own + spice_run.BACKGROUND, 19)
+    assert spice_run.BACKGROUND > 0
+    assert niceness_of_child(tmp_path) == lower
+    with spice_run.urgent():
+        assert niceness_of_child(tmp_path) == own
+        with spice_run.background():
+            assert niceness_of_child(tmp_path) == lower
+        assert niceness_of_child(tmp_path) == own
+    assert niceness_of_child(tmp_path) == lower
+
+
+def test_side_by_side_carries_the_callers_priority(tmp_path):
+    import os
+    own = os.nice(0)
+    lower = min(own + spice_run.BACKGROUND, 19)
+    folders = [tmp_path / name for name in ("a", "b")]
+    for folder in folders:
+        folder.mkdir()
+    with spice_run.urgent():
+        urgent, lowered = spice_run.side_by_side(
+            lambda: niceness_of_child(folders[0]),
+            spice_run.in_background(lambda: niceness_of_child(folders[1])))
+    assert (urgent, lowered) == (own, lower)

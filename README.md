@@ -826,7 +826,27 @@ $FLOW_HOME. The targets are listed below.
 | `make test` | the project's tests: model, logic against the model in Icarus and ngspice, measurement code |
 | `make bench BENCH=osc CORNER=ss` | one bench at one corner |
 | `make signoff` | `signoff run signoff/arnica.toml` |
-| `bash .ci/run` | installs the packages, runs `make test`, draws and extracts ring_core, then runs `signoff run` on every configuration in signoff/ side by side, the drawn block's at the lowest CPU priority so that it takes only the cores that the models configuration leaves idle (its time-outs are eight times its own, patience = 8), prints each one's output when it ends, and prints signoff/pending |
+| `bash .ci/run` | installs the packages, runs `make test`, draws and extracts ring_core, empties the store of finished runs, then runs `signoff run` on every configuration in signoff/ side by side, the drawn block's at the lowest CPU priority so that it takes only the cores that the models configuration leaves idle (its time-outs are eight times its own, patience = 8), prints each one's output when it ends, and prints signoff/pending |
+
+The benches keep each finished ngspice run in build/spice-cache
+(benches/run_cache.py), under the SHA-256 of all that the run reads: the deck
+with its included files inlined, the subcircuits that its instances reach,
+every other file that a line names, the folder's .spiceinit, and ngspice and
+the kit's files by path, size and change time. A run of the same inputs takes
+the log and data files of the first from the store, and two runs of one key
+wait for each other, so the model and loop benches at a corner share their
+characterisation runs, and a planted fault simulates again only the decks
+that reach the block it changes (short_rp: the pump table, the check of the
+trim's codes, the pump's rest run and the .noise run of vp). A deck with a
+co-simulation always runs. ngspice runs on one thread with fixed seeds, so a
+stored run's files are those a new run would write: the model bench at tt
+read back its 17 runs with every figure the same to the last digit
+(`signoff sim` twice on commit 4ccbf15, 10.2 minutes and then 56 s of wall
+time). `.ci/run` and every make target that runs a bench empty the store
+first, so that each figure comes from a simulation in that run;
+ARNICA_SPICE_CACHE=off runs every deck. The benches that use it print
+reused_runs and reused_cpu_s, and their cpu_s counts only the runs they
+simulated.
 
 The last whole run of `.ci/run` was made on a clean clone of commit 7e911e0,
 with a copy of the shared folder beside it, an empty HOME and CI=true, and
