@@ -555,7 +555,10 @@ a CI run over its budget and a starved dummy load in two decks.
        rows need (since commit 879d5af), so it was left as it was.
      - The whole run's CPU and wall time and each bench's CPU by corner in
        the README, Section 7: 15,964 CPU s and 67.1 minutes on 8 cores in the
-       clean-clone CI run of commit f70a1be.
+       clean-clone CI run of commit f70a1be; with the drawn block and the flow,
+       27,247 CPU s and 80.0 minutes in that of commit 8ab7821, after the
+       benches shared identical runs and every run off the loop bench's
+       chain took a lower priority (doc/failures, ci-wall-time).
    * - 40
      - The characterisation and ISF decks put two aux_load dummies on one
        bias output, so each got about half its current (89 ppm at tt).

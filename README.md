@@ -158,7 +158,7 @@ lumped per net, and model).
 | ring ISF: Γrms, Γdc, qmax | 0.61, 0.02, 264 fC | 0.48, -0.03, 176 fC | 0.77, 0.06, 404 fC |
 | ISF kicks: widest phase gap, half-kick linearity, residual | 0.051, 2.33%, 0.051 ps | 0.051, 9.72%, 0.054 ps | 0.051, 5.21%, 0.035 ps |
 | free-running ring at 1 MHz, figure of merit | -85.3 dBc/Hz, -136.9 dBc/Hz | -83.9, -136.0 | -86.4, -137.5 |
-| CPU time of the bench (CI, benches sharing the machine) | 953 s | 1319 s | 1208 s |
+| CPU time of the bench (clean-clone CI run of commit 8ab7821, benches sharing the machine; it made the characterisation runs that the loop bench read back) | 688 s | 1002 s | 910 s |
 
 The ISF run places its 20 charge kicks and 6 half kicks from the ring's own
 crossings in the same run, so that it follows a period that moves (doc/failures,
@@ -226,7 +226,7 @@ wiring lumped per net, throughout).
 | ten cycles: residual of the 50 ps step (lock_correction) | 14.5% | 3.8% | 20.8% |
 | ten cycles: largest difference from the model (model_agreement) | 9.2% | 8.9% | 9.5% |
 | power, both supplies, four spine drivers | 194.6 mW | 189.5 mW | 214.9 mW |
-| CPU time of the bench (CI, benches sharing the machine) | 4640 s | 4421 s | 5007 s (run of d74f28d) |
+| CPU time of the bench (clean-clone CI run of commit 8ab7821, benches sharing the machine; its characterisation read back from the model bench's runs) | 4024 s | 3462 s | 4870 s |
 
 Both channels lock at every corner within 21 ppm and 6 ps of the PFD zero, so
 the rows lock, lock_typical and loop_phase_lock are met. At Ki = 6 the settling
@@ -367,7 +367,7 @@ pump bench at each corner in the clean-clone CI run of commit 7e911e0
 | pump code for N = 28 / 32 | 19 / 16 | 19 / 16 | 17 / 15 |
 | BBPD trim code, offset left | 10, 1.3 ps | 10, -2.4 ps | 11, 0.1 ps |
 | reference spur | -44.6 dBc | -43.3 dBc | -46.0 dBc |
-| CPU time (CI, benches sharing the machine) | 486 s | 483 s | 598 s |
+| CPU time (clean-clone CI run of commit 8ab7821, benches sharing the machine; one run read back from the model bench's) | 265 s | 273 s | 397 s |
 
 The pump bench reads Kvp 12 ns after one 0.1 V step of vp at each band and
 the model bench from the 12 ns step response of both directions. At tt and
@@ -815,8 +815,8 @@ $FLOW_HOME. The targets are listed below.
 
 | command | what it does |
 |---|---|
-| `make` | installs the pinned Python packages when one is missing, builds the logic and runs the model bench at tt, which prints the loop's datasheet figures (about 10 CPU minutes) |
-| `make loop` | the loop bench at tt (split form, about 45 CPU minutes and 36 minutes wall on 8 cores), with its lock transient in build/plots/, drawn also where a row is missed |
+| `make` | installs the pinned Python packages when one is missing, builds the logic and runs the model bench at tt, which prints the loop's datasheet figures (13.8 CPU minutes and 10.2 minutes wall on 8 cores with `signoff sim` on commit 4ccbf15) |
+| `make loop` | the loop bench at tt (split form; it characterises the corner itself, as in the clean-clone CI run of commit 7e911e0, where it took 4640 CPU s), with its lock transient in build/plots/, drawn also where a row is missed |
 | `make figures` | the model and loop benches at tt, redrawing doc/figures/phase_noise_by_source.png and doc/figures/lock_transient.png |
 | `make loop-full` | the whole loop on transistors at tt for 850 ns (about 75 CPU minutes), outside CI |
 | `make flow` | the logic through the stock OpenROAD flow on 2 cores (about 1,040 CPU s and 10 minutes wall), printing the routed slack at slow and fast, the router's violations, cells, area and CPU (Section 5) |
@@ -848,55 +848,70 @@ ARNICA_SPICE_CACHE=off runs every deck. The benches that use it print
 reused_runs and reused_cpu_s, and their cpu_s counts only the runs they
 simulated.
 
-The last whole run of `.ci/run` was made on a clean clone of commit 7e911e0,
+The wall time of a sign-off run on 8 cores is one chain: the loop bench's
+characterisation runs at ff, then its ring run, start runs and ten cycles. The
+runs of that chain keep the normal priority, and every other ngspice run that
+a bench starts, and the flow, runs at nice 5 (benches/spice_run.py,
+Priority), since they only have to end before it; a run's CPU time is the
+same either way.
+
+The last whole run of `.ci/run` was made on a clean clone of commit 8ab7821,
 with a copy of the shared folder beside it, an empty HOME and CI=true, and
-measured with GNU time, with nothing else on the machine. It exited 1
-(SIGNOFF FAIL) in 117.5 minutes on 8 cores and used 32503 CPU s (32322 user,
-181 system), against the 20,000 CPU s and 90 minutes set for this step with
-the drawn block and the flow (design review, Section 7). `make test` passed
-699 tests, and signoff/arnica.toml ended SIGNOFF FAIL: lock passed, the spec
-check ended ERROR with 27 of 42 items passed (5266 s of wall time), and all
-three faults were caught (1671 s). The run failed because the osc bench at ff
-and the loop bench at ff ran past their time-outs of 15 and 75 minutes, so the
-eleven rows that they feed have no value at ff. The rows phase_spacing,
-range_high_cold, band_overlap_cold and hbt_vce failed, each on the pending
-list, and loop_decisions, also pending, read 0 at tt and ss. The benches took
-1.1 to 2.1 times their CPU time in the run of commit fcfce97 (the osc and loop
-benches 1.6 to 1.7 times at tt and ss), and signoff/arnica.toml has since been
-given patience = 1.5, which makes every time-out half as long again. No CI run
-has been made with it. The loop bench's ten cycles at ff, which took 2203 CPU s
-in the run of commit d74f28d, would have ended about 4 minutes after its
-time-out, which puts that run at about the 120 minutes that CI allows. signoff/ring_core.toml, the drawn block, ran beside it
-at the lowest CPU priority and ended SIGNOFF PASS: DRC with no violation, LVS
-with 405 devices and 52 ports matched, 8 of 8 spec items passed, and 1 of 1
-fault (cut_via) caught. The CPU time of each bench by corner in that run is
-listed below (loop, model, pump, range, bank, vce and drawn as the bench prints
-it, osc as ngspice's elapsed time, core as the wall time from the first to the
-last file of its three run folders), with the schematic with the drawn wiring
-lumped per net in the ring but for the drawn and core benches, which run the
-extracted netlist.
+measured with GNU time, with nothing else on the machine. It exited 0 in 80.0
+minutes on 8 cores and used 27247 CPU s (27101 user, 146 system), inside the
+90 minutes but over the 20,000 CPU s set for this step with the drawn block
+and the flow (design review, Section 7). `make test` passed 719 tests.
+signoff/arnica.toml ended SIGNOFF OPEN: lock passed, the spec check 37 of 42
+items (4563 s of wall time), and all three faults were caught (144 s). The
+rows phase_spacing, range_high_cold, band_overlap_cold, hbt_vce and
+loop_decisions failed, each on the pending list. Every figure of the spec
+table, 108 in all, is the same to its last printed digit as in the run of
+commit 7e911e0, and at ff, where that run's osc and loop benches passed their
+time-outs, as in the run of commit d74f28d, so the figures cited from those
+runs in this README stand. signoff/ring_core.toml, the drawn block, ran beside
+it at the lowest CPU priority and ended SIGNOFF PASS in 59.0 minutes: DRC with
+no violation, LVS with 405 devices and 52 ports matched, 8 of 8 spec items
+passed with its 11 figures the same as in the run of 7e911e0, and 1 of 1
+fault (cut_via) caught. The wall time is the loop bench's chain at ff: its
+ring run began 10 minutes into the models configuration's run, once signoff
+had a free job slot, and its ten cycles ended 76 minutes in. The CPU time of
+each bench by corner in that run is listed below (loop, model, pump, range,
+bank, vce and drawn as the bench prints it, which counts only the runs it
+simulated, osc as ngspice's elapsed time, core as the wall time from the first
+to the last file of its three run folders), with the schematic with the drawn
+wiring lumped per net in the ring but for the drawn and core benches, which
+run the extracted netlist.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop (of which ten cycles) | 4640 s (1974 s) | 4421 s (1602 s) | 5007 s (2203 s), run of d74f28d |
-| model | 953 s | 1319 s | 1208 s |
-| osc (ngspice elapsed) | 765 s | 706 s | 796 s (run of d74f28d) |
-| range at -40 °C | 568 s | 509 s | 616 s |
-| pump | 486 s | 483 s | 598 s |
-| bank | 75 s | 70 s (87 s at -40 °C) | 106 s |
-| vce | 48 s | 47 s | 59 s |
-| flow (no corner) | 1515 s, 23.3 minutes wall | | |
-| drawn (drawn block, extracted; band search and trim at ff only) | 203 s | 205 s | 1721 s, and 1763 s at 125 °C |
-| core (drawn block, extracted) | the three corners in 2598 s of wall time | | |
+| loop (of which ten cycles; runs read back from the model bench) | 4024 s (1976 s; 12 runs) | 3462 s (1606 s; 14 runs) | 4870 s (2518 s; 12 runs) |
+| model | 688 s | 1002 s | 910 s |
+| osc (ngspice elapsed) | 464 s | 425 s | 558 s |
+| range at -40 °C | 600 s | 563 s | 645 s |
+| pump (runs read back) | 265 s (1) | 273 s (1) | 397 s (1) |
+| bank | 84 s | 81 s (93 s at -40 °C) | 113 s |
+| vce | 43 s | 44 s | 62 s |
+| flow (no corner) | 1583 s | | |
+| short_rp fault: model bench again (runs read back) | 69 s (13) | 74 s (15) | 68 s (13) |
+| drawn (drawn block, extracted; band search and trim at ff only) | 216 s | 214 s | 1682 s, and 1730 s at 125 °C |
+| core (drawn block, extracted) | the three corners in 2549 s of wall time | | |
 
-The run before it, on commit fcfce97, exited 1 (SIGNOFF FAIL) in 80.3 minutes
+The run before it, on commit 7e911e0, exited 1 (SIGNOFF FAIL) in 117.5
+minutes on 8 cores and used 32503 CPU s (32322 user, 181 system): the osc
+bench at ff and the loop bench at ff ran past their time-outs of 15 and 75
+minutes, every run shared the cores alike, the loop bench characterised each
+corner again, and the planted short Rp reran the whole model bench at every
+corner (1671 s). The project's CI then ran past its 120 minutes on commit
+24e53e5, the same code with patience = 1.5 (doc/failures, ci-wall-time).
+
+The run before that, on commit fcfce97, exited 1 (SIGNOFF FAIL) in 80.3 minutes
 on 8 cores and used 19139 CPU s (19020 user, 119 system). `make test` passed
 628 tests and the spec check 36 of 42 items, pump_code_28 failed at ff (trim
 code 30, with the trim then forced at code 3), the open_band_switch fault could
 not be planted because its patch no longer applied to the re-tuned schematic,
 and signoff/ring_core.toml ended SIGNOFF PASS.
 
-The run before that, on commit f70a1be,
+The run before those, on commit f70a1be, was made
 with a copy of the shared folder beside it, an empty HOME and CI=true, and
 measured with GNU time, with nothing else on the machine. It exited 0 in 67.1
 minutes on 8 cores and used 15964 CPU s (15871 user, 93 system), inside the
