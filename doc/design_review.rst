@@ -556,7 +556,8 @@ a CI run over its budget and a starved dummy load in two decks.
      - The whole run's CPU and wall time and each bench's CPU by corner in
        the README, Section 7: 15,964 CPU s and 67.1 minutes on 8 cores in the
        clean-clone CI run of commit f70a1be; with the drawn block and the flow,
-       27,247 CPU s and 80.0 minutes in that of commit 8ab7821, after the
+       27,247 CPU s and 80.0 minutes in that of commit 8ab7821 (32,854 CPU s
+       and 99.2 minutes for the same code in that of d9ed159), after the
        benches shared identical runs and every run off the loop bench's
        chain took a lower priority (doc/failures, ci-wall-time).
    * - 40

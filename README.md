@@ -882,6 +882,15 @@ to the last file of its three run folders), with the schematic with the drawn
 wiring lumped per net in the ring but for the drawn and core benches, which
 run the extracted netlist.
 
+A second run, on a clean clone of commit d9ed159, whose changes since 8ab7821
+are documents only, exited 0 in 99.2 minutes and used 32854 CPU s (32674 user,
+180 system), with every figure of both configurations the same again: the
+benches took 1.1 to 1.4 times their CPU time in the run of 8ab7821 (the ten
+cycles at ff 3106 s against 2518 s, the osc bench at tt 695 s of ngspice
+elapsed time against 464 s), so the loop bench at ff began its ring run 14
+minutes in and its ten cycles ended 94 minutes in. The same code on this
+machine thus took 80 to 99 minutes.
+
 | bench | tt | ss | ff |
 |---|---|---|---|
 | loop (of which ten cycles; runs read back from the model bench) | 4024 s (1976 s; 12 runs) | 3462 s (1606 s; 14 runs) | 4870 s (2518 s; 12 runs) |

@@ -12,6 +12,6 @@
 - The runs of the loop bench's chain keep the normal priority, and every other run that a bench starts, and the flow, run at nice 5 (benches/spice_run.py, Priority); the chain's runs then got 92 to 96% of a core while the others shared the rest.
 - Moving the loop bench's part first among the includes did not start it first: signoff merges the locked limits before every other part, whatever the order, so that change was taken back.
 
-**Result.** The clean-clone CI run of commit 8ab7821 exited 0 in 80.0 minutes on 8 cores and used 27247 CPU s, against 117.5 minutes and 32503 CPU s for commit 7e911e0, with every figure of both configurations' spec tables the same to its last printed digit. The loop bench at ff began its ring run 10 minutes into the models configuration's run, and its ten cycles (2518 CPU s, at 99% of a core) ended 76 minutes in; the faults took 144 s, the short Rp's model bench 68 to 74 CPU s a corner with 13 to 15 of its runs read back. The drawn block's configuration, at the lowest priority, ended SIGNOFF PASS after 59 minutes.
+**Result.** The clean-clone CI run of commit 8ab7821 exited 0 in 80.0 minutes on 8 cores and used 27247 CPU s, against 117.5 minutes and 32503 CPU s for commit 7e911e0, with every figure of both configurations' spec tables the same to its last printed digit. The loop bench at ff began its ring run 10 minutes into the models configuration's run, and its ten cycles (2518 CPU s, at 99% of a core) ended 76 minutes in; the faults took 144 s, the short Rp's model bench 68 to 74 CPU s a corner with 13 to 15 of its runs read back. The drawn block's configuration, at the lowest priority, ended SIGNOFF PASS after 59 minutes. A second run, on commit d9ed159 (documents only since), exited 0 in 99.2 minutes with 32854 CPU s and the same figures: its benches took 1.1 to 1.4 times their CPU time in the first (ten cycles at ff 3106 s), so the same code took 80 to 99 minutes on this machine, inside the 120 but with less room than the first run shows.
 
-**Run.** The clean-clone CI runs of commits 4ccbf15 (stopped 25 minutes in, at a load average of 31) and 8ab7821 (README, Section 7); the model bench at tt twice with `signoff sim` on commit 4ccbf15 (10.2 minutes, then 56 s).
+**Run.** The clean-clone CI runs of commits 4ccbf15 (stopped 25 minutes in, at a load average of 31), 8ab7821 and d9ed159 (README, Section 7); the model bench at tt twice with `signoff sim` on commit 4ccbf15 (10.2 minutes, then 56 s).
