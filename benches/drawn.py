@@ -428,11 +428,7 @@ def main():
     tasks = [low] + ([trim] if process == "ff" else [])
     spice_run.side_by_side(*tasks)
 
-    for name, seconds in cpu.items():
-        print(f"cpu_{name}_s = {seconds:.1f}")
-    # the runs read back from the store cost this bench nothing
-    print(f"cpu_s = {sum(cpu.values()) - sum(spice_run.REUSED.values()):.1f}")
-    spice_run.print_reused()
+    spice_run.print_cpu(cpu)
     if errors:
         fail("; ".join(errors))
     print(f"drawn {corner}: done")

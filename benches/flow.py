@@ -13,8 +13,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice_run  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
-FLOW_NICE = 5
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
 CONFIG = ROOT / "flow" / "config.mk"
 STA_SCRIPT = ROOT / "benches" / "flow_sta.tcl"
@@ -177,7 +179,7 @@ def main():
     marker.unlink(missing_ok=True)
     # the flow has only to end before the loop bench's chain, whose runs keep
     # the normal priority (benches/spice_run.py, Priority)
-    result = subprocess.run(["nice", "-n", str(FLOW_NICE), "bash", str(RUN_SCRIPT), str(work)])
+    result = subprocess.run(["nice", "-n", str(spice_run.BACKGROUND), "bash", str(RUN_SCRIPT), str(work)])
     if result.returncode != 0:
         raise FlowError(f"flow/run.sh stopped with status {result.returncode}")
     variant = read_text(marker).strip()

@@ -787,9 +787,8 @@ def main():
 
     try:
         # ring, pump and detectors at this corner
-        with spice_run.urgent():
-            chars = characterisation(folder, header, netlist, vdd, vddl, corner,
-                                     temperature_c)
+        # (the characterisation gives its own runs their priority)
+        chars = characterisation(folder, header, netlist, vdd, vddl, corner, temperature_c)
         (folder / "characterisation.json").write_text(json.dumps(
             {key: chars[key] for key in ("blocks", "channels", "tail_pole_s", "ripple_hz",
                                          "rp_ohm", "vcm_v", "bbpd_trim", "bbpd_skew_s",

@@ -124,11 +124,7 @@ def main():
         print(f"{name} = {number:.6g}")
     for line in characterisation_lines(result):
         print(line)
-    for name, seconds in cpu.items():
-        print(f"cpu_{name}_s = {seconds:.1f}")
-    # the runs read back from the store cost this bench nothing
-    print(f"cpu_s = {sum(cpu.values()) - sum(spice_run.REUSED.values()):.1f}")
-    spice_run.print_reused()
+    spice_run.print_cpu(cpu)
 
 
 if __name__ == "__main__":

@@ -195,11 +195,7 @@ def main():
     print(f"offset_ps = {detectors['offset'] * 1e12:.2f}")
     print(f"v1_uv = {v1 * 1e6:.3f}")
     print(f"spur_dbc = {spur:.2f}")
-    for name, seconds in cpu.items():
-        print(f"cpu_{name}_s = {seconds:.1f}")
-    # the runs read back from the store cost this bench nothing
-    print(f"cpu_s = {sum(cpu.values()) - sum(spice_run.REUSED.values()):.1f}")
-    spice_run.print_reused()
+    spice_run.print_cpu(cpu)
     print(f"pump {corner}: done")
 
 

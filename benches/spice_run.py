@@ -137,6 +137,15 @@ def print_reused():
     print(f"reused_cpu_s = {sum(REUSED.values()):.0f}")
 
 
+def print_cpu(cpu):
+    """Each run's CPU seconds, the bench's own (the runs read back from the
+    store cost it nothing) and those read back."""
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_s = {sum(cpu.values()) - sum(REUSED.values()):.1f}")
+    print_reused()
+
+
 # ------------------------------------------------------------------------------
 # Priority
 # ------------------------------------------------------------------------------

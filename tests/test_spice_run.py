@@ -141,3 +141,11 @@ def test_side_by_side_carries_the_callers_priority(tmp_path):
             lambda: niceness_of_child(folders[0]),
             spice_run.in_background(lambda: niceness_of_child(folders[1])))
     assert (urgent, lowered) == (own, lower)
+
+
+def test_cpu_lines_leave_out_the_runs_read_back(monkeypatch, capsys):
+    monkeypatch.setattr(spice_run, "REUSED", {"ring_scan": 120.0})
+    spice_run.print_cpu({"ring_scan": 120.0, "isf": 30.5})
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["cpu_ring_scan_s = 120.0", "cpu_isf_s = 30.5", "cpu_s = 30.5",
+                     "reused_runs = 1", "reused_cpu_s = 120"]
