@@ -280,9 +280,13 @@ def stage_cell():
     hline(cell, "Metal2", xt1, TRUNK_X["vss"][0], yt + tail.source_y, 0.26)
     to_trunk(cell, "vss", yt + tail.source_y, "Metal2")
     box(cell, "ThickGateOx", xt1, yt - 0.52, xt2 + 1.0, yt + tail.height + 0.88)
+    # substrate ties in the gap between the sinks, low and high, so that no
+    # part of their N+ lies more than 20 um from a tie (LU.b); each ties to
+    # both sinks' outer source columns
     x_tap = xt1 + tail.x2 + 0.15 + 1.2
-    place(cell, ptap, x_tap, yt + 8.0)
-    box(cell, "Metal1", xt1 + tail.x2 - 0.08, yt + 8.14, xt2 + 0.23, yt + 8.64)
+    for y_tap in (8.0, 18.0):
+        place(cell, ptap, x_tap, yt + y_tap)
+        box(cell, "Metal1", xt1 + tail.x2 - 0.08, yt + y_tap + 0.14, xt2 + 0.23, yt + y_tap + 0.64)
     place(cell, ptap, 42.5, 20.0)
     box(cell, "Metal1", 42.64, 20.14, xt1 + 0.23, 20.64)
     x_gate = xt2 + tail.x2 - 1.0
@@ -305,9 +309,14 @@ def stage_cell():
         vline(cell, "Metal3", x_up, yg + dev.drain_y, yt + tail.drain_y, 0.3)
         via(cell, x_up, yt + tail.drain_y, "Metal2", "Metal3")
     vline(cell, "Metal2", xg + gm_sink.x1, yt + tail.source_y, yg + gm_sink.source_y, 0.26)
+    # ties between the second sink and the Gm sink: the low one on the Gm
+    # sink's source, the high one on the sink's last source column, for the
+    # sink's upper right corner (LU.b)
     x_tap = xg - 0.27 - 0.51 - 0.78
     place(cell, ptap, x_tap, yg + 2.0)
     box(cell, "Metal1", x_tap + 0.14, yg + 2.14, xg + gm_sink.x1 + 0.08, yg + 2.64)
+    place(cell, ptap, x_tap, yt + 18.0)
+    box(cell, "Metal1", xt2 + tail.x2 - 0.08, yt + 18.14, x_tap + 0.64, yt + 18.64)
     via(cell, xg + 0.59, yg + gm_sink.gate_y, "Metal1", "Metal4")
     y_ngt = yg + gm_sink.gate_y + 1.6
     vline(cell, "Metal4", xg + 0.59, yg + gm_sink.gate_y, y_ngt, 0.36)

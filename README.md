@@ -506,7 +506,11 @@ the followers, and the two bank columns beside the tail, each tied to its node
 by TopMetal1. Each stage carries its own five line drivers and dividers beside
 its bank, so a bias line is about 80 µm of wire. The gate, tail and bit lines
 reach the four blocks on rings of Metal4 around them, and the DAC row with a
-dummy at each end and the five bit inverters stand below.
+dummy at each end and the five bit inverters stand below. Substrate ties stand
+beside and between the NMOS arrays, placed so that every part of their N+
+lies within the 20 µm of the kit's rule LU.b of a tie; the kit's KLayout deck
+checks only that each N+ region touches some tie's 20 µm zone
+(doc/failures, ring_core-latchup-ties).
 
 The first drawing, with each stage in one row of ten slots, ran at 2.36 GHz in
 the top band at tt (doc/failures, ring_core-drawn-wiring). After the redraw
