@@ -60,12 +60,12 @@ netlist, and the osc, range, bank, vce, pump, model and loop benches simulate
 the ring's schematic with the drawn wiring lumped per net, because the
 extracted netlist does not integrate cleanly there (pending,
 ring_core-extracted-benches). Every figure comes from the named bench at each
-corner in the clean-clone CI run of commit 7e911e0, with the register's reset
+corner in the clean-clone CI run of commit 74aaabd, with the register's reset
 Ki of 6, on the drawn ring with collector loads of 1.5 µm (about 305 Ω) and
-small bank bits lengthened so that the drawn bank's steps stay binary. The
-osc and loop figures at ff come from the clean-clone CI run of commit d74f28d,
-because those two benches ran past their time-outs at ff in the run of commit
-7e911e0, and every figure that both runs made agrees.
+small bank bits lengthened so that the drawn bank's steps stay binary. Every
+figure but the loop bench's is the same to its last printed digit as in the
+clean-clone CI runs of commits 7e911e0 and d74f28d, which other sections cite
+(Section 7).
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
@@ -94,13 +94,13 @@ because those two benches ran past their time-outs at ff in the run of commit
 | quantization_jitter | 2 ps at most | 0.51 ps (tt), 0.44 ps (ss), 0.61 ps (ff) | model bench, bit-true EFM3, schematic, drawn wiring lumped per net | met |
 | reference_spur | -35 dBc at most | -44.6 dBc (tt), -43.3 dBc (ss), -46.0 dBc (ff) | pump bench, schematic, drawn wiring lumped per net | met |
 | phase_spacing | 4° at 3σ | none | spread bench, not built | pending |
-| lock_typical | 50 ppm at most, tt | 8.1 ppm, worse channel | loop bench, settling runs, schematic, drawn wiring lumped per net | met |
-| lock | 50 ppm at most, every corner | 8.1 ppm (tt), 14.7 ppm (ss), 20.6 ppm (ff), worse channel | loop bench, settling runs at N = 28 and 32, schematic, drawn wiring lumped per net | met |
+| lock_typical | 50 ppm at most, tt | 7.9 ppm, worse channel | loop bench, settling runs, schematic, drawn wiring lumped per net | met |
+| lock | 50 ppm at most, every corner | 7.9 ppm (tt), 15.6 ppm (ss), 8.8 ppm (ff), worse channel | loop bench, settling runs at N = 28 and 32, schematic, drawn wiring lumped per net | met |
 | lock_count | 0 | 0 at every corner | loop bench, ten cycles on transistors, schematic, drawn wiring lumped per net | met |
-| lock_correction | 50% at most | 14.5% (tt), 3.8% (ss), 20.8% (ff) | loop bench, ten cycles on transistors, schematic, drawn wiring lumped per net | met |
-| model_agreement | 20% at most | 9.2% (tt), 8.9% (ss), 9.5% (ff) | loop bench against the cycle model, schematic, drawn wiring lumped per net | met |
+| lock_correction | 50% at most | 13.4% (tt), 3.9% (ss), 22.1% (ff) | loop bench, ten cycles on transistors, schematic, drawn wiring lumped per net | met |
+| model_agreement | 20% at most | 8.1% (tt), 8.7% (ss), 10.9% (ff) | loop bench against the cycle model, schematic, drawn wiring lumped per net | met |
 | power | 200 mW at most, tt | 194.6 mW, the analog blocks and the spine without the logic, whose power no bench measures | loop bench, ten cycles with four spine drivers on reduced lines, schematic, drawn wiring lumped per net | met by the analog blocks and the spine; the logic's share is not measured (pending, power-logic) |
-| loop_phase_lock (the project's) | 25 ps at most | 1.71 ps (tt), 5.82 ps (ss), 2.91 ps (ff), worse channel | loop bench, settling runs, schematic, drawn wiring lumped per net | met |
+| loop_phase_lock (the project's) | 25 ps at most | 1.45 ps (tt), 7.13 ps (ss), 3.78 ps (ff), worse channel | loop bench, settling runs, schematic, drawn wiring lumped per net | met |
 | loop_decisions (the project's) | 1 at least | 0 at every corner, worse channel | loop bench, settling runs, schematic, drawn wiring lumped per net | missed after three recorded attempts, pending |
 | pump_code_28, pump_code_32 (the project's) | 4 to 27 | 19 and 16 (tt), 19 and 16 (ss), 17 and 15 (ff) | pump bench, schematic, drawn wiring lumped per net | met |
 | logic_failures, logic_cases, logic_reset | 0, 4 at least, 0 | 0, 18, 0 | logic bench (Icarus with the model's plant), CI run | met |
@@ -209,43 +209,43 @@ transistors' error at the first edge that the logic takes. The pre-step
 phases and their drift (a line through the four edges that the logic takes)
 are printed. The two settling runs and the ten cycles' chain run side by
 side. The figures below come from the loop bench at each corner in the
-clean-clone CI run of commit 7e911e0, and at ff from that of commit d74f28d,
-where the bench finished, at the register's reset Ki of 6 (schematic, drawn
-wiring lumped per net, throughout).
+clean-clone CI run of commit 74aaabd, at the register's reset Ki of 6
+(schematic, drawn wiring lumped per net, throughout).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | band, N = 28 / 32 | 19 / 26 | 26 / 31 | 9 / 18 |
-| lock: mean frequency error, N = 28 / 32 | 8.1 / 0.9 ppm | 3.1 / 14.7 ppm | 13.9 / 20.6 ppm |
-| mean phase error, N = 28 / 32 | 1.7 / 1.3 ps | 4.6 / 5.8 ps | 2.7 / 2.9 ps |
-| rarer BBPD decision, last 20 cycles, N = 28 / 32 | 0 / 0 | 0 / 0 | 0 / 0 |
-| ten cycles: ring at the fitted word against the fitted ring | 543 ppm slow | 217 ppm slow | 43 ppm fast |
-| ten cycles: phases before the step | 0.5, -0.2, 1.1, 1.9, 1.5 ps | -3.5, -13.5, -12.5, -8.6, -6.3 ps | -0.5, 1.8, 4.7, 7.2, 7.1 ps |
-| ten cycles: pre-step drift | 0.59 ps a cycle | 2.53 ps a cycle | 1.83 ps a cycle |
+| lock: mean frequency error, N = 28 / 32 | 7.9 / 6.5 ppm | 14.8 / 15.6 ppm | 8.8 / 5.7 ppm |
+| mean phase error, N = 28 / 32 | 1.3 / 1.5 ps | 7.1 / 6.5 ps | 3.8 / 1.2 ps |
+| rarer BBPD decision, last 20 cycles, N = 28 / 32 | 4 / 0 | 0 / 0 | 0 / 0 |
+| ten cycles: ring at the fitted word against the fitted ring | 541 ppm slow | 220 ppm slow | 41 ppm fast |
+| ten cycles: phases before the step | 0.5, -0.1, 1.0, 1.9, 1.5 ps | -3.5, -13.3, -12.3, -8.5, -6.2 ps | -0.5, 1.7, 5.0, 7.4, 7.3 ps |
+| ten cycles: pre-step drift | 0.58 ps a cycle | 2.51 ps a cycle | 1.92 ps a cycle |
 | ten cycles: miscounts | 0 | 0 | 0 |
-| ten cycles: residual of the 50 ps step (lock_correction) | 14.5% | 3.8% | 20.8% |
-| ten cycles: largest difference from the model (model_agreement) | 9.2% | 8.9% | 9.5% |
+| ten cycles: residual of the 50 ps step (lock_correction) | 13.4% | 3.9% | 22.1% |
+| ten cycles: largest difference from the model (model_agreement) | 8.1% | 8.7% | 10.9% |
 | power, both supplies, four spine drivers | 194.6 mW | 189.5 mW | 214.9 mW |
-| CPU time of the bench (clean-clone CI run of commit 8ab7821, benches sharing the machine; its characterisation read back from the model bench's runs) | 4024 s | 3462 s | 4870 s |
+| CPU time of the bench (benches sharing the machine; its characterisation read back from the model bench's runs) | 3966 s | 3428 s | 4564 s |
 
-Both channels lock at every corner within 21 ppm and 6 ps of the PFD zero, so
-the rows lock, lock_typical and loop_phase_lock are met. At Ki = 6 the settling
-runs pass the BBPD's zero after 33 to 36 cycles and swing past it for 55 to 60
-cycles (tt), and in this run the rarer decision is absent in the last 20 cycles
-at every corner and in both channels (the project's row loop_decisions,
-pending). In the cycle model a 20-cycle window in steady state misses it 16 to
+Both channels lock at every corner within 16 ppm and 7.2 ps of the PFD zero,
+so the rows lock, lock_typical and loop_phase_lock are met. At Ki = 6 the
+settling runs pass the BBPD's zero after 33 to 36 cycles and swing past it for
+55 to 60 cycles (tt), and in this run the rarer decision comes 4 times in the
+last 20 cycles at tt with N = 28 and not at all in the other five settling
+runs, so the worse channel holds none at every corner (the project's row
+loop_decisions, pending). In the cycle model a 20-cycle window in steady state misses it 16 to
 26% of the time at Ki = 6 and 0 to 3% at Ki = 2 and 3, whose pull-in is longer
 than the 1.2 µs run. The row stays missed after three recorded attempts (the
 preset at the pump's BBPD zero, a fitted divider through refbuf, and Ki = 6),
 and a lower tracking gain after a faster acquisition, or a longer run, is the
 lever left. The ten cycles count exactly 32 ring cycles in every divider period
 and draw 194.6 mW at tt, so lock_count and power are met. At the fitted word
-the transistor ring runs 543 ppm slow at tt, 217 ppm slow at ss and 43 ppm fast
+the transistor ring runs 541 ppm slow at tt, 220 ppm slow at ss and 41 ppm fast
 at ff against the fitted ring, and the word read on the transistor ring takes
 that out. With the band bank's open switch nodes held and the first edge after
 the ring's start-up, the pre-step phase moves 0.6 to 2.5 ps a cycle, the
-transistors leave 3.8 to 20.8% of the step after ten cycles (lock_correction,
-50% at most) and follow the cycle model within 8.9 to 9.5% of the step
+transistors leave 3.9 to 22.1% of the step after ten cycles (lock_correction,
+50% at most) and follow the cycle model within 8.1 to 10.9% of the step
 (model_agreement, 20% at most), so both rows are met at every corner. In the CI
 runs of commits 98812ca and 879d5af, on a ring whose bank nodes floated and a
 word taken from the fitted ring, they read 28.6, 44.4 and 61.3%
@@ -859,9 +859,28 @@ a bench starts, and the flow, runs at nice 5 (benches/spice_run.py,
 Priority), since they only have to end before it; a run's CPU time is the
 same either way.
 
-The last whole run of `.ci/run` was made on a clean clone of commit 8ab7821,
-with a copy of the shared folder beside it, an empty HOME and CI=true, and
-measured with GNU time, with nothing else on the machine. It exited 0 in 80.0
+The last whole run of `.ci/run` was made on a clean clone of commit 74aaabd,
+which adds substrate ties to the drawn block, with a copy of the shared folder
+beside it, an empty HOME and CI=true, and measured with GNU time, with nothing
+else on the machine. It exited 0 in 76.6 minutes on 8 cores and used 28157 CPU
+s (27990 user, 167 system). `make test` passed 720 tests. signoff/arnica.toml
+ended SIGNOFF OPEN with lock passed, the spec check 37 of 42 items (4327 s of
+wall time), the same five rows failing, each on the pending list, and all
+three faults caught (120 s); signoff/ring_core.toml ended SIGNOFF PASS (DRC
+with no violation, LVS with 405 devices and 52 ports matched, 8 of 8 spec
+items, cut_via caught). The new ties move Magic's wiring capacitance of the
+tail nodes to vss by 0.002 fF (in 78 fF). Every figure of the osc, range,
+bank, vce, pump, model, div, logic and flow benches and of the drawn block's
+core and drawn benches is the same to its last printed digit as in the run of
+commit 8ab7821; those of the loop bench's settling runs and ten cycles moved
+(lock 7.9, 15.6 and 8.8 ppm at tt, ss and ff against 8.1, 14.7 and 20.6 ppm,
+lock_correction 13.4, 3.9 and 22.1% against 14.5, 3.8 and 20.8%), which shows
+how far they move for a change that small; Sections 2 and 4 give this run's.
+The loop bench at ff ended its ring run 27 minutes and its ten cycles (2145
+CPU s) 74.5 minutes after `.ci/run` began.
+
+The run before it, on a clean clone of commit 8ab7821, was made in the same
+way. It exited 0 in 80.0
 minutes on 8 cores and used 27247 CPU s (27101 user, 146 system), inside the
 90 minutes but over the 20,000 CPU s set for this step with the drawn block
 and the flow (design review, Section 7). `make test` passed 719 tests.
@@ -871,8 +890,7 @@ rows phase_spacing, range_high_cold, band_overlap_cold, hbt_vce and
 loop_decisions failed, each on the pending list. Every figure of the spec
 table, 108 in all, is the same to its last printed digit as in the run of
 commit 7e911e0, and at ff, where that run's osc and loop benches passed their
-time-outs, as in the run of commit d74f28d, so the figures cited from those
-runs in this README stand. signoff/ring_core.toml, the drawn block, ran beside
+time-outs, as in the run of commit d74f28d. signoff/ring_core.toml, the drawn block, ran beside
 it at the lowest CPU priority and ended SIGNOFF PASS in 59.0 minutes: DRC with
 no violation, LVS with 405 devices and 52 ports matched, 8 of 8 spec items
 passed with its 11 figures the same as in the run of 7e911e0, and 1 of 1
