@@ -63,9 +63,9 @@ ring_core-extracted-benches). Every figure comes from the named bench at each
 corner in the clean-clone CI run of commit 74aaabd, with the register's reset
 Ki of 6, on the drawn ring with collector loads of 1.5 µm (about 305 Ω) and
 small bank bits lengthened so that the drawn bank's steps stay binary. Every
-figure but the loop bench's is the same to its last printed digit as in the
-clean-clone CI runs of commits 7e911e0 and d74f28d, which other sections cite
-(Section 7).
+figure but the loop bench's is the same, at the digits this table gives, as in
+the clean-clone CI runs of commits 7e911e0 and d74f28d, which other sections
+cite (Section 7).
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
@@ -863,7 +863,9 @@ The last whole run of `.ci/run` was made on a clean clone of commit 74aaabd,
 which adds substrate ties to the drawn block, with a copy of the shared folder
 beside it, an empty HOME and CI=true, and measured with GNU time, with nothing
 else on the machine. It exited 0 in 76.6 minutes on 8 cores and used 28157 CPU
-s (27990 user, 167 system). `make test` passed 720 tests. signoff/arnica.toml
+s (27990 user, 167 system), inside the 90 minutes but over the 20,000 CPU s
+set for this step and the plan's 10,860 s (pending, ci-cpu). `make test`
+passed 720 tests. signoff/arnica.toml
 ended SIGNOFF OPEN with lock passed, the spec check 37 of 42 items (4327 s of
 wall time), the same five rows failing, each on the pending list, and all
 three faults caught (120 s); signoff/ring_core.toml ended SIGNOFF PASS (DRC
@@ -871,8 +873,9 @@ with no violation, LVS with 405 devices and 52 ports matched, 8 of 8 spec
 items, cut_via caught). The new ties move Magic's wiring capacitance of the
 tail nodes to vss by 0.002 fF (in 78 fF). Every figure of the osc, range,
 bank, vce, pump, model, div, logic and flow benches and of the drawn block's
-core and drawn benches is the same to its last printed digit as in the run of
-commit 8ab7821; those of the loop bench's settling runs and ten cycles moved
+core and drawn benches is the same as in the run of commit 8ab7821 at the
+digits that this README and signoff/pending give (the earlier run's full
+reports were not kept to compare); those of the loop bench's settling runs and ten cycles moved
 (lock 7.9, 15.6 and 8.8 ppm at tt, ss and ff against 8.1, 14.7 and 20.6 ppm,
 lock_correction 13.4, 3.9 and 22.1% against 14.5, 3.8 and 20.8%), which shows
 how far they move for a change that small; Sections 2 and 4 give this run's.
